@@ -1,0 +1,43 @@
+// vardo12 schematic reader: one .subckt of sky130_fd_pr MOS devices (cells/NAME/NAME.spice).
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "vardo/rules.hpp"
+
+namespace vardo::netlist {
+
+struct NetlistError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct Device {
+  std::string name;   // instance name, e.g. XMN0
+  char type = 0;      // 'n' or 'p'
+  std::string model;  // the kit's device name
+  std::string d, g, s, b;
+  rules::Coord w = 0, l = 0;  // 5 nm units
+  int line = 0;
+};
+
+struct Subckt {
+  std::string name;
+  std::vector<std::string> ports;
+  std::vector<Device> devices;
+  std::vector<std::vector<std::string>> symmetric;  // from "* vardo symmetric A B ..." lines
+};
+
+// The supply ports every vardo12 cell has, in the kit's names.
+const std::vector<std::string>& supply_ports();
+
+// Reads the one .subckt in the file. Throws NetlistError, naming the file and line, on: a missing
+// or unreadable file; a garbled line; a device whose model is not one that vardo12 draws; a size
+// off the 5 nm grid or refused by the device map (devices.hpp); a missing supply port (a cell with
+// no device, a tap or fill, has VGND and VPWR only); a signal
+// port that no device touches; a second .subckt; a missing .ends.
+Subckt read_subckt(const std::string& path);
+Subckt parse_subckt(const std::string& text, const std::string& origin);
+
+}  // namespace vardo::netlist

@@ -1,0 +1,185 @@
+// vardo12 schematic reader (see netlist.hpp).
+#include "vardo/netlist.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "vardo/devices.hpp"
+
+namespace vardo::netlist {
+
+const std::vector<std::string>& supply_ports() {
+  static const std::vector<std::string> p = {"VGND", "VNB", "VPB", "VPWR"};
+  return p;
+}
+
+namespace {
+
+std::vector<std::string> split(const std::string& s) {
+  std::istringstream in(s);
+  std::vector<std::string> out;
+  std::string t;
+  while (in >> t) out.push_back(t);
+  return out;
+}
+
+std::string lower(std::string s) {
+  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
+  return s;
+}
+
+// A size in um, plain decimal, on the 5 nm grid.
+rules::Coord parse_um(const std::string& v, const std::string& where) {
+  if (v.empty() || v.find_first_not_of("0123456789.") != std::string::npos)
+    throw NetlistError(where + ": size '" + v + "' is not a plain number of um");
+  double um = 0;
+  try {
+    size_t used = 0;
+    um = std::stod(v, &used);
+    if (used != v.size()) throw NetlistError(where + ": size '" + v + "' is garbled");
+  } catch (const std::logic_error&) {
+    throw NetlistError(where + ": size '" + v + "' is garbled");
+  }
+  const double units = um * rules::kDbuPerUm;
+  const long long r = std::llround(units);
+  if (std::fabs(units - static_cast<double>(r)) > 1e-6 || r <= 0)
+    throw NetlistError(where + ": size '" + v + "' um is off the 5 nm grid");
+  return r;
+}
+
+}  // namespace
+
+Subckt parse_subckt(const std::string& text, const std::string& origin) {
+  // Join continuation lines, keeping the first line number of each statement.
+  std::vector<std::pair<int, std::string>> stmts;
+  {
+    std::istringstream in(text);
+    std::string raw;
+    int n = 0;
+    while (std::getline(in, raw)) {
+      ++n;
+      if (!raw.empty() && raw.back() == '\r') raw.pop_back();
+      std::string t = raw;
+      t.erase(0, t.find_first_not_of(" \t"));
+      if (!t.empty() && t[0] == '+') {
+        if (stmts.empty()) throw NetlistError(origin + ":" + std::to_string(n) + ": continuation with nothing before it");
+        stmts.back().second += " " + t.substr(1);
+      } else {
+        stmts.emplace_back(n, t);
+      }
+    }
+  }
+  Subckt sc;
+  bool in_sub = false, ended = false;
+  int subckt_line = 0;
+  for (const auto& [ln, st] : stmts) {
+    const std::string where = origin + ":" + std::to_string(ln);
+    if (st.empty()) continue;
+    if (st[0] == '*') {
+      auto w = split(st.substr(1));
+      if (w.size() >= 2 && w[0] == "vardo") {
+        if (w[1] != "symmetric" || w.size() < 4)
+          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ...)");
+        sc.symmetric.emplace_back(w.begin() + 2, w.end());
+      }
+      continue;
+    }
+    auto w = split(st);
+    const std::string head = lower(w[0]);
+    if (head == ".subckt") {
+      if (in_sub || ended) throw NetlistError(where + ": a second .subckt (one cell a file)");
+      if (w.size() < 2) throw NetlistError(where + ": .subckt without a name");
+      sc.name = w[1];
+      subckt_line = ln;
+      for (size_t i = 2; i < w.size(); ++i) {
+        if (w[i].find('=') != std::string::npos) throw NetlistError(where + ": parameters on .subckt are not read");
+        sc.ports.push_back(w[i]);
+      }
+      in_sub = true;
+      continue;
+    }
+    if (head == ".ends") {
+      if (!in_sub) throw NetlistError(where + ": .ends without .subckt");
+      in_sub = false;
+      ended = true;
+      continue;
+    }
+    if (head == ".end") continue;
+    if (!in_sub) throw NetlistError(where + ": statement outside the .subckt: '" + st + "'");
+    if (head[0] != 'x' && head[0] != 'm')
+      throw NetlistError(where + ": garbled line (expected a device XNAME D G S B MODEL W=.. L=..): '" + st + "'");
+    // XNAME D G S B MODEL W=.. L=..
+    std::vector<std::string> nodes;
+    std::vector<std::string> params;
+    for (size_t i = 1; i < w.size(); ++i) (w[i].find('=') == std::string::npos ? nodes : params).push_back(w[i]);
+    if (nodes.size() != 5)
+      throw NetlistError(where + ": garbled device line (want 4 nodes and a model, got " +
+                         std::to_string(nodes.size()) + " words): '" + st + "'");
+    Device d;
+    d.name = w[0];
+    d.line = ln;
+    d.d = nodes[0];
+    d.g = nodes[1];
+    d.s = nodes[2];
+    d.b = nodes[3];
+    d.model = nodes[4];
+    d.type = devices::device_type(d.model);
+    if (!d.type) throw NetlistError(where + ": unknown device '" + d.model + "' (vardo12 draws sky130_fd_pr__nfet_01v8, sky130_fd_pr__special_nfet_01v8, sky130_fd_pr__pfet_01v8)");
+    for (const auto& p : params) {
+      const auto eq = p.find('=');
+      const std::string k = lower(p.substr(0, eq)), v = p.substr(eq + 1);
+      if (k == "w") d.w = parse_um(v, where);
+      else if (k == "l") d.l = parse_um(v, where);
+      else if ((k == "m" || k == "nf" || k == "mult") && v == "1") {}
+      else throw NetlistError(where + ": parameter '" + p + "' is not read (W, L; m = nf = 1)");
+    }
+    if (!d.w || !d.l) throw NetlistError(where + ": device without W and L");
+    std::string mapped;
+    try {
+      mapped = devices::device_name("sky130", d.type, d.w, d.l);
+    } catch (const devices::DeviceError& e) {
+      throw NetlistError(where + ": " + e.what());
+    }
+    if (mapped != d.model)
+      throw NetlistError(where + ": " + d.name + " is " + d.model + " but its size maps to " + mapped);
+    sc.devices.push_back(d);
+  }
+  if (sc.name.empty()) throw NetlistError(origin + ": no .subckt");
+  const std::string at = origin + ":" + std::to_string(subckt_line);
+  if (in_sub || !ended) throw NetlistError(at + ": .subckt " + sc.name + " has no .ends");
+  std::set<std::string> ports(sc.ports.begin(), sc.ports.end());
+  if (ports.size() != sc.ports.size()) throw NetlistError(at + ": a port is listed twice");
+  // A cell with devices has the four supply ports; a cell with none (tap, fill) has the rails only.
+  const std::vector<std::string> rails = {"VGND", "VPWR"};
+  for (const auto& p : sc.devices.empty() ? rails : supply_ports())
+    if (!ports.count(p)) throw NetlistError(at + ": missing port " + p + " in .subckt " + sc.name);
+  if (sc.devices.empty() && sc.ports.size() != rails.size())
+    throw NetlistError(at + ": a cell with no device has only the ports VGND and VPWR");
+  std::set<std::string> used;
+  for (const auto& d : sc.devices) used.insert({d.d, d.g, d.s, d.b});
+  if (!sc.devices.empty())
+    for (const auto& p : sc.ports)
+      if (!used.count(p)) throw NetlistError(at + ": port " + p + " of " + sc.name + " touches no device");
+  for (const auto& d : sc.devices) {
+    if (d.type == 'n' && d.b != "VNB") throw NetlistError(origin + ":" + std::to_string(d.line) + ": nfet body must be VNB");
+    if (d.type == 'p' && d.b != "VPB") throw NetlistError(origin + ":" + std::to_string(d.line) + ": pfet body must be VPB");
+  }
+  for (const auto& g : sc.symmetric)
+    for (const auto& n : g)
+      if (!ports.count(n)) throw NetlistError(at + ": symmetric input " + n + " is not a port");
+  return sc;
+}
+
+Subckt read_subckt(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw NetlistError(path + ": cannot read the schematic");
+  std::stringstream ss;
+  ss << in.rdbuf();
+  return parse_subckt(ss.str(), path);
+}
+
+}  // namespace vardo::netlist

@@ -1,0 +1,13 @@
+; Test model for the z3 runner: sat, x = -3, b = true, k = 7.
+(set-option :smt.random_seed 1)
+(set-option :sat.random_seed 1)
+(set-option :rlimit 1000000)
+(declare-const x Int)
+(declare-const k Int)
+(declare-const b Bool)
+(assert (< x (- 2)))
+(assert (> x (- 4)))
+(assert (= k (+ 4 3)))
+(assert b)
+(check-sat)
+(get-value (x b k))

@@ -1,0 +1,12 @@
+; Test model for the z3 runner: a width of 3 sites is sat, 2 sites is unsat.
+(set-option :smt.random_seed 1)
+(set-option :sat.random_seed 1)
+(set-option :rlimit 1000000)
+(declare-const w Int)
+(assert (>= w 3))
+(check-sat)
+(get-value (w))
+(push 1)
+(assert (<= w 2))
+(check-sat)
+(pop 1)
