@@ -22,7 +22,7 @@ VARDO_LAYOUT = $(VARDO) layout $*
 # build/mag/CELL.mag -> build/gds/CELL.gds and build/lef/CELL.lef (CELL is $*); Magic's output goes to build/log/.
 MAGIC_VIEWS = CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tech/magic/views.tcl < /dev/null > build/log/views_$*.txt 2>&1
 
-CTEST = ctest --test-dir $(CMAKE_BUILD) --output-on-failure
+CTEST = ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j$(NPROC)
 # Sign-off: the last line of a run must be SIGNOFF PASS or SIGNOFF OPEN.
 SIGNOFF_CORE = signoff run signoff/vardo12.toml -D stage=core
 

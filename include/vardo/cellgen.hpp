@@ -64,9 +64,6 @@ struct Solution {
 
 struct ModelOptions {
   int sites = 0;            // the width bound: sites <= this
-  bool want_values = true;  // append (get-value ...) after (check-sat)
-  bool implied_bound = true; // assert lower_bound_sites(); the unsat proof runs without it, so that
-                             // z3 refutes the width from the placement constraints themselves
   long long rlimit = 400000000;
   int seed = 1;
 };
@@ -75,8 +72,8 @@ struct ModelOptions {
 // comment naming its kit rule. The text is a pure function of (problem, opts).
 std::string build_model(const Problem& p, const ModelOptions& opts);
 
-// A lower bound on the width in sites implied by each row's least pitch sum (also asserted in the
-// model as an implied bound).
+// A lower bound on the width in sites implied by each row's least pitch sum: where the search
+// starts. It is not asserted in the model, so each unsat answer is z3's own.
 int lower_bound_sites(const Problem& p);
 
 // Draws the solution. Throws CellgenError on an inconsistent solution.
@@ -92,10 +89,13 @@ struct LayoutResult {
   std::vector<std::string> violations;
 };
 
-// The whole path for one cell: reads cells/NAME/NAME.spice under root, solves, writes
-// build/smt/NAME.smt2 (the model at the least width, with values), build/smt/NAME.proof.smt2
-// (the same model at one site less), build/mag/NAME.mag and, if the realiser's own check finds a
-// violation, build/mag/NAME.violations. On any error nothing is left at build/mag/NAME.mag.
+// The whole path for one cell: reads cells/NAME/NAME.spice under root and solves the model at
+// widths from lower_bound_sites() up, a counted number of widths, one z3 run each
+// (build/smt/NAME.wS.smt2); the first sat width is the least. It keeps build/smt/NAME.smt2 (the
+// model at the least width, whose model z3 printed) and build/smt/NAME.proof.smt2 (the same
+// model at one site less, answered unsat), then writes build/mag/NAME.mag and, if the realiser's
+// own check finds a violation, build/mag/NAME.violations. On any error nothing is left at
+// build/mag/NAME.mag.
 LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path,
                          bool prove);
 

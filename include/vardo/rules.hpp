@@ -46,6 +46,10 @@ constexpr Coord licon_11_to_gate = nm(55);       // licon.11: diffusion licon to
 constexpr Coord licon_14_poly_licon_to_diff = nm(190);  // licon.14: poly licon to diffusion spacing
 constexpr Coord licon_9_poly_licon_to_pdiff = nm(235);  // licon.9 + psdm.5a: poly licon to p+ diffusion spacing
 
+// nitride poly cut (npc): Magic draws it around each poly licon
+constexpr Coord npc_2_spacing = nm(270);         // npc.2: npc spacing (not merged across cells)
+constexpr Coord npc_5_encl_licon = nm(100);      // npc.5: npc enclosure of poly licon
+
 // li1
 constexpr Coord li_1_width = nm(170);            // li.1: li1 width
 constexpr Coord li_3_spacing = nm(170);          // li.3: li1 spacing

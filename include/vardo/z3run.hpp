@@ -34,9 +34,11 @@ Z3Answer judge_z3_output(const std::string& stdout_text, int exit_code, int expe
 // Runs `z3_path -smt2 smt2_path` (posix_spawn, no shell, stdin from /dev/null), counts the file's
 // (check-sat) and returns judge_z3_output(...). Throws Z3Error on a missing or non-executable
 // binary, a missing file, a run killed by a signal, or any output on stderr.
-Z3Answer run_z3(const std::string& z3_path, const std::string& smt2_path);
+// With print_model, z3 runs with -model and prints each sat answer's model, which parse_values reads.
+Z3Answer run_z3(const std::string& z3_path, const std::string& smt2_path, bool print_model = false);
 
-// Parses get-value output such as ((x 5) (flip_3 true) (y (- 2))) into name -> integer
+// Parses get-value output such as ((x 5) (flip_3 true) (y (- 2))), or a model as z3 -model prints
+// it, ((define-fun x () Int 5) (define-fun f () Bool false)), into name -> integer
 // (true = 1, false = 0). Several blocks may follow one another. Throws Z3Error on empty text, a
 // garbled block, a value that is not an integer or a Boolean, an integer out of range, or one
 // name with two different values.

@@ -27,14 +27,11 @@ void write_text(const fs::path& path, const std::string& text) {
   if (!out) throw CellgenError("cannot write " + path.string());
 }
 
-std::string solve(const Problem& p, int sites, bool values, const fs::path& file, const std::string& z3,
-                  smt::Z3Answer* answer, bool implied_bound = true) {
+std::string solve(const Problem& p, int sites, const fs::path& file, const std::string& z3, smt::Z3Answer* answer) {
   ModelOptions o;
   o.sites = sites;
-  o.want_values = values;
-  o.implied_bound = implied_bound;
   write_text(file, build_model(p, o));
-  *answer = smt::run_z3(z3, file.string());
+  *answer = smt::run_z3(z3, file.string(), true);
   return answer->verdicts.at(0);
 }
 
@@ -59,27 +56,30 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
     } else {
       const Problem p = make_problem(sc);
       const fs::path smt = base / "build" / "smt";
+      auto file = [&](int w) { return smt / (cell + ".w" + std::to_string(w) + ".smt2"); };
       const int lb = lower_bound_sites(p);
       int best = 0;
-      smt::Z3Answer ans;
-      for (int s = lb; s < lb + kMaxWidthSteps && !best; ++s) {
-        const auto v = solve(p, s, false, smt / (cell + ".w" + std::to_string(s) + ".smt2"), z3_path, &ans);
-        if (v == "sat") best = s;
-      }
+      smt::Z3Answer ans, sat;
+      for (int s = lb; s < lb + kMaxWidthSteps && !best; ++s)
+        if (solve(p, s, file(s), z3_path, &ans) == "sat") {
+          best = s;
+          sat = ans;
+        }
       if (!best)
         throw CellgenError(cell + ": no layout within " + std::to_string(kMaxWidthSteps) + " widths from " +
                            std::to_string(lb) + " sites");
       res.sites = best;
+      fs::copy_file(file(best), smt / (cell + ".smt2"), fs::copy_options::overwrite_existing);
       if (prove) {
-        const auto v = solve(p, best - 1, false, smt / (cell + ".proof.smt2"), z3_path, &ans, false);
-        if (v != "unsat") throw CellgenError(cell + ": the proof at " + std::to_string(best - 1) + " sites answered " + v);
+        // The run at one site less: already made by the search unless the least width is the bound.
+        if (best == lb && solve(p, best - 1, file(best - 1), z3_path, &ans) != "unsat")
+          throw CellgenError(cell + ": the run at " + std::to_string(best - 1) + " sites answered " + ans.verdicts.at(0));
+        fs::copy_file(file(best - 1), smt / (cell + ".proof.smt2"), fs::copy_options::overwrite_existing);
         res.proved_unsat_at = best - 1;
       }
-      const auto v = solve(p, best, true, smt / (cell + ".smt2"), z3_path, &ans);
-      if (v != "sat") throw CellgenError(cell + ": the model at " + std::to_string(best) + " sites answered " + v);
       Solution sol;
       sol.sites = best;
-      sol.v = smt::parse_values(ans.values);
+      sol.v = smt::parse_values(sat.values);
       layout = realise(p, sol);
     }
     res.violations = check_layout(layout);

@@ -1,9 +1,11 @@
 // vardo12 realiser's own check (Boost.Polygon): width, spacing and area of the layers that the
 // model spaces. It reports, it never stops the build; the sign-off DRC is signoff's (Magic and
 // KLayout). Not checked here: notches inside one merged shape, enclosures, wells and implants.
+// An unknown layer name or an empty rectangle is reported as a violation.
 #include <algorithm>
 #include <boost/polygon/polygon.hpp>
 #include <cmath>
+#include <set>
 #include <sstream>
 
 #include "vardo/cellgen.hpp"
@@ -39,9 +41,18 @@ std::vector<std::string> check_layout(const geom::Layout& l) {
       {"li1", {"locali", "ndiffc", "pdiffc", "polycont", "psubdiffcont", "nsubdiffcont", "viali"}, R::li_1_width, R::li_3_spacing, R::li_6_area, "li.1", "li.3", "li.6"},
       {"met1", {"metal1", "viali"}, R::m1_1_width, R::m1_2_spacing, R::m1_6_area, "m1.1", "m1.2", "m1.6"},
       {"poly", {"poly", "polycont", "scnfet", "scpfet"}, R::poly_1a_width, R::poly_2_spacing, 0, "poly.1a", "poly.2", ""},
-      {"diff", {"ndiff", "pdiff", "ndiffc", "pdiffc", "scnfet", "scpfet"}, R::difftap_1_width, R::difftap_3_spacing, 0, "difftap.1", "difftap.3", ""},
+      {"diff", {"ndiff", "pdiff", "ndiffc", "pdiffc", "scnfet", "scpfet", "psubdiff", "nsubdiff", "psubdiffcont", "nsubdiffcont"}, R::difftap_1_width, R::difftap_3_spacing, 0, "difftap.1", "difftap.3", ""},
   };
   std::vector<std::string> out;
+  // Every layer must be one that this check or Magic knows, and every rectangle well formed.
+  static const std::set<std::string> known = {"nwell", "pwell", "scnfet", "scpfet", "ndiff", "pdiff", "psubdiff",
+                                              "nsubdiff", "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "poly",
+                                              "polycont", "locali", "viali", "metal1"};
+  for (const auto& [layer, rects] : l.layers) {
+    if (!known.count(layer)) out.push_back("layout: unknown Magic layer '" + layer + "'");
+    for (const auto& r : rects)
+      if (r.x0 >= r.x1 || r.y0 >= r.y1) out.push_back("layout: empty or inverted rectangle on " + layer);
+  }
   for (const auto& rule : table) {
     PolySet set;
     for (const auto& m : rule.magic) {

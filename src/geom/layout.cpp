@@ -52,10 +52,16 @@ std::string rect_text(const Rect& r) {
 void write_mag(const Layout& layout, std::ostream& out) {
   const auto& order = layer_order();
   for (const auto& [layer, rects] : layout.layers) {
-    (void)rects;
     if (std::find(order.begin(), order.end(), layer) == order.end())
       throw std::invalid_argument("write_mag: unknown Magic layer '" + layer + "' in " + layout.name);
+    for (const auto& r : rects)
+      if (r.x0 >= r.x1 || r.y0 >= r.y1)
+        throw std::invalid_argument("write_mag: empty rectangle on " + layer + " in " + layout.name);
   }
+  for (const auto& l : layout.labels)
+    if (std::find(order.begin(), order.end(), l.layer) == order.end())
+      throw std::invalid_argument("write_mag: label " + l.text + " on unknown Magic layer '" + l.layer + "' in " +
+                                  layout.name);
   out << "magic\n";
   out << "tech sky130A\n";
   out << "magscale 1 2\n";

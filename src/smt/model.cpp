@@ -119,10 +119,8 @@ int lower_bound_sites(const Problem& p) {
 
 std::string build_model(const Problem& p, const ModelOptions& opts) {
   std::ostringstream o;
-  std::vector<std::string> vars;  // for get-value
   auto decl = [&](const std::string& name, const std::string& sort) {
     o << "(declare-fun " << name << " () " << sort << ")\n";
-    vars.push_back(name);
   };
   auto as = [&](const std::string& e, const std::string& why = "") {
     o << "(assert " << e << ")";
@@ -152,7 +150,6 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
 
   decl("S", "Int");
   as("(<= S " + S(opts.sites) + ")", "the width bound under test");
-  if (opts.implied_bound) as("(>= S " + S(lower_bound_sites(p)) + ")", "implied bound: each row's least pitch sum");
   const std::string WCELL = "(* " + S(W_SITE) + " S)";
 
   std::vector<int> rowsize(2, 0);
@@ -271,6 +268,13 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
              " " + S(st[j].dhi) + "))",
          fj.row == 'n' ? "licon.14" : "licon.9 + psdm.5a");
     }
+  // npc.2 across the cell side: the npc that Magic grows around a poly licon (npc.5) keeps half
+  // of npc.2 from the side, since abutted cells' npc is not merged.
+  for (int i = 0; i < N; ++i) {
+    const Coord side = pc_half + R::npc_5_encl_licon + R::npc_2_spacing / 2;
+    as("(or (not " + has_c(i) + ") (and (>= " + xp(i) + " " + S(side) + ") (<= " + add(xp(i), side) + " " + WCELL + ")))",
+       "npc.5 and half of npc.2 to the cell side");
+  }
   // poly shapes: line and pad box per finger; poly.2 between every two that are not one poly group.
   struct PolyShape { std::string x0, x1, y0, y1, guard; };
   std::vector<PolyShape> line(N), pad(N);
@@ -367,6 +371,16 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
       const std::string yv = ytrack(fvt(i, k));
       const std::string supply_here = f.row == 'n' ? GND : PWR;
       const std::string is_sup = "(= " + sidenet + " " + supply_here + ")";
+      {
+        // The via sits at the trunk (li1 all the way) or on the stack's track nearest the trunk
+        // (met1 drop all the way); a supply side has no via.
+        const int lo_t = f.row == 'n' ? 1 : 10 - st[i].count + 1, hi_t = f.row == 'n' ? st[i].count : 10;
+        const std::string tt = trunk_of(na, nb, ffl(i));
+        const std::string near = "(ite (< " + tt + " " + S(lo_t) + ") " + S(lo_t) + " (ite (> " + tt + " " + S(hi_t) +
+                                 ") " + S(hi_t) + " " + tt + "))";
+        as("(ite " + is_sup + " (= " + fvt(i, k) + " " + S(lo_t) + ") (or (= " + fvt(i, k) + " " + tt + ") (= " +
+           fvt(i, k) + " " + near + ")))");
+      }
       Box s;
       s.net = sidenet;
       s.guard = "true";
@@ -399,6 +413,20 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
              " " + add(cx(i, k), via_m1_x) + ")))");
     }
   }
+  // Pin access: the router lands an mcon on the pin's crossing; its met1 pad is kept clear of
+  // other nets' met1 (m1.2) and its mcon of other mcons (ct.2). Nothing is drawn there.
+  auto pin_access = [&](const std::string& pn, const std::string& xs, const std::string& y) {
+    Box a;
+    a.net = net(pn);
+    a.guard = "true";
+    a.tag = "access_" + pn;
+    a.x0 = add(xs, -via_m1_x);
+    a.x1 = add(xs, via_m1_x);
+    a.y0 = add(y, -via_m1_y);
+    a.y1 = add(y, via_m1_y);
+    m1.push_back(a);
+    vias.push_back({"true", xs, y});
+  };
   // gate pads, their li1 runs and met1 drops or supply straps
   std::map<std::string, int> pin_pad;  // input pin net -> finger whose pad carries the pin
   for (int i = 0; i < N; ++i) {
@@ -416,7 +444,6 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
     decl("pb" + is, "Int");
     const bool pinpad = pin_pad.count(f.g) && pin_pad[f.g] == i;
     if (pinpad) {
-      as("(and (>= pa" + is + " 0) (<= pa" + is + " " + S(W_SITE) + ") (>= pb" + is + " 0) (<= pb" + is + " " + S(W_SITE) + "))");
       as(has_c(i), "the pin's pad exists");
     } else {
       as("(and (= pa" + is + " 0) (= pb" + is + " 0))");
@@ -434,8 +461,13 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
       decl("ip_" + f.g, "Int");
       const std::string xs = "(+ " + S(T::column_x(0)) + " (* " + S(W_SITE) + " ip_" + f.g + "))";
       as("(and (>= ip_" + f.g + " 0) (< ip_" + f.g + " S))");
-      as("(and (<= lp" + is + "_x0 " + add(xs, -li_half) + ") (>= lp" + is + "_x1 " + add(xs, li_half) + "))",
+      // the pad widens just enough to cover the crossing
+      const std::string l0 = add(xp(i), -pad_li_x), l1 = add(xp(i), pad_li_x);
+      as("(= pa" + is + " (ite (< " + add(xs, -li_half) + " " + l0 + ") (- " + l0 + " " + add(xs, -li_half) + ") 0))",
          "pin covers a track crossing");
+      as("(= pb" + is + " (ite (> " + add(xs, li_half) + " " + l1 + ") (- " + add(xs, li_half) + " " + l1 + ") 0))",
+         "pin covers a track crossing");
+      pin_access(f.g, xs, yp(i));
     }
     if (p.is_supply(f.g)) {
       // tie to the rail: li1 column (gs true) or met1 strap (gs false)
@@ -462,7 +494,7 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
       vias.push_back({m.guard, xp(i), yp(i)});
     } else if (trunk_nets.count(f.g)) {
       decl("vg" + is, "Int");
-      as("(and (>= vg" + is + " 1) (<= vg" + is + " 10))");
+      as("(or (= vg" + is + " " + ftr(f.g) + ") (= vg" + is + " " + flv(i) + "))", "the via at the trunk or on the pad");
       const std::string yv = ytrack("vg" + is);
       Box c;
       c.net = net(f.g);
@@ -525,6 +557,7 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
     b.y0 = add(ytrack("pt_" + pn), -li_half);
     b.y1 = add(ytrack("pt_" + pn), li_half);
     li.push_back(boxvar("ls_" + pn, b));
+    pin_access(pn, xs, ytrack("pt_" + pn));
   }
   // trunks
   for (const auto& n : trunk_nets) {
@@ -571,11 +604,6 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
   space(m1, R::m1_2_spacing, R::m1_2_spacing / 2, "m1.2 (and ct.2 through the enclosures)");
 
   o << "(check-sat)\n";
-  if (opts.want_values) {
-    o << "(get-value (";
-    for (size_t k = 0; k < vars.size(); ++k) o << (k ? " " : "") << vars[k];
-    o << "))\n";
-  }
   return o.str();
 }
 

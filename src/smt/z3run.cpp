@@ -270,7 +270,7 @@ void drain(int out_fd, int err_fd, std::string& out, std::string& err) {
 
 }  // namespace
 
-Z3Answer run_z3(const std::string& z3_path, const std::string& smt2_path) {
+Z3Answer run_z3(const std::string& z3_path, const std::string& smt2_path, bool print_model) {
     struct stat st {};
     if (::stat(z3_path.c_str(), &st) != 0 || !S_ISREG(st.st_mode) || ::access(z3_path.c_str(), X_OK) != 0)
         throw Z3Error("z3: solver binary not found or not executable: " + z3_path);
@@ -284,7 +284,9 @@ Z3Answer run_z3(const std::string& z3_path, const std::string& smt2_path) {
         posix_spawn_file_actions_adddup2(&actions.fa, err_pipe.fd[1], 2) != 0)
         throw Z3Error("z3: posix_spawn file actions failed");
 
-    std::vector<std::string> args = {z3_path, "-smt2", smt2_path};
+    std::vector<std::string> args = {z3_path, "-smt2"};
+    if (print_model) args.push_back("-model");
+    args.push_back(smt2_path);
     std::vector<char*> argv;
     for (auto& a : args) argv.push_back(a.data());
     argv.push_back(nullptr);
@@ -482,7 +484,19 @@ std::map<std::string, long long> parse_values(const std::string& values_text) {
             if (p.kind != Token::Open)
                 throw ValueLexer::garbled("expected '(' name value ')' or ')', got " + describe(p), p.line);
             Token name = lex.next();
-            if (name.kind != Token::Atom && name.kind != Token::Quoted)
+            if (name.kind == Token::Atom && name.text == "define-fun") {
+                // model form (z3 -model): (define-fun NAME () SORT VALUE)
+                name = lex.next();
+                if (name.kind != Token::Atom && name.kind != Token::Quoted)
+                    throw ValueLexer::garbled("define-fun without a name, got " + describe(name), name.line);
+                Token a = lex.next(), b = lex.next(), sort = lex.next();
+                if (a.kind != Token::Open || b.kind != Token::Close)
+                    throw ValueLexer::garbled("define-fun " + name.text + " takes arguments: not a constant", a.line);
+                if (sort.kind != Token::Atom || (sort.text != "Int" && sort.text != "Bool"))
+                    throw ValueLexer::garbled("define-fun " + name.text + " has sort " + describe(sort) +
+                                                  ", not Int or Bool",
+                                              sort.line);
+            } else if (name.kind != Token::Atom && name.kind != Token::Quoted)
                 throw ValueLexer::garbled("expected a name, got " + describe(name), name.line);
             if (name.kind == Token::Atom && (all_digits(name.text) || name.text == "true" || name.text == "false"))
                 throw ValueLexer::garbled("expected a name, got the constant " + describe(name), name.line);

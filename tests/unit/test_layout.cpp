@@ -1,7 +1,7 @@
 // Tests of `vardo layout` (cellgen::layout_cell; architecture section 5; design-review R8, R9).
 // Drives: layout_cell(TMP, "vardo12_th8m2_1", VARDO_ROOT/.venv/bin/z3, true) on a temporary root
 // that holds a copy of cells/vardo12_th8m2_1, with the cell's schematic or one of
-// tests/cases/layout/th8m2_*.spice in its place. Each run solves with z3 (about 13 s).
+// tests/cases/layout/th8m2_*.spice in its place. Each run solves with z3 (about 2 minutes).
 // Holds: the cell gets a width in sites and z3 answers unsat at one site less; the realiser's
 // check lists no violation; two runs write the same .mag byte for byte; a schematic with A0/A5
 // and A2/A7 swapped on the devices gets the same width; each pin label lies on a track crossing
@@ -143,7 +143,9 @@ bool has(const std::string& text, const std::string& part) { return text.find(pa
 
 }  // namespace
 
-TEST_CASE("layout: th8m2 width, proof at one site less, no violations", "[z3]") {
+// One test case for the two runs that the width, proof, identity and pin checks share: each run
+// of th8m2 takes minutes of z3.
+TEST_CASE("layout: th8m2 width, proof at one site less, no violations, same .mag twice, pins on crossings", "[z3]") {
   TmpRoot t;
   const auto r = run(t);
   WARN(kCell << ": " << r.sites << " sites, unsat at " << r.proved_unsat_at);
@@ -154,34 +156,11 @@ TEST_CASE("layout: th8m2 width, proof at one site less, no violations", "[z3]") 
   CHECK(r.violations.empty());
   CHECK(fs::exists(t.mag()));
   CHECK_FALSE(fs::exists(t.dir / "build" / "mag" / (kCell + ".violations")));
-}
-
-TEST_CASE("layout: two runs write the same .mag byte for byte", "[z3]") {
-  TmpRoot t;
-  run(t);
   const std::string first = slurp(t.mag());
   run(t);
   const std::string second = slurp(t.mag());
   CHECK(first.size() > 0);
   CHECK(first == second);
-}
-
-TEST_CASE("layout: inputs relabelled on the devices give the same width (R9)", "[z3]") {
-  TmpRoot t;
-  const auto a = run(t);
-  const std::string model_a = slurp(t.dir / "build" / "smt" / (kCell + ".smt2"));
-  t.use_case("th8m2_relabelled.spice");
-  const auto b = run(t);
-  const std::string model_b = slurp(t.dir / "build" / "smt" / (kCell + ".smt2"));
-  std::cout << kCell << " relabelled: " << b.sites << " sites, unsat at " << b.proved_unsat_at << "\n";
-  CHECK(model_a != model_b);  // the relabelling reaches the model
-  CHECK(b.sites == a.sites);
-  CHECK(b.proved_unsat_at == b.sites - 1);
-}
-
-TEST_CASE("layout: each pin label lies on a track crossing over li1", "[z3]") {
-  TmpRoot t;
-  const auto r = run(t);
   const Mag m = parse_mag(slurp(t.mag()));
   const auto sc = netlist::read_subckt(t.schematic().string());
   // Magic units of 5 nm: x = 46 + 92 i, y = 34 + 68 j.
@@ -224,6 +203,19 @@ TEST_CASE("layout: each pin label lies on a track crossing over li1", "[z3]") {
       CHECK((l.r.x0 == 0 && l.r.x1 == w && l.r.y0 == y - h && l.r.y1 == y + h));
     }
   CHECK(rails == 2);
+}
+
+TEST_CASE("layout: inputs relabelled on the devices give the same width (R9)", "[z3]") {
+  TmpRoot t;
+  const auto a = run(t);
+  const std::string model_a = slurp(t.dir / "build" / "smt" / (kCell + ".smt2"));
+  t.use_case("th8m2_relabelled.spice");
+  const auto b = run(t);
+  const std::string model_b = slurp(t.dir / "build" / "smt" / (kCell + ".smt2"));
+  std::cout << kCell << " relabelled: " << b.sites << " sites, unsat at " << b.proved_unsat_at << "\n";
+  CHECK(model_a != model_b);  // the relabelling reaches the model
+  CHECK(b.sites == a.sites);
+  CHECK(b.proved_unsat_at == b.sites - 1);
 }
 
 TEST_CASE("layout: a broken schematic fails, names the fault and leaves no .mag") {

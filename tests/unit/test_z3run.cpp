@@ -193,7 +193,10 @@ TEST_CASE("parse_values rejects garbled blocks", "[z3]") {
         "((x \"s\"))",                   // a string
         "((5 5))",                       // a numeral as name
         "((x 1) (x 2))",                 // one name, two values
-        "(\n (define-fun x () Int 5)\n)",  // get-model text, not get-value
+        "((define-fun x (Int) Int 5))",  // a function, not a constant
+        "((define-fun x () Real 5))",    // a sort other than Int and Bool
+        "((define-fun () Int 5))",       // no name
+        "((define-fun x () Int))",       // no value
     };
     for (const char* text : bad) {
         INFO("text: " << text);
@@ -201,6 +204,13 @@ TEST_CASE("parse_values rejects garbled blocks", "[z3]") {
     }
     // The same name twice with one value is not ambiguous.
     REQUIRE(parse_values("((x 1))\n((x 1))").at("x") == 1);
+}
+
+TEST_CASE("parse_values reads a model as z3 -model prints it", "[z3]") {
+    auto v = parse_values("(\n  (define-fun x () Int\n    (- 3))\n  (define-fun b () Bool\n    true)\n)");
+    REQUIRE(v.size() == 2);
+    REQUIRE(v.at("x") == -3);
+    REQUIRE(v.at("b") == 1);
 }
 
 // ---- run_z3 ----
@@ -230,6 +240,16 @@ TEST_CASE("run_z3 with .venv/bin/z3: sat with values", "[z3][tool]") {
     REQUIRE(a.verdicts == std::vector<std::string>{"sat"});
     auto v = parse_values(a.values);
     REQUIRE(v.size() == 3);
+    REQUIRE(v.at("x") == -3);
+    REQUIRE(v.at("b") == 1);
+    REQUIRE(v.at("k") == 7);
+}
+
+TEST_CASE("run_z3 with .venv/bin/z3 -model: the sat answer's model", "[z3][tool]") {
+    require_z3_binary();
+    Z3Answer a = run_z3(z3_bin, cases + "tiny_sat.smt2", true);
+    REQUIRE(a.verdicts == std::vector<std::string>{"sat"});
+    auto v = parse_values(a.values);
     REQUIRE(v.at("x") == -3);
     REQUIRE(v.at("b") == 1);
     REQUIRE(v.at("k") == 7);

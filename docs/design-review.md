@@ -21,3 +21,14 @@ yet' with the issue that will. A row says only what the named test or run does.
 | R13 | The fault study in CI overruns. | `make faults` is not built (build step 6). | not yet (no issue filed) |
 | R14 | The expected misses departed from the paper. | The fault study is not built (build step 6). | not yet (no issue filed) |
 | R15 | The product block carried cells that only the routed check needs. | flow/checker2.v and the coverage blocks are not written (build step 6). | not yet (no issue filed) |
+
+## Second review (issue 6)
+
+Three cases from a second reading of the plan. Each was run where a part exists; the runs and
+figures are in docs/second-review.md.
+
+| case | finding | what was run | status |
+|---|---|---|---|
+| 1 | The sizing loop may ship a ratioed cell at 0% window margin, with mismatch never gated. | signoff sim, th8m2_mismatch, 100 mismatch samples at tt_025C_1v80 and ss_100C_1v60 on the extracted vardo12_th8m2_1. At the seed sizing some samples misjudge a one-hot word at tt_025C_1v80 and a two-hot word at ss_100C_1v60. | held; row th8m2_decision_mm in signoff/core.toml (pending, issue 3); the loop's rule in the plan:study:sizing row |
+| 2 | Liberty delays of the ratioed cells miss their slowest transition when several inputs switch. | signoff sim, th8m2_deep_rise and th8m2_arcs at both corners: the 7-to-1 rise of Y is later than every single-input rise arc. | held; vardo char is not built: its rule in the plan:study:char row |
+| 3 | The fault study leaves out the bias cell, whose faults hit both checker outputs. | Nothing: vardo12_bias_1 and the fault study are not built. | not built yet: the rule in the plan:study:faults row |
