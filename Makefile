@@ -83,10 +83,15 @@ signoff-core: all
 	esac
 
 # Runs every step even after one fails, prints the pending list, and fails if any step failed.
+# Each step prints "check-step NAME SECONDS" for docs/ci.md.
 check:
 	@rc=0; \
-	$(MAKE) --no-print-directory test || { rc=1; echo "check: unit tests failed"; }; \
-	$(MAKE) --no-print-directory signoff-core || { rc=1; echo "check: make all or signoff-core failed"; }; \
+	t=$$(date +%s); $(MAKE) --no-print-directory test || { rc=1; echo "check: unit tests failed"; }; \
+	echo "check-step test $$(( $$(date +%s) - t ))"; \
+	t=$$(date +%s); $(MAKE) --no-print-directory all || { rc=1; echo "check: make all failed"; }; \
+	echo "check-step all $$(( $$(date +%s) - t ))"; \
+	t=$$(date +%s); $(MAKE) --no-print-directory signoff-core || { rc=1; echo "check: signoff-core failed"; }; \
+	echo "check-step signoff-core $$(( $$(date +%s) - t ))"; \
 	echo; echo "== signoff/pending =="; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi; \
 	exit $$rc
