@@ -43,9 +43,9 @@ static_assert(t::tap_diff_w >= r::licon_1_size, "tap diffusion narrower than its
 constexpr Coord kTapH = r::licon_1_size + 2 * r::licon_7_tap_encl_dir;
 static_assert(t::tap_diff_w * kTapH >= r::nsd_psd_10b_tap_area, "nsd.10b, psd.10b");
 
-// Implants keep half of nsd.2/psd.2 from the top and bottom edges, so that rows that share
-// a rail keep nsd.2/psd.2 between them whatever cells meet there.
-constexpr Coord kSdmEdge = r::nsd_2_psd_2_spacing / 2;
+// Implants keep half of nsd.2/psd.2 from the top and bottom edges (tmpl::implant_to_rail, as in
+// every row cell), so that rows that share a rail keep nsd.2/psd.2 between them.
+constexpr Coord kSdmEdge = t::implant_to_rail;
 
 // Contact centres: the site centre in x; in y as near each rail as the implant that Magic
 // grows around the tap (nsd.5a, psd.5a) allows inside kSdmEdge.
