@@ -1,7 +1,7 @@
 // Tests of `vardo layout` (cellgen::layout_cell; architecture section 5; design-review R8, R9).
 // Drives: layout_cell(TMP, "vardo12_th8m2_1", VARDO_ROOT/.venv/bin/z3, true) on a temporary root
 // that holds a copy of cells/vardo12_th8m2_1, with the cell's schematic or one of
-// tests/cases/layout/th8m2_*.spice in its place. Each run solves with z3 (about 2 minutes).
+// tests/cases/layout/th8m2_*.spice in its place. Each run solves with z3 (under a minute here).
 // Holds: the cell gets a width in sites and z3 answers unsat at one site less; the realiser's
 // check lists no violation; two runs write the same .mag byte for byte; a schematic with A0/A5
 // and A2/A7 swapped on the devices gets the same width; each pin label lies on a track crossing
@@ -144,7 +144,7 @@ bool has(const std::string& text, const std::string& part) { return text.find(pa
 }  // namespace
 
 // One test case for the two runs that the width, proof, identity and pin checks share: each run
-// of th8m2 takes minutes of z3.
+// of th8m2 takes up to a minute of z3.
 TEST_CASE("layout: th8m2 width, proof at one site less, no violations, same .mag twice, pins on crossings", "[z3]") {
   TmpRoot t;
   const auto r = run(t);
