@@ -1,9 +1,3 @@
-# vardo12 build, from the project's root.
-# Build order: venv (z3) -> cmake (vardo) -> build/mag/CELL.mag -> build/gds/CELL.gds, build/lef/CELL.lef
-#              -> test (ctest) -> signoff-core -> check.
-# Each cell is a pattern rule on real files, so `make -j` runs cells side by side.
-
-# Cells of the library, in build order.
 CELLS ?= vardo12_tap_1 vardo12_th8m2_1
 
 NPROC := $(shell nproc)
@@ -11,42 +5,66 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 Z3_SOLVER_VERSION := 5.4.0.0
+DEBIAN_PACKAGES := cmake g++ libboost-dev libtomlplusplus-dev nlohmann-json3-dev libcli11-dev libcatch2-dev python3-venv
 
 CMAKE_BUILD := build/cmake
 VARDO := $(CMAKE_BUILD)/bin/vardo
 Z3 := .venv/bin/z3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Netlist -> SMT-LIB2 -> z3 -> build/mag/CELL.mag (CELL is $*).
 VARDO_LAYOUT = $(VARDO) layout $*
-# build/mag/CELL.mag -> build/gds/CELL.gds and build/lef/CELL.lef (CELL is $*); Magic's output goes to build/log/.
 MAGIC_VIEWS = CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tech/magic/views.tcl < /dev/null > build/log/views_$*.txt 2>&1
 
 CTEST = ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j$(NPROC)
-# Sign-off: the last line of a run must be SIGNOFF PASS or SIGNOFF OPEN.
 SIGNOFF_CORE = signoff run signoff/vardo12.toml -D stage=core
+
+# Solver ladder
+LADDER_CELLS := ladder_inv ladder_nand2 ladder_th4m2 ladder_aoi22 vardo12_th8m2_1 ladder_agg8 ladder_dfrtp ladder_tfrtp
+LADDER_DIR := build/ladder
+LADDER_JOBS ?= $(NPROC)
+ladder_source = $(if $(filter ladder_%,$1),tests/cases/layout/ladder/$(1:ladder_%=%).spice,cells/$1/$1.spice)
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-# The .mag files are named targets, so make neither deletes them nor skips a missing one.
+# Named targets, so make neither deletes a .mag nor skips a missing one
 MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
 VIEWS := $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef)
 
-.PHONY: all venv cmake views test signoff-core check clean
+.PHONY: all deps venv cmake views test signoff-core check solver clean
 
 all: venv cmake views
 
+# DEBIAN PACKAGES
+deps:
+	@command -v dpkg-query > /dev/null || { echo "deps: dpkg-query not found; vardo12 is built on Debian"; exit 1; }
+	@missing=""; \
+	for package in $(DEBIAN_PACKAGES); do \
+	  dpkg-query -W -f='$${Status}\n' $$package 2> /dev/null | grep -x 'install ok installed' > /dev/null || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  if [ "$$(id -u)" -ne 0 ]; then \
+	    echo "deps: Debian packages missing:$$missing"; \
+	    echo "deps: run as root: apt-get update && apt-get install -y$$missing"; \
+	    exit 1; \
+	  fi; \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get update; \
+	  apt-get install -y $$missing; \
+	fi
+
+# PYTHON AND Z3
 venv: $(Z3)
 
-$(Z3):
+$(Z3): | deps
 	$(PYTHON) -m venv .venv
 	.venv/bin/pip install z3-solver==$(Z3_SOLVER_VERSION)
 	test -x $(Z3)
 
-$(CMAKE_BUILD)/CMakeCache.txt:
+# VARDO
+$(CMAKE_BUILD)/CMakeCache.txt: | deps
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 
 # cmake --build relinks bin/vardo only when a source changed, so its time stamp drives the cells.
@@ -56,6 +74,7 @@ cmake: $(CMAKE_BUILD)/CMakeCache.txt
 $(VARDO): cmake
 	@test -x $@ || { echo "$@ was not built: src/cli/vardo.cpp is missing"; exit 1; }
 
+# CELL VIEWS
 build/mag/%.mag: $(VARDO) $(Z3) $$(wildcard cells/$$*/*)
 	@mkdir -p build/mag build/smt
 	$(VARDO_LAYOUT)
@@ -69,10 +88,12 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag tech/magic/views.tcl
 
 views: $(MAGS) $(VIEWS)
 
+# TESTS AND SIGN-OFF
 test: venv cmake
 	$(CTEST)
+	tech/test_solver_table.sh
 
-# signoff exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR; any last line other than PASS or OPEN fails too.
+# signoff exits 0 on SIGNOFF OPEN and PARTIAL too, so the last line is read as well.
 signoff-core: all
 	@mkdir -p build/log
 	$(SIGNOFF_CORE) | tee build/log/signoff_core.txt
@@ -82,8 +103,7 @@ signoff-core: all
 	  *) echo "signoff-core: last line is '$$last'"; exit 1 ;; \
 	esac
 
-# Runs every step even after one fails, prints the pending list, and fails if any step failed.
-# Each step prints "check-step NAME SECONDS" for docs/ci.md.
+# Every step runs even after one fails. "check-step NAME SECONDS" lines feed docs/ci.md.
 check:
 	@rc=0; \
 	t=$$(date +%s); $(MAKE) --no-print-directory test || { rc=1; echo "check: unit tests failed"; }; \
@@ -96,5 +116,25 @@ check:
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi; \
 	exit $$rc
 
+# SOLVER LADDER
+# A cell's run never stops make. Its exit code ends the log, and the table turns it into a failed row.
+$(LADDER_DIR)/log/%.txt: $$(call ladder_source,$$*) $(VARDO) $(Z3)
+	@mkdir -p $(LADDER_DIR)/cells/$* $(@D)
+	@cp $< $(LADDER_DIR)/cells/$*/$*.spice
+	@rc=0; $(VARDO) layout $* --root $(LADDER_DIR) > $@.run 2>&1 || rc=$$?; \
+	echo "exit $$rc" >> $@.run; mv $@.run $@; cat $@
+
+# Every run starts from an empty build/ladder, so the table never reads an old result.
+solver:
+	@rm -rf $(LADDER_DIR)
+	@mkdir -p $(LADDER_DIR)
+	@rc=0; start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j$(LADDER_JOBS) $(foreach c,$(LADDER_CELLS),$(LADDER_DIR)/log/$(c).txt) || rc=1; \
+	tech/solver_table.sh $(LADDER_DIR) $$(( $$(date +%s) - start )) $(LADDER_CELLS) > $(LADDER_DIR)/solver.txt || rc=1; \
+	echo; cat $(LADDER_DIR)/solver.txt; \
+	exit $$rc
+
 clean:
 	rm -rf build
+
+-include flow/flow.mk

@@ -6,6 +6,7 @@
 * window 1.09 to 1.56 um of tt_025C_1v80 and ss_100C_1v60 found by the window pre-study;
 * inverters 0.42/0.15 nfet and pfet (n-dominant by mobility). The window study re-centres the load.
 * vardo symmetric A0 A1 A2 A3 A4 A5 A6 A7
+* vardo proof
 .subckt vardo12_th8m2_1 A0 A1 A2 A3 A4 A5 A6 A7 VGND VNB VPB VPWR Y
 XN0 F A0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XN1 F A1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15

@@ -1,7 +1,6 @@
-// vardo12 cell generator: schematic -> SMT-LIB2 model -> z3 -> solution -> shapes -> .mag
-// (architecture sections 3 and 5).
 #pragma once
 
+#include <array>
 #include <map>
 #include <set>
 #include <stdexcept>
@@ -37,6 +36,7 @@ struct Problem {
   std::vector<std::string> ports;                 // the schematic's port order (Magic port numbers)
   std::map<std::string, std::string> pins;        // signal port -> "input" or "output"
   std::vector<std::vector<int>> symmetric_runs;   // interchangeable fingers, in the order they are kept
+  bool proof_required = false;                    // "* vardo proof" in the schematic
   int net_id(const std::string& n) const;
   bool is_supply(const std::string& n) const { return n == "VGND" || n == "VPWR"; }
 };
@@ -55,25 +55,48 @@ struct Stack {
 };
 Stack contact_stack(char row, Coord w);
 
-// The model's answer, read back from z3's values.
+// Discrete placement: the gate column and flip of every finger, and for each junction j (between
+// columns j-1 and j) and row (0 n, 1 p) whether the diffusion is shared and, if so, left without a
+// contact. The x of every column follows in the model from these and the slot widths.
+struct Placement {
+  int columns = 0;
+  std::vector<int> column;
+  std::vector<bool> flip;
+  std::vector<std::array<bool, 2>> shared, uncontacted;  // columns + 1 junctions
+  bool operator==(const Placement& o) const;
+};
+
+// The model's answer: the placement and every other variable by name.
 struct Solution {
   int sites = 0;
-  std::map<std::string, long long> v;  // every model variable by name
+  Placement place;
+  std::map<std::string, long long> v;
   long long at(const std::string& name) const;
 };
 
+enum class Stage { placement, routing, whole };
+
 struct ModelOptions {
-  int sites = 0;            // the width bound: sites <= this
-  long long rlimit = 400000000;
+  int sites = 0;                  // width bound: sites <= this
+  Stage stage = Stage::whole;
+  const Placement* fixed = nullptr;  // routing: the placement routed
+  std::vector<Placement> refused;    // placement: placements whose routing failed
+  int span_bound = -1;               // placement: bound on the total net span in columns (search order)
+  long long rlimit = 200000000;
   int seed = 1;
 };
 
-// Writes the SMT-LIB2 model of the cell with width <= opts.sites. Every rule constraint carries a
-// comment naming its kit rule. The text is a pure function of (problem, opts).
+// Writes the SMT-LIB2 model. Every rule constraint carries a comment naming its kit rule. The text
+// is a pure function of (problem, opts).
 std::string build_model(const Problem& p, const ModelOptions& opts);
 
-// A lower bound on the width in sites implied by each row's least pitch sum: where the search
-// starts. It is not asserted in the model, so each unsat answer is z3's own.
+// The placement in a placement or whole answer.
+Placement read_placement(const Problem& p, const std::map<std::string, long long>& v);
+
+// The total column span of the signal nets that touch two or more fingers.
+int total_span(const Problem& p, const Placement& q);
+
+// A lower bound on the width in sites from each row's least slot sum; not asserted in the model.
 int lower_bound_sites(const Problem& p);
 
 // Draws the solution. Throws CellgenError on an inconsistent solution.
@@ -83,20 +106,29 @@ geom::Layout realise(const Problem& p, const Solution& s);
 // li1 and met1 areas). Returns one line per violation; empty when clean.
 std::vector<std::string> check_layout(const geom::Layout& l);
 
+struct LayoutOptions {
+  bool prove = true;                 // run the whole query at one site less
+  long long descent_rlimit = 0;      // 0: the model's own; else the rlimit of every query below the first width
+};
+
 struct LayoutResult {
-  int sites = 0;           // least width found
-  int proved_unsat_at = 0; // the width for which z3 answered unsat (sites - 1), 0 if not run
+  int sites = 0;
+  bool proved = false;     // the whole query at sites - 1 answered unsat
+  bool required = false;   // the schematic asks for the proof
+  int placements = 0;      // placements sent to routing
+  double z3_seconds = 0;
   std::vector<std::string> violations;
 };
 
-// The whole path for one cell: reads cells/NAME/NAME.spice under root and solves the model at
-// widths from lower_bound_sites() up, a counted number of widths, one z3 run each
-// (build/smt/NAME.wS.smt2); the first sat width is the least. It keeps build/smt/NAME.smt2 (the
-// model at the least width, whose model z3 printed) and build/smt/NAME.proof.smt2 (the same
-// model at one site less, answered unsat), then writes build/mag/NAME.mag and, if the realiser's
-// own check finds a violation, build/mag/NAME.violations. On any error nothing is left at
-// build/mag/NAME.mag.
+// The whole path for one cell: reads cells/NAME/NAME.spice under root, finds a first layout at a
+// generous width and descends one site at a time (staged: placement, then routing on it, a counted
+// number of placements a width). Where no layout is found, the whole query at that width decides:
+// unsat proves the width above least, sat continues the descent, unknown stops it (not proved; an
+// error where the proof is required). Keeps build/smt/NAME.smt2 (the query of the drawn layout)
+// and build/smt/NAME.proof.smt2, writes build/smt/NAME.result, build/mag/NAME.mag and, if the
+// realiser's own check finds a violation, build/mag/NAME.violations. On any error nothing is left
+// at build/mag/NAME.mag.
 LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path,
-                         bool prove);
+                         const LayoutOptions& opts);
 
 }  // namespace vardo::cellgen

@@ -1,4 +1,3 @@
-// vardo12 schematic reader: one .subckt of sky130_fd_pr MOS devices (cells/NAME/NAME.spice).
 #pragma once
 
 #include <stdexcept>
@@ -26,7 +25,8 @@ struct Subckt {
   std::string name;
   std::vector<std::string> ports;
   std::vector<Device> devices;
-  std::vector<std::vector<std::string>> symmetric;  // from "* vardo symmetric A B ..." lines
+  std::vector<std::vector<std::string>> symmetric;  // "* vardo symmetric A B ..."
+  bool proof = false;                               // "* vardo proof": least width must be proved
 };
 
 // The supply ports every vardo12 cell has, in the kit's names.

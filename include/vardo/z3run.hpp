@@ -1,8 +1,3 @@
-// z3 runner: runs .venv/bin/z3 on one SMT-LIB2 file and judges its answer.
-// A run passes only when z3 exits 0, prints no "(error" line and nothing on stderr, and answers
-// sat or unsat once for each (check-sat) in the file. Anything else throws Z3Error: an unknown
-// verdict, a missing answer, an unparsed line or a missing binary is never a pass (design-review R8).
-// Seeds, rlimit and the thread count are set in the model text; the runner passes no time-out.
 #pragma once
 
 #include <map>
@@ -17,6 +12,12 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// An unknown verdict: a limit ran out. The caller decides what undecided means; it is never a pass.
+class Z3Unknown : public Z3Error {
+public:
+    using Z3Error::Z3Error;
+};
+
 struct Z3Answer {
     std::vector<std::string> verdicts;  // "sat" or "unsat", one per (check-sat), in order
     std::string values;                 // the rest of stdout (get-value / get-model text)
@@ -27,7 +28,7 @@ struct Z3Answer {
 int count_check_sat(const std::string& smt2_text);
 
 // Judges one z3 run. Throws Z3Error on: exit_code != 0; any line containing "(error"; any verdict
-// "unknown"; an output line that is neither a verdict nor part of a parenthesised value block; an
+// "unknown" (as Z3Unknown); an output line that is neither a verdict nor part of a parenthesised value block; an
 // unterminated block; a count of verdicts other than expected_checks.
 Z3Answer judge_z3_output(const std::string& stdout_text, int exit_code, int expected_checks);
 

@@ -1,11 +1,13 @@
-// vardo12: one cell from schematic to .mag (architecture section 3, "vardo layout").
+#include <chrono>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <iostream>
 #include <sstream>
 
 #include "vardo/cellgen.hpp"
+#include "vardo/slots.hpp"
 #include "vardo/tap.hpp"
 #include "vardo/template.hpp"
 #include "vardo/z3run.hpp"
@@ -16,8 +18,11 @@ namespace vardo::cellgen {
 
 namespace {
 
-// The number of widths tried above the lower bound before the search gives up (a count, not a time).
-constexpr int kMaxWidthSteps = 12;
+// COUNTS
+constexpr int kPlacementsPerWidth = 6;  // placements sent to routing at one width
+constexpr int kFirstWidths = 4;         // generous widths tried for the first layout
+constexpr int kSpanSteps = 24;          // tightenings of the total net span
+constexpr long long kWholeRlimit = 4000000000;  // the whole query refutes every placement; z3's largest rlimit
 
 void write_text(const fs::path& path, const std::string& text) {
   fs::create_directories(path.parent_path());
@@ -27,23 +32,122 @@ void write_text(const fs::path& path, const std::string& text) {
   if (!out) throw CellgenError("cannot write " + path.string());
 }
 
-std::string solve(const Problem& p, int sites, const fs::path& file, const std::string& z3, smt::Z3Answer* answer) {
-  ModelOptions o;
-  o.sites = sites;
-  write_text(file, build_model(p, o));
-  *answer = smt::run_z3(z3, file.string(), true);
-  return answer->verdicts.at(0);
+enum class Verdict { sat, unsat, unknown };
+
+struct Run {
+  const Problem& p;
+  const std::string& z3;
+  fs::path dir;
+  std::string cell;
+  double seconds = 0;
+  int placements = 0;
+
+  Verdict solve(const ModelOptions& o, const fs::path& file, std::map<std::string, long long>* values) {
+    write_text(file, build_model(p, o));
+    const auto t0 = std::chrono::steady_clock::now();
+    try {
+      const auto ans = smt::run_z3(z3, file.string(), true);
+      seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      if (ans.verdicts.at(0) == "unsat") return Verdict::unsat;
+      *values = smt::parse_values(ans.values);
+      return Verdict::sat;
+    } catch (const smt::Z3Unknown&) {
+      seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+      return Verdict::unknown;
+    }
+  }
+
+  fs::path file(int w, const std::string& what) const { return dir / (cell + ".w" + std::to_string(w) + "." + what + ".smt2"); }
+
+  // Placement, then routing on it; a refused placement goes back to the placement query. The
+  // placement query first tightens the total net span, then loosens it one column a refusal.
+  Verdict staged(int w, long long rlimit, Solution* sol, fs::path* kept) {
+    ModelOptions po;
+    po.sites = w;
+    po.stage = Stage::placement;
+    if (rlimit) po.rlimit = rlimit;
+    std::map<std::string, long long> v;
+    Verdict pv = solve(po, file(w, "place"), &v);
+    if (pv != Verdict::sat) return pv;
+    Placement place = read_placement(p, v);
+    int span = total_span(p, place);
+    for (int i = 0; i < kSpanSteps; ++i) {
+      po.span_bound = span - 1;
+      if (solve(po, file(w, "span"), &v) != Verdict::sat) break;
+      place = read_placement(p, v);
+      span = total_span(p, place);
+    }
+    for (int attempt = 0; attempt < kPlacementsPerWidth; ++attempt) {
+      if (attempt > 0) {
+        po.span_bound = span + attempt;
+        pv = solve(po, file(w, "place" + std::to_string(attempt)), &v);
+        if (pv == Verdict::unsat) {
+          po.span_bound = -1;
+          pv = solve(po, file(w, "place" + std::to_string(attempt)), &v);
+        }
+        if (pv != Verdict::sat) return pv == Verdict::unsat ? Verdict::unknown : pv;
+        place = read_placement(p, v);
+      }
+      ModelOptions ro = po;
+      ro.stage = Stage::routing;
+      ro.fixed = &place;
+      ro.refused.clear();
+      ro.span_bound = -1;
+      ++placements;
+      const fs::path rf = file(w, "route" + std::to_string(attempt));
+      const Verdict rv = solve(ro, rf, &v);
+      if (rv == Verdict::unknown) return rv;
+      if (rv == Verdict::sat) {
+        sol->sites = w;
+        sol->place = place;
+        sol->v = v;
+        *kept = rf;
+        return Verdict::sat;
+      }
+      po.refused.push_back(place);
+    }
+    return Verdict::unknown;  // count spent: not found, never unsat
+  }
+
+  Verdict whole(int w, long long rlimit, Solution* sol, const fs::path& f) {
+    ModelOptions o;
+    o.sites = w;
+    o.stage = Stage::whole;
+    o.rlimit = rlimit ? rlimit : kWholeRlimit;
+    std::map<std::string, long long> v;
+    const Verdict r = solve(o, f, &v);
+    if (r == Verdict::sat) {
+      sol->sites = w;
+      sol->place = read_placement(p, v);
+      sol->v = v;
+    }
+    return r;
+  }
+};
+
+// The least whole number of sites that holds the drawn columns.
+int used_sites(const Problem& p, const Solution& s) {
+  Coord right = 0;
+  for (int k = 0; k < s.place.columns; ++k) {
+    Coord h = 0;
+    for (size_t f = 0; f < p.fingers.size(); ++f)
+      if (s.place.column[f] == k) h = std::max(h, p.fingers[f].l / 2);
+    right = std::max(right, s.at("x" + std::to_string(k)) + h + slots::side);
+  }
+  return static_cast<int>((right + tmpl::site_width - 1) / tmpl::site_width);
 }
 
 }  // namespace
 
-LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path, bool prove) {
+LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path,
+                         const LayoutOptions& opts) {
   const fs::path base(root);
   const fs::path mag = base / "build" / "mag" / (cell + ".mag");
   const fs::path viol = base / "build" / "mag" / (cell + ".violations");
+  const fs::path smt = base / "build" / "smt";
+  const fs::path result = smt / (cell + ".result");
   std::error_code ec;
-  fs::remove(mag, ec);
-  fs::remove(viol, ec);
+  for (const auto& f : {mag, viol, result}) fs::remove(f, ec);
   LayoutResult res;
   geom::Layout layout;
   try {
@@ -53,34 +157,57 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
       if (cell.rfind("vardo12_tap_", 0) != 0) throw CellgenError(cell + ": a schematic with no device is drawn only for tap cells");
       layout = geom::draw_tap(cell);
       res.sites = static_cast<int>(layout.bbox.x1 / tmpl::site_width);
+      res.proved = true;
     } else {
-      const Problem p = make_problem(sc);
-      const fs::path smt = base / "build" / "smt";
-      auto file = [&](int w) { return smt / (cell + ".w" + std::to_string(w) + ".smt2"); };
+      Problem p = make_problem(sc);
+      p.proof_required = sc.proof;
+      res.required = sc.proof;
+      Run run{p, z3_path, smt, cell};
+
+      // FIRST LAYOUT
       const int lb = lower_bound_sites(p);
-      int best = 0;
-      smt::Z3Answer ans, sat;
-      for (int s = lb; s < lb + kMaxWidthSteps && !best; ++s)
-        if (solve(p, s, file(s), z3_path, &ans) == "sat") {
-          best = s;
-          sat = ans;
-        }
-      if (!best)
-        throw CellgenError(cell + ": no layout within " + std::to_string(kMaxWidthSteps) + " widths from " +
-                           std::to_string(lb) + " sites");
-      res.sites = best;
-      fs::copy_file(file(best), smt / (cell + ".smt2"), fs::copy_options::overwrite_existing);
-      if (prove) {
-        // The run at one site less: already made by the search unless the least width is the bound.
-        if (best == lb && solve(p, best - 1, file(best - 1), z3_path, &ans) != "unsat")
-          throw CellgenError(cell + ": the run at " + std::to_string(best - 1) + " sites answered " + ans.verdicts.at(0));
-        fs::copy_file(file(best - 1), smt / (cell + ".proof.smt2"), fs::copy_options::overwrite_existing);
-        res.proved_unsat_at = best - 1;
+      Solution best;
+      fs::path kept;
+      const int step = (lb + 1) / 2 + 2;
+      int w = lb + step, tried = 0;
+      bool found = false;
+      for (int i = 0; i < kFirstWidths && !found; ++i, w += step) {
+        tried = w;
+        found = run.staged(w, 0, &best, &kept) == Verdict::sat;
       }
-      Solution sol;
-      sol.sites = best;
-      sol.v = smt::parse_values(sat.values);
-      layout = realise(p, sol);
+      if (!found)
+        throw CellgenError(cell + ": no layout found up to " + std::to_string(tried) + " sites (" +
+                           std::to_string(run.placements) + " placements routed)");
+      best.sites = used_sites(p, best);
+
+      // DESCENT
+      const long long rl = opts.descent_rlimit;
+      while (best.sites > 1) {
+        const int below = best.sites - 1;
+        Solution next;
+        fs::path f;
+        Verdict v = run.staged(below, rl, &next, &f);
+        if (v != Verdict::sat && opts.prove) {
+          f = run.file(below, "whole");
+          v = run.whole(below, rl, &next, f);
+          if (v == Verdict::unsat) {
+            fs::copy_file(f, smt / (cell + ".proof.smt2"), fs::copy_options::overwrite_existing);
+            res.proved = true;
+          }
+        }
+        if (v != Verdict::sat) break;
+        best = next;
+        best.sites = used_sites(p, best);
+        kept = f;
+      }
+      if (res.required && !res.proved)
+        throw CellgenError(cell + ": the least width is not proved: z3 answered unknown or ran out of placements at " +
+                           std::to_string(best.sites - 1) + " sites");
+      res.sites = best.sites;
+      res.placements = run.placements;
+      res.z3_seconds = run.seconds;
+      fs::copy_file(kept, smt / (cell + ".smt2"), fs::copy_options::overwrite_existing);
+      layout = realise(p, best);
     }
     res.violations = check_layout(layout);
     std::ostringstream text;
@@ -93,6 +220,10 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
       for (const auto& line : res.violations) v += line + "\n";
       write_text(viol, v);
     }
+    std::ostringstream r;
+    r << "sites " << res.sites << "\nproof " << (res.proved ? "proved" : "not-proved") << "\nz3_seconds " << std::fixed
+      << std::setprecision(1) << res.z3_seconds << "\nplacements " << res.placements << "\n";
+    write_text(result, r.str());
   } catch (...) {
     fs::remove(mag, ec);
     fs::remove(mag.string() + ".tmp", ec);

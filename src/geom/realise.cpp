@@ -1,18 +1,17 @@
-// vardo12 realiser: draws z3's solution in Magic's sky130A layers (architecture section 5).
-// The shapes follow the cell style stated at the head of src/smt/model.cpp; li1 and met1 boxes are
-// read back from the model's own box variables, so the drawing is the model's.
 #include <algorithm>
 #include <boost/polygon/polygon.hpp>
 #include <map>
 #include <set>
 
 #include "vardo/cellgen.hpp"
+#include "vardo/slots.hpp"
 #include "vardo/template.hpp"
 
 namespace vardo::cellgen {
 
 namespace R = vardo::rules;
 namespace T = vardo::tmpl;
+namespace SL = vardo::slots;
 namespace gtl = boost::polygon;
 using geom::Rect;
 
@@ -60,25 +59,65 @@ void settle(geom::Layout& L) {
   for (const auto& k : {"ndiffc", "pdiffc", "polycont", "viali", "scnfet", "scpfet", "nwell"}) put(k, get(k));
 }
 
+Coord yt(long long t) { return T::track_y(static_cast<int>(t)); }
+
 }  // namespace
 
 geom::Layout realise(const Problem& p, const Solution& s) {
   geom::Layout L;
   L.name = p.cell;
-  const int N = static_cast<int>(p.fingers.size());
+  const auto& q = s.place;
+  const int N = static_cast<int>(p.fingers.size()), K = q.columns;
   const Coord W = s.sites * T::site_width, H = T::cell_height;
   L.bbox = {0, 0, W, H};
-  auto yt = [](long long t) { return T::track_y(static_cast<int>(t)); };
-  auto box = [&](const std::string& pre) {
-    return Rect{s.at(pre + "_x0"), s.at(pre + "_y0"), s.at(pre + "_x1"), s.at(pre + "_y1")};
-  };
-  auto has = [&](const std::string& k) { return s.v.count(k) > 0; };
+  if (static_cast<int>(q.column.size()) != N || static_cast<int>(q.flip.size()) != N)
+    throw CellgenError("placement does not match the problem");
+  auto val = [&](const std::string& k) { return s.at(k); };
+  auto key = [](const std::string& a, long long i, long long j) { return a + std::to_string(i) + "_" + std::to_string(j); };
   auto contact = [&](const std::string& layer, Coord x, Coord y) {
     const Coord h = R::licon_1_size / 2;
     L.add(layer, {x - h, y - h, x + h, y + h});
   };
 
-  // rails: met1 and li1, one mcon a site
+  // COLUMNS
+  std::vector<std::array<int, 2>> fin(K, {-1, -1});
+  for (int f = 0; f < N; ++f) {
+    const int r = p.fingers[f].row == 'n' ? 0 : 1;
+    if (q.column[f] < 0 || q.column[f] >= K || fin[q.column[f]][r] >= 0) throw CellgenError("placement: two fingers in one slot");
+    fin[q.column[f]][r] = f;
+  }
+  std::vector<Coord> x(K), h(K, 0), d(K + 1, 0);
+  std::vector<bool> en(K + 1, false);
+  for (int k = 0; k < K; ++k) {
+    x[k] = val("x" + std::to_string(k));
+    for (int r = 0; r < 2; ++r)
+      if (fin[k][r] >= 0) h[k] = std::max(h[k], p.fingers[fin[k][r]].l / 2);
+    if (h[k] == 0) throw CellgenError("placement: an empty column");
+  }
+  for (int j = 1; j < K; ++j) {
+    d[j] = val("d" + std::to_string(j));
+    en[j] = d[j] >= SL::gap_break;
+  }
+  std::vector<Coord> xl(K + 1), xr(K + 1), xline(3 * K + 2);
+  xr[0] = xl[0] = x[0] - h[0] - SL::contact_off;
+  for (int j = 1; j <= K; ++j) {
+    const Coord left = x[j - 1] + h[j - 1];
+    xl[j] = left + (j < K && d[j] == SL::gap_series ? SL::gap_series / 2 : SL::contact_off);
+    xr[j] = j < K && en[j] ? x[j] - h[j] - SL::contact_off : xl[j];
+  }
+  for (int j = 0; j <= K; ++j) {
+    xline[3 * j] = xl[j];
+    xline[3 * j + 1] = xr[j];
+    if (j < K) xline[3 * j + 2] = x[j];
+  }
+  auto side_net = [&](int f, bool right) {
+    const auto& g = p.fingers[f];
+    return (right != q.flip[f]) ? g.d : g.s;
+  };
+  auto shared = [&](int j, int r) { return j > 0 && j < K && j < static_cast<int>(q.shared.size()) && q.shared[j][r]; };
+  auto unc = [&](int j, int r) { return j > 0 && j < K && j < static_cast<int>(q.uncontacted.size()) && q.uncontacted[j][r]; };
+
+  // RAILS, WELLS, IMPLANTS
   const Coord rw = T::rail_width / 2, lw = T::rail_li_width / 2;
   L.add("metal1", {0, -rw, W, rw});
   L.add("metal1", {0, H - rw, W, H + rw});
@@ -88,153 +127,144 @@ geom::Layout realise(const Problem& p, const Solution& s) {
     contact("viali", T::column_x(i), 0);
     contact("viali", T::column_x(i), H);
   }
-  // wells and implants: nwell and psdm above Y_WELL, nsdm below
   L.add("nwell", {-T::nwell_overhang, T::Y_WELL, W + T::nwell_overhang, H + T::nwell_overhang});
   L.hint("NSDM", {0, T::implant_to_rail, W, T::Y_WELL});
   L.hint("PSDM", {0, T::Y_WELL, W, H - T::implant_to_rail});
 
-  // fingers
-  struct F {
-    Coord x, half, xp, yp;
-    bool fl, has_c;
-    int pos;
-    std::string left, right;
-    Stack st;
+  // DIFFUSION AND CONTACTS
+  struct Cont {
+    int line, row, count;
+    std::string net;
   };
-  std::vector<F> f(N);
-  for (int i = 0; i < N; ++i) {
-    const auto& q = p.fingers[i];
-    const std::string is = std::to_string(i);
-    F& a = f[i];
-    a.x = s.at("x" + is);
-    a.half = q.l / 2;
-    a.fl = s.at("fl" + is) != 0;
-    a.pos = static_cast<int>(s.at("pos" + is));
-    a.left = a.fl ? q.d : q.s;
-    a.right = a.fl ? q.s : q.d;
-    a.st = contact_stack(q.row, q.w);
-    a.xp = a.x + (a.half + R::licon_11_to_gate + R::licon_1_size / 2) * s.at("jog" + is);
-    a.yp = yt(s.at("lv" + is));
-    a.has_c = true;
-  }
-  std::map<int, int> partner;  // ps pairs, both ways
-  for (int a = 0; a < N; ++a)
-    for (int b = 0; b < N; ++b) {
-      const std::string k = "ps" + std::to_string(a) + "_" + std::to_string(b);
-      if (has(k) && s.at(k)) {
-        partner[a] = b;
-        partner[b] = a;
-        f[b].has_c = false;
-      }
-    }
-  const Coord coff = R::licon_11_to_gate + R::licon_1_size / 2;
-  const Coord dend = R::licon_11_to_gate + R::licon_1_size + R::licon_5a_diff_encl;
-  for (char row : {'n', 'p'}) {
-    std::vector<int> ids;
-    for (int i = 0; i < N; ++i)
-      if (p.fingers[i].row == row) ids.push_back(i);
-    std::sort(ids.begin(), ids.end(), [&](int a, int b) { return f[a].pos < f[b].pos; });
-    const std::string dl = row == 'n' ? "ndiff" : "pdiff", dc = row == 'n' ? "ndiffc" : "pdiffc",
-                      gl = row == 'n' ? "scnfet" : "scpfet";
-    size_t k = 0;
-    while (k < ids.size()) {
-      size_t e = k;
-      while (e + 1 < ids.size()) {
-        const std::string sh = "sh" + std::to_string(ids[e]) + "_" + std::to_string(ids[e + 1]);
-        if (!(has(sh) && s.at(sh))) break;
-        ++e;
-      }
-      const auto& first = f[ids[k]];
-      const auto& last = f[ids[e]];
-      L.add(dl, {first.x - first.half - dend, first.st.dlo, last.x + last.half + dend, last.st.dhi});
-      for (size_t m = k; m <= e; ++m) {
-        const auto& a = f[ids[m]];
-        L.add(gl, {a.x - a.half, a.st.dlo, a.x + a.half, a.st.dhi});
-        for (int side = 0; side < 2; ++side) {
-          const Coord xc = a.x + (side ? 1 : -1) * (a.half + coff);
-          for (int c = 0; c < a.st.count; ++c) {
-            const Coord yc = row == 'n' ? T::track_y(1 + c) : T::track_y(10 - c);
-            contact(dc, xc, yc);
-          }
-        }
-      }
-      k = e + 1;
+  std::vector<Cont> conts;
+  for (int r = 0; r < 2; ++r) {
+    const std::string dl = r == 0 ? "ndiff" : "pdiff", dc = r == 0 ? "ndiffc" : "pdiffc", gl = r == 0 ? "scnfet" : "scpfet";
+    for (int k = 0; k < K; ++k) {
+      const int f = fin[k][r];
+      if (f < 0) continue;
+      const Stack st = contact_stack(p.fingers[f].row, p.fingers[f].w);
+      const Coord edge = R::licon_1_size / 2 + R::licon_5a_diff_encl;
+      const Coord x0 = shared(k, r) ? x[k - 1] : xr[k] - edge;
+      const Coord x1 = shared(k + 1, r) ? x[k + 1] : xl[k + 1] + edge;
+      L.add(dl, {x0, st.dlo, x1, st.dhi});
+      const Coord half = p.fingers[f].l / 2;
+      L.add(gl, {x[k] - half, st.dlo, x[k] + half, st.dhi});
+      if (!shared(k, r)) conts.push_back({3 * k + 1, r, st.count, side_net(f, false)});
+      if (!unc(k + 1, r)) conts.push_back({3 * (k + 1), r, st.count, side_net(f, true)});
     }
   }
-  // poly: gate lines, pads with their jogs, poly contacts
-  const Coord ppx = R::licon_1_size / 2 + R::licon_8_poly_encl, ppy = R::licon_1_size / 2 + R::licon_8a_poly_encl_dir;
-  for (int i = 0; i < N; ++i) {
-    const auto& q = p.fingers[i];
-    const auto& a = f[i];
-    Coord y0, y1;
-    if (q.row == 'n') {
-      y0 = a.st.dlo - R::poly_8_endcap;
-      y1 = partner.count(i) ? f[partner[i]].st.dlo : a.yp + ppy;
-    } else {
-      y1 = a.st.dhi + R::poly_8_endcap;
-      y0 = partner.count(i) ? a.st.dlo : a.yp - ppy;
-    }
-    L.add("poly", {a.x - a.half, y0, a.x + a.half, y1});
-    if (a.has_c) {
-      L.add("poly", {std::min(a.x - a.half, a.xp - ppx), a.yp - ppy, std::max(a.x + a.half, a.xp + ppx), a.yp + ppy});
-      contact("polycont", a.xp, a.yp);
-    }
-  }
-  // li1, met1 and mcons from the model's boxes
-  const std::set<std::string> supplies = {"VGND", "VPWR"};
-  for (int i = 0; i < N; ++i) {
-    const std::string is = std::to_string(i);
-    const auto& a = f[i];
-    const auto& q = p.fingers[i];
-    for (int k = 0; k < 2; ++k) {
-      const std::string pre = is + "_" + std::to_string(k);
-      L.add("locali", box("lc" + pre));
-      const std::string n = k ? a.right : a.left;
-      if (!supplies.count(n)) {
-        L.add("metal1", box("mc" + pre));
-        contact("viali", a.x + (k ? 1 : -1) * (a.half + coff), yt(s.at("vt" + pre)));
-      }
-    }
-    if (!a.has_c) continue;
-    L.add("locali", box("lp" + is));
-    if (supplies.count(q.g)) {
-      if (s.at("gs" + is)) {
-        L.add("locali", box("lg" + is));
-      } else {
-        L.add("metal1", box("mg" + is));
-        contact("viali", a.xp, a.yp);
-      }
-    } else if (has("vg" + is)) {
-      L.add("locali", box("lg" + is));
-      L.add("metal1", box("mg" + is));
-      contact("viali", a.xp, yt(s.at("vg" + is)));
+  for (const auto& c : conts)
+    for (int i = 0; i < c.count; ++i) contact(c.row == 0 ? "ndiffc" : "pdiffc", xline[c.line], yt(c.row == 0 ? 1 + i : 10 - i));
+
+  // POLY
+  const int nets = static_cast<int>(p.nets.size());
+  for (int k = 0; k < K; ++k) {
+    const int fn = fin[k][0], fp = fin[k][1];
+    const bool sp = fn >= 0 && fp >= 0 && p.fingers[fn].g == p.fingers[fp].g;
+    const long long ptn = val(key("pt", 0, k)), ptp = val(key("pt", 1, k));
+    for (int r = 0; r < 2; ++r) {
+      const int f = fin[k][r];
+      if (f < 0) continue;
+      const auto& g = p.fingers[f];
+      const Stack st = contact_stack(g.row, g.w);
+      const long long t = (r == 0 || sp) ? ptn : ptp;
+      const Coord half = g.l / 2;
+      if (r == 0) L.add("poly", {x[k] - half, st.dlo - R::poly_8_endcap, x[k] + half, yt(t) + SL::pad_poly_y});
+      else L.add("poly", {x[k] - half, yt(t) - SL::pad_poly_y, x[k] + half, st.dhi + R::poly_8_endcap});
+      if (r == 1 && sp) continue;
+      const long long jog = val(key("jg", r, k));
+      const Coord xp = jog < 0 ? xr[k] : jog > 0 ? xl[k + 1] : x[k];
+      const Coord wide = std::max(SL::pad_poly_x, half);
+      L.add("poly", {std::min(x[k] - wide, xp - SL::pad_poly_x), yt(t) - SL::pad_poly_y,
+                     std::max(x[k] + wide, xp + SL::pad_poly_x), yt(t) + SL::pad_poly_y});
+      contact("polycont", xp, yt(t));
+      L.add("locali", {xp - SL::pad_li_x, yt(t) - SL::li_half, xp + SL::pad_li_x, yt(t) + SL::li_half});
     }
   }
-  for (const auto& n : p.nets)
-    if (has("t_" + n)) {
-      const Coord y = yt(s.at("t_" + n));
-      L.add("metal1", {s.at("lo_" + n), y - R::m1_1_width / 2, s.at("hi_" + n), y + R::m1_1_width / 2});
-    }
-  // pins and their labels; port numbers follow the schematic's port order
+
+  // LI1
+  const int lines = 3 * K + 2;
+  std::map<std::pair<int, int>, long long> node;  // drawn (line, track) -> net
+  for (int l = 0; l < lines; ++l)
+    for (int t = 1; t <= 10; ++t)
+      if (val(key("dr", l, t))) node[{l, t}] = val(key("nd", l, t));
+  auto net_at = [&](int l, int t) -> long long {
+    auto it = node.find({l, t});
+    return it == node.end() ? -1 : it->second;
+  };
+  // a close line's node of the same net just past a stack end: draw the stack's own node too
+  for (const auto& c : conts) {
+    const int t = c.row == 0 ? c.count + 1 : 10 - c.count;
+    const long long n = p.net_id(c.net);
+    if (t < 1 || t > 10 || net_at(c.line, t) >= 0) continue;
+    const int j = c.line / 3;
+    for (int l2 : {3 * (j - 1) + 2, 3 * j + 2})
+      if (l2 >= 0 && l2 < lines && net_at(l2, t) == n) node[{c.line, t}] = n;
+  }
+  for (const auto& [lt, n] : node) {
+    const auto [l, t] = lt;
+    const Coord xc = xline[l], yc = yt(t);
+    L.add("locali", {xc - SL::li_half, yc - SL::li_half, xc + SL::li_half, yc + SL::li_half});
+    if (t < 10 && net_at(l, t + 1) == n) L.add("locali", {xc - SL::li_half, yc, xc + SL::li_half, yt(t + 1)});
+    if (l + 1 < lines && net_at(l + 1, t) == n && xline[l + 1] != xc)
+      L.add("locali", {xc, yc - SL::li_half, xline[l + 1], yc + SL::li_half});
+  }
+  for (const auto& c : conts) {
+    const Coord xc = xline[c.line];
+    const Coord y0 = c.row == 0 ? yt(1) - SL::stack_li_end : yt(11 - c.count) - SL::stack_li_end;
+    const Coord y1 = c.row == 0 ? yt(c.count) + SL::stack_li_end : yt(10) + SL::stack_li_end;
+    L.add("locali", {xc - SL::li_half, y0, xc + SL::li_half, y1});
+    if (c.net == "VGND") L.add("locali", {xc - SL::li_half, 0, xc + SL::li_half, y1});
+    if (c.net == "VPWR") L.add("locali", {xc - SL::li_half, y0, xc + SL::li_half, H});
+  }
+  // supply gate drops to the rail
+  for (int k = 0; k < K; ++k)
+    for (int r = 0; r < 2; ++r)
+      for (const bool low : {true, false}) {
+        const std::string dl = key(low ? "dg" : "dp", r, k);
+        if (!s.v.count(dl)) continue;
+        const int f = fin[k][r];
+        if (f < 0 || p.fingers[f].g != (low ? "VGND" : "VPWR")) continue;
+        if (r == 1 && fin[k][0] >= 0 && p.fingers[fin[k][0]].g == p.fingers[f].g) continue;
+        const Coord xc = xline[val(dl)];
+        if (low) L.add("locali", {xc - SL::li_half, 0, xc + SL::li_half, yt(1)});
+        else L.add("locali", {xc - SL::li_half, yt(10), xc + SL::li_half, H});
+      }
+
+  // MET1 TRUNKS
+  for (int n = 0; n < nets; ++n) {
+    const std::string um = "um" + std::to_string(n);
+    if (!s.v.count(um) || !val(um)) continue;
+    const long long t = val("mt" + std::to_string(n)), lo = val("ml" + std::to_string(n)), hi = val("mh" + std::to_string(n));
+    Coord a = 0, b = 0;
+    bool any = false;
+    std::set<int> done;
+    for (const auto& c : conts)
+      if (p.net_id(c.net) == n && c.line >= lo && c.line <= hi && net_at(c.line, static_cast<int>(t)) == n &&
+          !done.count(c.line)) {
+        done.insert(c.line);
+        const Coord xc = xline[c.line];
+        contact("viali", xc, yt(t));
+        L.add("metal1", {xc - SL::m1_pad_x, yt(t) - SL::m1_pad_y, xc + SL::m1_pad_x, yt(t) + SL::m1_pad_y});
+        a = any ? std::min(a, xc) : xc;
+        b = any ? std::max(b, xc) : xc;
+        any = true;
+      }
+    if (!any || a == b) throw CellgenError("met1 trunk of " + p.nets[n] + " joins fewer than two contacts");
+    L.add("metal1", {a, yt(t) - SL::m1_wire_half, b, yt(t) + SL::m1_wire_half});
+  }
+
+  // PINS
   std::map<std::string, int> order;
   for (size_t k = 0; k < p.ports.size(); ++k) order[p.ports[k]] = static_cast<int>(k) + 1;
   for (const auto& n : {"VGND", "VNB", "VPB", "VPWR"})
     if (!order.count(n)) throw CellgenError(std::string("the schematic has no port ") + n);
   for (const auto& [n, dir] : p.pins) {
-    Rect r;
-    if (has("ls_" + n + "_x0")) {
-      r = box("ls_" + n);
-      L.add("locali", r);
-    } else {
-      int i = -1;
-      for (int k = 0; k < N && i < 0; ++k)
-        if (p.fingers[k].g == n && f[k].has_c && has("ip_" + n)) i = k;
-      if (i < 0) throw CellgenError("pin " + n + " has no pad");
-      r = box("lp" + std::to_string(i));
-    }
-    const Coord xs = T::column_x(static_cast<int>(s.at("ip_" + n)));
-    const Coord yc = (r.y0 + r.y1) / 2, h = R::li_1_width / 2;
-    L.label({"locali", {xs - h, yc - h, xs + h, yc + h}, n, order[n], dir, "signal", false});
+    const Coord xs = T::column_x(static_cast<int>(val("ip_" + n)));
+    const Coord yc = yt(val("ap_" + n)), hw = SL::li_half;
+    if (s.v.count("cvl_" + n) && val("cvl_" + n)) L.add("locali", {xs - hw, yc - hw, xline[0], yc + hw});
+    if (s.v.count("cvr_" + n) && val("cvr_" + n)) L.add("locali", {xline[3 * K + 1], yc - hw, xs + hw, yc + hw});
+    L.label({"locali", {xs - hw, yc - hw, xs + hw, yc + hw}, n, order[n], dir, "signal", false});
   }
   L.label({"metal1", {0, -rw, W, rw}, "VGND", order["VGND"], "bidirectional", "ground", true});
   L.label({"metal1", {0, H - rw, W, H + rw}, "VPWR", order["VPWR"], "bidirectional", "power", true});

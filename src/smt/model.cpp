@@ -1,50 +1,796 @@
-// vardo12 SMT model builder (architecture section 5). Writes SMT-LIB2 text; z3 solves it.
-//
-// Cell style the model describes, and the realiser draws (src/geom/realise.cpp):
-// - Two device rows: nfets with diffusion bottom at tmpl::y_ndiff_bottom, pfets with diffusion top at
-//   tmpl::y_pdiff_top. Each finger has a position in its row, a flip (source left or right) and the
-//   x of its gate centre. Neighbours on a row share a contacted diffusion where they touch the same
-//   net and have the same W; else a diffusion break.
-// - Each gate has one poly contact in the middle band, on a track, at its own x or jogged by one
-//   contacted half-pitch; an nfet and a pfet with the same gate net may share one poly line.
-// - Each signal net with two or more terminals has one met1 trunk on a horizontal track (1..10).
-//   A terminal reaches it by li1 (a vertical run at its x) up to a via track, then an mcon and a
-//   met1 drop along its x to the trunk. Supply contacts run li1 into the rail; a gate tied to a
-//   supply reaches its rail by a li1 column or a met1 strap.
-// - Pins on li1 cover a track crossing: an input's poly-contact pad widens to a site centre; an
-//   output takes a li1 stub from one of its contacts to a site centre.
-// Every spacing the realiser relies on is a constraint below, with its kit rule in a comment.
 #include <algorithm>
 #include <functional>
 #include <sstream>
 
 #include "vardo/cellgen.hpp"
+#include "vardo/slots.hpp"
 #include "vardo/template.hpp"
 
 namespace vardo::cellgen {
 
 namespace R = vardo::rules;
 namespace T = vardo::tmpl;
+namespace SL = vardo::slots;
 
 namespace {
 
-std::string S(long long v) {
-  if (v < 0) return "(- " + std::to_string(-v) + ")";
-  return std::to_string(v);
-}
-std::string add(const std::string& a, long long k) {
-  if (k == 0) return a;
-  return k > 0 ? "(+ " + a + " " + S(k) + ")" : "(- " + a + " " + S(-k) + ")";
-}
-std::string mn(const std::string& a, const std::string& b) { return "(ite (<= " + a + " " + b + ") " + a + " " + b + ")"; }
-std::string mx(const std::string& a, const std::string& b) { return "(ite (>= " + a + " " + b + ") " + a + " " + b + ")"; }
-std::string ytrack(const std::string& t) { return "(+ " + S(T::track_y(0)) + " (* " + S(T::track_pitch) + " " + t + "))"; }
+// EXPRESSIONS
+// SMT text with constant folding, so that a fixed placement leaves only routing choices.
+const std::string kT = "true", kF = "false";
 
-struct Box {  // a shape whose edges are SMT expressions (declared as variables)
-  std::string net;    // SMT integer expression of its net id
-  std::string guard;  // SMT boolean: the shape exists
-  std::string x0, x1, y0, y1;
-  std::string tag;    // group key: shapes of one group are never compared
+std::string S(long long v) { return v < 0 ? "(- " + std::to_string(-v) + ")" : std::to_string(v); }
+std::string B(bool b) { return b ? kT : kF; }
+
+bool is_int(const std::string& e, long long* v) {
+  if (e.empty()) return false;
+  if (e.rfind("(- ", 0) == 0 && e.back() == ')') {
+    const std::string in = e.substr(3, e.size() - 4);
+    if (in.empty() || in.find_first_not_of("0123456789") != std::string::npos) return false;
+    *v = -std::stoll(in);
+    return true;
+  }
+  if (e.find_first_not_of("0123456789") != std::string::npos) return false;
+  *v = std::stoll(e);
+  return true;
+}
+
+std::string And(const std::vector<std::string>& xs) {
+  std::vector<std::string> k;
+  for (const auto& x : xs) {
+    if (x == kF) return kF;
+    if (x != kT) k.push_back(x);
+  }
+  if (k.empty()) return kT;
+  if (k.size() == 1) return k[0];
+  std::string s = "(and";
+  for (const auto& x : k) s += " " + x;
+  return s + ")";
+}
+std::string Or(const std::vector<std::string>& xs) {
+  std::vector<std::string> k;
+  for (const auto& x : xs) {
+    if (x == kT) return kT;
+    if (x != kF) k.push_back(x);
+  }
+  if (k.empty()) return kF;
+  if (k.size() == 1) return k[0];
+  std::string s = "(or";
+  for (const auto& x : k) s += " " + x;
+  return s + ")";
+}
+std::string Not(const std::string& x) {
+  if (x == kT) return kF;
+  if (x == kF) return kT;
+  return "(not " + x + ")";
+}
+std::string Imp(const std::string& a, const std::string& b) {
+  if (a == kF || b == kT) return kT;
+  if (a == kT) return b;
+  if (b == kF) return Not(a);
+  return "(=> " + a + " " + b + ")";
+}
+std::string Ite(const std::string& c, const std::string& a, const std::string& b) {
+  if (c == kT || a == b) return a;
+  if (c == kF) return b;
+  return "(ite " + c + " " + a + " " + b + ")";
+}
+std::string Cmp(const char* op, const std::string& a, const std::string& b) {
+  long long x, y;
+  if (is_int(a, &x) && is_int(b, &y)) {
+    const std::string o = op;
+    if (o == "=") return B(x == y);
+    if (o == "<=") return B(x <= y);
+    if (o == "<") return B(x < y);
+    if (o == ">=") return B(x >= y);
+    return B(x > y);
+  }
+  if (a == b) {
+    const std::string o = op;
+    return B(o == "=" || o == "<=" || o == ">=");
+  }
+  return std::string("(") + op + " " + a + " " + b + ")";
+}
+std::string Eq(const std::string& a, const std::string& b) { return Cmp("=", a, b); }
+std::string Le(const std::string& a, const std::string& b) { return Cmp("<=", a, b); }
+std::string Lt(const std::string& a, const std::string& b) { return Cmp("<", a, b); }
+std::string Add(const std::vector<std::string>& xs) {
+  long long c = 0;
+  std::vector<std::string> k;
+  for (const auto& x : xs) {
+    long long v;
+    if (is_int(x, &v)) c += v;
+    else k.push_back(x);
+  }
+  if (c != 0 || k.empty()) k.push_back(S(c));
+  if (k.size() == 1) return k[0];
+  std::string s = "(+";
+  for (const auto& x : k) s += " " + x;
+  return s + ")";
+}
+std::string Neg(const std::string& a) {
+  long long v;
+  if (is_int(a, &v)) return S(-v);
+  return "(- " + a + ")";
+}
+std::string Max(const std::string& a, const std::string& b) { return Ite(Le(a, b), b, a); }
+
+// MODEL
+// Each net has at most one li1 trunk on a track and one met1 trunk on track 1 or 10; a terminal
+// reaches a trunk along its own line. li1 cannot cross li1, so this is what limits routing, not
+// the track count.
+struct Builder {
+  const Problem& p;
+  const ModelOptions& o;
+  std::ostringstream out;
+  bool fixed = false;
+  int N = 0, K = 0, L = 0;  // fingers, columns, lines
+  std::vector<std::vector<int>> rows;  // finger ids of each row
+  std::vector<Stack> st;
+  std::vector<bool> series_ok;  // per net
+  int gnd = 0, pwr = 0;
+
+  Builder(const Problem& prob, const ModelOptions& opts) : p(prob), o(opts) {}
+
+  void decl(const std::string& name, const char* sort) { out << "(declare-fun " << name << " () " << sort << ")\n"; }
+  void as(const std::string& e, const std::string& why = "") {
+    if (e == kT) return;
+    out << "(assert " << e << ")";
+    if (!why.empty()) out << " ; " << why;
+    out << "\n";
+  }
+  std::string def_int(const std::string& name, const std::string& e) {
+    long long v;
+    if (is_int(e, &v)) return e;
+    decl(name, "Int");
+    as("(= " + name + " " + e + ")");
+    return name;
+  }
+  std::string def_bool(const std::string& name, const std::string& e) {
+    if (e == kT || e == kF) return e;
+    decl(name, "Bool");
+    as("(= " + name + " " + e + ")");
+    return name;
+  }
+  static std::string id(const std::string& a, int i) { return a + std::to_string(i); }
+  static std::string id(const std::string& a, int i, int j) { return a + std::to_string(i) + "_" + std::to_string(j); }
+
+  // PLACEMENT
+  std::vector<std::vector<std::string>> at;   // at[f][k]
+  std::vector<std::string> fl;
+  std::vector<std::array<std::string, 2>> P;  // present
+  std::vector<std::string> used;
+  std::vector<std::array<std::string, 2>> LN, RN, GN, WD, CN, H;
+  std::vector<std::string> h;
+  std::vector<std::array<std::string, 2>> sh, un;  // per junction
+  std::vector<std::array<std::string, 2>> cL, cR, req;
+
+  int side_net(int f, bool right, bool flip) const {
+    const auto& q = p.fingers[f];
+    const bool d_side = right != flip;  // unflipped: source left, drain right
+    return p.net_id(d_side ? q.d : q.s);
+  }
+
+  // Row attribute of column k: the value of the finger there, -1 if none.
+  std::string attr(int r, int k, const std::string& name, const std::function<std::string(int)>& val) {
+    std::string e = "(- 1)";
+    for (auto it = rows[r].rbegin(); it != rows[r].rend(); ++it) e = Ite(at[*it][k], val(*it), e);
+    return def_int(name, e);
+  }
+
+  void placement() {
+    for (int f = 0; f < N; ++f) {
+      at.emplace_back();
+      if (fixed) {
+        for (int k = 0; k < K; ++k) at[f].push_back(B(o.fixed->column[f] == k));
+        fl.push_back(B(o.fixed->flip[f]));
+      } else {
+        decl(id("col", f), "Int");
+        decl(id("fl", f), "Bool");
+        as(And({Le("0", id("col", f)), Lt(id("col", f), S(K))}));
+        for (int k = 0; k < K; ++k) at[f].push_back("(= " + id("col", f) + " " + S(k) + ")");
+        fl.push_back(id("fl", f));
+      }
+    }
+    for (int r = 0; r < 2; ++r)
+      if (!fixed && rows[r].size() > 1) {
+        std::string d = "(distinct";
+        for (int f : rows[r]) d += " " + id("col", f);
+        as(d + ")", "one finger a row in a column");
+      }
+    if (!fixed)
+      for (const auto& run : p.symmetric_runs)
+        for (size_t k = 1; k < run.size(); ++k)
+          as("(< " + id("col", run[k - 1]) + " " + id("col", run[k]) + ")", "symmetry breaking: interchangeable inputs");
+
+    P.resize(K);
+    used.resize(K);
+    LN.resize(K);
+    RN.resize(K);
+    GN.resize(K);
+    WD.resize(K);
+    CN.resize(K);
+    H.resize(K);
+    h.resize(K);
+    for (int k = 0; k < K; ++k) {
+      for (int r = 0; r < 2; ++r) {
+        std::vector<std::string> any;
+        for (int f : rows[r]) any.push_back(at[f][k]);
+        P[k][r] = def_bool(id("pr", r, k), Or(any));
+        LN[k][r] = attr(r, k, id("ln", r, k), [&](int f) {
+          return Ite(fl[f], S(side_net(f, false, true)), S(side_net(f, false, false)));
+        });
+        RN[k][r] = attr(r, k, id("rn", r, k), [&](int f) {
+          return Ite(fl[f], S(side_net(f, true, true)), S(side_net(f, true, false)));
+        });
+        GN[k][r] = attr(r, k, id("gn", r, k), [&](int f) { return S(p.net_id(p.fingers[f].g)); });
+        WD[k][r] = attr(r, k, id("wd", r, k), [&](int f) { return S(p.fingers[f].w); });
+        CN[k][r] = attr(r, k, id("cn", r, k), [&](int f) { return S(st[f].count); });
+        H[k][r] = attr(r, k, id("hh", r, k), [&](int f) { return S(p.fingers[f].l / 2); });
+      }
+      used[k] = def_bool(id("used", k), Or({P[k][0], P[k][1]}));
+      h[k] = def_int(id("h", k), Max(Max(H[k][0], H[k][1]), "0"));
+    }
+    as(used[0]);
+    for (int k = 1; k < K; ++k) as(Imp(used[k], used[k - 1]), "columns in use come first");
+
+    // junctions
+    sh.resize(K + 1);
+    un.resize(K + 1);
+    cL.resize(K + 1);
+    cR.resize(K + 1);
+    req.resize(K + 1);
+    for (int j = 0; j <= K; ++j)
+      for (int r = 0; r < 2; ++r) {
+        const std::string Pl = j > 0 ? P[j - 1][r] : kF, Pr = j < K ? P[j][r] : kF;
+        if (j == 0 || j == K) {
+          sh[j][r] = un[j][r] = kF;
+        } else if (fixed) {
+          sh[j][r] = B(j < static_cast<int>(o.fixed->shared.size()) && o.fixed->shared[j][r]);
+          un[j][r] = B(j < static_cast<int>(o.fixed->uncontacted.size()) && o.fixed->uncontacted[j][r]);
+        } else {
+          sh[j][r] = id("sh", r, j);
+          un[j][r] = id("un", r, j);
+          decl(sh[j][r], "Bool");
+          decl(un[j][r], "Bool");
+        }
+        if (j > 0 && j < K) {
+          as(Imp(sh[j][r], And({Pl, Pr, Eq(RN[j - 1][r], LN[j][r]), Eq(WD[j - 1][r], WD[j][r])})),
+             "shared diffusion: one net, one W");
+          std::vector<std::string> ok;
+          for (size_t n = 0; n < p.nets.size(); ++n)
+            if (series_ok[n]) ok.push_back(Eq(RN[j - 1][r], S(static_cast<long long>(n))));
+          as(Imp(un[j][r], And({sh[j][r], Or(ok)})), "no contact only on a node of two series devices");
+        }
+        cL[j][r] = def_bool(id("cl", r, j), And({Pl, Not(un[j][r])}));
+        cR[j][r] = def_bool(id("cr", r, j), And({Pr, Not(sh[j][r])}));
+        req[j][r] = Ite(And({Pl, Pr}), Ite(sh[j][r], Ite(un[j][r], S(SL::gap_series), S(SL::gap_contact)), S(SL::gap_break)),
+                        Ite(Or({Pl, Pr}), S(SL::gap_contact), "0"));
+      }
+    if (fixed) return;
+    if (o.stage == Stage::placement && o.span_bound >= 0) {
+      // Search order, not a rule: short net spans first, because long ones block li1 in the band.
+      std::vector<std::string> total;
+      for (size_t n = 0; n < p.nets.size(); ++n) {
+        if (p.is_supply(p.nets[n])) continue;
+        std::vector<int> touch;
+        for (int f = 0; f < N; ++f) {
+          const auto& g = p.fingers[f];
+          if (g.s == p.nets[n] || g.d == p.nets[n] || g.g == p.nets[n]) touch.push_back(f);
+        }
+        if (touch.size() < 2) continue;
+        const std::string a = id("sa", static_cast<int>(n)), b = id("sb", static_cast<int>(n));
+        decl(a, "Int");
+        decl(b, "Int");
+        for (int f : touch) as(And({Le(a, id("col", f)), Le(id("col", f), b)}));
+        total.push_back("(- " + b + " " + a + ")");
+      }
+      if (!total.empty()) as(Le(Add(total), S(o.span_bound)), "search order: total net span");
+      for (const auto& run : p.symmetric_runs)
+        for (size_t k = 1; k < run.size(); ++k)
+          as(Eq(id("col", run[k]), Add({id("col", run[k - 1]), "1"})), "search order: interchangeable inputs side by side");
+    }
+    for (const auto& q : o.refused) {
+      std::vector<std::string> same;
+      for (int f = 0; f < N; ++f) {
+        same.push_back(at[f][q.column[f]]);
+        same.push_back(q.flip[f] ? fl[f] : Not(fl[f]));
+      }
+      for (int j = 1; j < K; ++j)
+        for (int r = 0; r < 2; ++r) {
+          const bool s = j < static_cast<int>(q.shared.size()) && q.shared[j][r];
+          const bool u = j < static_cast<int>(q.uncontacted.size()) && q.uncontacted[j][r];
+          same.push_back(s ? sh[j][r] : Not(sh[j][r]));
+          same.push_back(u ? un[j][r] : Not(un[j][r]));
+        }
+      as(Not(And(same)), "a placement that did not route");
+    }
+  }
+
+  // X
+  std::vector<std::string> x, d, en, xl, xr, xline, live;
+  std::string W;
+
+  void geometry() {
+    W = S(T::site_width * o.sites);
+    x.resize(K);
+    d.assign(K + 1, "0");
+    en.assign(K + 1, kF);
+    for (int k = 0; k < K; ++k) {
+      x[k] = id("x", k);
+      decl(x[k], "Int");
+    }
+    as(Le(Add({h[0], S(SL::side)}), x[0]), "licon.11 licon.1 licon.5a, half of difftap.3 to the cell side");
+    for (int j = 1; j < K; ++j) {
+      d[j] = id("d", j);
+      decl(d[j], "Int");
+      as(Imp(used[j], And({Eq(x[j], Add({x[j - 1], h[j - 1], d[j], h[j]})), Le(S(SL::gap_series), d[j]), Le(req[j][0], d[j]),
+                           Le(req[j][1], d[j]), Or({Eq(d[j], S(SL::gap_series)), Le(S(SL::gap_contact), d[j])})})),
+         "slot widths: poly.2 (series), licon.11 licon.1 licon.11 (shared), licon.5a difftap.3 (break)");
+      as(Imp(Not(used[j]), And({Eq(x[j], x[j - 1]), Eq(d[j], "0")})));
+      en[j] = def_bool(id("en", j), And({used[j], Le(S(SL::gap_break), d[j])}));
+    }
+    for (int k = 0; k < K; ++k) {
+      const std::string last = k + 1 < K ? And({used[k], Not(used[k + 1])}) : used[k];
+      as(Imp(last, Le(Add({x[k], h[k], S(SL::side)}), W)), "half of difftap.3 to the cell side; the width bound");
+    }
+    // lines: JL_j = 3j, JR_j = 3j+1, G_k = 3k+2
+    L = 3 * K + 2;
+    xl.resize(K + 1);
+    xr.resize(K + 1);
+    for (int j = 0; j <= K; ++j) {
+      if (j == 0) {
+        xr[0] = def_int("xr0", Add({x[0], Neg(h[0]), S(-SL::contact_off)}));
+        xl[0] = xr[0];
+        continue;
+      }
+      const std::string left = Add({x[j - 1], h[j - 1]});
+      if (j == K) {
+        xl[j] = def_int(id("xl", j), Add({left, S(SL::contact_off)}));
+      } else {
+        xl[j] = def_int(id("xl", j), Add({left, Ite(Eq(d[j], S(SL::gap_series)), S(SL::gap_series / 2), S(SL::contact_off))}));
+      }
+      xr[j] = j == K ? xl[j] : def_int(id("xr", j), Ite(en[j], Add({x[j], Neg(h[j]), S(-SL::contact_off)}), xl[j]));
+    }
+    // difftap.3 across columns a row leaves empty; the next diffusion starts 25 left of its contact
+    for (int r = 0; r < 2; ++r)
+      for (int k = 0; k < K; ++k)
+        for (int k2 = k + 2; k2 < K; ++k2) {
+          std::vector<std::string> c = {P[k][r], P[k2][r]};
+          for (int m = k + 1; m < k2; ++m) c.push_back(Not(P[m][r]));
+          const Coord after = SL::diff_end + R::difftap_3_spacing + (SL::diff_end - SL::contact_off);
+          as(Imp(And(c), Le(Add({x[k], h[k], S(after)}), xr[k2])), "difftap.3");
+        }
+    xline.resize(L);
+    live.resize(L);
+    for (int j = 0; j <= K; ++j) {
+      xline[3 * j] = xl[j];
+      xline[3 * j + 1] = xr[j];
+      const std::string lv = j == 0 ? kT : (j == K ? used[K - 1] : Or({used[j - 1], used[j]}));
+      live[3 * j] = live[3 * j + 1] = lv;
+      if (j < K) {
+        xline[3 * j + 2] = x[j];
+        live[3 * j + 2] = used[j];
+      }
+    }
+  }
+
+  // PADS
+  std::vector<std::array<std::string, 2>> pad, pt, jg;
+  std::vector<std::string> shp;
+
+  void pads() {
+    pad.resize(K);
+    pt.resize(K);
+    jg.resize(K);
+    shp.resize(K);
+    for (int k = 0; k < K; ++k) {
+      shp[k] = def_bool(id("sp", k), And({P[k][0], P[k][1], Eq(GN[k][0], GN[k][1])}));
+      pad[k][0] = P[k][0];
+      pad[k][1] = def_bool(id("pp", k), And({P[k][1], Not(shp[k])}));
+      for (int r = 0; r < 2; ++r) {
+        pt[k][r] = id("pt", r, k);
+        decl(pt[k][r], "Int");
+        as(And({Le(S(SL::pad_lo), pt[k][r]), Le(pt[k][r], S(SL::pad_hi))}));
+        jg[k][r] = id("jg", r, k);
+        decl(jg[k][r], "Int");
+        as(And({Le("(- 1)", jg[k][r]), Le(jg[k][r], "1")}));
+        // A pad leaves its gate only towards a cell side or into a break, where no poly line is near.
+        const std::string left_free = k == 0 ? kT : en[k];
+        const std::string right_free = k + 1 == K ? kT : Or({Not(used[k + 1]), en[k + 1]});
+        as(Imp(Eq(jg[k][r], "(- 1)"), left_free), "poly jog: poly.2 to the next gate");
+        as(Imp(Eq(jg[k][r], "1"), right_free), "poly jog: poly.2 to the next gate");
+        const Coord npc = R::licon_1_size / 2 + R::npc_5_encl_licon + R::npc_2_spacing / 2;
+        if (k == 0) as(Imp(And({pad[k][r], Eq(jg[k][r], "(- 1)")}), Le(S(npc), xr[0])), "npc.5 and half of npc.2 to the cell side");
+        as(Imp(And({pad[k][r], Eq(jg[k][r], "1")}), Le(Add({xl[k + 1], S(npc)}), W)), "npc.5 and half of npc.2 to the cell side");
+      }
+      as(Imp(And({pad[k][0], pad[k][1]}), Le(Add({pt[k][0], "2"}), pt[k][1])), "poly.2 between the pads of one column");
+      // diffusion of this column and its neighbours
+      for (int r = 0; r < 2; ++r)
+        for (int k2 = std::max(0, k - 1); k2 <= std::min(K - 1, k + 1); ++k2)
+          for (int f = 0; f < N; ++f) {
+            const auto& q = p.fingers[f];
+            // polycont centre y = track_y(t); its edge keeps licon.14 (n) or licon.9 + psdm.5a (p)
+            if (q.row == 'n') {
+              const Coord need = st[f].dhi + R::licon_14_poly_licon_to_diff + R::licon_1_size / 2;
+              int tmin = 0;
+              while (T::track_y(tmin) < need) ++tmin;
+              as(Imp(And({pad[k][r], at[f][k2]}), Le(S(tmin), pt[k][r])), "licon.14");
+            } else {
+              const Coord need = st[f].dlo - R::licon_9_poly_licon_to_pdiff - R::licon_1_size / 2;
+              int tmax = T::kTracks;
+              while (T::track_y(tmax) > need) --tmax;
+              as(Imp(And({pad[k][r], at[f][k2]}), Le(pt[k][r], S(tmax))), "licon.9 + psdm.5a");
+            }
+          }
+      as(Imp(used[k], And({Le(S(R::licon_1_size / 2 + R::npc_5_encl_licon + R::npc_2_spacing / 2), x[k]),
+                           Le(Add({x[k], S(R::licon_1_size / 2 + R::npc_5_encl_licon + R::npc_2_spacing / 2)}), W)})),
+         "npc.5 and half of npc.2 to the cell side");
+    }
+    // neighbouring columns
+    for (int j = 1; j < K; ++j) {
+      const int a = j - 1, b = j;
+      const std::string near = And({used[b], Lt(Add({d[j], h[a], h[b]}), S(2 * SL::pad_poly_x + R::poly_2_spacing))});
+      for (int r = 0; r < 2; ++r)
+        for (int r2 = 0; r2 < 2; ++r2) {
+          const std::string both = And({near, pad[a][r], pad[b][r2]});
+          as(Imp(both, Or({Le(Add({pt[a][r], "2"}), pt[b][r2]), Le(Add({pt[b][r2], "2"}), pt[a][r])})),
+             "poly.2 and npc.2 between pads of neighbouring gates");
+        }
+      for (int r = 0; r < 2; ++r)
+        for (int r2 = 0; r2 < 2; ++r2)
+          as(Imp(And({pad[a][r], pad[b][r2], Eq(jg[a][r], "1"), Eq(jg[b][r2], "(- 1)")}),
+                 Or({Le(Add({pt[a][r], "2"}), pt[b][r2]), Le(Add({pt[b][r2], "2"}), pt[a][r])})),
+             "npc.2 between two pads jogged into one break");
+      // series slot: a pad keeps poly.2 from the next gate's poly line
+      const std::string tight = And({used[b], Eq(d[j], S(SL::gap_series))});
+      as(Imp(tight, And({Not(shp[a]), Not(shp[b])})), "poly.2: no poly line through the band beside a series slot");
+      for (int side = 0; side < 2; ++side) {
+        const int k = side ? b : a, m = side ? a : b;
+        for (int r = 0; r < 2; ++r) {
+          as(Imp(And({tight, pad[k][r], P[m][0]}), Le(Add({pt[m][0], "2"}), pt[k][r])), "poly.2 pad to the next n gate's poly");
+          as(Imp(And({tight, pad[k][r], pad[m][1]}), Le(Add({pt[k][r], "2"}), pt[m][1])), "poly.2 pad to the next p gate's poly");
+        }
+      }
+    }
+  }
+
+  // ROUTING
+  struct Contrib {
+    std::string cond, net;
+  };
+  std::vector<std::vector<std::vector<Contrib>>> li, m1;  // [line][track]
+  std::vector<std::string> ul, um, tr, lo, hi, ex;
+  std::vector<bool> routed;
+  std::string lastline, xend;
+
+  void add_li(int l, int t, const std::string& c, const std::string& n) {
+    if (c != kF && t >= 1 && t <= 10) li[l][t].push_back({c, n});
+  }
+  static std::string between(const std::string& v, const std::string& a, const std::string& b) {
+    return Or({And({Le(a, v), Le(v, b)}), And({Le(b, v), Le(v, a)})});
+  }
+
+  struct Term {
+    std::string cond;
+    int line;
+    int row;         // 0 n stack, 1 p stack, 2 pad
+    std::string cnt;  // stack count, or pad track
+  };
+  std::vector<std::vector<Term>> terms;  // per net
+
+  void routing() {
+    const int nets = static_cast<int>(p.nets.size());
+    li.assign(L, std::vector<std::vector<Contrib>>(11));
+    m1.assign(L, std::vector<std::vector<Contrib>>(11));
+    terms.assign(nets, {});
+    routed.assign(nets, false);
+    for (int n = 0; n < nets; ++n) routed[n] = !p.is_supply(p.nets[n]);
+    for (int l = 0; l < L; ++l) {
+      for (int t = 1; t <= 10; ++t) {
+        decl(dr(l, t), "Bool");
+        decl(nd(l, t), "Int");
+      }
+      for (int t : {SL::m1_low, SL::m1_high}) {
+        decl(md(l, t), "Bool");
+        decl(mn(l, t), "Int");
+      }
+    }
+
+    // terminals and stacks
+    for (int j = 0; j <= K; ++j)
+      for (int r = 0; r < 2; ++r)
+        for (int s = 0; s < 2; ++s) {
+          const std::string c = s ? cR[j][r] : cL[j][r];
+          if (c == kF) continue;
+          const int k = s ? j : j - 1;
+          const int l = 3 * j + s;
+          const std::string net = s ? LN[k][r] : RN[k][r];
+          const std::string cnt = CN[k][r];
+          for (int t = 1; t <= 10; ++t) {
+            const std::string in = r == 0 ? Le(S(t), cnt) : Le(S(11 - t), cnt);
+            add_li(l, t, And({c, in}), net);
+          }
+          // li.5: the stack's li1 runs on past its end licon
+          for (int t = 1; t <= 10; ++t) {
+            const std::string end = r == 0 ? Eq(cnt, S(t - 1)) : Eq(cnt, S(10 - t));
+            const std::string e = And({c, end});
+            if (e == kF) continue;
+            std::vector<int> near = {l};
+            if (j > 0) near.push_back(3 * (j - 1) + 2);
+            if (j < K) near.push_back(3 * j + 2);
+            for (int l2 : near)
+              as(Imp(e, Imp(dr(l2, t), Eq(nd(l2, t), net))), "li.5 end of a contact stack, li.3");
+          }
+          for (int n = 0; n < nets; ++n) {
+            const std::string tc = And({c, Eq(net, S(n))});
+            if (tc != kF) terms[n].push_back({tc, l, r, cnt});
+          }
+        }
+    for (int k = 0; k < K; ++k)
+      for (int r = 0; r < 2; ++r) {
+        if (pad[k][r] == kF) continue;
+        for (int j = -1; j <= 1; ++j) {
+          const std::string here = And({pad[k][r], Eq(jg[k][r], S(j))});
+          for (int t = SL::pad_lo; t <= SL::pad_hi; ++t) add_li(3 * k + 2 + j, t, And({here, Eq(pt[k][r], S(t))}), GN[k][r]);
+          for (int n = 0; n < nets; ++n) {
+            const std::string tc = And({here, Eq(GN[k][r], S(n))});
+            if (tc != kF) terms[n].push_back({tc, 3 * k + 2 + j, 2, pt[k][r]});
+          }
+        }
+      }
+
+    // trunks: one li1 trunk and one met1 trunk a net, each optional
+    ul.assign(nets, kF);
+    um.assign(nets, kF);
+    tr.assign(nets, "0");
+    lo.assign(nets, "0");
+    hi.assign(nets, "0");
+    ex.assign(nets, kF);
+    lastline = def_int("lastline", lastline_expr());
+    std::string xe = xl[K];
+    for (int k = K - 1; k >= 1; --k) xe = Ite(used[k], xe, xl[k]);
+    xend = def_int("xend", xe);
+    for (int n = 0; n < nets; ++n) {
+      if (!routed[n] || terms[n].empty()) continue;
+      ul[n] = id("ul", n);
+      um[n] = id("um", n);
+      tr[n] = id("tr", n);
+      lo[n] = id("lo", n);
+      hi[n] = id("hi", n);
+      const std::string mt = id("mt", n), mlo = id("ml", n), mhi = id("mh", n);
+      decl(ul[n], "Bool");
+      decl(um[n], "Bool");
+      for (const auto& v : {tr[n], lo[n], hi[n], mt, mlo, mhi}) decl(v, "Int");
+      std::vector<std::string> any;
+      for (const auto& t : terms[n]) any.push_back(t.cond);
+      ex[n] = def_bool(id("ex", n), Or(any));
+      as(And({Le("1", tr[n]), Le(tr[n], "10"), Le("0", lo[n]), Le(lo[n], hi[n]), Le(hi[n], lastline), Le("0", mlo),
+              Le(mlo, mhi), Le(mhi, lastline)}));
+      as(Or({Eq(mt, S(SL::m1_low)), Eq(mt, S(SL::m1_high))}), "met1 inside the cell only on tracks 1 and 10");
+      std::vector<std::string> bridge;
+      for (size_t i = 0; i < terms[n].size(); ++i) {
+        const auto& t = terms[n][i];
+        const std::string bl = id("tb", n, static_cast<int>(i)), bm = id("tq", n, static_cast<int>(i));
+        decl(bl, "Bool");
+        decl(bm, "Bool");
+        as(Imp(t.cond, Or({bl, bm})));
+        as(Imp(bl, And({t.cond, ul[n], Le(lo[n], S(t.line)), Le(S(t.line), hi[n])})));
+        as(Imp(bm, And({t.cond, um[n], Le(mlo, S(t.line)), Le(S(t.line), mhi)})));
+        if (t.row == 2) as(Not(bm), "a gate reaches its trunk on li1");
+        bridge.push_back(And({bl, bm}));
+        // each terminal along its own line to its trunks
+        for (int k = 1; k <= 10; ++k) {
+          std::string c;
+          if (t.row == 0) {
+            c = Or({And({bl, Lt(t.cnt, S(k)), Le(S(k), tr[n])}), And({bm, Eq(mt, S(SL::m1_high)), Lt(t.cnt, S(k))})});
+          } else if (t.row == 1) {
+            const std::string top = Add({"11", Neg(t.cnt)});
+            c = Or({And({bl, Lt(S(k), top), Le(tr[n], S(k))}), And({bm, Eq(mt, S(SL::m1_low)), Lt(S(k), top)})});
+          } else {
+            c = And({bl, between(S(k), t.cnt, tr[n])});
+          }
+          add_li(t.line, k, c, S(n));
+        }
+      }
+      as(Imp(And({ul[n], um[n]}), Or(bridge)), "the two trunks meet at a terminal");
+      // met1 trunk ends on two contacts of the net, a junction apart (m1.6)
+      std::vector<std::string> at_lo, at_hi;
+      for (size_t i = 0; i < terms[n].size(); ++i) {
+        const auto& t = terms[n][i];
+        if (t.row == 2) continue;
+        const std::string bm = id("tq", n, static_cast<int>(i));
+        at_lo.push_back(And({bm, Eq(mlo, S(t.line))}));
+        at_hi.push_back(And({bm, Eq(mhi, S(t.line))}));
+      }
+      as(Imp(um[n], And({Or(at_lo), Or(at_hi), Le(Add({mlo, "2"}), mhi)})), "m1.6: a met1 trunk joins two contacts");
+      for (int l = 0; l < L; ++l) {
+        const std::string span = And({ul[n], Le(lo[n], S(l)), Le(S(l), hi[n])});
+        for (int t = 1; t <= 10; ++t) add_li(l, t, And({span, Eq(tr[n], S(t))}), S(n));
+        const std::string mspan = And({um[n], Le(mlo, S(l)), Le(S(l), mhi)});
+        for (int t : {SL::m1_low, SL::m1_high}) m1[l][t].push_back({And({mspan, Eq(mt, S(t))}), S(n)});
+      }
+    }
+
+    // gates tied to a supply: a stub on the pad's track and a drop to the rail
+    for (int k = 0; k < K; ++k)
+      for (int r = 0; r < 2; ++r) {
+        if (pad[k][r] == kF) continue;
+        for (const bool low : {true, false}) {
+          const int sn = low ? gnd : pwr;
+          const std::string c = And({pad[k][r], Eq(GN[k][r], S(sn))});
+          if (c == kF) continue;
+          const std::string dl = id(low ? "dg" : "dp", r, k);
+          decl(dl, "Int");
+          as(And({Le("0", dl), Le(dl, lastline)}));
+          for (int l = 0; l < L; ++l)
+            for (int t = SL::pad_lo; t <= SL::pad_hi; ++t)
+              add_li(l, t, And({c, Eq(pt[k][r], S(t)), between(S(l), Add({S(3 * k + 2), jg[k][r]}), dl)}), S(sn));
+          for (int l = 0; l < L; ++l)
+            for (int t = 1; t <= 10; ++t)
+              add_li(l, t, And({c, Eq(dl, S(l)), low ? Le(S(t), pt[k][r]) : Le(pt[k][r], S(t))}), S(sn));
+        }
+      }
+
+    // coincident contact lines share what is drawn on either
+    for (auto* grid : {&li, &m1})
+      for (int j = 0; j <= K; ++j)
+        for (int t = 1; t <= 10; ++t) {
+          auto& a = (*grid)[3 * j][t];
+          auto& b = (*grid)[3 * j + 1][t];
+          const std::vector<Contrib> a0 = a, b0 = b;
+          for (const auto& c : b0) a.push_back({And({Not(en[j]), c.cond}), c.net});
+          for (const auto& c : a0) b.push_back({And({Not(en[j]), c.cond}), c.net});
+        }
+    // li1 nodes
+    for (int l = 0; l < L; ++l)
+      for (int t = 1; t <= 10; ++t) {
+        std::vector<std::string> any;
+        for (const auto& c : li[l][t]) {
+          as(Imp(c.cond, And({dr(l, t), Eq(nd(l, t), c.net)})));
+          any.push_back(c.cond);
+        }
+        as(Imp(dr(l, t), And({live[l], Or(any)})));
+      }
+    for (int j = 0; j < K; ++j)
+      for (int t = 1; t <= 10; ++t) {
+        const int g = 3 * j + 2;
+        for (int l2 : {3 * j + 1, 3 * j + 3})
+          as(Imp(And({dr(g, t), dr(l2, t)}), Eq(nd(g, t), nd(l2, t))), "li.3: a gate line and the contact line beside it");
+      }
+    for (int j = 0; j <= K; ++j)
+      for (int t = 1; t <= 10; ++t)
+        as(Imp(Not(en[j]), And({Eq(dr(3 * j, t), dr(3 * j + 1, t)), Imp(dr(3 * j, t), Eq(nd(3 * j, t), nd(3 * j + 1, t)))})),
+           "one contact line where the junction has no break");
+    // met1 nodes
+    for (int l = 0; l < L; ++l)
+      for (int t : {SL::m1_low, SL::m1_high}) {
+        std::vector<std::string> any;
+        for (const auto& c : m1[l][t]) {
+          as(Imp(c.cond, And({md(l, t), Eq(mn(l, t), c.net)})), "m1.2: one met1 net a place");
+          any.push_back(c.cond);
+        }
+        as(Imp(md(l, t), Or(any)));
+      }
+    for (int j = 0; j <= K; ++j)
+      for (int t : {SL::m1_low, SL::m1_high})
+        as(Imp(Not(en[j]), And({Eq(md(3 * j, t), md(3 * j + 1, t)), Imp(md(3 * j, t), Eq(mn(3 * j, t), mn(3 * j + 1, t)))})));
+  }
+
+  std::string lastline_expr() {
+    // the right end junction's JR line
+    std::string e = S(3 * K + 1);
+    for (int k = K - 1; k >= 1; --k) e = Ite(used[k], e, S(3 * k + 1));
+    return e;
+  }
+  static std::string dr(int l, int t) { return id("dr", l, t); }
+  static std::string nd(int l, int t) { return id("nd", l, t); }
+  static std::string md(int l, int t) { return id("md", l, t); }
+  static std::string mn(int l, int t) { return id("mn", l, t); }
+
+  // PINS
+  void pins() {
+    std::vector<std::string> names;
+    for (const auto& [pn, dir] : p.pins) names.push_back(pn);
+    for (const auto& pn : names) {
+      const int n = p.net_id(pn);
+      if (terms[n].empty()) throw CellgenError("pin " + pn + " touches no contact and no gate");
+      const std::string ip = "ip_" + pn, ap = "ap_" + pn;
+      decl(ip, "Int");
+      decl(ap, "Int");
+      as(And({Le("0", ip), Lt(ip, S(o.sites)), Le(S(SL::access_lo), ap), Le(ap, S(SL::access_hi))}),
+         "pin access on a site centre in the middle band, clear of met1 on tracks 1 and 10 (m1.2)");
+      as(And({ex[n], ul[n], Eq(tr[n], ap)}), "the pin's li1 trunk is on its access track");
+      const std::string xs = "(+ " + S(T::column_x(0)) + " (* " + S(T::site_width) + " " + ip + "))";
+      std::vector<std::string> cov;
+      for (int l = 0; l + 1 < L; ++l) {
+        const std::string c = id("cv_" + pn + "_", l);
+        decl(c, "Bool");
+        as(Imp(c, And({Le(lo[n], S(l)), Le(S(l + 1), hi[n]), Le(xline[l], xs), Le(xs, xline[l + 1])})),
+           "the pin's trunk covers a track crossing");
+        cov.push_back(c);
+      }
+      for (int l = 0; l < L; ++l) {
+        const std::string c = id("cn_" + pn + "_", l);
+        decl(c, "Bool");
+        std::vector<std::string> on;
+        for (int t = SL::access_lo; t <= SL::access_hi; ++t) on.push_back(Imp(Eq(ap, S(t)), And({dr(l, t), Eq(nd(l, t), S(n))})));
+        on.push_back(Eq(xline[l], xs));
+        as(Imp(c, And(on)), "a node of the pin covers a track crossing");
+        cov.push_back(c);
+      }
+      // past the outermost lines, towards a cell side
+      const std::string cl = "cvl_" + pn, cr = "cvr_" + pn;
+      decl(cl, "Bool");
+      decl(cr, "Bool");
+      as(Imp(cl, And({Eq(lo[n], "0"), Le(xs, xline[0]), Le(S(2 * SL::li_half), xs)})), "half of li.3 to the cell side");
+      as(Imp(cr, And({Eq(hi[n], lastline), Le(xend, xs), Le(Add({xs, S(2 * SL::li_half)}), W)})), "half of li.3 to the cell side");
+      cov.push_back(cl);
+      cov.push_back(cr);
+      as(Or(cov));
+    }
+    for (size_t a = 0; a < names.size(); ++a)
+      for (size_t b = a + 1; b < names.size(); ++b) {
+        const std::string same = "(= ip_" + names[a] + " ip_" + names[b] + ")";
+        as(Imp(same, Or({Le("(+ ap_" + names[a] + " 2)", "ap_" + names[b]), Le("(+ ap_" + names[b] + " 2)", "ap_" + names[a])})),
+           "via.2, ct.2, m1.2 between access points on one vertical track");
+        for (size_t c = b + 1; c < names.size(); ++c)
+          as(Not(And({same, "(= ip_" + names[b] + " ip_" + names[c] + ")"})), "at most two access points on a vertical track");
+      }
+  }
+
+  std::string build() {
+    N = static_cast<int>(p.fingers.size());
+    rows.assign(2, {});
+    for (int f = 0; f < N; ++f) rows[p.fingers[f].row == 'n' ? 0 : 1].push_back(f);
+    for (const auto& q : p.fingers) {
+      st.push_back(contact_stack(q.row, q.w));
+      if (q.l % 2) throw CellgenError(q.device + ": channel length off the 10 nm grid");
+      if (q.row == 'n' && (q.s == "VPWR" || q.d == "VPWR")) throw CellgenError(q.device + ": nfet diffusion on VPWR is not drawn");
+      if (q.row == 'p' && (q.s == "VGND" || q.d == "VGND")) throw CellgenError(q.device + ": pfet diffusion on VGND is not drawn");
+    }
+    gnd = p.net_id("VGND");
+    pwr = p.net_id("VPWR");
+    series_ok.assign(p.nets.size(), false);
+    for (size_t n = 0; n < p.nets.size(); ++n) {
+      const auto& net = p.nets[n];
+      if (p.is_supply(net) || p.pins.count(net)) continue;
+      int diff = 0, gate = 0;
+      for (const auto& q : p.fingers) {
+        diff += (q.s == net) + (q.d == net);
+        gate += q.g == net;
+      }
+      series_ok[n] = diff == 2 && gate == 0;
+    }
+    if (o.stage == Stage::routing) {
+      if (!o.fixed) throw CellgenError("routing without a placement");
+      fixed = true;
+      K = o.fixed->columns;
+    } else {
+      // Each column takes at least a gate and a series slot, so wider placements cannot fit.
+      Coord lmin = p.fingers.empty() ? 0 : p.fingers[0].l;
+      for (const auto& q : p.fingers) lmin = std::min(lmin, q.l);
+      const Coord room = T::site_width * o.sites - 2 * SL::side + SL::gap_series;
+      K = std::max<int>(1, std::min<long long>(N, room / (lmin + SL::gap_series)));
+    }
+    out << "; vardo12 layout model of " << p.cell << ", width <= " << o.sites << " sites, stage "
+        << (o.stage == Stage::placement ? "placement" : o.stage == Stage::routing ? "routing" : "whole") << "\n";
+    out << "; written by vardo layout (src/smt/model.cpp); units 5 nm\n";
+    out << "(set-option :produce-models true)\n";
+    out << "(set-option :model.completion true)\n";
+    out << "(set-option :smt.random_seed " << o.seed << ")\n";
+    out << "(set-option :sat.random_seed " << o.seed << ")\n";
+    out << "(set-option :rlimit " << o.rlimit << ")\n";
+    out << "(set-logic QF_LIA)\n";
+    placement();
+    geometry();
+    pads();
+    if (o.stage != Stage::placement) {
+      routing();
+      pins();
+    }
+    out << "(check-sat)\n";
+    return out.str();
+  }
 };
 
 }  // namespace
@@ -61,6 +807,11 @@ long long Solution::at(const std::string& name) const {
   return it->second;
 }
 
+bool Placement::operator==(const Placement& o) const {
+  return columns == o.columns && column == o.column && flip == o.flip && shared == o.shared &&
+         uncontacted == o.uncontacted;
+}
+
 Stack contact_stack(char row, Coord w) {
   Stack s{};
   const Coord half = R::licon_1_size / 2;
@@ -68,7 +819,7 @@ Stack contact_stack(char row, Coord w) {
     s.dlo = T::y_ndiff_bottom;
     s.dhi = T::y_ndiff_bottom + w;
     int n = 0;
-    // licon.5a and licon.5c: 0.06 um of diffusion below and above the stack.
+    // licon.5a and licon.5c: 0.06 um of diffusion below and above the stack
     while (T::track_y(1 + n) + half + R::licon_5c_diff_encl_dir <= s.dhi) ++n;
     s.count = n;
     s.clo = T::track_y(1) - half;
@@ -86,16 +837,6 @@ Stack contact_stack(char row, Coord w) {
   return s;
 }
 
-// li1 strip over a contact stack: li.5 both ends, li.6 least area.
-std::pair<Coord, Coord> strip_base(char row, const Stack& st) {
-  Coord lo = st.clo - R::li_5_encl_licon_dir, hi = st.chi + R::li_5_encl_licon_dir;
-  const Coord least = (R::li_6_area + R::li_1_width - 1) / R::li_1_width;  // li.6
-  if (hi - lo < least) {
-    if (row == 'n') hi = lo + least; else lo = hi - least;
-  }
-  return {lo, hi};
-}
-
 int lower_bound_sites(const Problem& p) {
   int best = 1;
   for (char row : {'n', 'p'}) {
@@ -107,504 +848,57 @@ int lower_bound_sites(const Problem& p) {
         ++n;
       }
     if (!n) continue;
-    // contacted pitch between gates: licon.11 + licon.1 + licon.11; ends: licon.11 + licon.1 +
-    // licon.5a + half of difftap.3 to the cell side.
-    const Coord gap = 2 * R::licon_11_to_gate + R::licon_1_size;
-    const Coord end = R::licon_11_to_gate + R::licon_1_size + R::licon_5a_diff_encl + T::diff_to_cell_side;
-    span += (n - 1) * gap + 2 * end;
+    span += (n - 1) * SL::gap_series + 2 * SL::side;
     best = std::max<int>(best, static_cast<int>((span + T::site_width - 1) / T::site_width));
   }
   return best;
 }
 
 std::string build_model(const Problem& p, const ModelOptions& opts) {
-  std::ostringstream o;
-  auto decl = [&](const std::string& name, const std::string& sort) {
-    o << "(declare-fun " << name << " () " << sort << ")\n";
+  Builder b(p, opts);
+  return b.build();
+}
+
+Placement read_placement(const Problem& p, const std::map<std::string, long long>& v) {
+  auto get = [&](const std::string& k) {
+    auto it = v.find(k);
+    if (it == v.end()) throw CellgenError("solution lacks " + k);
+    return it->second;
   };
-  auto as = [&](const std::string& e, const std::string& why = "") {
-    o << "(assert " << e << ")";
-    if (!why.empty()) o << " ; " << why;
-    o << "\n";
-  };
+  Placement q;
   const int N = static_cast<int>(p.fingers.size());
-  const Coord W_SITE = T::site_width;
-  const Coord cont_off_extra = R::licon_11_to_gate + R::licon_1_size / 2;  // gate edge -> contact centre
-  const Coord end_need = R::licon_11_to_gate + R::licon_1_size + R::licon_5a_diff_encl;  // gate edge -> diffusion end
-  const Coord pc_half = R::licon_1_size / 2;                                   // 17
-  const Coord pad_poly_x = pc_half + R::licon_8_poly_encl;                     // 27: licon.8
-  const Coord pad_poly_y = pc_half + R::licon_8a_poly_encl_dir;                // 33: licon.8a
-  const Coord pad_li_x = pc_half + R::li_5_encl_licon_dir;                     // 33: li.5
-  const Coord li_half = R::li_1_width / 2;                                     // 17
-  const Coord via_m1_x = R::ct_1_size / 2 + R::m1_5_encl_mcon_dir;             // 29: m1.5
-  const Coord via_m1_y = R::ct_1_size / 2 + R::m1_4_encl_mcon;                 // 23: m1.4
-  const Coord wire_half = R::m1_1_width / 2;                                   // 14: m1.1
+  for (int f = 0; f < N; ++f) {
+    q.column.push_back(static_cast<int>(get("col" + std::to_string(f))));
+    q.flip.push_back(get("fl" + std::to_string(f)) != 0);
+    q.columns = std::max(q.columns, q.column.back() + 1);
+  }
+  q.shared.assign(q.columns + 1, {false, false});
+  q.uncontacted.assign(q.columns + 1, {false, false});
+  for (int j = 1; j < q.columns; ++j)
+    for (int r = 0; r < 2; ++r) {
+      const std::string s = "sh" + std::to_string(r) + "_" + std::to_string(j);
+      const std::string u = "un" + std::to_string(r) + "_" + std::to_string(j);
+      q.shared[j][r] = v.count(s) && v.at(s) != 0;
+      q.uncontacted[j][r] = v.count(u) && v.at(u) != 0;
+    }
+  return q;
+}
 
-  o << "; vardo12 layout model of " << p.cell << ", width <= " << opts.sites << " sites\n";
-  o << "; written by vardo layout (src/smt/model.cpp); units 5 nm\n";
-  o << "(set-option :produce-models true)\n";
-  o << "(set-option :smt.random_seed " << opts.seed << ")\n";
-  o << "(set-option :sat.random_seed " << opts.seed << ")\n";
-  o << "(set-option :rlimit " << opts.rlimit << ")\n";
-  o << "(set-logic QF_LIA)\n";
-
-  decl("S", "Int");
-  as("(<= S " + S(opts.sites) + ")", "the width bound under test");
-  const std::string WCELL = "(* " + S(W_SITE) + " S)";
-
-  std::vector<int> rowsize(2, 0);
-  auto ri = [](char r) { return r == 'n' ? 0 : 1; };
-  for (const auto& f : p.fingers) rowsize[ri(f.row)]++;
-
-  auto fx = [](int i) { return "x" + std::to_string(i); };
-  auto fpos = [](int i) { return "pos" + std::to_string(i); };
-  auto ffl = [](int i) { return "fl" + std::to_string(i); };
-  auto half = [&](int i) {
-    if (p.fingers[i].l % 2) throw CellgenError("channel length off the 10 nm grid");
-    return p.fingers[i].l / 2;
-  };
-
-  // ---- placement
-  for (int i = 0; i < N; ++i) {
-    const auto& f = p.fingers[i];
-    decl(fpos(i), "Int");
-    decl(ffl(i), "Bool");
-    decl(fx(i), "Int");
-    for (int k = 0; k < 2; ++k) {
-      const std::string vt = "vt" + std::to_string(i) + "_" + std::to_string(k);
-      decl(vt, "Int");
-      as("(and (>= " + vt + " 1) (<= " + vt + " 10))");
+int total_span(const Problem& p, const Placement& q) {
+  int total = 0;
+  for (const auto& net : p.nets) {
+    if (p.is_supply(net)) continue;
+    int a = 1 << 20, b = -1, count = 0;
+    for (size_t f = 0; f < p.fingers.size(); ++f) {
+      const auto& g = p.fingers[f];
+      if (g.s != net && g.d != net && g.g != net) continue;
+      a = std::min(a, q.column[f]);
+      b = std::max(b, q.column[f]);
+      ++count;
     }
-    as("(and (>= " + fpos(i) + " 0) (< " + fpos(i) + " " + S(rowsize[ri(f.row)]) + "))");
-    as("(>= " + fx(i) + " " + S(half(i) + end_need + T::diff_to_cell_side) + ")",
-       "licon.11 licon.1 licon.5a, and half of difftap.3 to the cell side");
-    as("(<= " + add(fx(i), half(i) + end_need + T::diff_to_cell_side) + " " + WCELL + ")",
-       "half of difftap.3 to the cell side");
+    if (count >= 2) total += b - a;
   }
-  for (char row : {'n', 'p'}) {
-    std::vector<int> ids;
-    for (int i = 0; i < N; ++i)
-      if (p.fingers[i].row == row) ids.push_back(i);
-    if (ids.size() > 1) {
-      std::string d = "(distinct";
-      for (int i : ids) d += " " + fpos(i);
-      as(d + ")");
-    }
-  }
-  auto net = [&](const std::string& n) { return S(p.net_id(n)); };
-  auto lnet = [&](int i) { return "(ite " + ffl(i) + " " + net(p.fingers[i].d) + " " + net(p.fingers[i].s) + ")"; };
-  auto rnet = [&](int i) { return "(ite " + ffl(i) + " " + net(p.fingers[i].s) + " " + net(p.fingers[i].d) + ")"; };
-  for (int i = 0; i < N; ++i)
-    for (int j = 0; j < N; ++j) {
-      if (i == j || p.fingers[i].row != p.fingers[j].row) continue;
-      const auto &a = p.fingers[i], &b = p.fingers[j];
-      const std::string sh = "sh" + std::to_string(i) + "_" + std::to_string(j);
-      decl(sh, "Bool");
-      const std::string adj = "(= " + fpos(j) + " (+ " + fpos(i) + " 1))";
-      const Coord pitch_sh = half(i) + 2 * cont_off_extra + half(j);
-      const Coord pitch_br = half(i) + end_need + R::difftap_3_spacing + end_need + half(j);
-      as("(=> " + sh + " " + adj + ")");
-      if (a.w != b.w) as("(not " + sh + ")", "shared diffusion only between equal W");
-      else as("(=> " + sh + " (= " + rnet(i) + " " + lnet(j) + "))", "shared contact: same net");
-      as("(=> " + sh + " (= vt" + std::to_string(i) + "_1 vt" + std::to_string(j) + "_0))", "a shared contact has one via");
-      as("(=> " + adj + " (ite " + sh + " (= " + fx(j) + " " + add(fx(i), pitch_sh) + ") (>= " + fx(j) + " " +
-             add(fx(i), pitch_br) + ")))",
-         "licon.11 licon.1 licon.11 (shared); licon.5a difftap.3 licon.5a (break)");
-      as("(=> (< " + fpos(i) + " " + fpos(j) + ") (>= " + fx(j) + " " + add(fx(i), pitch_sh) + "))",
-         "implied: order keeps at least the contacted pitch");
-    }
-  for (const auto& run : p.symmetric_runs)
-    for (size_t k = 1; k < run.size(); ++k)
-      as("(< " + fpos(run[k - 1]) + " " + fpos(run[k]) + ")", "symmetry breaking: interchangeable inputs");
-
-  // ---- poly sharing between rows
-  std::vector<std::vector<std::string>> ps_of(N);  // names of ps vars touching finger i
-  std::vector<std::vector<std::pair<std::string, int>>> ps_partner(N);
-  for (int a = 0; a < N; ++a)
-    for (int b = 0; b < N; ++b) {
-      const auto &fa = p.fingers[a], &fb = p.fingers[b];
-      if (fa.row != 'n' || fb.row != 'p' || fa.g != fb.g || fa.l != fb.l || p.is_supply(fa.g)) continue;
-      const std::string v = "ps" + std::to_string(a) + "_" + std::to_string(b);
-      decl(v, "Bool");
-      as("(=> " + v + " (= " + fx(a) + " " + fx(b) + "))", "one poly line through both rows");
-      ps_of[a].push_back(v);
-      ps_of[b].push_back(v);
-      ps_partner[a].emplace_back(v, b);
-      ps_partner[b].emplace_back(v, a);
-    }
-  for (int i = 0; i < N; ++i)
-    for (size_t u = 0; u < ps_of[i].size(); ++u)
-      for (size_t w = u + 1; w < ps_of[i].size(); ++w) as("(not (and " + ps_of[i][u] + " " + ps_of[i][w] + "))");
-  auto any_ps = [&](int i) {
-    if (ps_of[i].empty()) return std::string("false");
-    std::string e = "(or false";
-    for (const auto& v : ps_of[i]) e += " " + v;
-    return e + ")";
-  };
-  auto has_c = [&](int i) { return p.fingers[i].row == 'n' ? std::string("true") : "(not " + any_ps(i) + ")"; };
-
-  // ---- gate contacts
-  std::vector<Stack> st(N);
-  for (int i = 0; i < N; ++i) st[i] = contact_stack(p.fingers[i].row, p.fingers[i].w);
-  auto fjog = [](int i) { return "jog" + std::to_string(i); };
-  auto flv = [](int i) { return "lv" + std::to_string(i); };
-  auto xp = [&](int i) { return "(+ " + fx(i) + " (* " + S(half(i) + cont_off_extra) + " " + fjog(i) + "))"; };
-  auto yp = [&](int i) { return ytrack(flv(i)); };
-  for (int i = 0; i < N; ++i) {
-    decl(fjog(i), "Int");
-    decl(flv(i), "Int");
-    as("(and (>= " + fjog(i) + " (- 1)) (<= " + fjog(i) + " 1))", "poly jog: at most one contact column");
-    as("(and (>= " + flv(i) + " 2) (<= " + flv(i) + " 9))");
-  }
-  // licon.14 / licon.9: poly contact to diffusion; checked against every finger's diffusion box.
-  for (int i = 0; i < N; ++i)
-    for (int j = 0; j < N; ++j) {
-      const auto& fj = p.fingers[j];
-      const Coord sp = fj.row == 'n' ? R::licon_14_poly_licon_to_diff : R::licon_9_poly_licon_to_pdiff;
-      const std::string bx0 = add(fx(j), -(half(j) + end_need)), bx1 = add(fx(j), half(j) + end_need);
-      const std::string cx = xp(i), cy = yp(i);
-      as("(or (not " + has_c(i) + ") (<= " + add(cx, pc_half + sp) + " " + bx0 + ") (>= " + add(cx, -(pc_half + sp)) +
-             " " + bx1 + ") (<= " + add(cy, pc_half + sp) + " " + S(st[j].dlo) + ") (>= " + add(cy, -(pc_half + sp)) +
-             " " + S(st[j].dhi) + "))",
-         fj.row == 'n' ? "licon.14" : "licon.9 + psdm.5a");
-    }
-  // npc.2 across the cell side: the npc that Magic grows around a poly licon (npc.5) keeps half
-  // of npc.2 from the side, since abutted cells' npc is not merged.
-  for (int i = 0; i < N; ++i) {
-    const Coord side = pc_half + R::npc_5_encl_licon + R::npc_2_spacing / 2;
-    as("(or (not " + has_c(i) + ") (and (>= " + xp(i) + " " + S(side) + ") (<= " + add(xp(i), side) + " " + WCELL + ")))",
-       "npc.5 and half of npc.2 to the cell side");
-  }
-  // poly shapes: line and pad box per finger; poly.2 between every two that are not one poly group.
-  struct PolyShape { std::string x0, x1, y0, y1, guard; };
-  std::vector<PolyShape> line(N), pad(N);
-  for (int i = 0; i < N; ++i) {
-    const auto& f = p.fingers[i];
-    std::string y0, y1;
-    if (f.row == 'n') {
-      y0 = S(st[i].dlo - R::poly_8_endcap);
-      std::string top = add(yp(i), pad_poly_y);
-      for (const auto& [v, b] : ps_partner[i]) top = "(ite " + v + " " + S(st[b].dlo) + " " + top + ")";
-      y1 = top;
-    } else {
-      y1 = S(st[i].dhi + R::poly_8_endcap);
-      y0 = "(ite " + any_ps(i) + " " + S(st[i].dlo) + " " + add(yp(i), -pad_poly_y) + ")";
-    }
-    line[i] = {add(fx(i), -half(i)), add(fx(i), half(i)), y0, y1, "true"};
-    pad[i] = {mn(add(fx(i), -half(i)), add(xp(i), -pad_poly_x)), mx(add(fx(i), half(i)), add(xp(i), pad_poly_x)),
-              add(yp(i), -pad_poly_y), add(yp(i), pad_poly_y), has_c(i)};
-  }
-  auto sep = [&](const PolyShape& a, const PolyShape& b, Coord s) {
-    return "(or (not " + a.guard + ") (not " + b.guard + ") (<= " + add(a.x1, s) + " " + b.x0 + ") (<= " + add(b.x1, s) +
-           " " + a.x0 + ") (<= " + add(a.y1, s) + " " + b.y0 + ") (<= " + add(b.y1, s) + " " + a.y0 + "))";
-  };
-  for (int i = 0; i < N; ++i) {
-    as("(>= " + pad[i].x0 + " " + S(R::poly_2_spacing / 2) + ")", "half of poly.2 to the cell side");
-    as("(<= " + add(pad[i].x1, R::poly_2_spacing / 2) + " " + WCELL + ")", "half of poly.2 to the cell side");
-    for (int j = i + 1; j < N; ++j) {
-      std::string same = "false";
-      for (const auto& [v, b] : ps_partner[i])
-        if (b == j) same = v;
-      const std::string g = "(or " + same + " ";
-      as(g + sep(line[i], line[j], R::poly_2_spacing) + ")", "poly.2");
-      as(g + sep(line[i], pad[j], R::poly_2_spacing) + ")", "poly.2");
-      as(g + sep(pad[i], line[j], R::poly_2_spacing) + ")", "poly.2");
-      as(g + sep(pad[i], pad[j], R::poly_2_spacing) + ")", "poly.2");
-    }
-  }
-
-  // ---- nets, trunks and terminals
-  // Terminals: contact sides (i, k) and gate contacts. A signal net with two or more possible
-  // terminals gets a trunk.
-  std::map<std::string, int> term_count;
-  for (const auto& f : p.fingers) {
-    for (const auto& n : {f.s, f.d}) term_count[n] += 1;
-    term_count[f.g] += 1;
-  }
-  std::set<std::string> trunk_nets;
-  for (const auto& [n, c] : term_count)
-    if (!p.is_supply(n) && c >= 2) trunk_nets.insert(n);
-  auto ftr = [](const std::string& n) { return "t_" + n; };
-  for (const auto& n : trunk_nets) {
-    decl(ftr(n), "Int");
-    decl("lo_" + n, "Int");
-    decl("hi_" + n, "Int");
-    as("(and (>= " + ftr(n) + " " + S(T::first_signal_track) + ") (<= " + ftr(n) + " " + S(T::last_signal_track) + "))");
-    const Coord least = (R::m1_6_area + R::m1_1_width - 1) / R::m1_1_width;
-    as("(>= (- hi_" + n + " lo_" + n + ") " + S(least) + ")", "m1.6: trunk area");
-  }
-  auto trunk_of = [&](const std::string& a, const std::string& b, const std::string& fl) {
-    // track of the net on a side: (ite fl b a) among trunk nets
-    auto t = [&](const std::string& n) { return trunk_nets.count(n) ? ftr(n) : std::string("0"); };
-    return "(ite " + fl + " " + t(b) + " " + t(a) + ")";
-  };
-
-  std::vector<Box> li, m1;
-  struct Via { std::string guard, x, y; };
-  std::vector<Via> vias;
-  const std::string GND = net("VGND"), PWR = net("VPWR");
-  auto cx = [&](int i, int k) { return add(fx(i), (k == 0 ? -1 : 1) * (half(i) + cont_off_extra)); };
-  auto fvt = [](int i, int k) { return "vt" + std::to_string(i) + "_" + std::to_string(k); };
-  auto boxvar = [&](const std::string& pre, Box b) {
-    // declares the edges as variables for a compact formula
-    for (auto* e : {&b.x0, &b.x1, &b.y0, &b.y1}) {
-      static const char* nm[] = {"x0", "x1", "y0", "y1"};
-      const int idx = static_cast<int>(e - &b.x0);
-      const std::string v = pre + "_" + nm[idx];
-      decl(v, "Int");
-      as("(= " + v + " " + *e + ")");
-      *e = v;
-    }
-    return b;
-  };
-  for (int i = 0; i < N; ++i) {
-    const auto& f = p.fingers[i];
-    const auto base = strip_base(f.row, st[i]);
-    for (int k = 0; k < 2; ++k) {
-      const std::string sidenet = k == 0 ? lnet(i) : rnet(i);
-      const std::string a = f.s, b = f.d;  // side net = k==0 ? (fl ? d : s) : (fl ? s : d)
-      const std::string na = k == 0 ? a : b, nb = k == 0 ? b : a;  // (ite fl nb na)
-      for (const auto& n : {na, nb}) {
-        if (f.row == 'n' && n == "VPWR") throw CellgenError(f.device + ": nfet diffusion on VPWR is not drawn");
-        if (f.row == 'p' && n == "VGND") throw CellgenError(f.device + ": pfet diffusion on VGND is not drawn");
-      }
-      const std::string yv = ytrack(fvt(i, k));
-      const std::string supply_here = f.row == 'n' ? GND : PWR;
-      const std::string is_sup = "(= " + sidenet + " " + supply_here + ")";
-      {
-        // The via sits at the trunk (li1 all the way) or on the stack's track nearest the trunk
-        // (met1 drop all the way); a supply side has no via.
-        const int lo_t = f.row == 'n' ? 1 : 10 - st[i].count + 1, hi_t = f.row == 'n' ? st[i].count : 10;
-        const std::string tt = trunk_of(na, nb, ffl(i));
-        const std::string near = "(ite (< " + tt + " " + S(lo_t) + ") " + S(lo_t) + " (ite (> " + tt + " " + S(hi_t) +
-                                 ") " + S(hi_t) + " " + tt + "))";
-        as("(ite " + is_sup + " (= " + fvt(i, k) + " " + S(lo_t) + ") (or (= " + fvt(i, k) + " " + tt + ") (= " +
-           fvt(i, k) + " " + near + ")))");
-      }
-      Box s;
-      s.net = sidenet;
-      s.guard = "true";
-      s.tag = "c" + std::to_string(i) + "_" + std::to_string(k);
-      s.x0 = add(cx(i, k), -li_half);
-      s.x1 = add(cx(i, k), li_half);
-      if (f.row == 'n') {
-        s.y0 = "(ite " + is_sup + " " + S(-li_half) + " " + mn(S(base.first), add(yv, -li_half)) + ")";
-        s.y1 = "(ite " + is_sup + " " + S(base.second) + " " + mx(S(base.second), add(yv, li_half)) + ")";
-      } else {
-        s.y0 = "(ite " + is_sup + " " + S(base.first) + " " + mn(S(base.first), add(yv, -li_half)) + ")";
-        s.y1 = "(ite " + is_sup + " " + S(T::cell_height + li_half) + " " + mx(S(base.second), add(yv, li_half)) + ")";
-      }
-      li.push_back(boxvar("lc" + std::to_string(i) + "_" + std::to_string(k), s));
-      // met1: via pad and drop to the trunk, for a signal net
-      const std::string tt = ytrack(trunk_of(na, nb, ffl(i)));
-      Box d;
-      d.net = sidenet;
-      d.guard = "(not " + is_sup + ")";
-      d.tag = s.tag;
-      d.x0 = add(cx(i, k), -via_m1_x);
-      d.x1 = add(cx(i, k), via_m1_x);
-      d.y0 = add(mn(yv, tt), -via_m1_y);
-      d.y1 = add(mx(yv, tt), via_m1_y);
-      m1.push_back(boxvar("mc" + std::to_string(i) + "_" + std::to_string(k), d));
-      vias.push_back({d.guard, cx(i, k), yv});
-      for (const auto& n : {na, nb})
-        if (trunk_nets.count(n))
-          as("(=> (= " + sidenet + " " + net(n) + ") (and (<= lo_" + n + " " + add(cx(i, k), -via_m1_x) + ") (>= hi_" + n +
-             " " + add(cx(i, k), via_m1_x) + ")))");
-    }
-  }
-  // Pin access: the router lands an mcon on the pin's crossing; its met1 pad is kept clear of
-  // other nets' met1 (m1.2) and its mcon of other mcons (ct.2). Nothing is drawn there.
-  auto pin_access = [&](const std::string& pn, const std::string& xs, const std::string& y) {
-    Box a;
-    a.net = net(pn);
-    a.guard = "true";
-    a.tag = "access_" + pn;
-    a.x0 = add(xs, -via_m1_x);
-    a.x1 = add(xs, via_m1_x);
-    a.y0 = add(y, -via_m1_y);
-    a.y1 = add(y, via_m1_y);
-    m1.push_back(a);
-    vias.push_back({"true", xs, y});
-  };
-  // gate pads, their li1 runs and met1 drops or supply straps
-  std::map<std::string, int> pin_pad;  // input pin net -> finger whose pad carries the pin
-  for (int i = 0; i < N; ++i) {
-    const auto& g = p.fingers[i].g;
-    if (p.pins.count(g) && !pin_pad.count(g) && p.fingers[i].row == 'n') pin_pad[g] = i;
-  }
-  for (int i = 0; i < N; ++i) {
-    const auto& g = p.fingers[i].g;
-    if (p.pins.count(g) && !pin_pad.count(g)) pin_pad[g] = i;  // a pfet-only gate net
-  }
-  for (int i = 0; i < N; ++i) {
-    const auto& f = p.fingers[i];
-    const std::string is = std::to_string(i);
-    decl("pa" + is, "Int");
-    decl("pb" + is, "Int");
-    const bool pinpad = pin_pad.count(f.g) && pin_pad[f.g] == i;
-    if (pinpad) {
-      as(has_c(i), "the pin's pad exists");
-    } else {
-      as("(and (= pa" + is + " 0) (= pb" + is + " 0))");
-    }
-    Box pd;
-    pd.net = net(f.g);
-    pd.guard = has_c(i);
-    pd.tag = "g" + is;
-    pd.x0 = "(- " + add(xp(i), -pad_li_x) + " pa" + is + ")";
-    pd.x1 = "(+ " + add(xp(i), pad_li_x) + " pb" + is + ")";
-    pd.y0 = add(yp(i), -li_half);
-    pd.y1 = add(yp(i), li_half);
-    li.push_back(boxvar("lp" + is, pd));
-    if (pinpad) {
-      decl("ip_" + f.g, "Int");
-      const std::string xs = "(+ " + S(T::column_x(0)) + " (* " + S(W_SITE) + " ip_" + f.g + "))";
-      as("(and (>= ip_" + f.g + " 0) (< ip_" + f.g + " S))");
-      // the pad widens just enough to cover the crossing
-      const std::string l0 = add(xp(i), -pad_li_x), l1 = add(xp(i), pad_li_x);
-      as("(= pa" + is + " (ite (< " + add(xs, -li_half) + " " + l0 + ") (- " + l0 + " " + add(xs, -li_half) + ") 0))",
-         "pin covers a track crossing");
-      as("(= pb" + is + " (ite (> " + add(xs, li_half) + " " + l1 + ") (- " + add(xs, li_half) + " " + l1 + ") 0))",
-         "pin covers a track crossing");
-      pin_access(f.g, xs, yp(i));
-    }
-    if (p.is_supply(f.g)) {
-      // tie to the rail: li1 column (gs true) or met1 strap (gs false)
-      decl("gs" + is, "Bool");
-      const bool low = f.g == "VGND";
-      Box c;
-      c.net = net(f.g);
-      c.guard = "(and " + has_c(i) + " gs" + is + ")";
-      c.tag = pd.tag;
-      c.x0 = add(xp(i), -li_half);
-      c.x1 = add(xp(i), li_half);
-      c.y0 = low ? S(-li_half) : add(yp(i), -li_half);
-      c.y1 = low ? add(yp(i), li_half) : S(T::cell_height + li_half);
-      li.push_back(boxvar("lg" + is, c));
-      Box m;
-      m.net = c.net;
-      m.guard = "(and " + has_c(i) + " (not gs" + is + "))";
-      m.tag = pd.tag;
-      m.x0 = add(xp(i), -via_m1_x);
-      m.x1 = add(xp(i), via_m1_x);
-      m.y0 = low ? S(-T::rail_width / 2) : add(yp(i), -via_m1_y);
-      m.y1 = low ? add(yp(i), via_m1_y) : S(T::cell_height + T::rail_width / 2);
-      m1.push_back(boxvar("mg" + is, m));
-      vias.push_back({m.guard, xp(i), yp(i)});
-    } else if (trunk_nets.count(f.g)) {
-      decl("vg" + is, "Int");
-      as("(or (= vg" + is + " " + ftr(f.g) + ") (= vg" + is + " " + flv(i) + "))", "the via at the trunk or on the pad");
-      const std::string yv = ytrack("vg" + is);
-      Box c;
-      c.net = net(f.g);
-      c.guard = has_c(i);
-      c.tag = pd.tag;
-      c.x0 = add(xp(i), -li_half);
-      c.x1 = add(xp(i), li_half);
-      c.y0 = add(mn(yp(i), yv), -li_half);
-      c.y1 = add(mx(yp(i), yv), li_half);
-      li.push_back(boxvar("lg" + is, c));
-      const std::string tt = ytrack(ftr(f.g));
-      Box m;
-      m.net = c.net;
-      m.guard = has_c(i);
-      m.tag = pd.tag;
-      m.x0 = add(xp(i), -via_m1_x);
-      m.x1 = add(xp(i), via_m1_x);
-      m.y0 = add(mn(yv, tt), -via_m1_y);
-      m.y1 = add(mx(yv, tt), via_m1_y);
-      m1.push_back(boxvar("mg" + is, m));
-      vias.push_back({m.guard, xp(i), yv});
-      as("(=> " + has_c(i) + " (and (<= lo_" + f.g + " " + add(xp(i), -via_m1_x) + ") (>= hi_" + f.g + " " +
-         add(xp(i), via_m1_x) + ")))");
-    }
-  }
-  // output pins without a gate in the cell: a li1 stub from one contact to a site centre
-  for (const auto& [pn, dir] : p.pins) {
-    if (pin_pad.count(pn)) continue;
-    std::vector<std::pair<std::string, std::string>> cands;  // (selector, x expr)
-    std::vector<std::string> sels;
-    decl("pt_" + pn, "Int");
-    decl("ip_" + pn, "Int");
-    as("(and (>= pt_" + pn + " 1) (<= pt_" + pn + " 10) (>= ip_" + pn + " 0) (< ip_" + pn + " S))");
-    std::string xsel = "0";
-    for (int i = 0; i < N; ++i)
-      for (int k = 0; k < 2; ++k) {
-        const auto& f = p.fingers[i];
-        if (f.s != pn && f.d != pn) continue;
-        const std::string sel = "sel_" + pn + "_" + std::to_string(i) + "_" + std::to_string(k);
-        decl(sel, "Bool");
-        sels.push_back(sel);
-        const std::string sidenet = k == 0 ? lnet(i) : rnet(i);
-        const std::string pre = "lc" + std::to_string(i) + "_" + std::to_string(k);
-        const std::string ypt = ytrack("pt_" + pn);
-        as("(=> " + sel + " (and (= " + sidenet + " " + net(pn) + ") (<= " + pre + "_y0 " + add(ypt, -li_half) + ") (>= " +
-           pre + "_y1 " + add(ypt, li_half) + ")))");
-        xsel = "(ite " + sel + " " + cx(i, k) + " " + xsel + ")";
-      }
-    if (sels.empty()) throw CellgenError("pin " + pn + " touches no contact and no gate");
-    std::string one = "(= (+ 0";
-    for (const auto& s : sels) one += " (ite " + s + " 1 0)";
-    as(one + ") 1)", "one contact carries the pin stub");
-    const std::string xs = "(+ " + S(T::column_x(0)) + " (* " + S(W_SITE) + " ip_" + pn + "))";
-    Box b;
-    b.net = net(pn);
-    b.guard = "true";
-    b.tag = "pin_" + pn;
-    b.x0 = add(mn(xsel, xs), -li_half);
-    b.x1 = add(mx(xsel, xs), li_half);
-    b.y0 = add(ytrack("pt_" + pn), -li_half);
-    b.y1 = add(ytrack("pt_" + pn), li_half);
-    li.push_back(boxvar("ls_" + pn, b));
-    pin_access(pn, xs, ytrack("pt_" + pn));
-  }
-  // trunks
-  for (const auto& n : trunk_nets) {
-    Box b;
-    b.net = net(n);
-    b.guard = "true";
-    b.tag = "trunk_" + n;
-    b.x0 = "lo_" + n;
-    b.x1 = "hi_" + n;
-    b.y0 = add(ytrack(ftr(n)), -wire_half);
-    b.y1 = add(ytrack(ftr(n)), wire_half);
-    m1.push_back(b);
-  }
-
-  // ---- spacing of li1 and met1 shapes
-  // Two shapes of one layer: apart by the spacing, or, on the same net, touching (one shape).
-  auto space = [&](const std::vector<Box>& v, Coord s, Coord side, const std::string& rule) {
-    for (size_t a = 0; a < v.size(); ++a) {
-      as("(or (not " + v[a].guard + ") (and (>= " + v[a].x0 + " " + S(side) + ") (<= " + add(v[a].x1, side) + " " + WCELL + ")))",
-         "half of " + rule + " to the cell side");
-      for (size_t b = a + 1; b < v.size(); ++b) {
-        if (v[a].tag == v[b].tag) continue;
-        const std::string touch = "(and (= " + v[a].net + " " + v[b].net + ") (<= " + v[a].x0 + " " + v[b].x1 + ") (<= " +
-                                  v[b].x0 + " " + v[a].x1 + ") (<= " + v[a].y0 + " " + v[b].y1 + ") (<= " + v[b].y0 + " " +
-                                  v[a].y1 + "))";
-        as("(or " + touch + " (not " + v[a].guard + ") (not " + v[b].guard + ") (<= " +
-               add(v[a].x1, s) + " " + v[b].x0 + ") (<= " + add(v[b].x1, s) + " " + v[a].x0 + ") (<= " + add(v[a].y1, s) +
-               " " + v[b].y0 + ") (<= " + add(v[b].y1, s) + " " + v[a].y0 + "))",
-           rule);
-      }
-    }
-  };
-  // mcons: the same place, or ct.2 apart.
-  for (size_t a = 0; a < vias.size(); ++a)
-    for (size_t b = a + 1; b < vias.size(); ++b) {
-      const auto &u = vias[a], &w = vias[b];
-      const Coord d = R::ct_1_size + R::ct_2_spacing;
-      as("(or (not " + u.guard + ") (not " + w.guard + ") (and (= " + u.x + " " + w.x + ") (= " + u.y + " " + w.y +
-             ")) (>= (- " + u.x + " " + w.x + ") " + S(d) + ") (>= (- " + w.x + " " + u.x + ") " + S(d) + ") (>= (- " + u.y +
-             " " + w.y + ") " + S(d) + ") (>= (- " + w.y + " " + u.y + ") " + S(d) + "))",
-         "ct.2");
-    }
-  space(li, R::li_3_spacing, R::li_3_spacing / 2, "li.3");
-  space(m1, R::m1_2_spacing, R::m1_2_spacing / 2, "m1.2 (and ct.2 through the enclosures)");
-
-  o << "(check-sat)\n";
-  return o.str();
+  return total;
 }
 
 }  // namespace vardo::cellgen

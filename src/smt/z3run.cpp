@@ -1,5 +1,3 @@
-// z3 runner: spawns z3 on one SMT-LIB2 file and judges stdout, stderr and the exit code.
-// See include/vardo/z3run.hpp for what passes; everything else throws Z3Error.
 #include "vardo/z3run.hpp"
 
 #include <cerrno>
@@ -182,7 +180,7 @@ Z3Answer judge_z3_output(const std::string& stdout_text, int exit_code, int expe
                 continue;
             }
             if (t == "unknown")
-                throw Z3Error("z3 answered unknown for check-sat " + std::to_string(answer.verdicts.size() + 1) +
+                throw Z3Unknown("z3 answered unknown for check-sat " + std::to_string(answer.verdicts.size() + 1) +
                               " (a limit ran out; undecided is not a pass), " + where);
             if (t[0] != '(') throw Z3Error("z3 printed a line that is neither a verdict nor a value block, " + where);
         }
@@ -321,6 +319,8 @@ Z3Answer run_z3(const std::string& z3_path, const std::string& smt2_path, bool p
                       quote_line(trim(err)));
     try {
         return judge_z3_output(out, exit_code, checks);
+    } catch (const Z3Unknown& e) {
+        throw Z3Unknown(where + e.what());
     } catch (const Z3Error& e) {
         throw Z3Error(where + e.what());
     }

@@ -1,4 +1,3 @@
-// vardo12 schematic reader (see netlist.hpp).
 #include "vardo/netlist.hpp"
 
 #include <algorithm>
@@ -82,9 +81,13 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
     if (st[0] == '*') {
       auto w = split(st.substr(1));
       if (w.size() >= 2 && w[0] == "vardo") {
-        if (w[1] != "symmetric" || w.size() < 4)
-          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ...)");
-        sc.symmetric.emplace_back(w.begin() + 2, w.end());
+        if (w[1] == "proof" && w.size() == 2) {
+          sc.proof = true;
+        } else if (w[1] == "symmetric" && w.size() >= 4) {
+          sc.symmetric.emplace_back(w.begin() + 2, w.end());
+        } else {
+          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., or * vardo proof)");
+        }
       }
       continue;
     }

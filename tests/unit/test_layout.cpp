@@ -1,14 +1,3 @@
-// Tests of `vardo layout` (cellgen::layout_cell; architecture section 5; design-review R8, R9).
-// Drives: layout_cell(TMP, "vardo12_th8m2_1", VARDO_ROOT/.venv/bin/z3, true) on a temporary root
-// that holds a copy of cells/vardo12_th8m2_1, with the cell's schematic or one of
-// tests/cases/layout/th8m2_*.spice in its place. Each run solves with z3 (under a minute here).
-// Holds: the cell gets a width in sites and z3 answers unsat at one site less; the realiser's
-// check lists no violation; two runs write the same .mag byte for byte; a schematic with A0/A5
-// and A2/A7 swapped on the devices gets the same width; each pin label lies on a track crossing
-// (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j, j = 1..10) over li1, with the schematic's port number;
-// a garbled line, an unknown device, a missing port and a missing z3 fail with a message naming
-// the fault and leave no build/mag/vardo12_th8m2_1.mag (a stale one is written first).
-// A missing .venv/bin/z3 fails the tests; it is never a skip.
 #include <catch2/catch_test_macros.hpp>
 
 #include <algorithm>
@@ -26,6 +15,7 @@
 #include "vardo/cellgen.hpp"
 #include "vardo/netlist.hpp"
 #include "vardo/template.hpp"
+#include "vardo/z3run.hpp"
 
 namespace fs = std::filesystem;
 using namespace vardo;
@@ -35,27 +25,29 @@ namespace {
 const std::string kRoot = VARDO_ROOT;
 const std::string kCell = "vardo12_th8m2_1";
 const std::string kZ3 = kRoot + "/.venv/bin/z3";
+const fs::path kLadder = fs::path(kRoot) / "tests" / "cases" / "layout" / "ladder";
 
-// A temporary project root holding a copy of cells/vardo12_th8m2_1; removed at the end.
+// A temporary project root that holds one cell's schematic; removed at the end.
 struct TmpRoot {
   fs::path dir;
-  TmpRoot() {
-    std::string tmpl = (fs::temp_directory_path() / "vardo_layout_XXXXXX").string();
-    REQUIRE(::mkdtemp(tmpl.data()) != nullptr);
-    dir = tmpl;
-    fs::create_directories(dir / "cells");
-    fs::copy(fs::path(kRoot) / "cells" / kCell, dir / "cells" / kCell, fs::copy_options::recursive);
+  std::string cell;
+  explicit TmpRoot(const std::string& name, const fs::path& source) : cell(name) {
+    std::string pattern = (fs::temp_directory_path() / "vardo_layout_XXXXXX").string();
+    REQUIRE(::mkdtemp(pattern.data()) != nullptr);
+    dir = pattern;
+    fs::create_directories(dir / "cells" / cell);
+    fs::copy_file(source, schematic());
   }
+  TmpRoot() : TmpRoot(kCell, fs::path(kRoot) / "cells" / kCell / (kCell + ".spice")) {}
   ~TmpRoot() {
     std::error_code ec;
     fs::remove_all(dir, ec);
   }
-  fs::path schematic() const { return dir / "cells" / kCell / (kCell + ".spice"); }
-  fs::path mag() const { return dir / "build" / "mag" / (kCell + ".mag"); }
-  // Puts tests/cases/layout/NAME in place of the cell's schematic.
+  fs::path schematic() const { return dir / "cells" / cell / (cell + ".spice"); }
+  fs::path mag() const { return dir / "build" / "mag" / (cell + ".mag"); }
+  fs::path smt(const std::string& name) const { return dir / "build" / "smt" / name; }
   void use_case(const std::string& name) const {
-    fs::copy_file(fs::path(kRoot) / "tests" / "cases" / "layout" / name, schematic(),
-                  fs::copy_options::overwrite_existing);
+    fs::copy_file(fs::path(kRoot) / "tests" / "cases" / "layout" / name, schematic(), fs::copy_options::overwrite_existing);
   }
 };
 
@@ -72,9 +64,11 @@ std::string slurp(const fs::path& p) {
   return s.str();
 }
 
-cellgen::LayoutResult run(const TmpRoot& t) {
+cellgen::LayoutResult run(const TmpRoot& t, long long rlimit = 0) {
   require_z3();
-  return cellgen::layout_cell(t.dir.string(), kCell, kZ3, true);
+  cellgen::LayoutOptions o;
+  o.descent_rlimit = rlimit;
+  return cellgen::layout_cell(t.dir.string(), t.cell, kZ3, o);
 }
 
 struct Box {
@@ -123,10 +117,11 @@ Mag parse_mag(const std::string& text) {
   return m;
 }
 
-// The message of layout_cell's exception, or "" when it returns.
-std::string layout_error(const TmpRoot& t, const std::string& z3) {
+std::string layout_error(const TmpRoot& t, const std::string& z3, long long rlimit = 0) {
   try {
-    cellgen::layout_cell(t.dir.string(), kCell, z3, true);
+    cellgen::LayoutOptions o;
+    o.descent_rlimit = rlimit;
+    cellgen::layout_cell(t.dir.string(), t.cell, z3, o);
   } catch (const std::exception& e) {
     return e.what();
   }
@@ -141,29 +136,8 @@ void write_stale_mag(const TmpRoot& t) {
 
 bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
-}  // namespace
-
-// One test case for the two runs that the width, proof, identity and pin checks share: each run
-// of th8m2 takes up to a minute of z3.
-TEST_CASE("layout: th8m2 width, proof at one site less, no violations, same .mag twice, pins on crossings", "[z3]") {
-  TmpRoot t;
-  const auto r = run(t);
-  WARN(kCell << ": " << r.sites << " sites, unsat at " << r.proved_unsat_at);
-  std::cout << kCell << ": " << r.sites << " sites, unsat at " << r.proved_unsat_at << "\n";
-  CHECK(r.sites > 0);
-  CHECK(r.proved_unsat_at == r.sites - 1);
-  for (const auto& v : r.violations) UNSCOPED_INFO(v);
-  CHECK(r.violations.empty());
-  CHECK(fs::exists(t.mag()));
-  CHECK_FALSE(fs::exists(t.dir / "build" / "mag" / (kCell + ".violations")));
-  const std::string first = slurp(t.mag());
-  run(t);
-  const std::string second = slurp(t.mag());
-  CHECK(first.size() > 0);
-  CHECK(first == second);
-  const Mag m = parse_mag(slurp(t.mag()));
-  const auto sc = netlist::read_subckt(t.schematic().string());
-  // Magic units of 5 nm: x = 46 + 92 i, y = 34 + 68 j.
+// Every pin label sits on a track crossing, over li1 and with the schematic's port number.
+int check_pins(const Mag& m, const netlist::Subckt& sc, int sites) {
   std::vector<Box> li1;
   for (const char* k : {"locali", "polycont", "ndiffc", "pdiffc", "viali"})
     if (m.layers.count(k)) li1.insert(li1.end(), m.layers.at(k).begin(), m.layers.at(k).end());
@@ -172,7 +146,7 @@ TEST_CASE("layout: th8m2 width, proof at one site less, no violations, same .mag
     if (l.layer != "locali") continue;
     ++pins;
     INFO("pin " << l.text << " at " << l.r.x0 << " " << l.r.y0 << " " << l.r.x1 << " " << l.r.y1);
-    const long long cx2 = l.r.x0 + l.r.x1, cy2 = l.r.y0 + l.r.y1;  // twice the centre
+    const long long cx2 = l.r.x0 + l.r.x1, cy2 = l.r.y0 + l.r.y1;
     CHECK(cx2 % 2 == 0);
     CHECK(cy2 % 2 == 0);
     const long long cx = cx2 / 2, cy = cy2 / 2;
@@ -180,19 +154,52 @@ TEST_CASE("layout: th8m2 width, proof at one site less, no violations, same .mag
     CHECK((cy - tmpl::track_y(0)) % tmpl::track_pitch == 0);
     const long long i = (cx - tmpl::column_x(0)) / tmpl::site_width, j = (cy - tmpl::track_y(0)) / tmpl::track_pitch;
     CHECK(i >= 0);
-    CHECK(i < r.sites);
-    CHECK(j >= tmpl::first_signal_track);
-    CHECK(j <= tmpl::last_signal_track);
+    CHECK(i < sites);
+    CHECK(j >= 3);  // the middle band: the router's met1 pad keeps m1.2 to met1 on tracks 1 and 10
+    CHECK(j <= 8);
+    // the crossing's 0.17 um square lies inside li1
+    const long long h = 17;
     bool covered = false;
-    for (const auto& b : li1) covered = covered || (b.x0 <= cx && cx <= b.x1 && b.y0 <= cy && cy <= b.y1);
+    for (const auto& b : li1) covered = covered || (b.x0 <= cx - h && cx + h <= b.x1 && b.y0 <= cy - h && cy + h <= b.y1);
     CHECK(covered);
-    // Magic's port index is the schematic's port order.
     const auto at = std::find(sc.ports.begin(), sc.ports.end(), l.text);
     REQUIRE(at != sc.ports.end());
     CHECK(l.port == at - sc.ports.begin() + 1);
   }
-  CHECK(pins == 9);  // A0..A7, Y
-  // The rail labels span the cell on met1, 0.48 um, centred on y = 0 and y = 4.08 um.
+  return pins;
+}
+
+}  // namespace
+
+TEST_CASE("layout: th8m2 proved least by the whole query, clean, pins on track crossings", "[z3]") {
+  TmpRoot t;
+  const auto r = run(t);
+  std::cout << kCell << ": " << r.sites << " sites, " << (r.proved ? "proved" : "not proved") << ", z3 " << r.z3_seconds
+            << " s, " << r.placements << " placements\n";
+  CHECK(r.sites > 0);
+  CHECK(r.required);
+  CHECK(r.proved);
+  for (const auto& v : r.violations) UNSCOPED_INFO(v);
+  CHECK(r.violations.empty());
+  CHECK(fs::exists(t.mag()));
+  CHECK_FALSE(fs::exists(t.dir / "build" / "mag" / (kCell + ".violations")));
+
+  // R16: the proof holds placement and routing; the placement query alone is sat at that width
+  const std::string proof = slurp(t.smt(kCell + ".proof.smt2"));
+  CHECK(has(proof, "width <= " + std::to_string(r.sites - 1) + " sites, stage whole"));
+  CHECK(has(proof, "(declare-fun col0 () Int)"));
+  CHECK(has(proof, "(declare-fun dr0_1 () Bool)"));
+  CHECK(has(proof, "; li.3: a gate line and the contact line beside it"));
+  CHECK(has(proof, "; the pin's trunk covers a track crossing"));
+  const auto placement = t.smt(kCell + ".w" + std::to_string(r.sites - 1) + ".place.smt2");
+  REQUIRE(fs::exists(placement));
+  CHECK(smt::run_z3(kZ3, placement.string()).verdicts.at(0) == "sat");
+  CHECK(smt::run_z3(kZ3, t.smt(kCell + ".proof.smt2").string()).verdicts.at(0) == "unsat");
+
+  // R17: eight gates drift against the tracks; every pin still sits on a crossing
+  const Mag m = parse_mag(slurp(t.mag()));
+  const auto sc = netlist::read_subckt(t.schematic().string());
+  CHECK(check_pins(m, sc, r.sites) == 9);
   const long long w = r.sites * tmpl::site_width, h = tmpl::rail_width / 2;
   int rails = 0;
   for (const auto& l : m.labels)
@@ -203,19 +210,52 @@ TEST_CASE("layout: th8m2 width, proof at one site less, no violations, same .mag
       CHECK((l.r.x0 == 0 && l.r.x1 == w && l.r.y0 == y - h && l.r.y1 == y + h));
     }
   CHECK(rails == 2);
+  const std::string result = slurp(t.smt(kCell + ".result"));
+  CHECK(has(result, "sites " + std::to_string(r.sites) + "\n"));
+  CHECK(has(result, "proof proved\n"));
+}
+
+TEST_CASE("layout: the same schematic gives the same .mag byte for byte", "[z3]") {
+  TmpRoot a("ladder_nand2", kLadder / "nand2.spice"), b("ladder_nand2", kLadder / "nand2.spice");
+  const auto ra = run(a), rb = run(b);
+  CHECK(ra.sites == rb.sites);
+  const std::string first = slurp(a.mag()), second = slurp(b.mag());
+  CHECK(!first.empty());
+  CHECK(first == second);
+  CHECK(check_pins(parse_mag(first), netlist::read_subckt(a.schematic().string()), ra.sites) == 3);
 }
 
 TEST_CASE("layout: inputs relabelled on the devices give the same width (R9)", "[z3]") {
-  TmpRoot t;
-  const auto a = run(t);
-  const std::string model_a = slurp(t.dir / "build" / "smt" / (kCell + ".smt2"));
-  t.use_case("th8m2_relabelled.spice");
-  const auto b = run(t);
-  const std::string model_b = slurp(t.dir / "build" / "smt" / (kCell + ".smt2"));
-  std::cout << kCell << " relabelled: " << b.sites << " sites, unsat at " << b.proved_unsat_at << "\n";
-  CHECK(model_a != model_b);  // the relabelling reaches the model
-  CHECK(b.sites == a.sites);
-  CHECK(b.proved_unsat_at == b.sites - 1);
+  TmpRoot a("ladder_th4m2", kLadder / "th4m2.spice"), b("ladder_th4m2", kLadder / "th4m2.spice");
+  b.use_case("th4m2_relabelled.spice");
+  const auto ra = run(a), rb = run(b);
+  CHECK(slurp(a.smt("ladder_th4m2.smt2")) != slurp(b.smt("ladder_th4m2.smt2")));
+  CHECK(ra.proved);
+  CHECK(rb.proved);
+  CHECK(ra.sites == rb.sites);
+}
+
+TEST_CASE("layout: a required proof that meets an unknown fails, names the width and leaves no .mag", "[z3]") {
+  TmpRoot t("ladder_th4m2", kLadder / "th4m2.spice");
+  write_stale_mag(t);
+  const std::string m = layout_error(t, kZ3, 1000);
+  INFO(m);
+  CHECK(has(m, "ladder_th4m2: the least width is not proved"));
+  const auto at = m.rfind(" at ");
+  REQUIRE(at != std::string::npos);
+  CHECK(std::atoi(m.c_str() + at + 4) > 0);
+  CHECK(has(m.substr(at), " sites"));
+  CHECK_FALSE(fs::exists(t.mag()));
+}
+
+TEST_CASE("layout: a flop that meets an unknown below its best width keeps it, not proved", "[z3]") {
+  TmpRoot t("ladder_dfrtp", kLadder / "dfrtp.spice");
+  const auto r = run(t, 1000);
+  CHECK_FALSE(r.required);
+  CHECK_FALSE(r.proved);
+  CHECK(r.sites > 0);
+  CHECK(fs::exists(t.mag()));
+  CHECK(has(slurp(t.smt("ladder_dfrtp.result")), "proof not-proved\n"));
 }
 
 TEST_CASE("layout: a broken schematic fails, names the fault and leaves no .mag") {
@@ -234,6 +274,13 @@ TEST_CASE("layout: a broken schematic fails, names the fault and leaves no .mag"
     CHECK(has(m, expect));
     CHECK_FALSE(fs::exists(t.mag()));
   }
+  TmpRoot t;
+  fs::remove(t.schematic());
+  write_stale_mag(t);
+  const std::string m = layout_error(t, kZ3);
+  INFO(m);
+  CHECK(has(m, "vardo12_th8m2_1.spice"));
+  CHECK_FALSE(fs::exists(t.mag()));
 }
 
 TEST_CASE("layout: a missing z3 fails and leaves no .mag") {

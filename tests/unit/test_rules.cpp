@@ -1,12 +1,3 @@
-// Tests of the layout costs that follow from the kit's rules (include/vardo/rules.hpp;
-// architecture section 1; design-review R1, R2).
-// Drives: the rule constants, cellgen::lower_bound_sites and cellgen::build_model on small
-// problems of one row of nfet fingers.
-// Holds: each cost derived from the rule constants equals its hand value in um (contacted gate
-// pitch 0.43 um at L = 0.15 um and 0.53 um at L = 0.25 um, diffusion break 0.52 um, li1 pitch
-// 0.34 um, 0.135 um from diffusion to the cell side); the model's lower bound equals the hand
-// sum, rounds up to whole sites, and takes the wider row in either order; the model text uses
-// the derived pitches.
 #include <catch2/catch_test_macros.hpp>
 
 #include <algorithm>
@@ -15,6 +6,7 @@
 
 #include "vardo/cellgen.hpp"
 #include "vardo/rules.hpp"
+#include "vardo/slots.hpp"
 #include "vardo/template.hpp"
 
 using namespace vardo;
@@ -86,50 +78,48 @@ TEST_CASE("rules: diffusion keeps half of difftap.3, 0.135 um, from the cell sid
   CHECK(2 * tmpl::diff_to_cell_side == rules::difftap_3_spacing);  // abutted cells hold difftap.3
 }
 
+TEST_CASE("rules: slot widths of the gate-column grid") {
+  CHECK(slots::contact_off == nm(140));  // licon.11 + licon.1 / 2
+  CHECK(slots::diff_end == nm(265));     // licon.11 + licon.1 + licon.5a
+  CHECK(slots::gap_contact == nm(280));  // licon.11 + licon.1 + licon.11
+  CHECK(slots::gap_series == nm(210));   // poly.2
+  CHECK(slots::gap_break == nm(800));    // 2 x 0.265 + difftap.3
+  CHECK(slots::side == nm(400));         // 0.265 + difftap.3 / 2
+  // a contacted gate pitch and a break between contacts, from the slots
+  CHECK(nm(150) + slots::gap_contact == gate_pitch(nm(150)));
+  CHECK(slots::gap_break - 2 * (slots::contact_off - rules::licon_1_size / 2) - rules::licon_1_size == break_pitch());
+}
+
 TEST_CASE("rules: lower bound of a row of 10 fingers at L = 0.15 um and 0.25 um") {
-  // Row end: licon.11 + licon.1 + licon.5a + difftap.3/2 = 0.055 + 0.17 + 0.04 + 0.135 = 0.40 um.
-  const Coord end = rules::licon_11_to_gate + rules::licon_1_size + rules::licon_5a_diff_encl + tmpl::diff_to_cell_side;
-  CHECK(end == nm(400));
-  // Between two gates: licon.11 + licon.1 + licon.11 = 0.28 um.
-  const Coord gap = 2 * rules::licon_11_to_gate + rules::licon_1_size;
-  CHECK(gap == nm(280));
-  // L = 0.15: 10 x 0.15 + 9 x 0.28 + 2 x 0.40 = 4.82 um; 4.82 / 0.46 = 10.48 -> 11 sites.
-  CHECK(10 * nm(150) + 9 * gap + 2 * end == nm(4820));
-  CHECK(cellgen::lower_bound_sites(row(10, nm(150))) == 11);
-  // L = 0.25: 10 x 0.25 + 9 x 0.28 + 2 x 0.40 = 5.82 um; 5.82 / 0.46 = 12.65 -> 13 sites.
-  CHECK(10 * nm(250) + 9 * gap + 2 * end == nm(5820));
-  CHECK(cellgen::lower_bound_sites(row(10, nm(250))) == 13);
+  // The least slot between two gates is the series slot, 0.21 um; a row end is 0.40 um.
+  // L = 0.15: 10 x 0.15 + 9 x 0.21 + 2 x 0.40 = 4.19 um; 4.19 / 0.46 = 9.1 -> 10 sites.
+  CHECK(10 * nm(150) + 9 * slots::gap_series + 2 * slots::side == nm(4190));
+  CHECK(cellgen::lower_bound_sites(row(10, nm(150))) == 10);
+  // L = 0.25: 5.19 um; 11.3 -> 12 sites.
+  CHECK(10 * nm(250) + 9 * slots::gap_series + 2 * slots::side == nm(5190));
+  CHECK(cellgen::lower_bound_sites(row(10, nm(250))) == 12);
 }
 
 TEST_CASE("rules: lower bound rounds up just past a whole site") {
-  // 2 x 0.15 + 0.28 + 0.80 = 1.38 um = 3 x 0.46 um exactly; at L = 0.16 um, 1.40 um -> 4 sites.
-  CHECK(cellgen::lower_bound_sites(row(2, nm(150))) == 3);
-  CHECK(cellgen::lower_bound_sites(row(2, nm(160))) == 4);
+  // 2 x 0.185 + 0.21 + 0.80 = 1.38 um = 3 x 0.46 um exactly; at L = 0.19 um, 1.39 um -> 4 sites.
+  CHECK(cellgen::lower_bound_sites(row(2, nm(185))) == 3);
+  CHECK(cellgen::lower_bound_sites(row(2, nm(190))) == 4);
 }
 
 TEST_CASE("rules: lower bound takes the wider row, in either order") {
-  // n row 10 x L 0.15 (11 sites), p row 1 x L 0.15 (0.95 um -> 3 sites), then the other way round.
-  CHECK(cellgen::lower_bound_sites(row(10, nm(150), 1)) == 11);
-  CHECK(cellgen::lower_bound_sites(row(1, nm(150), 10)) == 11);
-  // n row 10 x L 0.15 (11 sites) against p row 10 x L 0.25 (13 sites), both orders.
-  CHECK(cellgen::lower_bound_sites(row(10, nm(150), 10, nm(250))) == 13);
-  CHECK(cellgen::lower_bound_sites(row(10, nm(250), 10, nm(150))) == 13);
+  CHECK(cellgen::lower_bound_sites(row(10, nm(150), 1)) == 10);
+  CHECK(cellgen::lower_bound_sites(row(1, nm(150), 10)) == 10);
+  CHECK(cellgen::lower_bound_sites(row(10, nm(150), 10, nm(250))) == 12);
+  CHECK(cellgen::lower_bound_sites(row(10, nm(250), 10, nm(150))) == 12);
 }
 
-TEST_CASE("rules: the model uses the derived pitches") {
-  for (Coord l : {nm(150), nm(250)}) {
-    INFO("L = " << l * 5 << " nm");
-    cellgen::ModelOptions o;
-    o.sites = 20;
-    const std::string text = cellgen::build_model(row(2, l), o);
-    // Shared contact: gate centres one contacted pitch apart.
-    CHECK(has(text, "(= x1 (+ x0 " + std::to_string(gate_pitch(l)) + "))"));
-    // Break: l/2 + licon.11 + licon.1/2, the 0.52 um break, licon.1/2 + licon.11 + l/2.
-    const Coord gate_to_contact = l / 2 + rules::licon_11_to_gate + rules::licon_1_size / 2;
-    CHECK(has(text, "(>= x1 (+ x0 " + std::to_string(2 * gate_to_contact + break_pitch()) + "))"));
-    // Cell side: l/2 + licon.11 + licon.1 + licon.5a + difftap.3/2 from the gate centre.
-    const Coord side = l / 2 + rules::licon_11_to_gate + rules::licon_1_size + rules::licon_5a_diff_encl +
-                       rules::difftap_3_spacing / 2;
-    CHECK(has(text, "(assert (>= x0 " + std::to_string(side) + "))"));
-  }
+TEST_CASE("rules: the model states the slot widths") {
+  cellgen::ModelOptions o;
+  o.sites = 20;
+  o.stage = cellgen::Stage::placement;
+  const std::string text = cellgen::build_model(row(2, nm(150)), o);
+  CHECK(has(text, "(<= (+ h0 80) x0)) ; licon.11 licon.1 licon.5a, half of difftap.3 to the cell side"));
+  CHECK(has(text, "(= x1 (+ x0 h0 d1 h1))"));
+  CHECK(has(text, "(or (= d1 42) (<= 56 d1))"));
+  CHECK(has(text, "42 56) 160)"));
 }

@@ -1,9 +1,3 @@
-// Tests of the z3 runner (src/smt/z3run.cpp).
-// Drives: judge_z3_output on canned z3 outputs in tests/cases/z3/*.out, count_check_sat on SMT-LIB2
-// text, parse_values on get-value text, and run_z3 with .venv/bin/z3 on tests/cases/z3/*.smt2.
-// Holds: only exit 0, no "(error" line, sat/unsat verdicts equal in count to the file's check-sat
-// commands, and well-formed value blocks pass; each other case throws Z3Error (design-review R8).
-// A missing .venv/bin/z3 fails the real-run tests.
 #include <catch2/catch_test_macros.hpp>
 
 #include <climits>
@@ -77,6 +71,16 @@ TEST_CASE("unknown verdict fails", "[z3]") {
     // After a sat, the second verdict unknown fails too.
     msg = z3_error_of([] { judge_z3_output("sat\nunknown\n", 0, 2); });
     REQUIRE(contains(msg, "answered unknown for check-sat 2"));
+    // It is the undecided kind, which the layout search tells from a broken run.
+    REQUIRE_THROWS_AS(judge_z3_output("unknown\n", 0, 1), Z3Unknown);
+    bool broken_is_unknown = false;
+    try {
+        judge_z3_output("(error \"line 1\")\nunknown\n", 0, 1);
+    } catch (const Z3Unknown&) {
+        broken_is_unknown = true;
+    } catch (const Z3Error&) {
+    }
+    REQUIRE_FALSE(broken_is_unknown);
 }
 
 TEST_CASE("error line then unsat with exit 1 fails (design-review R8)", "[z3]") {

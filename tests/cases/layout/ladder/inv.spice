@@ -1,0 +1,6 @@
+* ladder_inv: inverter, Y = !A
+* vardo proof
+.subckt ladder_inv A VGND VNB VPB VPWR Y
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+.ends

@@ -1,24 +1,48 @@
 # VARDO
 
-VARDO is a sizing and layout loop, in C++17 (CMake, Boost.Polygon), that makes vardo12: a 12-track SKY130 standard-cell library for a compact, testable Borden code checker and its clocking flops, in the least area. Cells are 4.08 um high (12 tracks of 0.34 um) on a 0.46 um site, built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at 1.8 V. The plan is architecture.md in the project's shared folder; the specification's limits are in signoff/vardo12.limits.toml.
+VARDO is a sizing and layout loop in C++17 (CMake, Boost.Polygon) that makes vardo12, a 12-track SKY130 standard-cell library for a compact, testable Borden code checker and its clocking flops, in the least area. Cells are 4.08 um high (12 tracks of 0.34 um) on the 0.46 um site vardo12_site. They are built from sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at 1.8 V. The plan is the note "VARDO architecture", and the specification's limits are in signoff/vardo12.limits.toml.
 
-## Commands
+## Building
 
-From the project's root:
+On a Debian machine, from the project's root:
 
-    make          # builds the library: .venv (z3), build/cmake/bin/vardo, then build/mag, build/gds, build/lef per cell
-    make check    # unit tests (ctest), `make all`, `signoff run signoff/vardo12.toml -D stage=core`, then signoff/pending
+    make          # builds the library
+    make check    # runs the tests and the sign-off
 
-`make check` fails when a unit test fails or when a sign-off run ends in SIGNOFF FAIL or SIGNOFF ERROR. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on signoff/pending; those rows are still open work.
+`make` first checks the Debian packages that the build needs (DEBIAN_PACKAGES in the Makefile). When it runs as root, it installs the missing ones with apt-get. Any other user gets the one apt-get line to run as root, and make stops. It then makes .venv with z3 from PyPI's z3-solver 5.4.0.0, builds build/cmake/bin/vardo, and draws every cell of CELLS into build/mag, build/gds and build/lef.
 
-Other targets: `make venv`, `make test`, `make signoff-core`, `make clean`. The cell list is CELLS at the top of the Makefile.
+The make package itself must be installed first. Magic, Netgen, ngspice, KLayout, signoff and the PDK are not Debian packages, and the machine must already have them.
+
+`make check` runs the unit tests, the build of `make` and the sign-off of stage core, and then prints signoff/pending. Every step runs even after one has failed. It fails when a test fails or when the sign-off ends in anything but SIGNOFF PASS or SIGNOFF OPEN.
+
+Other targets are `make deps`, `make venv`, `make test`, `make signoff-core`, `make solver` and `make clean`.
+
+## Sign-off
+
+signoff (/usr/local/bin/signoff) judges what the build has made, from DRC and LVS to the specification's benches. The project needs it and does not replace or repeat its checks. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed has a row on signoff/pending, and those rows are still open work. `make check` accepts OPEN so that CI can run before the library is complete.
+
+## Solver ladder
+
+`make solver` lays out a ladder of test cells with vardo and tabulates how the SMT model copes as cells grow.
+
+| cell | devices | schematic |
+|---|---|---|
+| ladder_inv | 2 | tests/cases/layout/ladder/inv.spice |
+| ladder_nand2 | 4 | tests/cases/layout/ladder/nand2.spice |
+| ladder_th4m2 | 7 | tests/cases/layout/ladder/th4m2.spice |
+| ladder_aoi22 | 8 | tests/cases/layout/ladder/aoi22.spice |
+| vardo12_th8m2_1 | 13 | cells/vardo12_th8m2_1/vardo12_th8m2_1.spice |
+| ladder_agg8 | 16 | tests/cases/layout/ladder/agg8.spice |
+| ladder_dfrtp | 26 | tests/cases/layout/ladder/dfrtp.spice |
+| ladder_tfrtp | 26 | tests/cases/layout/ladder/tfrtp.spice |
+
+build/ladder is emptied first. Each cell is a make target of its own, and LADDER_JOBS of them (`nproc` unless set) run side by side with one z3 each. build/ladder/solver.txt then lists, for each cell, the devices, the width in sites, the proof state, the z3 seconds and the placements tried. It ends with the sum of z3 seconds and the wall time of the target. A cell whose run fails, or whose .result is missing or cannot be read, is a row marked failed with its reason, and the target exits non-zero after the table is written. A schematic line `* vardo proof` requires the least width to be proved, so a cell with that line that is not proved has failed as well.
 
 ## Tools
 
-- signoff (/usr/local/bin/signoff): the sign-off command; the project needs it and does not replace it.
-- z3, from PyPI's z3-solver 5.4.0.0 in .venv (`make venv`); called by path as .venv/bin/z3.
-- Magic: .mag to GDS and LEF (tech/magic/views.tcl); with Netgen, DRC and LVS through signoff.
+- signoff: the sign-off, described above.
+- z3: from z3-solver in .venv, called by path as .venv/bin/z3.
+- Magic: .mag to GDS and LEF (tech/magic/views.tcl), and DRC and LVS with Netgen through signoff.
 - ngspice: simulation of extracted netlists.
 - KLayout: block GDS.
-- Debian packages, installed by .ci/run: cmake, g++, libboost-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev, libcatch2-dev.
-- The kit: sky130A under PDK_ROOT (/opt/pdk).
+- The PDK: sky130A under PDK_ROOT (/opt/pdk).
