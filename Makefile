@@ -94,7 +94,7 @@ test: venv cmake
 	tech/test_solver_table.sh
 
 # signoff exits 0 on SIGNOFF OPEN and PARTIAL too, so the last line is read as well.
-signoff-core: all
+signoff-core: all block
 	@mkdir -p build/log
 	$(SIGNOFF_CORE) | tee build/log/signoff_core.txt
 	@last=$$(tail -n 1 build/log/signoff_core.txt); \

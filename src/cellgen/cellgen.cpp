@@ -19,7 +19,8 @@ namespace vardo::cellgen {
 namespace {
 
 // COUNTS
-constexpr int kPlacementsPerWidth = 6;  // placements sent to routing at one width
+constexpr int kPlacementsPerWidth = 8;  // placements sent to routing at one width
+constexpr int kTriesPerSpan = 3;        // refusals before the span bound grows by one
 constexpr int kFirstWidths = 4;         // generous widths tried for the first layout
 constexpr int kSpanSteps = 24;          // tightenings of the total net span
 constexpr long long kWholeRlimit = 4000000000;  // the whole query refutes every placement; z3's largest rlimit
@@ -67,7 +68,16 @@ struct Run {
     po.stage = Stage::placement;
     if (rlimit) po.rlimit = rlimit;
     std::map<std::string, long long> v;
-    Verdict pv = solve(po, file(w, "place"), &v);
+    // most shared poly lines first, then least span
+    Verdict pv = Verdict::unsat;
+    for (po.pair_bound = max_pairs(p); po.pair_bound >= 0; --po.pair_bound) {
+      pv = solve(po, file(w, "place"), &v);
+      if (pv != Verdict::unsat) break;
+    }
+    if (pv == Verdict::unsat) {
+      po.search_order = false;
+      pv = solve(po, file(w, "place"), &v);
+    }
     if (pv != Verdict::sat) return pv;
     Placement place = read_placement(p, v);
     int span = total_span(p, place);
@@ -77,12 +87,26 @@ struct Run {
       place = read_placement(p, v);
       span = total_span(p, place);
     }
+    po.span_bound = span;
+    int breaks = count_breaks(p, place);
+    for (int i = 0; i < kSpanSteps && breaks > 0; ++i) {
+      po.break_bound = breaks - 1;
+      if (solve(po, file(w, "breaks"), &v) != Verdict::sat) break;
+      place = read_placement(p, v);
+      breaks = count_breaks(p, place);
+    }
     for (int attempt = 0; attempt < kPlacementsPerWidth; ++attempt) {
       if (attempt > 0) {
-        po.span_bound = span + attempt;
+        po.span_bound = span + attempt / kTriesPerSpan;
+        po.break_bound = breaks + attempt / (2 * kTriesPerSpan);
         pv = solve(po, file(w, "place" + std::to_string(attempt)), &v);
         if (pv == Verdict::unsat) {
           po.span_bound = -1;
+          po.break_bound = -1;
+          pv = solve(po, file(w, "place" + std::to_string(attempt)), &v);
+        }
+        if (pv == Verdict::unsat && po.search_order) {
+          po.search_order = false;
           pv = solve(po, file(w, "place" + std::to_string(attempt)), &v);
         }
         if (pv != Verdict::sat) return pv == Verdict::unsat ? Verdict::unknown : pv;
@@ -91,6 +115,7 @@ struct Run {
       ModelOptions ro = po;
       ro.stage = Stage::routing;
       ro.fixed = &place;
+      ro.free_flips = true;
       ro.refused.clear();
       ro.span_bound = -1;
       ++placements;
@@ -99,7 +124,7 @@ struct Run {
       if (rv == Verdict::unknown) return rv;
       if (rv == Verdict::sat) {
         sol->sites = w;
-        sol->place = place;
+        sol->place = read_placement(p, v, &place);
         sol->v = v;
         *kept = rf;
         return Verdict::sat;

@@ -236,22 +236,18 @@ geom::Layout realise(const Problem& p, const Solution& s) {
     const std::string um = "um" + std::to_string(n);
     if (!s.v.count(um) || !val(um)) continue;
     const long long t = val("mt" + std::to_string(n)), lo = val("ml" + std::to_string(n)), hi = val("mh" + std::to_string(n));
-    Coord a = 0, b = 0;
-    bool any = false;
-    std::set<int> done;
-    for (const auto& c : conts)
-      if (p.net_id(c.net) == n && c.line >= lo && c.line <= hi && net_at(c.line, static_cast<int>(t)) == n &&
-          !done.count(c.line)) {
-        done.insert(c.line);
-        const Coord xc = xline[c.line];
-        contact("viali", xc, yt(t));
-        L.add("metal1", {xc - SL::m1_pad_x, yt(t) - SL::m1_pad_y, xc + SL::m1_pad_x, yt(t) + SL::m1_pad_y});
-        a = any ? std::min(a, xc) : xc;
-        b = any ? std::max(b, xc) : xc;
-        any = true;
-      }
-    if (!any || a == b) throw CellgenError("met1 trunk of " + p.nets[n] + " joins fewer than two contacts");
-    L.add("metal1", {a, yt(t) - SL::m1_wire_half, b, yt(t) + SL::m1_wire_half});
+    std::set<Coord> at;  // coincident contact lines give one mcon
+    for (long long l = lo; l <= hi; ++l) {
+      if (!val(key("mc", l, t))) continue;
+      if (net_at(static_cast<int>(l), static_cast<int>(t)) != n) throw CellgenError("an mcon of " + p.nets[n] + " off its li1");
+      at.insert(xline[l]);
+    }
+    if (at.size() < 2) throw CellgenError("met1 trunk of " + p.nets[n] + " joins fewer than two terminals");
+    for (const Coord xc : at) {
+      contact("viali", xc, yt(t));
+      L.add("metal1", {xc - SL::m1_pad_x, yt(t) - SL::m1_pad_y, xc + SL::m1_pad_x, yt(t) + SL::m1_pad_y});
+    }
+    L.add("metal1", {*at.begin(), yt(t) - SL::m1_wire_half, *at.rbegin(), yt(t) + SL::m1_wire_half});
   }
 
   // PINS

@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <functional>
+#include <map>
 #include <sstream>
 
 #include "vardo/cellgen.hpp"
@@ -180,9 +181,21 @@ struct Builder {
   void placement() {
     for (int f = 0; f < N; ++f) {
       at.emplace_back();
-      if (fixed) {
+      if (fixed && o.free_p_columns && p.fingers[f].row == 'p') {
+        // the p row settles over the fixed n row while routing
+        decl(id("col", f), "Int");
+        as(And({Le("0", id("col", f)), Lt(id("col", f), S(K))}));
+        for (int k = 0; k < K; ++k) at[f].push_back("(= " + id("col", f) + " " + S(k) + ")");
+        decl(id("fl", f), "Bool");
+        fl.push_back(id("fl", f));
+      } else if (fixed) {
         for (int k = 0; k < K; ++k) at[f].push_back(B(o.fixed->column[f] == k));
-        fl.push_back(B(o.fixed->flip[f]));
+        if (o.free_flips) {
+          decl(id("fl", f), "Bool");
+          fl.push_back(id("fl", f));
+        } else {
+          fl.push_back(B(o.fixed->flip[f]));
+        }
       } else {
         decl(id("col", f), "Int");
         decl(id("fl", f), "Bool");
@@ -192,7 +205,7 @@ struct Builder {
       }
     }
     for (int r = 0; r < 2; ++r)
-      if (!fixed && rows[r].size() > 1) {
+      if ((!fixed || (o.free_p_columns && r == 1)) && rows[r].size() > 1) {
         std::string d = "(distinct";
         for (int f : rows[r]) d += " " + id("col", f);
         as(d + ")", "one finger a row in a column");
@@ -232,6 +245,8 @@ struct Builder {
     }
     as(used[0]);
     for (int k = 1; k < K; ++k) as(Imp(used[k], used[k - 1]), "columns in use come first");
+    if (fixed)
+      for (int k = 0; k < K; ++k) as(used[k], "every column of the placement in use");
 
     // junctions
     sh.resize(K + 1);
@@ -244,7 +259,7 @@ struct Builder {
         const std::string Pl = j > 0 ? P[j - 1][r] : kF, Pr = j < K ? P[j][r] : kF;
         if (j == 0 || j == K) {
           sh[j][r] = un[j][r] = kF;
-        } else if (fixed) {
+        } else if (fixed && !o.free_flips) {
           sh[j][r] = B(j < static_cast<int>(o.fixed->shared.size()) && o.fixed->shared[j][r]);
           un[j][r] = B(j < static_cast<int>(o.fixed->uncontacted.size()) && o.fixed->uncontacted[j][r]);
         } else {
@@ -267,7 +282,7 @@ struct Builder {
                         Ite(Or({Pl, Pr}), S(SL::gap_contact), "0"));
       }
     if (fixed) return;
-    if (o.stage == Stage::placement && o.span_bound >= 0) {
+    if (o.stage == Stage::placement && o.search_order) {
       // Search order, not a rule: short net spans first, because long ones block li1 in the band.
       std::vector<std::string> total;
       for (size_t n = 0; n < p.nets.size(); ++n) {
@@ -284,25 +299,43 @@ struct Builder {
         for (int f : touch) as(And({Le(a, id("col", f)), Le(id("col", f), b)}));
         total.push_back("(- " + b + " " + a + ")");
       }
-      if (!total.empty()) as(Le(Add(total), S(o.span_bound)), "search order: total net span");
+      if (!total.empty() && o.span_bound >= 0) as(Le(Add(total), S(o.span_bound)), "search order: total net span");
+      if (o.break_bound >= 0) {
+        std::vector<std::string> breaks;
+        for (int j = 1; j < K; ++j)
+          for (int r = 0; r < 2; ++r) breaks.push_back(Ite(And({P[j - 1][r], P[j][r], Not(sh[j][r])}), "1", "0"));
+        as(Le(Add(breaks), S(o.break_bound)), "search order: diffusion breaks");
+      }
       for (const auto& run : p.symmetric_runs)
         for (size_t k = 1; k < run.size(); ++k)
           as(Eq(id("col", run[k]), Add({id("col", run[k - 1]), "1"})), "search order: interchangeable inputs side by side");
+      for (int j = 1; j < K; ++j)
+        for (int r = 0; r < 2; ++r)
+          as(Imp(And({P[j - 1][r], P[j][r], Eq(RN[j - 1][r], LN[j][r]), Eq(WD[j - 1][r], WD[j][r])}), sh[j][r]),
+             "search order: share diffusion wherever it can be shared");
+      // a net on both rows of one contact line walls off the band: only at a break or a cell end
+      for (int j = 1; j < K; ++j) {
+        std::array<std::string, 2> net;
+        for (int r = 0; r < 2; ++r) net[r] = Ite(cL[j][r], RN[j - 1][r], Ite(cR[j][r], LN[j][r], "(- 1)"));
+        const std::string wall = And({Eq(net[0], net[1]), Le("0", net[0]), Not(Eq(net[0], S(gnd))), Not(Eq(net[0], S(pwr)))});
+        const std::string open = Or({Not(used[j]), And({P[j - 1][0], P[j][0], Not(sh[j][0])}), And({P[j - 1][1], P[j][1], Not(sh[j][1])})});
+        as(Imp(wall, open), "search order: a wall of li1 only beside a break or a cell end");
+      }
+      // a gate tied to a supply sits beside a contact of that supply in the other row
+      for (int k = 0; k < K; ++k)
+        for (int r = 0; r < 2; ++r) {
+          const int other = 1 - r;
+          const std::string sup = S(r == 1 ? gnd : pwr);
+          const std::string tied = Eq(GN[k][r], sup);
+          if (tied == kF) continue;
+          as(Imp(And({P[k][r], tied}), Or({Not(P[k][other]), Eq(LN[k][other], sup), Eq(RN[k][other], sup)})),
+             "search order: a tied gate beside its supply's contact");
+        }
     }
     for (const auto& q : o.refused) {
       std::vector<std::string> same;
-      for (int f = 0; f < N; ++f) {
-        same.push_back(at[f][q.column[f]]);
-        same.push_back(q.flip[f] ? fl[f] : Not(fl[f]));
-      }
-      for (int j = 1; j < K; ++j)
-        for (int r = 0; r < 2; ++r) {
-          const bool s = j < static_cast<int>(q.shared.size()) && q.shared[j][r];
-          const bool u = j < static_cast<int>(q.uncontacted.size()) && q.uncontacted[j][r];
-          same.push_back(s ? sh[j][r] : Not(sh[j][r]));
-          same.push_back(u ? un[j][r] : Not(un[j][r]));
-        }
-      as(Not(And(same)), "a placement that did not route");
+      for (int f = 0; f < N; ++f) same.push_back(at[f][q.column[f]]);
+      as(Not(And(same)), "search order: columns that did not route in any flip");
     }
   }
 
@@ -441,6 +474,11 @@ struct Builder {
           as(Imp(And({pad[a][r], pad[b][r2], Eq(jg[a][r], "1"), Eq(jg[b][r2], "(- 1)")}),
                  Or({Le(Add({pt[a][r], "2"}), pt[b][r2]), Le(Add({pt[b][r2], "2"}), pt[a][r])})),
              "npc.2 between two pads jogged into one break");
+      // two pads on one track keep li.3 (their li1 runs 0.08 past the polycont)
+      const std::string li_near = And({used[b], Lt(Add({d[j], h[a], h[b]}), S(2 * SL::pad_li_x + R::li_3_spacing))});
+      for (int r = 0; r < 2; ++r)
+        for (int r2 = 0; r2 < 2; ++r2)
+          as(Imp(And({li_near, pad[a][r], pad[b][r2]}), Not(Eq(pt[a][r], pt[b][r2]))), "li.3 between pads of neighbouring gates");
       // series slot: a pad keeps poly.2 from the next gate's poly line
       const std::string tight = And({used[b], Eq(d[j], S(SL::gap_series))});
       as(Imp(tight, And({Not(shp[a]), Not(shp[b])})), "poly.2: no poly line through the band beside a series slot");
@@ -459,6 +497,7 @@ struct Builder {
     std::string cond, net;
   };
   std::vector<std::vector<std::vector<Contrib>>> li, m1;  // [line][track]
+  std::vector<std::vector<std::vector<std::string>>> mcon;  // [line][track]: conditions
   std::vector<std::string> ul, um, tr, lo, hi, ex;
   std::vector<bool> routed;
   std::string lastline, xend;
@@ -482,6 +521,7 @@ struct Builder {
     const int nets = static_cast<int>(p.nets.size());
     li.assign(L, std::vector<std::vector<Contrib>>(11));
     m1.assign(L, std::vector<std::vector<Contrib>>(11));
+    mcon.assign(L, std::vector<std::vector<std::string>>(11));
     terms.assign(nets, {});
     routed.assign(nets, false);
     for (int n = 0; n < nets; ++n) routed[n] = !p.is_supply(p.nets[n]);
@@ -576,7 +616,7 @@ struct Builder {
         as(Imp(t.cond, Or({bl, bm})));
         as(Imp(bl, And({t.cond, ul[n], Le(lo[n], S(t.line)), Le(S(t.line), hi[n])})));
         as(Imp(bm, And({t.cond, um[n], Le(mlo, S(t.line)), Le(S(t.line), mhi)})));
-        if (t.row == 2) as(Not(bm), "a gate reaches its trunk on li1");
+        for (int m : {SL::m1_low, SL::m1_high}) mcon[t.line][m].push_back(And({bm, Eq(mt, S(m))}));
         bridge.push_back(And({bl, bm}));
         // each terminal along its own line to its trunks
         for (int k = 1; k <= 10; ++k) {
@@ -587,7 +627,8 @@ struct Builder {
             const std::string top = Add({"11", Neg(t.cnt)});
             c = Or({And({bl, Lt(S(k), top), Le(tr[n], S(k))}), And({bm, Eq(mt, S(SL::m1_low)), Lt(S(k), top)})});
           } else {
-            c = And({bl, between(S(k), t.cnt, tr[n])});
+            c = Or({And({bl, between(S(k), t.cnt, tr[n])}), And({bm, Eq(mt, S(SL::m1_low)), Le(S(k), t.cnt)}),
+                    And({bm, Eq(mt, S(SL::m1_high)), Le(t.cnt, S(k))})});
           }
           add_li(t.line, k, c, S(n));
         }
@@ -597,7 +638,6 @@ struct Builder {
       std::vector<std::string> at_lo, at_hi;
       for (size_t i = 0; i < terms[n].size(); ++i) {
         const auto& t = terms[n][i];
-        if (t.row == 2) continue;
         const std::string bm = id("tq", n, static_cast<int>(i));
         at_lo.push_back(And({bm, Eq(mlo, S(t.line))}));
         at_hi.push_back(And({bm, Eq(mhi, S(t.line))}));
@@ -656,6 +696,10 @@ struct Builder {
         const int g = 3 * j + 2;
         for (int l2 : {3 * j + 1, 3 * j + 3})
           as(Imp(And({dr(g, t), dr(l2, t)}), Eq(nd(g, t), nd(l2, t))), "li.3: a gate line and the contact line beside it");
+        // across a series slot two gate lines are 0.36 um apart, too near for a pad beside a node
+        if (j + 1 < K)
+          as(Imp(And({Eq(d[j + 1], S(SL::gap_series)), dr(g, t), dr(g + 3, t)}), Eq(nd(g, t), nd(g + 3, t))),
+             "li.3: gate lines across a series slot");
       }
     for (int j = 0; j <= K; ++j)
       for (int t = 1; t <= 10; ++t)
@@ -674,6 +718,32 @@ struct Builder {
     for (int j = 0; j <= K; ++j)
       for (int t : {SL::m1_low, SL::m1_high})
         as(Imp(Not(en[j]), And({Eq(md(3 * j, t), md(3 * j + 1, t)), Imp(md(3 * j, t), Eq(mn(3 * j, t), mn(3 * j + 1, t)))})));
+    // mcons of the met1 trunks; coincident contact lines share theirs
+    for (int j = 0; j <= K; ++j)
+      for (int t : {SL::m1_low, SL::m1_high}) {
+        auto& a = mcon[3 * j][t];
+        auto& b = mcon[3 * j + 1][t];
+        const std::vector<std::string> a0 = a, b0 = b;
+        for (const auto& c : b0) a.push_back(And({Not(en[j]), c}));
+        for (const auto& c : a0) b.push_back(And({Not(en[j]), c}));
+      }
+    for (int l = 0; l < L; ++l)
+      for (int t : {SL::m1_low, SL::m1_high}) {
+        const std::string c = id("mc", l, t);
+        decl(c, "Bool");
+        as("(= " + c + " " + Or(mcon[l][t]) + ")");
+      }
+    for (int j = 0; j <= K; ++j)
+      for (int t : {SL::m1_low, SL::m1_high})
+        as(Imp(Not(en[j]), Eq(id("mc", 3 * j, t), id("mc", 3 * j + 1, t))));
+    for (int j = 0; j < K; ++j)
+      for (int t : {SL::m1_low, SL::m1_high}) {
+        const int g = 3 * j + 2;
+        for (int l2 : {3 * j + 1, 3 * j + 3}) {
+          as(Imp(And({md(g, t), md(l2, t)}), Eq(mn(g, t), mn(l2, t))), "m1.2: a gate line and the contact line beside it");
+          as(Not(And({id("mc", g, t), id("mc", l2, t)})), "ct.2: mcons on neighbouring lines");
+        }
+      }
   }
 
   std::string lastline_expr() {
@@ -784,6 +854,11 @@ struct Builder {
     placement();
     geometry();
     pads();
+    if (o.stage == Stage::placement && o.search_order && o.pair_bound > 0) {
+      std::vector<std::string> pairs;
+      for (int k = 0; k < K; ++k) pairs.push_back(Ite(shp[k], "1", "0"));
+      as(Le(S(o.pair_bound), Add(pairs)), "search order: gates on one poly line");
+    }
     if (o.stage != Stage::placement) {
       routing();
       pins();
@@ -859,7 +934,7 @@ std::string build_model(const Problem& p, const ModelOptions& opts) {
   return b.build();
 }
 
-Placement read_placement(const Problem& p, const std::map<std::string, long long>& v) {
+Placement read_placement(const Problem& p, const std::map<std::string, long long>& v, const Placement* columns) {
   auto get = [&](const std::string& k) {
     auto it = v.find(k);
     if (it == v.end()) throw CellgenError("solution lacks " + k);
@@ -868,7 +943,8 @@ Placement read_placement(const Problem& p, const std::map<std::string, long long
   Placement q;
   const int N = static_cast<int>(p.fingers.size());
   for (int f = 0; f < N; ++f) {
-    q.column.push_back(static_cast<int>(get("col" + std::to_string(f))));
+    const bool fixed_column = columns && !v.count("col" + std::to_string(f));
+    q.column.push_back(fixed_column ? columns->column[f] : static_cast<int>(get("col" + std::to_string(f))));
     q.flip.push_back(get("fl" + std::to_string(f)) != 0);
     q.columns = std::max(q.columns, q.column.back() + 1);
   }
@@ -882,6 +958,29 @@ Placement read_placement(const Problem& p, const std::map<std::string, long long
       q.uncontacted[j][r] = v.count(u) && v.at(u) != 0;
     }
   return q;
+}
+
+int max_pairs(const Problem& p) {
+  std::map<std::string, std::array<int, 2>> count;
+  for (const auto& f : p.fingers) count[f.g][f.row == 'n' ? 0 : 1] += 1;
+  int total = 0;
+  for (const auto& [g, c] : count) total += std::min(c[0], c[1]);
+  return total;
+}
+
+int count_breaks(const Problem& p, const Placement& q) {
+  int count = 0;
+  for (int j = 1; j < q.columns; ++j)
+    for (int r = 0; r < 2; ++r) {
+      bool left = false, right = false;
+      for (size_t f = 0; f < p.fingers.size(); ++f)
+        if ((p.fingers[f].row == 'n') == (r == 0)) {
+          left = left || q.column[f] == j - 1;
+          right = right || q.column[f] == j;
+        }
+      count += left && right && !(j < static_cast<int>(q.shared.size()) && q.shared[j][r]);
+    }
+  return count;
 }
 
 int total_span(const Problem& p, const Placement& q) {

@@ -1,11 +1,3 @@
-// Tests of the cell template (include/vardo/template.hpp; architecture section 1).
-// Drives: the constants and functions of vardo::tmpl, views/lef/vardo12_site.lef and the tap
-// cell's drawing (geom::draw_tap).
-// Holds: each number of the template table against its value in um, written out below; the
-// track and column formulas at j = 0, 1, 10, 11 and i = 0, 1, 10; Y_WELL between the tallest
-// n diffusion plus difftap.9 and the lowest p diffusion less difftap.8; the tap pitch as the
-// derivation comment in template.hpp states it, held at tap_pitch_sites and failed one site past.
-// Pins on a track crossing are held in test_layout.cpp, through a drawn cell.
 #include <catch2/catch_test_macros.hpp>
 
 #include <algorithm>
@@ -162,4 +154,13 @@ TEST_CASE("template: tap pitch from LU.2 and LU.3") {
   // One site more, a pitch 0.46 um longer: (30.36 - 0.19) / 2 = 15.085 um > 15 um.
   CHECK_FALSE(tmpl::tap_pitch_ok(p + 1));
   CHECK(half_gap(p + 1) > rules::lu_2_3_tap_distance);
+}
+
+TEST_CASE("template: flow/pnr.tcl places taps at the derived pitch") {
+  std::ifstream in(std::string(VARDO_ROOT) + "/flow/pnr.tcl");
+  REQUIRE(in.good());
+  std::string line, found;
+  while (std::getline(in, line))
+    if (line.rfind("set tap_pitch_sites ", 0) == 0) found = line;
+  CHECK(found == "set tap_pitch_sites " + std::to_string(vardo::tmpl::tap_pitch_sites));
 }

@@ -15,7 +15,7 @@ The make package itself must be installed first. Magic, Netgen, ngspice, KLayout
 
 `make check` runs the unit tests, the build of `make` and the sign-off of stage core, and then prints signoff/pending. Every step runs even after one has failed. It fails when a test fails or when the sign-off ends in anything but SIGNOFF PASS or SIGNOFF OPEN.
 
-Other targets are `make deps`, `make venv`, `make test`, `make signoff-core`, `make solver` and `make clean`.
+Other targets are `make deps`, `make venv`, `make test`, `make signoff-core`, `make solver`, `make block`, `make flow-test` and `make clean`. `make block` places and routes the stage core coverage block (flow/core_coverage.v) with OpenROAD and writes its GDS with KLayout, and `make flow-test` runs the tests of that flow's own code.
 
 ## Sign-off
 
@@ -44,5 +44,6 @@ build/ladder is emptied first. Each cell is a make target of its own, and LADDER
 - z3: from z3-solver in .venv, called by path as .venv/bin/z3.
 - Magic: .mag to GDS and LEF (tech/magic/views.tcl), and DRC and LVS with Netgen through signoff.
 - ngspice: simulation of extracted netlists.
-- KLayout: block GDS.
+- OpenROAD: the routed coverage block (flow/pnr.tcl).
+- KLayout: block GDS (flow/gds.py, with $PYTHON_EXE).
 - The PDK: sky130A under PDK_ROOT (/opt/pdk).

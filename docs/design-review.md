@@ -14,8 +14,8 @@ yet' with the issue that will. A row says only what the named test or run does.
 | R6 | Kind analog needs a typical corner and two extremes. | signoff/checker.toml is not written (build step 6). | not yet (no issue filed) |
 | R7 | A planted SMT fault can crash the build or trip the wrong check. | The realiser writes the .mag and lists its own violations beside it (build/mag/NAME.violations); it never stops the build (src/cellgen/cellgen.cpp). The two [[fault]] entries for a deleted spacing constraint are not written. | partly (issue 2); faults not yet (no issue filed) |
 | R8 | z3 errors pass as answers. | src/smt/z3run.cpp fails on a non-zero exit, any "(error" line, output on stderr, an unknown verdict, or a count of answers other than the count of check-sat; tests/unit/test_z3run.cpp with canned outputs in tests/cases/z3/. | covered (issue 2) |
-| R9 | Enumeration and the unsat proof ignore input symmetry. | The model orders the fingers of interchangeable inputs ("* vardo symmetric" in the schematic); tests/unit/test_layout.cpp relabels vardo12_th8m2_1's inputs and gets the same width. The enumerator (src/enumerate/) is not built. | covered for the model; enumerator not yet (no issue filed) |
-| R10 | The proof rule was stated for every cell. | The unsat run at one site less is made for vardo12_th8m2_1 (tests/unit/test_layout.cpp); inv_1, conb_1 and the flops are not drawn yet. | covered for vardo12_th8m2_1 (issue 2) |
+| R9 | Enumeration and the unsat proof ignore input symmetry. | The model orders the fingers of interchangeable inputs ("* vardo symmetric" in the schematic); tests/unit/test_layout.cpp relabels the ladder th4m2's inputs on the devices and gets the same width, proved in both runs. The enumerator (src/enumerate/) is not built. | covered for the model; enumerator not yet (no issue filed) |
+| R10 | The proof rule was stated for every cell. | A schematic line "* vardo proof" requires the proof, and an unknown then fails the cell; other cells report "not proved" and keep their best layout. tests/unit/test_layout.cpp holds both: the ladder th4m2 with a small rlimit fails naming the width, the ladder D flop keeps its layout. vardo12_inv_1 and vardo12_conb_1 are not drawn yet. | covered (issue 8) |
 | R11 | Centring in the build undoes the planted load fault. | `make centre` and the window bench: issue 3. | not yet (issue 3) |
 | R12 | The loop re-solves candidates that cannot change area. | `vardo size` is not built (build step 5). | not yet (no issue filed) |
 | R13 | The fault study in CI overruns. | `make faults` is not built (build step 6). | not yet (no issue filed) |
@@ -32,3 +32,16 @@ figures are in docs/second-review.md.
 | 1 | The sizing loop may ship a ratioed cell at 0% window margin, with mismatch never gated. | signoff sim, th8m2_mismatch, 100 mismatch samples at tt_025C_1v80 and ss_100C_1v60 on the extracted vardo12_th8m2_1. At the seed sizing some samples misjudge a one-hot word at tt_025C_1v80 and a two-hot word at ss_100C_1v60. | held; row th8m2_decision_mm in signoff/core.toml (pending, issue 3); the loop's rule in the plan:study:sizing row |
 | 2 | Liberty delays of the ratioed cells miss their slowest transition when several inputs switch. | signoff sim, th8m2_deep_rise and th8m2_arcs at both corners: the 7-to-1 rise of Y is later than every single-input rise arc. | held; vardo char is not built: its rule in the plan:study:char row |
 | 3 | The fault study leaves out the bias cell, whose faults hit both checker outputs. | Nothing: vardo12_bias_1 and the fault study are not built. | not built yet: the rule in the plan:study:faults row |
+
+## Review of the changed plan (R16 to R20)
+
+The rows the plan's second review added after the first landing. Each names the test or run
+that covers it here, or says not yet with the issue that takes it.
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| R16 | A staged search cannot prove one site less. | The staged search (placement, then routing on it, a counted number of placements a width) only finds layouts. The query at one site less is one whole problem with placement and routing (src/cellgen/cellgen.cpp, Stage::whole). tests/unit/test_layout.cpp reads vardo12_th8m2_1's build/smt proof file for the placement variables and the li1, pin and li.3 constraints, runs the placement query of the same width and sees sat, and runs the proof file and sees unsat. | covered (issue 8) |
+| R17 | A slot grid cannot state the pin-access rules. | Every column x is an integer in 5 nm, the sum of slot widths and slack (src/smt/model.cpp), and a pin covers a site-centre crossing stated against it. tests/unit/test_layout.cpp checks every pin label of vardo12_th8m2_1 (eight gates that drift against the tracks) and of the ladder nand2 for a 0.17 um square of li1 on a track crossing in tracks 3 to 8. | covered (issue 8) |
+| R18 | The sizing loop ignores mismatch and undoes the mismatch sizing. | `vardo size` is not built. Its rule is in the plan:study:sizing row of signoff/pending. | not yet (no issue filed) |
+| R19 | The routability exit rule is void in SKY130. | The model keeps internal met1 to tracks 1 and 10, puts every signal pin's access point on a site centre of tracks 3 to 8, and allows at most two access points on a vertical track, two tracks apart (src/smt/model.cpp). The routed stage core block (flow/core_coverage.v, `make block`) and signoff's routed check judge it, with figures in docs/routing.md. A unit test of these rules on each drawn cell's LEF is not written yet. | partly (issue 9) |
+| R20 | The expected misses do not fit biased loads. | The fault study is not built. Its rule is in the plan:study:faults row of signoff/pending. | not yet (issue 4 and the fault study) |
