@@ -21,6 +21,7 @@ namespace {
 // COUNTS
 constexpr int kPlacementsPerWidth = 8;  // placements sent to routing at one width
 constexpr int kTriesPerSpan = 3;        // refusals before the span bound grows by one
+constexpr long long kOrderRlimit = 50000000;  // each query that tightens the search order
 constexpr int kFirstWidths = 4;         // generous widths tried for the first layout
 constexpr int kSpanSteps = 24;          // tightenings of the total net span
 constexpr long long kWholeRlimit = 4000000000;  // the whole query refutes every placement; z3's largest rlimit
@@ -66,16 +67,19 @@ struct Run {
     ModelOptions po;
     po.sites = w;
     po.stage = Stage::placement;
-    if (rlimit) po.rlimit = rlimit;
+    po.rlimit = rlimit ? rlimit : kOrderRlimit;
     std::map<std::string, long long> v;
-    // most shared poly lines first, then least span
+    // most shared poly lines first, then least span; an undecided bound counts as missed
     Verdict pv = Verdict::unsat;
-    for (po.pair_bound = max_pairs(p); po.pair_bound >= 0; --po.pair_bound) {
+    const int most = max_pairs(p);
+    for (const int bound : {most, most * 2 / 3, 0}) {
+      po.pair_bound = bound;
       pv = solve(po, file(w, "place"), &v);
-      if (pv != Verdict::unsat) break;
+      if (pv == Verdict::sat) break;
     }
-    if (pv == Verdict::unsat) {
+    if (pv != Verdict::sat) {
       po.search_order = false;
+      po.rlimit = rlimit ? rlimit : ModelOptions().rlimit;
       pv = solve(po, file(w, "place"), &v);
     }
     if (pv != Verdict::sat) return pv;
@@ -95,6 +99,7 @@ struct Run {
       place = read_placement(p, v);
       breaks = count_breaks(p, place);
     }
+    po.rlimit = rlimit ? rlimit : ModelOptions().rlimit;
     for (int attempt = 0; attempt < kPlacementsPerWidth; ++attempt) {
       if (attempt > 0) {
         po.span_bound = span + attempt / kTriesPerSpan;

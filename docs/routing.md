@@ -1,0 +1,87 @@
+# Routed block of stage core
+
+The stage core coverage block is the dense block that shows the stage A cells route. Its netlist is flow/core_coverage.v. flow/pnr.tcl places and routes it with OpenROAD, and flow/gds.py merges the routed DEF with the cells' GDS in KLayout. `make block` runs both and writes build/block/core_coverage/final.odb, final.def and final.gds, which the [routed] table of signoff/core.toml names.
+
+## The block
+
+The block holds twelve vardo12_th8m2_1 (th0 to th11) in a chain. From th3 on, each cell reads the outputs of the three cells before it on A0 to A2 and five of the eight block inputs x[7:0] on A3 to A7. th0 to th2 take block inputs where the chain has no earlier cell, so every input pin is used. The output of th11 is the block output y. The taps are not in the netlist, because the flow inserts them.
+
+| item | value |
+|---|---|
+| die | 27.60 x 24.48 um |
+| core | 23.00 x 16.32 um, 4 rows of 50 vardo12_site |
+| cells | 12 vardo12_th8m2_1, 144 sites |
+| taps from tapcell | 11 vardo12_tap_1 |
+| taps as fill | 45 vardo12_tap_1 |
+| placement density, cells only | 72.0% |
+| placement density, cells and taps | 77.5% |
+| largest step between taps in a row | 49 sites |
+| signal nets | 20 |
+
+The floorplan is set in flow/flow.mk (core_coverage_SITES and core_coverage_ROWS). Each row of 50 sites holds three cells of 12 sites between its taps. A wider cell or a new stage A cell needs a new floorplan, and the block grows as vardo12_th8m5_1, vardo12_agg8_1 and vardo12_tfrtp_1 arrive.
+
+## Flow
+
+Every number below is a fixed setting at the top of flow/pnr.tcl or in flow/flow.mk. Limits are counts and the seeds are fixed.
+
+- Library. The kit's technology LEF sky130_fd_sc_hd__nom.tlef supplies the layers and vias only. Its site unithd is not used. The site is views/lef/vardo12_site.lef and the cells are build/lef of the cells in CELLS.
+- Floorplan. The core starts 5 sites and one row from the die origin, so every row lies on the block's tracks whether it is flipped or not.
+- Taps. tapcell places vardo12_tap_1 at the derived pitch of 65 sites (tmpl::tap_pitch_sites). It sets taps twice its distance apart in the inner rows (its distance apart in the first and last row) and staggers neighbouring rows, so it is given half the pitch. Each row end also gets a tap, because a staggered row would otherwise run a whole pitch before its first tap. The largest step in the table above is the row with no inner tap.
+- Power. met1 followpins (0.48 um) lie on the cells' rails. Five met4 straps 1.60 um wide alternate VGND and VPWR 5.52 um apart (pitch 11.04 um, offset 2.76 um) and carry the block's supply pins. Vias join met1 to met4 where they cross.
+- Placement. place_pins puts the signal pins on met2 at the top and bottom edges and on met3 at the sides. Global placement uses an 8 x 8 bin grid and a target density of 0.9 (or the block's own utilisation if that is higher), and detailed placement follows. The gaps are then filled with vardo12_tap_1, because vardo12_fill_1 does not exist yet.
+- Routing. Global routing runs at most 50 congestion iterations. Detailed routing runs iterations 0 to 19 at most, with seed 42 and 3 threads.
+
+The routing tracks follow the template. The cells' horizontal tracks lie at y = 0.17 + 0.34 j in every row, and their vertical li1 tracks and pin access points lie on site centres.
+
+| layer | direction | x offset, pitch (um) | y offset, pitch (um) |
+|---|---|---|---|
+| li1 | vertical | 0.23, 0.46 | 0.17, 0.34 |
+| met1 | horizontal | 0.23, 0.46 | 0.17, 0.34 |
+| met2 | vertical | 0.23, 0.46 | 0.17, 0.34 |
+| met3 | horizontal | 0.34, 0.68 | 0.34, 0.68 |
+| met4 | vertical | 0.46, 0.92 | 0.46, 0.92 |
+| met5 | horizontal | 1.70, 3.40 | 1.70, 3.40 |
+
+The preferred pitches and offsets are those of the technology LEF. The met1 and met2 tracks across their preferred direction are put on site centres and on the horizontal tracks, where the access points and the vias between them lie.
+
+Signals are routed on met1 to met4, and li1 is not a routing layer. The cells' pins are li1 and the router reaches them through an mcon and a via1 at an access point. The trial of issue 9 found an access point for every pin, and its runs with li1 open to the router were no better than without. li1 inside a cell is also dense, and keeping it for the cells leaves every li1 shape in the block the cell's own. met5 is left free.
+
+## Results
+
+The run:
+
+- Command: `rm -rf build/block && make block`, which also redrew vardo12_th8m2_1 (12 sites) before the flow, then `signoff run signoff/vardo12.toml -D stage=core`.
+- Commit: c4abefa. Date: 2026-12-19, 23:57 UTC. Machine: 8 cores, shared with other runs, and OpenROAD on 3 threads.
+
+The detailed router reached zero violations in its second iteration.
+
+| iteration | violations |
+|---|---|
+| 0 | 3 |
+| 1 | 0 |
+
+The routed wire is 639 um long (327 um met1, 276 um met2, 34 um met3) with 244 vias, and no li1 is used by the router.
+
+The wall time of each step is from build/block/core_coverage/steps.txt and the line that gds.py prints.
+
+| step | seconds |
+|---|---|
+| read (LEF, netlist, link) | 0.010 |
+| floorplan and tracks | 0.003 |
+| taps | 0.001 |
+| power grid | 0.005 |
+| placement and fill | 0.035 |
+| global routing | 0.148 |
+| detailed routing | 3.60 |
+| write ODB and DEF | 0.007 |
+| GDS (flow/gds.py) | 0.01 |
+
+signoff's routed check passed all five items: every row cell is used as now drawn, the block's LVS matches, and Magic and the kit's KLayout deck find no DRC violation. signoff notes that the block's timing, antennas and density are not checked there.
+
+## Tests of the flow
+
+flow/test_flow.py tests the flow's own code, not what signoff judges. It runs under ctest as "flow: flow/test_flow.py" and as `make flow-test`, in about 8 s. Its inputs are in tests/cases/flow. So that the site counts do not move when a library cell is redrawn, the placement cases use flowtest_wide_1, an abstract of 11 sites with no layout, beside vardo12_tap_1.
+
+- pnr.tcl fails with a message that names the cause for a cell without LEF, for a row one site short of its cells and taps, for cells that fit by count but not between the taps, and for a garbled or missing netlist or setting. A row filled exactly is placed, and a small block is routed to zero violations.
+- The reader of the router's log returns every iteration and its count, skipped iterations and tile flows included. It refuses a count before the first iteration, a missing or second count, iterations out of order, a count that is not a whole number and an empty log.
+- gds.py merges a placed and a routed DEF with one GDS per cell. It fails on a placed cell without GDS, a garbled or missing DEF, a garbled GDS, a GDS with two top cells and a cell found in two GDS files.
