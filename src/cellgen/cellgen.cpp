@@ -24,7 +24,7 @@ constexpr int kTriesPerSpan = 3;        // refusals before the span bound grows 
 constexpr long long kOrderRlimit = 50000000;  // each query that tightens the search order
 constexpr int kFirstWidths = 4;         // generous widths tried for the first layout
 constexpr int kSpanSteps = 24;          // tightenings of the total net span
-constexpr long long kWholeRlimit = 4000000000;  // the whole query refutes every placement; z3's largest rlimit
+constexpr long long kWholeRlimit = 4000000000;  // a required proof refutes every placement; z3's largest rlimit
 
 void write_text(const fs::path& path, const std::string& text) {
   fs::create_directories(path.parent_path());
@@ -143,7 +143,7 @@ struct Run {
     ModelOptions o;
     o.sites = w;
     o.stage = Stage::whole;
-    o.rlimit = rlimit ? rlimit : kWholeRlimit;
+    o.rlimit = rlimit ? rlimit : p.proof_required ? kWholeRlimit : ModelOptions().rlimit;
     std::map<std::string, long long> v;
     const Verdict r = solve(o, f, &v);
     if (r == Verdict::sat) {

@@ -607,6 +607,7 @@ struct Builder {
       as(And({Le("1", tr[n]), Le(tr[n], "10"), Le("0", lo[n]), Le(lo[n], hi[n]), Le(hi[n], lastline), Le("0", mlo),
               Le(mlo, mhi), Le(mhi, lastline)}));
       as(Or({Eq(mt, S(SL::m1_low)), Eq(mt, S(SL::m1_high))}), "met1 inside the cell only on tracks 1 and 10");
+      as(Imp(Or({ul[n], um[n]}), ex[n]), "no trunk for a net with no terminal");
       std::vector<std::string> bridge;
       for (size_t i = 0; i < terms[n].size(); ++i) {
         const auto& t = terms[n][i];
