@@ -50,33 +50,35 @@ Signals are routed on met1 to met4, and li1 is not a routing layer. The cells' p
 
 The run:
 
-- Command: `rm -rf build/block && make block`, which also redrew vardo12_th8m2_1 (12 sites) before the flow, then `signoff run signoff/vardo12.toml -D stage=core`.
-- Commit: c4abefa. Date: 2026-12-19, 23:57 UTC. Machine: 8 cores, shared with other runs, and OpenROAD on 3 threads.
+- Command: `rm -rf build/block && make block`, then `signoff run signoff/vardo12.toml -D stage=core`.
+- Commit: d953fe3 (vardo12_th8m2_1 at 12 sites). Date: 2026-12-20, 00:31 UTC. Machine: 8 cores, shared with a run of `make solver`, and OpenROAD on 3 threads.
 
-The detailed router reached zero violations in its second iteration.
+The detailed router reached zero violations in its fourth iteration.
 
 | iteration | violations |
 |---|---|
-| 0 | 3 |
-| 1 | 0 |
+| 0 | 11 |
+| 1 | 7 |
+| 2 | 5 |
+| 3 | 0 |
 
-The routed wire is 639 um long (327 um met1, 276 um met2, 34 um met3) with 244 vias, and no li1 is used by the router.
+The routed wire is 621 um long (315 um met1, 282 um met2, 23 um met3) with 234 vias, and no li1 is used by the router.
 
 The wall time of each step is from build/block/core_coverage/steps.txt and the line that gds.py prints.
 
 | step | seconds |
 |---|---|
-| read (LEF, netlist, link) | 0.010 |
-| floorplan and tracks | 0.003 |
+| read (LEF, netlist, link) | 0.021 |
+| floorplan and tracks | 0.002 |
 | taps | 0.001 |
-| power grid | 0.005 |
-| placement and fill | 0.035 |
-| global routing | 0.148 |
-| detailed routing | 3.60 |
-| write ODB and DEF | 0.007 |
+| power grid | 0.008 |
+| placement and fill | 0.074 |
+| global routing | 0.238 |
+| detailed routing | 5.81 |
+| write ODB and DEF | 0.005 |
 | GDS (flow/gds.py) | 0.01 |
 
-signoff's routed check passed all five items: every row cell is used as now drawn, the block's LVS matches, and Magic and the kit's KLayout deck find no DRC violation. signoff notes that the block's timing, antennas and density are not checked there.
+signoff's routed check passed all five items: every row cell is used as now drawn, the block's LVS matches, and Magic and the kit's KLayout deck find no DRC violation. signoff notes that the block's timing, antennas and density are not checked there. The whole stage core run ended SIGNOFF OPEN, with liberty, arcs and spec open under their pending rows.
 
 ## Tests of the flow
 
