@@ -211,3 +211,14 @@ TEST_CASE("access: a missing or broken LEF throws and names the fault", "[access
   CHECK_THROWS_WITH(read_case("unit_unknown"), ContainsSubstring("unit_unknown.lef:3: unknown DATABASE unit 'MILS'"));
   CHECK_THROWS_AS(read_case("rect_garbled"), access::LefError);
 }
+
+// The first model's vardo12_th8m2_1 (commit 3688a98), whose internal met1 closed its inputs
+// into pockets in the routing trial of issue 9.
+TEST_CASE("access: the first model's th8m2 leaves four pins without a pad clear of its met1", "[access]") {
+  const auto r = access::check(read_case("th8m2_first_model"));
+  INFO(r.reason);
+  CHECK_FALSE(r.ok);
+  std::vector<std::string> pins = r.pins;
+  std::sort(pins.begin(), pins.end());
+  CHECK(pins == std::vector<std::string>{"A0", "A2", "A7", "Y"});
+}

@@ -43,5 +43,5 @@ that covers it here, or says not yet with the issue that takes it.
 | R16 | A staged search cannot prove one site less. | The staged search (placement, then routing on it, a counted number of placements a width) only finds layouts. The query at one site less is one whole problem with placement and routing (src/cellgen/cellgen.cpp, Stage::whole). tests/unit/test_layout.cpp reads vardo12_th8m2_1's build/smt proof file for the placement variables and the li1, pin and li.3 constraints, runs the placement query of the same width and sees sat, and runs the proof file and sees unsat. | covered (issue 8) |
 | R17 | A slot grid cannot state the pin-access rules. | Every column x is an integer in 5 nm, the sum of slot widths and slack (src/smt/model.cpp), and a pin covers a site-centre crossing stated against it. tests/unit/test_layout.cpp checks every pin label of vardo12_th8m2_1 (eight gates that drift against the tracks) and of the ladder nand2 for a 0.17 um square of li1 on a track crossing in tracks 3 to 8. | covered (issue 8) |
 | R18 | The sizing loop ignores mismatch and undoes the mismatch sizing. | `vardo size` is not built. Its rule is in the plan:study:sizing row of signoff/pending. | not yet (no issue filed) |
-| R19 | The routability exit rule is void in SKY130. | The model keeps internal met1 to tracks 1 and 10, puts every signal pin's access point on a site centre of tracks 3 to 8, and allows at most two access points on a vertical track, two tracks apart (src/smt/model.cpp). tests/unit/test_access.cpp holds the rules on every committed cell LEF (one access point a pin, ct.2, via.2, m1.2 to other pads and the cell's met1, two a vertical track), with cases just past each spacing. The routed stage core block (flow/core_coverage.v, `make block`) and signoff's routed check judge routability itself, with figures in docs/routing.md. The access rules also pass the first model's 11-site cell, which did not route, so they are necessary, not sufficient. | covered (issue 9) |
+| R19 | The routability exit rule is void in SKY130. | The model keeps internal met1 to tracks 1 and 10, puts every signal pin's access point on a site centre of tracks 3 to 8, and allows at most two access points on a vertical track, two tracks apart (src/smt/model.cpp). tests/unit/test_access.cpp holds the rules on every committed cell LEF (one access point a pin, ct.2, via.2, m1.2 to other pads and the cell's met1, two a vertical track), with cases just past each spacing. The routed stage core block (flow/core_coverage.v, `make block`) and signoff's routed check judge routability itself, with figures in docs/routing.md. The first model's 11-site cell (commit 3688a98), which did not route, fails them: A0, A2, A7 and Y have no pad clear of its met1 (a case in the same test). | covered (issue 9) |
 | R20 | The expected misses do not fit biased loads. | The fault study is not built. Its rule is in the plan:study:faults row of signoff/pending. | not yet (issue 4 and the fault study) |
