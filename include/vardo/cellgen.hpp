@@ -55,6 +55,9 @@ struct Stack {
 };
 Stack contact_stack(char row, Coord w);
 
+// The net on the left or right diffusion of a finger; unflipped, the source is on the left.
+const std::string& side_net(const Finger& f, bool right, bool flip);
+
 // Discrete placement: the gate column and flip of every finger, and for each junction j (between
 // columns j-1 and j) and row (0 n, 1 p) whether the diffusion is shared and, if so, left without a
 // contact. The x of every column follows in the model from these and the slot widths.
@@ -63,7 +66,6 @@ struct Placement {
   std::vector<int> column;
   std::vector<bool> flip;
   std::vector<std::array<bool, 2>> shared, uncontacted;  // columns + 1 junctions
-  bool operator==(const Placement& o) const;
 };
 
 // The model's answer: the placement and every other variable by name.

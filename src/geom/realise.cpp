@@ -86,34 +86,23 @@ geom::Layout realise(const Problem& p, const Solution& s) {
     if (q.column[f] < 0 || q.column[f] >= K || fin[q.column[f]][r] >= 0) throw CellgenError("placement: two fingers in one slot");
     fin[q.column[f]][r] = f;
   }
-  std::vector<Coord> x(K), h(K, 0), d(K + 1, 0);
-  std::vector<bool> en(K + 1, false);
+  std::vector<Coord> x(K), h(K, 0);
   for (int k = 0; k < K; ++k) {
     x[k] = val("x" + std::to_string(k));
     for (int r = 0; r < 2; ++r)
       if (fin[k][r] >= 0) h[k] = std::max(h[k], p.fingers[fin[k][r]].l / 2);
     if (h[k] == 0) throw CellgenError("placement: an empty column");
   }
-  for (int j = 1; j < K; ++j) {
-    d[j] = val("d" + std::to_string(j));
-    en[j] = d[j] >= SL::gap_break;
-  }
-  std::vector<Coord> xl(K + 1), xr(K + 1), xline(3 * K + 2);
-  xr[0] = xl[0] = x[0] - h[0] - SL::contact_off;
-  for (int j = 1; j <= K; ++j) {
-    const Coord left = x[j - 1] + h[j - 1];
-    xl[j] = left + (j < K && d[j] == SL::gap_series ? SL::gap_series / 2 : SL::contact_off);
-    xr[j] = j < K && en[j] ? x[j] - h[j] - SL::contact_off : xl[j];
-  }
+  // contact lines as the model placed them; JL and JR of a junction with no break coincide
+  std::vector<Coord> xline(3 * K + 2);
   for (int j = 0; j <= K; ++j) {
-    xline[3 * j] = xl[j];
-    xline[3 * j + 1] = xr[j];
+    const std::string jl = j == 0 ? "xr0" : "xl" + std::to_string(j);
+    const std::string jr = j == 0 ? "xr0" : j == K ? jl : "xr" + std::to_string(j);
+    xline[3 * j] = val(jl);
+    xline[3 * j + 1] = val(jr);
     if (j < K) xline[3 * j + 2] = x[j];
   }
-  auto side_net = [&](int f, bool right) {
-    const auto& g = p.fingers[f];
-    return (right != q.flip[f]) ? g.d : g.s;
-  };
+  auto side_net = [&](int f, bool right) { return cellgen::side_net(p.fingers[f], right, q.flip[f]); };
   auto shared = [&](int j, int r) { return j > 0 && j < K && j < static_cast<int>(q.shared.size()) && q.shared[j][r]; };
   auto unc = [&](int j, int r) { return j > 0 && j < K && j < static_cast<int>(q.uncontacted.size()) && q.uncontacted[j][r]; };
 
@@ -144,8 +133,8 @@ geom::Layout realise(const Problem& p, const Solution& s) {
       if (f < 0) continue;
       const Stack st = contact_stack(p.fingers[f].row, p.fingers[f].w);
       const Coord edge = R::licon_1_size / 2 + R::licon_5a_diff_encl;
-      const Coord x0 = shared(k, r) ? x[k - 1] : xr[k] - edge;
-      const Coord x1 = shared(k + 1, r) ? x[k + 1] : xl[k + 1] + edge;
+      const Coord x0 = shared(k, r) ? x[k - 1] : xline[3 * k + 1] - edge;
+      const Coord x1 = shared(k + 1, r) ? x[k + 1] : xline[3 * (k + 1)] + edge;
       L.add(dl, {x0, st.dlo, x1, st.dhi});
       const Coord half = p.fingers[f].l / 2;
       L.add(gl, {x[k] - half, st.dlo, x[k] + half, st.dhi});
@@ -173,7 +162,7 @@ geom::Layout realise(const Problem& p, const Solution& s) {
       else L.add("poly", {x[k] - half, yt(t) - SL::pad_poly_y, x[k] + half, st.dhi + R::poly_8_endcap});
       if (r == 1 && sp) continue;
       const long long jog = val(key("jg", r, k));
-      const Coord xp = jog < 0 ? xr[k] : jog > 0 ? xl[k + 1] : x[k];
+      const Coord xp = jog < 0 ? xline[3 * k + 1] : jog > 0 ? xline[3 * (k + 1)] : x[k];
       const Coord wide = std::max(SL::pad_poly_x, half);
       L.add("poly", {std::min(x[k] - wide, xp - SL::pad_poly_x), yt(t) - SL::pad_poly_y,
                      std::max(x[k] + wide, xp + SL::pad_poly_x), yt(t) + SL::pad_poly_y});

@@ -165,11 +165,7 @@ struct Builder {
   std::vector<std::array<std::string, 2>> sh, un;  // per junction
   std::vector<std::array<std::string, 2>> cL, cR, req;
 
-  int side_net(int f, bool right, bool flip) const {
-    const auto& q = p.fingers[f];
-    const bool d_side = right != flip;  // unflipped: source left, drain right
-    return p.net_id(d_side ? q.d : q.s);
-  }
+  int side_net(int f, bool right, bool flip) const { return p.net_id(cellgen::side_net(p.fingers[f], right, flip)); }
 
   // Row attribute of column k: the value of the finger there, -1 if none.
   std::string attr(int r, int k, const std::string& name, const std::function<std::string(int)>& val) {
@@ -883,10 +879,7 @@ long long Solution::at(const std::string& name) const {
   return it->second;
 }
 
-bool Placement::operator==(const Placement& o) const {
-  return columns == o.columns && column == o.column && flip == o.flip && shared == o.shared &&
-         uncontacted == o.uncontacted;
-}
+const std::string& side_net(const Finger& f, bool right, bool flip) { return right != flip ? f.d : f.s; }
 
 Stack contact_stack(char row, Coord w) {
   Stack s{};
