@@ -1,4 +1,4 @@
-CELLS ?= vardo12_tap_1 vardo12_th8m2_1
+CELLS ?= vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1
 
 NPROC := $(shell nproc)
 PDK_ROOT ?= /opt/pdk
@@ -33,7 +33,7 @@ SHELL := /bin/bash
 MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
 VIEWS := $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef)
 
-.PHONY: all deps venv cmake views test signoff-core check solver clean
+.PHONY: all deps venv cmake views test signoff-core check solver centre clean
 
 all: venv cmake views
 
@@ -88,6 +88,12 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag tech/magic/views.tcl
 
 views: $(MAGS) $(VIEWS)
 
+# One cell redrawn with the vardo already built, and no cmake step: the planted faults' build.
+redraw-%:
+	@mkdir -p build/mag build/smt build/gds build/lef build/log
+	$(VARDO_LAYOUT)
+	$(MAGIC_VIEWS) || { cat build/log/views_$*.txt; exit 1; }
+
 # TESTS AND SIGN-OFF
 test: venv cmake
 	$(CTEST)
@@ -133,6 +139,26 @@ solver:
 	tech/solver_table.sh $(LADDER_DIR) $$(( $$(date +%s) - start )) $(LADDER_CELLS) > $(LADDER_DIR)/solver.txt || rc=1; \
 	echo; cat $(LADDER_DIR)/solver.txt; \
 	exit $$rc
+
+# CENTRING
+# Design time only, never in CI: each threshold cell's load goes to the middle of its common
+# window at the two corners, measured on the extracted layout; the schematic is rewritten and the
+# cell redrawn. signoff sim exits non-zero on a missed row, which is expected before centring;
+# vardo centre fails on its own when a window line is missing.
+THRESHOLD_CELLS := vardo12_th8m2_1 vardo12_th8m5_1
+CENTRE_CORNERS := tt_025C_1v80 ss_100C_1v60
+
+centre: all
+	@mkdir -p build/centre
+	@for cell in $(THRESHOLD_CELLS); do \
+	  bench=window_$$(echo $$cell | sed -e 's/^vardo12_//' -e 's/_1$$//'); \
+	  : > build/centre/$$cell.txt; \
+	  for corner in $(CENTRE_CORNERS); do \
+	    { signoff sim signoff/vardo12.toml $$bench --corner $$corner || echo "signoff sim exit $$?"; } | tee -a build/centre/$$cell.txt; \
+	  done; \
+	  $(VARDO) centre $$cell build/centre/$$cell.txt $(foreach c,$(CENTRE_CORNERS),--corner $(c)); \
+	done
+	$(MAKE) --no-print-directory all
 
 clean:
 	rm -rf build

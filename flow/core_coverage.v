@@ -1,4 +1,4 @@
-// Stage core coverage block: twelve vardo12_th8m2_1 in a chain, each reading the three before it.
+// Stage core coverage block: six vardo12_th8m2_1 then six vardo12_th8m5_1 in a chain, each reading the three before it.
 module core_coverage (x, y);
   input [7:0] x;  // Borden code word
   output y;
@@ -14,10 +14,10 @@ module core_coverage (x, y);
   vardo12_th8m2_1 th3 (.A0(o2), .A1(o1), .A2(o0), .A3(x[6]), .A4(x[7]), .A5(x[0]), .A6(x[1]), .A7(x[2]), .Y(o3));
   vardo12_th8m2_1 th4 (.A0(o3), .A1(o2), .A2(o1), .A3(x[7]), .A4(x[0]), .A5(x[1]), .A6(x[2]), .A7(x[3]), .Y(o4));
   vardo12_th8m2_1 th5 (.A0(o4), .A1(o3), .A2(o2), .A3(x[0]), .A4(x[1]), .A5(x[2]), .A6(x[3]), .A7(x[4]), .Y(o5));
-  vardo12_th8m2_1 th6 (.A0(o5), .A1(o4), .A2(o3), .A3(x[1]), .A4(x[2]), .A5(x[3]), .A6(x[4]), .A7(x[5]), .Y(o6));
-  vardo12_th8m2_1 th7 (.A0(o6), .A1(o5), .A2(o4), .A3(x[2]), .A4(x[3]), .A5(x[4]), .A6(x[5]), .A7(x[6]), .Y(o7));
-  vardo12_th8m2_1 th8 (.A0(o7), .A1(o6), .A2(o5), .A3(x[3]), .A4(x[4]), .A5(x[5]), .A6(x[6]), .A7(x[7]), .Y(o8));
-  vardo12_th8m2_1 th9 (.A0(o8), .A1(o7), .A2(o6), .A3(x[4]), .A4(x[5]), .A5(x[6]), .A6(x[7]), .A7(x[0]), .Y(o9));
-  vardo12_th8m2_1 th10 (.A0(o9), .A1(o8), .A2(o7), .A3(x[5]), .A4(x[6]), .A5(x[7]), .A6(x[0]), .A7(x[1]), .Y(o10));
-  vardo12_th8m2_1 th11 (.A0(o10), .A1(o9), .A2(o8), .A3(x[6]), .A4(x[7]), .A5(x[0]), .A6(x[1]), .A7(x[2]), .Y(y));
+  vardo12_th8m5_1 th6 (.A0(o5), .A1(o4), .A2(o3), .A3(x[1]), .A4(x[2]), .A5(x[3]), .A6(x[4]), .A7(x[5]), .Y(o6));
+  vardo12_th8m5_1 th7 (.A0(o6), .A1(o5), .A2(o4), .A3(x[2]), .A4(x[3]), .A5(x[4]), .A6(x[5]), .A7(x[6]), .Y(o7));
+  vardo12_th8m5_1 th8 (.A0(o7), .A1(o6), .A2(o5), .A3(x[3]), .A4(x[4]), .A5(x[5]), .A6(x[6]), .A7(x[7]), .Y(o8));
+  vardo12_th8m5_1 th9 (.A0(o8), .A1(o7), .A2(o6), .A3(x[4]), .A4(x[5]), .A5(x[6]), .A6(x[7]), .A7(x[0]), .Y(o9));
+  vardo12_th8m5_1 th10 (.A0(o9), .A1(o8), .A2(o7), .A3(x[5]), .A4(x[6]), .A5(x[7]), .A6(x[0]), .A7(x[1]), .Y(o10));
+  vardo12_th8m5_1 th11 (.A0(o10), .A1(o9), .A2(o8), .A3(x[6]), .A4(x[7]), .A5(x[0]), .A6(x[1]), .A7(x[2]), .Y(y));
 endmodule

@@ -27,6 +27,8 @@ struct Subckt {
   std::vector<Device> devices;
   std::vector<std::vector<std::string>> symmetric;  // "* vardo symmetric A B ..."
   bool proof = false;                               // "* vardo proof": least width must be proved
+  int threshold_m = 0;                              // "* vardo threshold m=M load=DEVICE"
+  std::string load;                                 // the pfet load whose W sets the threshold
 };
 
 // The supply ports every vardo12 cell has, in the kit's names.

@@ -71,6 +71,13 @@ Problem make_problem(const netlist::Subckt& sc) {
       if (same && gates.size() == run.size()) p.symmetric_runs.push_back(run);
     }
   }
+  // fingers of one folded device
+  for (const auto& d : sc.devices) {
+    std::vector<int> run;
+    for (const auto& f : p.fingers)
+      if (f.device.rfind(d.name + "_f", 0) == 0) run.push_back(f.id);
+    if (run.size() > 1) p.symmetric_runs.push_back(run);
+  }
   return p;
 }
 

@@ -1,9 +1,23 @@
 #include <CLI/CLI.hpp>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
 #include <iomanip>
 #include <iostream>
 
 #include "vardo/cellgen.hpp"
+#include "vardo/netlist.hpp"
 #include "vardo/template.hpp"
+#include "vardo/window.hpp"
+
+namespace {
+
+std::string env(const char* name) {
+  const char* v = std::getenv(name);
+  return v ? v : "";
+}
+
+}  // namespace
 
 int main(int argc, char** argv) {
   CLI::App app{"vardo: sizing and layout loop of the vardo12 SKY130 cell library"};
@@ -19,9 +33,63 @@ int main(int argc, char** argv) {
   layout->add_option("--z3", z3, "the z3 binary (z3-solver's, in .venv)");
   layout->add_option("--rlimit", opts.descent_rlimit, "z3 rlimit of every query below the first layout's width (tests)");
   layout->add_flag("--no-proof", no_proof, "stop the descent at the first width the staged search misses");
+
+  auto* window = app.add_subcommand("window", "a threshold cell's load window at one corner, on its extracted netlist");
+  vardo::window::Options wopts;
+  wopts.netlist = env("SIGNOFF_NETLIST");
+  wopts.header = env("SIGNOFF_HEADER");
+  wopts.dir = env("SIGNOFF_DIR");
+  const std::string vdd = env("SIGNOFF_VDD");
+  window->add_option("cell", wopts.cell, "cell name")->required();
+  window->add_option("--root", wopts.root, "project root");
+  window->add_option("--netlist", wopts.netlist, "extracted netlist (default $SIGNOFF_NETLIST)");
+  window->add_option("--header", wopts.header, "models and corner (default $SIGNOFF_HEADER)");
+  window->add_option("--dir", wopts.dir, "run folder (default $SIGNOFF_DIR)");
+  window->add_option("--vdd", wopts.vdd, "supply in V (default $SIGNOFF_VDD)");
+  window->add_option("--from", wopts.from, "sweep start, a factor of the drawn W");
+  window->add_option("--to", wopts.to, "sweep end, a factor of the drawn W");
+  window->add_option("--scan", wopts.scan, "scan points");
+  window->add_option("--drawn", wopts.drawn_um, "judge this load W in um instead of the netlist's");
+  window->add_option("--ngspice", wopts.ngspice, "the ngspice binary");
+
+  auto* centre = app.add_subcommand("centre", "set a threshold cell's load at the middle of its common window (writes the schematic)");
+  std::string centre_cell, sims;
+  std::vector<std::string> corners = {"tt_025C_1v80", "ss_100C_1v60"};
+  centre->add_option("cell", centre_cell, "cell name")->required();
+  centre->add_option("sims", sims, "the output of `signoff sim` for the cell's window bench at each corner")->required();
+  centre->add_option("--root", root, "project root");
+  centre->add_option("--corner", corners, "corners of the common window");
   CLI11_PARSE(app, argc, argv);
   opts.prove = !no_proof;
   try {
+    if (*window) {
+      if (wopts.vdd == 0 && !vdd.empty()) wopts.vdd = std::stod(vdd);
+      const auto r = vardo::window::measure(wopts);
+      std::cout << std::setprecision(6) << "margin_pct = " << r.margin << "\nw_drawn_um = " << r.drawn_um
+                << "\nw_lo_um = " << r.lo_um << "\nw_hi_um = " << r.hi_um << "\nvf_at_lo_v = " << r.f_at_lo
+                << "\nvf_at_hi_v = " << r.f_at_hi << "\n";
+    }
+    if (*centre) {
+      namespace W = vardo::window;
+      const std::string path = root + "/cells/" + centre_cell + "/" + centre_cell + ".spice";
+      const auto sc = vardo::netlist::read_subckt(path);
+      if (!sc.threshold_m) throw W::WindowError(centre_cell + ": no '* vardo threshold' line");
+      std::ifstream sim_in(sims), sch_in(path);
+      if (!sim_in) throw W::WindowError("cannot read " + sims);
+      std::stringstream sim_text, sch_text;
+      sim_text << sim_in.rdbuf();
+      sch_text << sch_in.rdbuf();
+      std::string bench = centre_cell.substr(0, centre_cell.rfind('_'));
+      bench = "window_" + bench.substr(bench.find('_') + 1);
+      std::vector<W::Edges> edges;
+      for (const auto& c : corners) {
+        edges.push_back(W::read_edges(sim_text.str(), bench, c));
+        std::cout << centre_cell << " " << c << ": window " << edges.back().lo << " to " << edges.back().hi << " um\n";
+      }
+      const double w = W::centre(edges);
+      std::ofstream(path) << W::set_load(sch_text.str(), sc.load, w);
+      std::cout << centre_cell << ": load " << sc.load << " W = " << w << " um written to " << path << "\n";
+    }
     if (*layout) {
       const auto r = vardo::cellgen::layout_cell(root, cell, z3, opts);
       std::cout << cell << ": " << r.sites << " sites ("

@@ -85,8 +85,14 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
           sc.proof = true;
         } else if (w[1] == "symmetric" && w.size() >= 4) {
           sc.symmetric.emplace_back(w.begin() + 2, w.end());
+        } else if (w[1] == "threshold" && w.size() == 4 && w[2].rfind("m=", 0) == 0 && w[3].rfind("load=", 0) == 0) {
+          const std::string m = w[2].substr(2);
+          if (m.empty() || m.size() > 2 || m.find_first_not_of("0123456789") != std::string::npos || std::stoi(m) < 1)
+            throw NetlistError(where + ": threshold m must be a whole number from 1");
+          sc.threshold_m = std::stoi(m);
+          sc.load = w[3].substr(5);
         } else {
-          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., or * vardo proof)");
+          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, or * vardo threshold m=M load=DEVICE)");
         }
       }
       continue;
@@ -174,6 +180,10 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
   for (const auto& g : sc.symmetric)
     for (const auto& n : g)
       if (!ports.count(n)) throw NetlistError(at + ": symmetric input " + n + " is not a port");
+  if (sc.threshold_m) {
+    const auto it = std::find_if(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == sc.load; });
+    if (it == sc.devices.end() || it->type != 'p') throw NetlistError(at + ": threshold load " + sc.load + " is not a pfet of the cell");
+  }
   return sc;
 }
 

@@ -1,0 +1,73 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace vardo::window {
+
+struct WindowError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// One deciding input word; high: Y must settle within 10% of VPWR, else within 10% of VGND.
+struct Vector {
+  std::vector<bool> on;
+  bool high = false;
+};
+
+// The words of an m-ones threshold cell with k inputs: every word of m-1 ones (Y high), then
+// every word of m ones (Y low), each in lexicographic order of its input set.
+std::vector<Vector> threshold_vectors(int inputs, int m);
+
+// 100 * min(W - W_lo, W_hi - W) / W; negative outside the window, or everywhere when W_lo > W_hi.
+double margin_pct(double drawn, double lo, double hi);
+
+struct Options {
+  std::string root = ".";
+  std::string cell;
+  std::string netlist;  // the extracted cell, e.g. signoff's $SIGNOFF_NETLIST
+  std::string header;   // models, corner and temperature, e.g. $SIGNOFF_HEADER
+  std::string dir;      // where the deck and its log are written
+  std::string ngspice = "ngspice";
+  double vdd = 0;
+  double from = 0.5;   // sweep of the load W, as factors of the drawn W
+  double to = 2.5;
+  int scan = 24;        // points of the geometric scan, both ends included
+  double tolerance_um = 0.001;
+  double drawn_um = 0;  // 0: the load W in the netlist
+};
+
+struct Result {
+  double drawn_um = 0, lo_um = 0, hi_um = 0, margin = 0;
+  double f_at_lo = 0;   // least V(F) over the m-1 words at W_lo
+  double f_at_hi = 0;   // greatest V(F) over the m words at W_hi
+  int high_words = 0, low_words = 0;
+};
+
+// The threshold cell's window at one corner: reads the schematic for m, the load and the ports,
+// rewrites the load's W in a copy of the netlist, and runs one ngspice process with a geometric
+// scan and a bisection for each edge. Throws WindowError on a missing or garbled input, a missing
+// load, an ngspice error, a word that is not monotonic in W, or an edge outside the sweep.
+Result measure(const Options& opts, const std::vector<Vector>& words);
+
+// The same, with the cell's own threshold_vectors.
+Result measure(const Options& opts);
+
+// CENTRING
+struct Edges {
+  double lo = 0, hi = 0;
+};
+
+// The edges from the line that `signoff sim` prints for a bench at a corner
+// ("BENCH CORNER: margin_pct=.., w_drawn_um=.., w_lo_um=.., w_hi_um=.., ..."). Exactly one such line.
+Edges read_edges(const std::string& text, const std::string& bench, const std::string& corner);
+
+// The middle of the common window (greatest W_lo, least W_hi), on the 5 nm grid. With no common
+// window the middle of the gap comes back, so that both corners miss by the same amount.
+double centre(const std::vector<Edges>& corners);
+
+// The schematic text with the load's W set to w_um; every other byte unchanged.
+std::string set_load(const std::string& schematic, const std::string& load, double w_um);
+
+}  // namespace vardo::window

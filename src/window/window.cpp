@@ -1,0 +1,472 @@
+#include "vardo/window.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <sys/wait.h>
+
+#include "vardo/devices.hpp"
+#include "vardo/netlist.hpp"
+
+namespace vardo::window {
+
+namespace {
+
+std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+std::vector<std::string> split(const std::string& s) {
+  std::istringstream in(s);
+  std::vector<std::string> w;
+  for (std::string t; in >> t;) w.push_back(t);
+  return w;
+}
+
+std::string fmt(double v) {
+  char buf[64];
+  std::snprintf(buf, sizeof buf, "%.9g", v);
+  return buf;
+}
+
+std::string quote(const std::string& s) {
+  std::string q = "'";
+  for (char c : s) q += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return q + "'";
+}
+
+std::string read_text(const std::string& path, const char* what) {
+  std::ifstream in(path);
+  if (path.empty() || !in) throw WindowError(std::string("cannot read the ") + what + " '" + path + "'");
+  std::stringstream ss;
+  ss << in.rdbuf();
+  return ss.str();
+}
+
+double number(const std::string& text, const std::string& where) {
+  try {
+    size_t used = 0;
+    const double v = std::stod(text, &used);
+    if (used != text.size() || !std::isfinite(v)) throw std::invalid_argument(text);
+    return v;
+  } catch (const std::exception&) {
+    throw WindowError(where + ": '" + text + "' is not a number");
+  }
+}
+
+// CELL AND NETLIST
+struct Cell {
+  int m = 0;
+  netlist::Device load;
+  std::string node;  // the load's signal end (F)
+  std::vector<std::string> ports, inputs;
+  std::string output;
+};
+
+Cell read_cell(const Options& o) {
+  const auto sc = netlist::read_subckt(o.root + "/cells/" + o.cell + "/" + o.cell + ".spice");
+  if (!sc.threshold_m) throw WindowError(o.cell + ": the schematic has no '* vardo threshold m=M load=DEVICE' line");
+  Cell c;
+  c.m = sc.threshold_m;
+  c.ports = sc.ports;
+  for (const auto& d : sc.devices)
+    if (d.name == sc.load) c.load = d;
+  c.node = c.load.d == "VPWR" ? c.load.s : c.load.d;
+  const auto& supplies = netlist::supply_ports();
+  for (const auto& port : sc.ports) {
+    if (std::find(supplies.begin(), supplies.end(), port) != supplies.end()) continue;
+    bool diffusion = false;
+    for (const auto& d : sc.devices) diffusion = diffusion || d.d == port || d.s == port;
+    if (!diffusion) {
+      c.inputs.push_back(port);
+    } else {
+      if (!c.output.empty()) throw WindowError(o.cell + ": more than one output port");
+      c.output = port;
+    }
+  }
+  if (c.output.empty()) throw WindowError(o.cell + ": no output port");
+  if (c.m < 1 || c.m > static_cast<int>(c.inputs.size()))
+    throw WindowError(o.cell + ": threshold m = " + std::to_string(c.m) + " with " + std::to_string(c.inputs.size()) + " inputs");
+  return c;
+}
+
+// Copies the netlist with every finger of the load drawn as w={W*wscale}; returns the total W.
+double rewrite_load(const std::string& text, const Options& o, const Cell& c, std::string* out, double* least) {
+  std::vector<std::string> lines;
+  {
+    std::istringstream in(text);
+    for (std::string raw; std::getline(in, raw);) {
+      if (!raw.empty() && raw.back() == '\r') raw.pop_back();
+      const auto first = raw.find_first_not_of(" \t");
+      if (first != std::string::npos && raw[first] == '+' && !lines.empty()) lines.back() += " " + raw.substr(first + 1);
+      else lines.push_back(raw);
+    }
+  }
+  const std::string gate = lower(c.load.g);
+  const std::set<std::string> ends = {lower(c.load.d), lower(c.load.s)};
+  bool inside = false, found = false;
+  double total = 0;
+  int fingers = 0;
+  std::ostringstream os;
+  for (auto line : lines) {
+    const auto w = split(line);
+    if (!w.empty() && lower(w[0]) == ".subckt") {
+      if (w.size() < 2) throw WindowError(o.netlist + ": .subckt without a name");
+      inside = w[1] == o.cell;
+      if (inside) {
+        if (found) throw WindowError(o.netlist + ": two .subckt " + o.cell);
+        found = true;
+        const std::vector<std::string> ports(w.begin() + 2, w.end());
+        if (ports != c.ports) throw WindowError(o.netlist + ": .subckt " + o.cell + " ports differ from the schematic's");
+      }
+    } else if (!w.empty() && lower(w[0]) == ".ends") {
+      inside = false;
+    } else if (inside && !w.empty() && (std::tolower(w[0][0]) == 'x' || std::tolower(w[0][0]) == 'm')) {
+      if (w.size() < 6) throw WindowError(o.netlist + ": garbled device line '" + line + "'");
+      const bool load = w[5] == c.load.model && lower(w[2]) == gate && ends.count(lower(w[1])) && ends.count(lower(w[3])) &&
+                        lower(w[1]) != lower(w[3]);
+      if (load) {
+        bool width = false;
+        std::string rebuilt = w[0];
+        for (size_t i = 1; i < w.size(); ++i) {
+          std::string t = w[i];
+          if (lower(t).rfind("w=", 0) == 0) {
+            const double v = number(t.substr(2), o.netlist + ": load " + w[0]);
+            if (v <= 0) throw WindowError(o.netlist + ": load " + w[0] + " has W <= 0");
+            total += v;
+            *least = std::min(*least, v);
+            t = "w={" + fmt(v) + "*wscale}";
+            width = true;
+          }
+          rebuilt += " " + t;
+        }
+        if (!width) throw WindowError(o.netlist + ": load " + w[0] + " has no w=");
+        ++fingers;
+        line = rebuilt;
+      }
+    }
+    os << line << "\n";
+  }
+  if (!found) throw WindowError(o.netlist + ": no .subckt " + o.cell);
+  if (!fingers)
+    throw WindowError(o.netlist + ": no load device (" + c.load.model + " gate " + c.load.g + " between " + c.load.d + " and " +
+                      c.load.s + ")");
+  const double schematic = c.load.w / 200.0;
+  if (std::fabs(total - schematic) > 0.01 * schematic)
+    throw WindowError(o.netlist + ": load W " + fmt(total) + " um against the schematic's " + fmt(schematic) + " um");
+  *out = os.str();
+  return total;
+}
+
+// DECK
+void apply(std::ostringstream& d, const Cell& c, const Vector& v, double vdd) {
+  for (size_t i = 0; i < c.inputs.size(); ++i) d << "  alter vin" << i << " dc = " << (v.on[i] ? fmt(vdd) : "0") << "\n";
+  d << "  op\n";
+}
+
+// Reads Y into the const plot, where the loop state lives; each op plot is destroyed.
+void read_y(std::ostringstream& d, const Cell& c) {
+  d << "  set ys = \"$&v(" << c.output << ")\"\n";
+  d << "  set fs = \"$&v(xdut." << c.node << ")\"\n";
+  d << "  destroy all\n  setplot const\n";
+}
+
+std::string deck(const Options& o, const Cell& c, const std::vector<Vector>& words, const std::string& netlist_path, double drawn) {
+  const double ratio = std::pow(o.to / o.from, 1.0 / (o.scan - 1));
+  const double tol = o.tolerance_um / drawn;
+  std::ostringstream d;
+  d << "* vardo window " << o.cell << "\n";
+  d << ".include " << o.header << "\n";
+  d << ".include " << netlist_path << "\n";
+  d << ".param wscale=1\n";
+  d << "Xdut";
+  for (const auto& p : c.ports) {
+    if (p == "VGND" || p == "VNB") d << " 0";
+    else if (p == "VPWR" || p == "VPB") d << " vpwr";
+    else d << " " << p;
+  }
+  d << " " << o.cell << "\n";
+  d << "Vdd vpwr 0 " << fmt(o.vdd) << "\n";
+  for (size_t i = 0; i < c.inputs.size(); ++i) d << "Vin" << i << " " << c.inputs[i] << " 0 0\n";
+  d << ".control\nset num_threads=1\n";
+  d << "let yhigh = " << fmt(0.9 * o.vdd) << "\nlet ylow = " << fmt(0.1 * o.vdd) << "\n";
+
+  // SCAN
+  d << "let s = " << fmt(o.from) << "\nlet n = 0\nwhile n lt " << o.scan << "\n";
+  d << "  alterparam wscale = $&s\n  reset\n";
+  for (size_t k = 0; k < words.size(); ++k) {
+    apply(d, c, words[k], o.vdd);
+    d << "  echo \"vardo-scan $&n $&s " << k << " $&v(" << c.output << ")\"\n";
+    d << "  destroy all\n  setplot const\n";
+  }
+  d << "  let s = s * " << fmt(ratio) << "\n  let n = n + 1\nend\n";
+
+  // BISECTION, then V(F) at each edge
+  for (const bool high : {true, false}) {
+    d << "let a = " << fmt(o.from) << "\nlet b = " << fmt(o.to) << "\n";
+    d << "while b - a gt " << fmt(tol) << "\n  let c = (a + b) / 2\n  alterparam wscale = $&c\n  reset\n  let ok = 1\n";
+    for (const auto& v : words) {
+      if (v.high != high) continue;
+      apply(d, c, v, o.vdd);
+      read_y(d, c);
+      d << "  let ok = ok * ($ys " << (high ? "ge yhigh" : "le ylow") << ")\n";
+    }
+    d << "  if ok\n    let " << (high ? "b" : "a") << " = c\n  else\n    let " << (high ? "a" : "b") << " = c\n  end\nend\n";
+    d << "echo \"vardo-edge " << (high ? "high" : "low") << " $&a $&b\"\n";
+    d << "alterparam wscale = $&" << (high ? "b" : "a") << "\nreset\n";
+    for (size_t k = 0; k < words.size(); ++k) {
+      if (words[k].high != high) continue;
+      apply(d, c, words[k], o.vdd);
+      read_y(d, c);
+      d << "  echo \"vardo-at " << k << " $ys $fs\"\n";
+    }
+  }
+  d << "echo \"vardo-done\"\n.endc\n.end\n";
+  return d.str();
+}
+
+// RESULT
+Result judge(const std::string& log, const Options& o, const std::vector<Vector>& words, double drawn) {
+  const int nw = static_cast<int>(words.size());
+  std::vector<std::vector<int>> pass(o.scan, std::vector<int>(nw, -1));
+  std::vector<double> scale(o.scan, 0);
+  std::map<std::string, std::pair<double, double>> edge;
+  std::vector<int> at_seen(nw, 0);
+  std::vector<double> at_f(nw, 0), at_y(nw, 0);
+  bool done = false;
+  std::istringstream in(log);
+  int ln = 0;
+  for (std::string line; std::getline(in, line);) {
+    ++ln;
+    const auto w = split(line);
+    const std::string where = "ngspice log line " + std::to_string(ln);
+    if (w.empty()) continue;
+    if (w[0] == "vardo-scan") {
+      if (w.size() != 5) throw WindowError(where + ": garbled '" + line + "'");
+      const int n = static_cast<int>(number(w[1], where)), k = static_cast<int>(number(w[3], where));
+      if (n < 0 || n >= o.scan || k < 0 || k >= nw || pass[n][k] != -1) throw WindowError(where + ": unexpected '" + line + "'");
+      scale[n] = number(w[2], where);
+      const double y = number(w[4], where);
+      pass[n][k] = words[k].high ? y >= 0.9 * o.vdd : y <= 0.1 * o.vdd;
+    } else if (w[0] == "vardo-edge") {
+      if (w.size() != 4 || (w[1] != "high" && w[1] != "low") || edge.count(w[1])) throw WindowError(where + ": garbled '" + line + "'");
+      edge[w[1]] = {number(w[2], where), number(w[3], where)};
+    } else if (w[0] == "vardo-at") {
+      if (w.size() != 4) throw WindowError(where + ": garbled '" + line + "'");
+      const int k = static_cast<int>(number(w[1], where));
+      if (k < 0 || k >= nw || at_seen[k]++) throw WindowError(where + ": unexpected '" + line + "'");
+      at_y[k] = number(w[2], where);
+      at_f[k] = number(w[3], where);
+    } else if (w[0] == "vardo-done") {
+      done = true;
+    } else if (lower(line).find("error") != std::string::npos) {
+      throw WindowError(where + ": " + line);
+    }
+  }
+  if (!done || edge.size() != 2) throw WindowError("ngspice stopped before the end of the deck");
+  for (int n = 0; n < o.scan; ++n)
+    for (int k = 0; k < nw; ++k)
+      if (pass[n][k] == -1) throw WindowError("ngspice log lacks scan point " + std::to_string(n) + " of word " + std::to_string(k));
+  for (int k = 0; k < nw; ++k)
+    if (at_seen[k] != 0 && at_seen[k] != 1) throw WindowError("word " + std::to_string(k) + " read twice at its edge");
+
+  // each word passes on one side of one W only
+  int first_high = 0, last_low = o.scan - 1;
+  for (int k = 0; k < nw; ++k) {
+    int flips = 0;
+    for (int n = 1; n < o.scan; ++n) flips += pass[n][k] != pass[n - 1][k];
+    const bool start = pass[0][k], end = pass[o.scan - 1][k];
+    const std::string name = "word " + std::to_string(k) + (words[k].high ? " (Y high)" : " (Y low)");
+    if (flips > 1) throw WindowError(name + ": pass and fail alternate over the scan");
+    if (words[k].high) {
+      if (start) throw WindowError(name + ": passes at the sweep start, so W_lo lies below the sweep");
+      if (!end) throw WindowError(name + ": fails at the sweep end, so W_lo lies above the sweep");
+      int n = 0;
+      while (!pass[n][k]) ++n;
+      first_high = std::max(first_high, n);
+    } else {
+      if (!start) throw WindowError(name + ": fails at the sweep start, so W_hi lies below the sweep");
+      if (end) throw WindowError(name + ": passes at the sweep end, so W_hi lies above the sweep");
+      int n = o.scan - 1;
+      while (!pass[n][k]) --n;
+      last_low = std::min(last_low, n);
+    }
+  }
+
+  Result r;
+  r.drawn_um = o.drawn_um > 0 ? o.drawn_um : drawn;
+  const double lo = edge["high"].second, hi = edge["low"].first;
+  // the bisection must land between the scan points that bracket each edge (6 digits printed)
+  const double slack = 1e-5;
+  if (lo < scale[first_high - 1] * (1 - slack) || lo > scale[first_high] * (1 + slack))
+    throw WindowError("bisection puts W_lo outside the scan's bracket");
+  if (hi < scale[last_low] * (1 - slack) || hi > scale[last_low + 1] * (1 + slack))
+    throw WindowError("bisection puts W_hi outside the scan's bracket");
+  r.lo_um = lo * drawn;
+  r.hi_um = hi * drawn;
+  r.margin = margin_pct(r.drawn_um, r.lo_um, r.hi_um);
+  r.f_at_lo = 1e9;
+  r.f_at_hi = -1e9;
+  for (int k = 0; k < nw; ++k) {
+    if (!at_seen[k]) throw WindowError("word " + std::to_string(k) + " was not read at its edge");
+    const bool ok = words[k].high ? at_y[k] >= 0.9 * o.vdd : at_y[k] <= 0.1 * o.vdd;
+    if (!ok) throw WindowError("word " + std::to_string(k) + " fails at its own edge");
+    if (words[k].high) r.f_at_lo = std::min(r.f_at_lo, at_f[k]);
+    else r.f_at_hi = std::max(r.f_at_hi, at_f[k]);
+    ++(words[k].high ? r.high_words : r.low_words);
+  }
+  return r;
+}
+
+}  // namespace
+
+std::vector<Vector> threshold_vectors(int inputs, int m) {
+  if (inputs < 1 || m < 1 || m > inputs) throw WindowError("threshold vectors: m must lie in 1.." + std::to_string(inputs));
+  std::vector<Vector> out;
+  for (const int ones : {m - 1, m}) {
+    // input sets in lexicographic order
+    std::vector<int> pick(ones);
+    for (int i = 0; i < ones; ++i) pick[i] = i;
+    while (true) {
+      Vector v;
+      v.on.assign(inputs, false);
+      for (int i : pick) v.on[i] = true;
+      v.high = ones == m - 1;
+      out.push_back(v);
+      int i = ones - 1;
+      while (i >= 0 && pick[i] == inputs - ones + i) --i;
+      if (i < 0) break;
+      ++pick[i];
+      for (int j = i + 1; j < ones; ++j) pick[j] = pick[j - 1] + 1;
+    }
+  }
+  return out;
+}
+
+double margin_pct(double drawn, double lo, double hi) {
+  if (!(drawn > 0)) throw WindowError("drawn W must be positive");
+  return 100.0 * std::min(drawn - lo, hi - drawn) / drawn;
+}
+
+Result measure(const Options& given, const std::vector<Vector>& words) {
+  Options o = given;
+  for (auto* path : {&o.netlist, &o.header, &o.dir})
+    if (!path->empty()) *path = std::filesystem::absolute(*path).string();
+  if (o.cell.empty()) throw WindowError("no cell named");
+  if (!(o.vdd > 0)) throw WindowError("no supply voltage (SIGNOFF_VDD or --vdd)");
+  if (o.dir.empty()) throw WindowError("no run folder (SIGNOFF_DIR or --dir)");
+  if (!(o.from > 0 && o.to > o.from) || o.scan < 3 || !(o.tolerance_um > 0)) throw WindowError("bad sweep");
+  const Cell c = read_cell(o);
+  read_text(o.header, "model header");
+  for (const auto& v : words)
+    if (v.on.size() != c.inputs.size()) throw WindowError("a word does not have one bit an input");
+  bool any_high = false, any_low = false;
+  for (const auto& v : words) (v.high ? any_high : any_low) = true;
+  if (!any_high || !any_low) throw WindowError("the words must hold both Y-high and Y-low words");
+
+  std::string netlist;
+  double least = 1e9;
+  const double drawn = rewrite_load(read_text(o.netlist, "netlist"), o, c, &netlist, &least);
+  // the kit has no model for a finger narrower than the map allows
+  try {
+    devices::device_name("sky130", 'p', static_cast<rules::Coord>(std::ceil(least * o.from * 200 - 1e-6)), c.load.l);
+  } catch (const devices::DeviceError& e) {
+    throw WindowError("the sweep start " + fmt(o.from) + " x W leaves a load finger of " + fmt(least * o.from) + " um: " + e.what());
+  }
+  const std::string net_path = o.dir + "/window_" + o.cell + ".spice";
+  const std::string deck_path = o.dir + "/window_" + o.cell + ".sp";
+  const std::string log_path = o.dir + "/window_" + o.cell + ".txt";
+  const std::string err_path = o.dir + "/window_" + o.cell + ".err";
+  {
+    std::ofstream n(net_path), d(deck_path);
+    n << netlist;
+    d << deck(o, c, words, net_path, drawn);
+    if (!n || !d) throw WindowError("cannot write in " + o.dir);
+  }
+  const std::string cmd = "cd " + quote(o.dir) + " && OMP_NUM_THREADS=1 " + quote(o.ngspice) + " -b " + quote(deck_path) +
+                          " > " + quote(log_path) + " 2> " + quote(err_path);
+  const int status = std::system(cmd.c_str());
+  if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+    std::string first;
+    for (const auto& path : {err_path, log_path}) {
+      std::ifstream log(path);
+      for (std::string line; first.empty() && std::getline(log, line);)
+        if (lower(line).find("error") != std::string::npos) first = ": " + line;
+    }
+    throw WindowError("ngspice failed on " + deck_path + first);
+  }
+  // stderr holds warnings, written apart so that they never split a line of stdout
+  std::istringstream err(read_text(err_path, "ngspice stderr"));
+  for (std::string line; std::getline(err, line);)
+    if (lower(line).find("error") != std::string::npos) throw WindowError("ngspice: " + line);
+  return judge(read_text(log_path, "ngspice log"), o, words, drawn);
+}
+
+Result measure(const Options& o) {
+  const Cell c = read_cell(o);
+  return measure(o, threshold_vectors(static_cast<int>(c.inputs.size()), c.m));
+}
+
+Edges read_edges(const std::string& text, const std::string& bench, const std::string& corner) {
+  const std::string head = bench + " " + corner + ":";
+  int found = 0;
+  Edges e;
+  std::istringstream in(text);
+  for (std::string line; std::getline(in, line);) {
+    if (line.rfind(head, 0) != 0) continue;
+    ++found;
+    std::map<std::string, double> figure;
+    std::istringstream fields(line.substr(head.size()));
+    for (std::string f; std::getline(fields, f, ',');) {
+      const auto w = split(f);
+      if (w.size() != 1) throw WindowError("garbled figure '" + f + "' in '" + line + "'");
+      const auto eq = w[0].find('=');
+      if (eq == std::string::npos) throw WindowError("garbled figure '" + f + "' in '" + line + "'");
+      figure[w[0].substr(0, eq)] = number(w[0].substr(eq + 1), head);
+    }
+    if (!figure.count("w_lo_um") || !figure.count("w_hi_um")) throw WindowError(head + " lacks w_lo_um or w_hi_um");
+    e = {figure["w_lo_um"], figure["w_hi_um"]};
+  }
+  if (found != 1) throw WindowError(std::to_string(found) + " lines for " + head + " (one expected)");
+  if (!(e.lo > 0 && e.hi > 0)) throw WindowError(head + " edges must be positive");
+  return e;
+}
+
+double centre(const std::vector<Edges>& corners) {
+  if (corners.empty()) throw WindowError("no corner to centre on");
+  double lo = 0, hi = 1e9;
+  for (const auto& e : corners) {
+    lo = std::max(lo, e.lo);
+    hi = std::min(hi, e.hi);
+  }
+  return std::round((lo + hi) / 2 * 200) / 200;
+}
+
+std::string set_load(const std::string& schematic, const std::string& load, double w_um) {
+  std::string out;
+  int found = 0;
+  std::istringstream in(schematic);
+  for (std::string line; std::getline(in, line);) {
+    const auto w = split(line);
+    if (!w.empty() && w[0] == load) {
+      ++found;
+      const auto at = lower(line).find(" w=");
+      if (at == std::string::npos) throw WindowError("load " + load + " has no W=");
+      auto end = line.find_first_of(" \t", at + 3);
+      if (end == std::string::npos) end = line.size();
+      line = line.substr(0, at + 3) + fmt(w_um) + line.substr(end);
+    }
+    out += line + "\n";
+  }
+  if (found != 1) throw WindowError("the schematic holds " + std::to_string(found) + " lines of load " + load);
+  return out;
+}
+
+}  // namespace vardo::window

@@ -1,0 +1,238 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+
+#include "vardo/window.hpp"
+
+namespace fs = std::filesystem;
+using namespace vardo;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const std::string kRoot = VARDO_ROOT;
+const std::string kCases = kRoot + "/tests/cases/window/";
+
+std::string pdk_root() {
+  const char* p = std::getenv("PDK_ROOT");
+  return p ? p : "/opt/pdk";
+}
+
+// A run folder and a tt_025C_1v80 header of the kit's combined models.
+window::Options options(const std::string& name) {
+  const fs::path dir = fs::path(kRoot) / "build" / "test_window" / name;
+  fs::remove_all(dir);
+  fs::create_directories(dir);
+  std::ofstream(dir / "header.spice") << "* tt_025C_1v80\n.lib " << pdk_root()
+                                      << "/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n";
+  window::Options o;
+  o.root = kRoot;
+  o.cell = "vardo12_th8m2_1";
+  o.netlist = kRoot + "/cells/vardo12_th8m2_1/vardo12_th8m2_1.spice";
+  o.header = (dir / "header.spice").string();
+  o.dir = dir.string();
+  o.vdd = 1.8;
+  return o;
+}
+
+}  // namespace
+
+// WORDS AND MARGIN
+TEST_CASE("threshold words: m-1 ones high, then m ones low", "[window]") {
+  const auto two = window::threshold_vectors(8, 2);
+  REQUIRE(std::count_if(two.begin(), two.end(), [](const auto& v) { return v.high; }) == 8);
+  REQUIRE(two.size() == 8 + 28);
+  const auto five = window::threshold_vectors(8, 5);
+  REQUIRE(std::count_if(five.begin(), five.end(), [](const auto& v) { return v.high; }) == 70);
+  REQUIRE(five.size() == 70 + 56);
+  for (const auto& v : five) REQUIRE(std::count(v.on.begin(), v.on.end(), true) == (v.high ? 4 : 5));
+  REQUIRE(two.front().on == std::vector<bool>{true, false, false, false, false, false, false, false});
+  REQUIRE(two.back().on == std::vector<bool>{false, false, false, false, false, false, true, true});
+  REQUIRE_THROWS_AS(window::threshold_vectors(8, 0), window::WindowError);
+  REQUIRE_THROWS_AS(window::threshold_vectors(8, 9), window::WindowError);
+}
+
+TEST_CASE("margin: zero on an edge, negative past it, the nearer edge counts", "[window]") {
+  REQUIRE(window::margin_pct(1.0, 1.0, 2.0) == 0.0);
+  REQUIRE(window::margin_pct(2.0, 1.0, 2.0) == 0.0);
+  REQUIRE(window::margin_pct(0.99, 1.0, 2.0) < 0);
+  REQUIRE(window::margin_pct(2.02, 1.0, 2.0) < 0);
+  REQUIRE(window::margin_pct(1.2, 1.0, 2.0) == Catch::Approx(100.0 * 0.2 / 1.2));
+  REQUIRE(window::margin_pct(1.8, 1.0, 2.0) == Catch::Approx(100.0 * 0.2 / 1.8));
+  REQUIRE(window::margin_pct(1.5, 1.6, 1.4) < 0);
+  REQUIRE_THROWS_AS(window::margin_pct(0, 1.0, 2.0), window::WindowError);
+}
+
+// NGSPICE RUNS
+TEST_CASE("th8m2 schematic at tt: a window around the load, the same for words in either order", "[window][ngspice]") {
+  auto o = options("order");
+  const auto words = window::threshold_vectors(8, 2);
+  const auto r = window::measure(o, words);
+  CHECK(r.high_words == 8);
+  CHECK(r.low_words == 28);
+  CHECK(r.lo_um < r.drawn_um);
+  CHECK(r.drawn_um < r.hi_um);
+  CHECK(r.drawn_um == Catch::Approx(1.325));
+
+  auto reversed = words;
+  std::reverse(reversed.begin(), reversed.end());
+  o = options("order_reversed");
+  const auto q = window::measure(o, reversed);
+  CHECK(std::abs(q.lo_um - r.lo_um) <= 0.001);
+  CHECK(std::abs(q.hi_um - r.hi_um) <= 0.001);
+
+  // Relation (1) of the checker paper: W_hi / W_lo = m Q2 / ((m - 1) Q1), where KPn / KPp and
+  // (Vdd + Vtp)^2 cancel. Vtn = 0.4095 V is the binned vth0 of nfet_01v8 0.42/0.15 at tt and 25 C
+  // (nshort_model.48 of the kit's continuous models). VOH = 0.8335 V and VOL = 0.8278 V are V(F)
+  // where the reading inverters put Y at 90% and 10% of 1.8 V. The square law itself puts both
+  // edges about 13 times too wide for these short devices, so only the ratio is compared; a
+  // factor of 2 on one edge or swapped edges move it far outside 10%.
+  {
+    const double vdd = 1.8, vtn = 0.4095, voh = 0.8335, vol = 0.8278;
+    const double q1 = 2 * (vdd - vtn) * voh - voh * voh, q2 = 2 * (vdd - vtn) * vol - vol * vol;
+    const double hand = 2 * q2 / (1 * q1);
+    CHECK(hand == Catch::Approx(1.992).margin(0.001));
+    CHECK(r.hi_um / r.lo_um == Catch::Approx(hand).epsilon(0.10));
+  }
+
+  // a load drawn exactly on the lower edge
+  o = options("on_edge");
+  o.drawn_um = r.lo_um;
+  REQUIRE(window::measure(o, words).margin == 0.0);
+
+  // an edge just past either end of the sweep is not reported
+  o = options("past_end");
+  o.to = r.hi_um / r.drawn_um * 0.99;
+  REQUIRE_THROWS_WITH(window::measure(o, words), ContainsSubstring("W_hi lies above the sweep"));
+  o = options("past_start");
+  o.from = r.lo_um / r.drawn_um * 1.01;
+  REQUIRE_THROWS_WITH(window::measure(o, words), ContainsSubstring("W_lo lies below the sweep"));
+}
+
+TEST_CASE("window inputs that must fail", "[window]") {
+  auto o = options("inputs");
+  o.netlist = kCases + "no_load.spice";
+  REQUIRE_THROWS_WITH(window::measure(o), ContainsSubstring("no load device"));
+  o.netlist = kCases + "garbled.spice";
+  REQUIRE_THROWS_WITH(window::measure(o), ContainsSubstring("garbled"));
+  o.netlist = kCases + "other_load.spice";
+  REQUIRE_THROWS_WITH(window::measure(o), ContainsSubstring("against the schematic's"));
+  o.netlist = kCases + "missing.spice";
+  REQUIRE_THROWS_WITH(window::measure(o), ContainsSubstring("cannot read the netlist"));
+  o = options("inputs");
+  o.header = kCases + "missing_header.spice";
+  REQUIRE_THROWS_WITH(window::measure(o), ContainsSubstring("cannot read the model header"));
+  o = options("inputs");
+  o.cell = "vardo12_tap_1";
+  REQUIRE_THROWS_WITH(window::measure(o), ContainsSubstring("no '* vardo threshold"));
+  o = options("inputs");
+  o.from = 0.2;
+  REQUIRE_THROWS_WITH(window::measure(o), ContainsSubstring("sweep start"));
+  o = options("inputs");
+  o.vdd = 0;
+  REQUIRE_THROWS_WITH(window::measure(o), ContainsSubstring("no supply voltage"));
+}
+
+TEST_CASE("an ngspice run that fails is not a window", "[window][ngspice]") {
+  auto o = options("bad_models");
+  std::ofstream(o.header) << "* models of no process\n.lib " << pdk_root() << "/sky130A/libs.tech/combined/sky130.lib.spice nokit\n";
+  REQUIRE_THROWS_AS(window::measure(o), window::WindowError);
+}
+
+// CENTRING
+TEST_CASE("centre: the middle of the common window, corners in either order", "[window]") {
+  const window::Edges tt{1.10, 2.18}, ss{0.87, 1.71};
+  REQUIRE(window::centre({tt, ss}) == Catch::Approx(1.405));
+  REQUIRE(window::centre({ss, tt}) == Catch::Approx(1.405));
+  // no common window: the middle of the gap
+  const window::Edges a{4.10, 5.05}, b{3.25, 4.00};
+  REQUIRE(window::centre({a, b}) == Catch::Approx(4.05));
+  REQUIRE(window::centre({b, a}) == Catch::Approx(4.05));
+  // on the 5 nm grid
+  REQUIRE(window::centre({{1.0, 1.013}}) == Catch::Approx(1.005));
+  REQUIRE_THROWS_AS(window::centre({}), window::WindowError);
+}
+
+TEST_CASE("edges from signoff sim lines", "[window]") {
+  const std::string text =
+      "window_th8m2 ss_100C_1v60: margin_pct=29.053, w_drawn_um=1.325, w_lo_um=0.86824, w_hi_um=1.71, vf_at_lo_v=0.79\n"
+      "row th8m2_window, met: 29.053 % (at least 0) at ss_100C_1v60\n"
+      "window_th8m2 tt_025C_1v80: margin_pct=16.699, w_drawn_um=1.325, w_lo_um=1.10374, w_hi_um=2.18159\n";
+  const auto ss = window::read_edges(text, "window_th8m2", "ss_100C_1v60");
+  REQUIRE(ss.lo == Catch::Approx(0.86824));
+  REQUIRE(ss.hi == Catch::Approx(1.71));
+  REQUIRE(window::read_edges(text, "window_th8m2", "tt_025C_1v80").hi == Catch::Approx(2.18159));
+  REQUIRE_THROWS_WITH(window::read_edges(text, "window_th8m5", "tt_025C_1v80"), ContainsSubstring("0 lines"));
+  REQUIRE_THROWS_WITH(window::read_edges(text + text, "window_th8m2", "tt_025C_1v80"), ContainsSubstring("2 lines"));
+  REQUIRE_THROWS_WITH(window::read_edges("window_th8m2 tt_025C_1v80: margin_pct=1, w_lo_um=1.1\n", "window_th8m2", "tt_025C_1v80"),
+                      ContainsSubstring("lacks"));
+  REQUIRE_THROWS_WITH(window::read_edges("window_th8m2 tt_025C_1v80: w_lo_um=1.1, w_hi_um=two\n", "window_th8m2", "tt_025C_1v80"),
+                      ContainsSubstring("not a number"));
+}
+
+TEST_CASE("set_load changes the load's W and nothing else", "[window]") {
+  const std::string text = "* cell\nXN0 F A0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                           "XP F VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=1.325 L=0.15\n";
+  const std::string out = window::set_load(text, "XP", 1.405);
+  REQUIRE(out == "* cell\nXN0 F A0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                 "XP F VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=1.405 L=0.15\n");
+  REQUIRE_THROWS_AS(window::set_load(text, "XQ", 1.0), window::WindowError);
+  REQUIRE_THROWS_AS(window::set_load(text + "XP F VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=1 L=0.15\n", "XP", 1.0),
+                    window::WindowError);
+}
+
+// A second simulation of the same edges: a plain 5 nm scan of the load with its own deck.
+TEST_CASE("th8m2 edges at tt agree with a plain 5 nm scan", "[window][ngspice]") {
+  auto o = options("scan_tool");
+  const auto r = window::measure(o);
+
+  const fs::path dir = fs::path(o.dir);
+  std::ofstream deck(dir / "scan.sp");
+  deck << "th8m2 load scan at tt\n.lib " << pdk_root() << "/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n"
+       << ".param wl=1.0\nVdd vdd 0 1.8\nVa a 0 1.8\nVb b 0 0\n"
+       << "XP f 0 vdd vdd sky130_fd_pr__pfet_01v8 w={wl} l=0.15\n"
+       << "XA f a 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nXB f b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+  for (int i = 0; i < 6; ++i) deck << "XO" << i << " f 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+  deck << "XT1 out f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\nXT2 out f 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+       << "XI1 y out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\nXI2 y out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+       << ".control\nset num_threads=1\nlet k = 0\nwhile k lt 81\n  let w = 1.0 + 0.005 * k\n"
+       << "  if k gt 40\n    let w = 2.0 + 0.005 * (k - 41)\n  end\n  alterparam wl = $&w\n  reset\n"
+       << "  alter vb dc = 0\n  op\n  echo \"one $&w $&v(y)\"\n  destroy all\n"
+       << "  alter vb dc = 1.8\n  op\n  echo \"two $&w $&v(y)\"\n  destroy all\n  let k = k + 1\nend\n.endc\n.end\n";
+  deck.close();
+  const std::string cmd = "cd '" + o.dir + "' && OMP_NUM_THREADS=1 ngspice -b scan.sp > scan.txt 2>&1";
+  REQUIRE(std::system(cmd.c_str()) == 0);
+
+  // first W where one input on leaves Y high; last where two inputs pull Y low
+  std::ifstream log(dir / "scan.txt");
+  double lo = 0, hi = 0;
+  int points = 0;
+  std::map<double, double> one, two;
+  for (std::string line; std::getline(log, line);) {
+    std::istringstream in(line);
+    std::string tag;
+    double w = 0, y = 0;
+    if (!(in >> tag >> w >> y) || (tag != "one" && tag != "two")) continue;
+    (tag == "one" ? one : two)[w] = y;
+    ++points;
+  }
+  REQUIRE(points == 162);
+  for (const auto& [w, y] : one)
+    if (lo == 0 && y >= 0.9 * 1.8) lo = w;
+  for (const auto& [w, y] : two)
+    if (y <= 0.1 * 1.8) hi = w;
+  // both edges inside their scan ranges (1.0 to 1.2 um, 2.0 to 2.195 um)
+  REQUIRE(lo > 1.0);
+  REQUIRE(hi > 2.0);
+  REQUIRE(hi < 2.19);
+  CHECK(std::abs(r.lo_um - lo) <= 0.005);
+  CHECK(std::abs(r.hi_um - hi) <= 0.005);
+}

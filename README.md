@@ -15,11 +15,17 @@ The make package itself must be installed first. Magic, Netgen, ngspice, KLayout
 
 `make check` runs the unit tests, the build of `make` and the sign-off of stage core, and then prints signoff/pending. Every step runs even after one has failed. It fails when a test fails or when the sign-off ends in anything but SIGNOFF PASS or SIGNOFF OPEN.
 
-Other targets are `make deps`, `make venv`, `make test`, `make signoff-core`, `make solver`, `make block`, `make flow-test` and `make clean`. `make block` places and routes the stage core coverage block (flow/core_coverage.v) with OpenROAD and writes its GDS with KLayout, and `make flow-test` runs the tests of that flow's own code.
+Other targets are `make deps`, `make venv`, `make test`, `make signoff-core`, `make solver`, `make centre`, `make block`, `make flow-test` and `make clean`. `make block` places and routes the stage core coverage block (flow/core_coverage.v) with OpenROAD and writes its GDS with KLayout, and `make flow-test` runs the tests of that flow's own code.
 
 ## Sign-off
 
 signoff (/usr/local/bin/signoff) judges what the build has made, from DRC and LVS to the specification's benches. The project needs it and does not replace or repeat its checks. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed has a row on signoff/pending, and those rows are still open work. `make check` accepts OPEN so that CI can run before the library is complete.
+
+## Threshold windows
+
+A threshold cell's schematic names its threshold and its load (`* vardo threshold m=5 load=XP`). `vardo window CELL` measures the load's window at one corner on the extracted netlist. It runs one ngspice process that sweeps the load's W (L fixed) over every deciding word, with m-1 and m inputs high, and it prints the window's edges and margin_pct. Under `signoff run` the benches window_th8m2 and window_th8m5 call it at each corner with signoff's netlist, models and run folder.
+
+`make centre` is run by hand at design time, never in CI. It measures each threshold cell at tt_025C_1v80 and ss_100C_1v60 with `signoff sim`, writes the middle of the common window into the cell's schematic with `vardo centre`, and redraws the cell. docs/windows.md has the study and the runs.
 
 ## Solver ladder
 
