@@ -51,6 +51,9 @@ struct Result {
 // load, an ngspice error, a word that is not monotonic in W, or an edge outside the sweep.
 Result measure(const Options& opts, const std::vector<Vector>& words);
 
+// Reads the stdout of the deck that measure writes, for a drawn W in um.
+Result judge_log(const std::string& log, const Options& opts, const std::vector<Vector>& words, double drawn);
+
 // The same, with the cell's own threshold_vectors.
 Result measure(const Options& opts);
 

@@ -232,8 +232,10 @@ std::string deck(const Options& o, const Cell& c, const std::vector<Vector>& wor
   return d.str();
 }
 
+}  // namespace
+
 // RESULT
-Result judge(const std::string& log, const Options& o, const std::vector<Vector>& words, double drawn) {
+Result judge_log(const std::string& log, const Options& o, const std::vector<Vector>& words, double drawn) {
   const int nw = static_cast<int>(words.size());
   std::vector<std::vector<int>> pass(o.scan, std::vector<int>(nw, -1));
   std::vector<double> scale(o.scan, 0);
@@ -303,11 +305,12 @@ Result judge(const std::string& log, const Options& o, const std::vector<Vector>
   Result r;
   r.drawn_um = o.drawn_um > 0 ? o.drawn_um : drawn;
   const double lo = edge["high"].second, hi = edge["low"].first;
-  // the bisection must land between the scan points that bracket each edge (6 digits printed)
-  const double slack = 1e-5;
-  if (lo < scale[first_high - 1] * (1 - slack) || lo > scale[first_high] * (1 + slack))
+  // Each bisection must land in the scan's bracket of its edge. It stops within its tolerance,
+  // so its pass end may lie that far past the scan point; ngspice prints six digits.
+  const double slack = o.tolerance_um / drawn + 1e-5 * o.to;
+  if (lo < scale[first_high - 1] - slack || lo > scale[first_high] + slack)
     throw WindowError("bisection puts W_lo outside the scan's bracket");
-  if (hi < scale[last_low] * (1 - slack) || hi > scale[last_low + 1] * (1 + slack))
+  if (hi < scale[last_low] - slack || hi > scale[last_low + 1] + slack)
     throw WindowError("bisection puts W_hi outside the scan's bracket");
   r.lo_um = lo * drawn;
   r.hi_um = hi * drawn;
@@ -324,8 +327,6 @@ Result judge(const std::string& log, const Options& o, const std::vector<Vector>
   }
   return r;
 }
-
-}  // namespace
 
 std::vector<Vector> threshold_vectors(int inputs, int m) {
   if (inputs < 1 || m < 1 || m > inputs) throw WindowError("threshold vectors: m must lie in 1.." + std::to_string(inputs));
@@ -406,7 +407,7 @@ Result measure(const Options& given, const std::vector<Vector>& words) {
   std::istringstream err(read_text(err_path, "ngspice stderr"));
   for (std::string line; std::getline(err, line);)
     if (lower(line).find("error") != std::string::npos) throw WindowError("ngspice: " + line);
-  return judge(read_text(log_path, "ngspice log"), o, words, drawn);
+  return judge_log(read_text(log_path, "ngspice log"), o, words, drawn);
 }
 
 Result measure(const Options& o) {

@@ -236,3 +236,68 @@ TEST_CASE("th8m2 edges at tt agree with a plain 5 nm scan", "[window][ngspice]")
   CHECK(std::abs(r.lo_um - lo) <= 0.005);
   CHECK(std::abs(r.hi_um - hi) <= 0.005);
 }
+
+// LOG READING
+namespace {
+
+// Two words over a scan of 0.5, 1 and 2: word 0 must be high (passes from 1), word 1 low (fails at 2).
+std::string synthetic_log(const std::string& high_edge = "0.7 0.7002", const std::string& extra = "") {
+  return "vardo-scan 0 0.5 0 0.3\nvardo-scan 0 0.5 1 0.01\n"
+         "vardo-scan 1 1 0 1.79\nvardo-scan 1 1 1 0.02\n"
+         "vardo-scan 2 2 0 1.8\nvardo-scan 2 2 1 1.5\n"
+         "vardo-edge high " + high_edge + "\nvardo-at 0 1.7 0.83\n"
+         "vardo-edge low 1.5 1.5002\nvardo-at 1 0.1 0.82\n" + extra + "vardo-done\n";
+}
+
+window::Options synthetic_options() {
+  window::Options o;
+  o.vdd = 1.8;
+  o.from = 0.5;
+  o.to = 2;
+  o.scan = 3;
+  return o;
+}
+
+const std::vector<window::Vector> kTwoWords = {{{true, false}, true}, {{true, true}, false}};
+
+}  // namespace
+
+TEST_CASE("log: edges from the bisection, judged against the scan", "[window]") {
+  const auto o = synthetic_options();
+  const auto r = window::judge_log(synthetic_log(), o, kTwoWords, 2.0);
+  REQUIRE(r.lo_um == Catch::Approx(1.4004));
+  REQUIRE(r.hi_um == Catch::Approx(3.0));
+  REQUIRE(r.f_at_lo == Catch::Approx(0.83));
+  REQUIRE(r.f_at_hi == Catch::Approx(0.82));
+  // a bisection that stops within its tolerance past the scan point that passes
+  REQUIRE_NOTHROW(window::judge_log(synthetic_log("0.9999 1.0003"), o, kTwoWords, 2.0));
+  REQUIRE_THROWS_WITH(window::judge_log(synthetic_log("1.2 1.2002"), o, kTwoWords, 2.0), ContainsSubstring("outside the scan"));
+}
+
+TEST_CASE("log: what must fail", "[window]") {
+  const auto o = synthetic_options();
+  const std::string good = synthetic_log();
+  auto without = [&](const std::string& line) {
+    std::string t = good;
+    t.erase(t.find(line), line.size());
+    return t;
+  };
+  REQUIRE_THROWS_WITH(window::judge_log(without("vardo-done\n"), o, kTwoWords, 2.0), ContainsSubstring("stopped"));
+  REQUIRE_THROWS_WITH(window::judge_log(without("vardo-scan 1 1 1 0.02\n"), o, kTwoWords, 2.0), ContainsSubstring("lacks scan point"));
+  REQUIRE_THROWS_WITH(window::judge_log(without("vardo-at 1 0.1 0.82\n"), o, kTwoWords, 2.0), ContainsSubstring("not read at its edge"));
+  REQUIRE_THROWS_WITH(window::judge_log(synthetic_log("0.7 0.7002", "vardo-scan 0 0.5\n"), o, kTwoWords, 2.0), ContainsSubstring("garbled"));
+  REQUIRE_THROWS_WITH(window::judge_log(synthetic_log("0.7 0.7002", "Error: no such vector y\n"), o, kTwoWords, 2.0),
+                      ContainsSubstring("no such vector"));
+  std::string alternate = good;
+  alternate.replace(alternate.find("vardo-scan 0 0.5 0 0.3"), 22, "vardo-scan 0 0.5 0 1.7");
+  REQUIRE_THROWS_WITH(window::judge_log(alternate, o, kTwoWords, 2.0), ContainsSubstring("sweep start"));
+  // word 0 high, low, high over four points
+  auto four = o;
+  four.scan = 4;
+  four.to = 4;
+  const std::string zigzag =
+      "vardo-scan 0 0.5 0 0.1\nvardo-scan 0 0.5 1 0.01\nvardo-scan 1 1 0 1.79\nvardo-scan 1 1 1 0.02\n"
+      "vardo-scan 2 2 0 0.2\nvardo-scan 2 2 1 0.03\nvardo-scan 3 4 0 1.8\nvardo-scan 3 4 1 1.5\n"
+      "vardo-edge high 0.7 0.7002\nvardo-at 0 1.7 0.83\nvardo-edge low 3 3.0002\nvardo-at 1 0.1 0.82\nvardo-done\n";
+  REQUIRE_THROWS_WITH(window::judge_log(zigzag, four, kTwoWords, 2.0), ContainsSubstring("alternate"));
+}

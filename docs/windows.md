@@ -21,7 +21,7 @@ The benches window_th8m2 and window_th8m5 of signoff/core.toml call the tool und
 
 ## vardo12_th8m2_1
 
-`make centre` at commit 7de2a91 plus the working tree of this change (2026-12-20, 03:23 to 03:34 UTC) measured the extracted cell with its seed load of 1.325 um and wrote 1.405 um, the middle of the common window 1.104 to 1.710 um. The cell was then redrawn, still 12 sites and proved least. The figures below are from `signoff sim signoff/study.toml window_th8m2 --corner C` on the redrawn cell, run at 03:38 UTC.
+`make centre THRESHOLD_CELLS=vardo12_th8m2_1` with the tool of commit e683c83 (2026-12-20, 03:23 to 03:34 UTC) measured the extracted cell with its seed load of 1.325 um and wrote 1.405 um, the middle of the common window 1.104 to 1.710 um. The cell was then redrawn, still 12 sites and proved least. The figures below are from `signoff sim signoff/study.toml window_th8m2 --corner C` on the redrawn cell, run at 03:38 UTC.
 
 | corner | W_lo (um) | W_hi (um) | drawn W (um) | margin_pct |
 |---|---|---|---|---|
@@ -36,3 +36,40 @@ The benches window_th8m2 and window_th8m5 of signoff/core.toml call the tool und
 - The seed load of 1.325 um had margins of 16.7% at tt and 29.1% at ss on the same extracted layout. The window pre-study at schematic level found 1.09 to 2.02 um at tt and 0.84 to 1.56 um at ss.
 - Every context corner holds the drawn load, with the least margin at sf (1.9%), where the slow nfets meet fast pfets.
 - V(F) at the edges is 0.83 V at tt and 0.79 V at ss: the two inverters switch so sharply that V_OHMIN and V_OLMAX of relation (1) lie within 10 mV of each other.
+- Under local mismatch (row th8m2_decision_mm, 100 samples at tt_025C_1v80), 2 samples misjudge a deciding word at 1.405 um, against 13 at the seed load (`make signoff-core`, 2026-12-20 03:52 UTC). Centring alone does not hold the mismatch row, which stays pending for the sizing of the inputs and the load.
+
+## vardo12_th8m5_1
+
+`make centre THRESHOLD_CELLS=vardo12_th8m5_1` with the tool of commit e683c83 (2026-12-20, 03:40 to 03:47 UTC) measured the extracted cell with its seed load of 4.05 um. The windows of tt_025C_1v80 (4.389 to 5.458 um) and ss_100C_1v60 (3.454 to 4.282 um) do not overlap, so it wrote 4.335 um, the middle of the gap, and the cell was redrawn (15 sites, not proved). The figures below are from `signoff sim signoff/study.toml window_th8m5 --corner C` on the redrawn cell at 03:48 UTC, and at 03:53 UTC for tt_100C_1v80, which needed the bracket fix of the commit after e683c83.
+
+| corner | W_lo (um) | W_hi (um) | drawn W (um) | margin_pct |
+|---|---|---|---|---|
+| tt_025C_1v80 | 4.388 | 5.459 | 4.335 | -1.2 |
+| ss_100C_1v60 | 3.453 | 4.283 | 4.335 | -1.2 |
+| ff_025C_1v80 | 4.989 | 6.191 | 4.335 | -15.1 |
+| sf_025C_1v80 | 5.460 | 6.768 | 4.335 | -25.9 |
+| fs_025C_1v80 | 3.515 | 4.374 | 4.335 | 0.9 |
+| tt_n40C_1v80 | 5.088 | 6.312 | 4.335 | -17.4 |
+| tt_100C_1v80 | 3.794 | 4.734 | 4.335 | 9.2 |
+
+- With static loads at minimum L there is no common window, as the pre-study found at schematic level (4.12 to 5.05 um at tt and 3.24 to 4.00 um at ss with a wider first inverter). The row th8m5_window stays pending with these windows, and so does signoff's logic check of the cell, which sees words of four ones pull Y low at tt_025C_1v80 and words of five ones leave it high at ss_100C_1v60.
+- Each window is about 22% wide, and temperature alone moves it by more than that: from -40 C to 100 C at tt the lower edge falls from 5.09 to 3.79 um. A static load cannot follow the input nfets over the specification's corners.
+- The extracted edges lie 3 to 4% above the schematic's (4.27 to 5.27 um at tt with the same inverters). The load is drawn as three fingers of 1.445 um, which the kit's models treat differently from one device of the total W.
+
+### Channel lengths tried
+
+Two sets of channel lengths, both within the device map, were measured at schematic level with `vardo window` on the schematic at both corners (2026-12-20, 03:14 to 03:17 UTC, commit e683c83's tool on copies of the schematic). The cost is the width that `vardo layout --no-proof` found for each sizing, with the load at the middle of its windows.
+
+| input nfet L (um) | load L (um) | tt_025C_1v80 window (um) | ss_100C_1v60 window (um) | common window | margin at its middle | width (sites) |
+|---|---|---|---|---|---|---|
+| 0.15 | 0.15 | 4.270 to 5.267 | 3.410 to 4.212 | none | -0.7% | 15 (drawn cell, extracted windows above) |
+| 0.25 | 0.50 | 13.863 to 17.324 | 11.971 to 14.958 | 13.863 to 14.958 | +3.8% | 27 (load 14.4 um in 8 fingers) |
+| 0.50 | 0.50 | 8.075 to 10.101 | 6.242 to 7.819 | none | -1.6% | 27 (load 7.95 um in 5 fingers) |
+
+- Longer input nfets with a long load open a common window of +-3.8%, close to the pre-study's +-3% at the same lengths. It costs 12 sites, 80% more cell, and the load is over three times the area, so we keep minimum L and leave the row pending for the corner-tracking bias of the next step.
+- Neither width is proved least: the descent stopped at an unknown below 27 sites in both runs.
+- These two rows are schematic level. The drawn cell's own windows, extracted, are in the table above.
+
+## The planted load fault
+
+tests/faults/load_outside_window.patch sets the load of vardo12_th8m2_1 to 1.05 um, below the tt window and inside the ss window. The [[fault]] entry of signoff/core.toml redraws the cell from the patched schematic (`make redraw-vardo12_th8m2_1`) and expects spec:th8m2_window to fail. `signoff run signoff/vardo12.toml -D stage=core --only faults` at commit e683c83 (2026-12-20, 03:48 UTC, 206 s) passed the clean copy and caught the patched one: margin_pct -5.1% at tt_025C_1v80 and 17.3% at ss_100C_1v60, so exactly one corner fails.
