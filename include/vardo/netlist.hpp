@@ -29,6 +29,7 @@ struct Subckt {
   bool proof = false;                               // "* vardo proof": least width must be proved
   int threshold_m = 0;                              // "* vardo threshold m=M load=DEVICE"
   std::string load;                                 // the pfet load whose W sets the threshold
+  std::vector<std::pair<std::string, int>> aggregate;  // "* vardo aggregate LOAD=V ...": loads and weights
 };
 
 // The supply ports every vardo12 cell has, in the kit's names.

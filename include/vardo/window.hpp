@@ -11,14 +11,22 @@ struct WindowError : std::runtime_error {
 };
 
 // One deciding input word; high: Y must settle within 10% of VPWR, else within 10% of VGND.
+// rises: the word passes above its edge of the load's W (it needs F high), so it sets W_lo.
 struct Vector {
   std::vector<bool> on;
   bool high = false;
+  bool rises = false;
 };
 
 // The words of an m-ones threshold cell with k inputs: every word of m-1 ones (Y high), then
 // every word of m ones (Y low), each in lexicographic order of its input set.
 std::vector<Vector> threshold_vectors(int inputs, int m);
+
+// The words of an aggregate cell: for each setting of the load gates that are inputs, with AW
+// the weight of the loads whose gate is low, every word of AW-1 data ones (Y low) and of AW data
+// ones (Y high). weight[i] is input i's load weight, 0 for a data input; fixed is the weight of
+// the loads tied on.
+std::vector<Vector> aggregate_vectors(const std::vector<int>& weight, int fixed);
 
 // 100 * min(W - W_lo, W_hi - W) / W; negative outside the window, or everywhere when W_lo > W_hi.
 double margin_pct(double drawn, double lo, double hi);
@@ -40,22 +48,34 @@ struct Options {
 
 struct Result {
   double drawn_um = 0, lo_um = 0, hi_um = 0, margin = 0;
-  double f_at_lo = 0;   // least V(F) over the m-1 words at W_lo
-  double f_at_hi = 0;   // greatest V(F) over the m words at W_hi
+  double f_at_lo = 0;   // V(F) nearest the rail that reads high, over the words that set W_lo, at W_lo
+  double f_at_hi = 0;   // the same at W_hi
   int high_words = 0, low_words = 0;
 };
 
-// The threshold cell's window at one corner: reads the schematic for m, the load and the ports,
-// rewrites the load's W in a copy of the netlist, and runs one ngspice process with a geometric
-// scan and a bisection for each edge. Throws WindowError on a missing or garbled input, a missing
-// load, an ngspice error, a word that is not monotonic in W, or an edge outside the sweep.
+// One window for each load of the cell, in the schematic's order; margin is the least.
+struct CellResult {
+  std::vector<std::string> loads;
+  std::vector<Result> windows;
+  double margin = 0;
+};
+
+// A ratioed cell's windows at one corner: reads the schematic for its loads and ports, rewrites
+// each load's W in a copy of the netlist, and runs one ngspice process with a geometric scan and
+// a bisection for each edge of each load, the other loads kept as drawn. A load's window is
+// judged on the words in which it conducts. Throws WindowError on a missing or garbled input, a
+// missing load, an ngspice error, a word that is not monotonic in W, or an edge outside the sweep.
+CellResult measure_cell(const Options& opts, const std::vector<Vector>& words);
+
+// The cell's own words (threshold_vectors or aggregate_vectors).
+CellResult measure_cell(const Options& opts);
+
+// A threshold cell's one window.
 Result measure(const Options& opts, const std::vector<Vector>& words);
-
-// Reads the stdout of the deck that measure writes, for a drawn W in um.
-Result judge_log(const std::string& log, const Options& opts, const std::vector<Vector>& words, double drawn);
-
-// The same, with the cell's own threshold_vectors.
 Result measure(const Options& opts);
+
+// Reads one load's part of the deck's stdout (lines without the load index), for a drawn W in um.
+Result judge_log(const std::string& log, const Options& opts, const std::vector<Vector>& words, double drawn);
 
 // CENTRING
 struct Edges {

@@ -64,10 +64,17 @@ int main(int argc, char** argv) {
   try {
     if (*window) {
       if (wopts.vdd == 0 && !vdd.empty()) wopts.vdd = std::stod(vdd);
-      const auto r = vardo::window::measure(wopts);
-      std::cout << std::setprecision(6) << "margin_pct = " << r.margin << "\nw_drawn_um = " << r.drawn_um
-                << "\nw_lo_um = " << r.lo_um << "\nw_hi_um = " << r.hi_um << "\nvf_at_lo_v = " << r.f_at_lo
-                << "\nvf_at_hi_v = " << r.f_at_hi << "\n";
+      const auto cell_result = vardo::window::measure_cell(wopts);
+      std::cout << std::setprecision(6) << "margin_pct = " << cell_result.margin << "\n";
+      for (size_t j = 0; j < cell_result.windows.size(); ++j) {
+        const auto& r = cell_result.windows[j];
+        // one load: the plain names that make centre reads
+        const std::string at = cell_result.windows.size() == 1 ? "" : "_" + cell_result.loads[j];
+        std::cout << "w_drawn_um" << at << " = " << r.drawn_um << "\nw_lo_um" << at << " = " << r.lo_um << "\nw_hi_um" << at
+                  << " = " << r.hi_um << "\nvf_at_lo_v" << at << " = " << r.f_at_lo << "\nvf_at_hi_v" << at << " = " << r.f_at_hi
+                  << "\n";
+        if (cell_result.windows.size() > 1) std::cout << "margin_pct" << at << " = " << r.margin << "\n";
+      }
     }
     if (*centre) {
       namespace W = vardo::window;

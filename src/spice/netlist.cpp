@@ -91,8 +91,16 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
             throw NetlistError(where + ": threshold m must be a whole number from 1");
           sc.threshold_m = std::stoi(m);
           sc.load = w[3].substr(5);
+        } else if (w[1] == "aggregate" && w.size() >= 3) {
+          for (size_t i = 2; i < w.size(); ++i) {
+            const auto eq = w[i].find('=');
+            const std::string v = eq == std::string::npos ? "" : w[i].substr(eq + 1);
+            if (eq == 0 || v.empty() || v.size() > 2 || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) < 1)
+              throw NetlistError(where + ": aggregate load '" + w[i] + "' is not DEVICE=WEIGHT with a whole weight from 1");
+            sc.aggregate.emplace_back(w[i].substr(0, eq), std::stoi(v));
+          }
         } else {
-          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, or * vardo threshold m=M load=DEVICE)");
+          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, * vardo threshold m=M load=DEVICE, or * vardo aggregate LOAD=V ...)");
         }
       }
       continue;
@@ -180,6 +188,11 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
   for (const auto& g : sc.symmetric)
     for (const auto& n : g)
       if (!ports.count(n)) throw NetlistError(at + ": symmetric input " + n + " is not a port");
+  for (const auto& [name, weight] : sc.aggregate) {
+    const auto it = std::find_if(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == name; });
+    if (it == sc.devices.end() || it->type != 'p') throw NetlistError(at + ": aggregate load " + name + " is not a pfet of the cell");
+  }
+  if (sc.threshold_m && !sc.aggregate.empty()) throw NetlistError(at + ": a cell is a threshold or an aggregate cell, not both");
   if (sc.threshold_m) {
     const auto it = std::find_if(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == sc.load; });
     if (it == sc.devices.end() || it->type != 'p') throw NetlistError(at + ": threshold load " + sc.load + " is not a pfet of the cell");

@@ -62,23 +62,33 @@ double number(const std::string& text, const std::string& where) {
 }
 
 // CELL AND NETLIST
+struct Load {
+  netlist::Device device;
+  int weight = 0;
+  std::string node;  // the signal end (F)
+};
+
 struct Cell {
+  bool aggregate = false;
   int m = 0;
-  netlist::Device load;
-  std::string node;  // the load's signal end (F)
+  std::vector<Load> loads;
   std::vector<std::string> ports, inputs;
   std::string output;
 };
 
 Cell read_cell(const Options& o) {
   const auto sc = netlist::read_subckt(o.root + "/cells/" + o.cell + "/" + o.cell + ".spice");
-  if (!sc.threshold_m) throw WindowError(o.cell + ": the schematic has no '* vardo threshold m=M load=DEVICE' line");
+  if (!sc.threshold_m && sc.aggregate.empty())
+    throw WindowError(o.cell + ": the schematic has no '* vardo threshold m=M load=DEVICE' or '* vardo aggregate' line");
   Cell c;
   c.m = sc.threshold_m;
+  c.aggregate = !sc.aggregate.empty();
   c.ports = sc.ports;
-  for (const auto& d : sc.devices)
-    if (d.name == sc.load) c.load = d;
-  c.node = c.load.d == "VPWR" ? c.load.s : c.load.d;
+  std::vector<std::pair<std::string, int>> named = sc.aggregate;
+  if (!c.aggregate) named = {{sc.load, c.m}};
+  for (const auto& [name, weight] : named)
+    for (const auto& d : sc.devices)
+      if (d.name == name) c.loads.push_back({d, weight, d.d == "VPWR" ? d.s : d.d});
   const auto& supplies = netlist::supply_ports();
   for (const auto& port : sc.ports) {
     if (std::find(supplies.begin(), supplies.end(), port) != supplies.end()) continue;
@@ -92,13 +102,25 @@ Cell read_cell(const Options& o) {
     }
   }
   if (c.output.empty()) throw WindowError(o.cell + ": no output port");
-  if (c.m < 1 || c.m > static_cast<int>(c.inputs.size()))
+  if (!c.aggregate && (c.m < 1 || c.m > static_cast<int>(c.inputs.size())))
     throw WindowError(o.cell + ": threshold m = " + std::to_string(c.m) + " with " + std::to_string(c.inputs.size()) + " inputs");
+  for (const auto& l : c.loads)
+    if (l.device.g != "VGND" && std::find(c.inputs.begin(), c.inputs.end(), l.device.g) == c.inputs.end())
+      throw WindowError(o.cell + ": load " + l.device.name + " has its gate on " + l.device.g + ", neither VGND nor an input");
   return c;
 }
 
-// Copies the netlist with every finger of the load drawn as w={W*wscale}; returns the total W.
-double rewrite_load(const std::string& text, const Options& o, const Cell& c, std::string* out, double* least) {
+// Whether load j conducts in a word: its gate tied low, or its gate input low.
+bool conducts(const Cell& c, size_t j, const Vector& v) {
+  const auto& g = c.loads[j].device.g;
+  if (g == "VGND") return true;
+  const auto it = std::find(c.inputs.begin(), c.inputs.end(), g);
+  return !v.on[it - c.inputs.begin()];
+}
+
+// Copies the netlist with every finger of load j drawn as w={W*wscaleJ}; returns each load's
+// total W and its narrowest finger.
+std::vector<std::pair<double, double>> rewrite_loads(const std::string& text, const Options& o, const Cell& c, std::string* out) {
   std::vector<std::string> lines;
   {
     std::istringstream in(text);
@@ -109,11 +131,9 @@ double rewrite_load(const std::string& text, const Options& o, const Cell& c, st
       else lines.push_back(raw);
     }
   }
-  const std::string gate = lower(c.load.g);
-  const std::set<std::string> ends = {lower(c.load.d), lower(c.load.s)};
+  std::vector<std::pair<double, double>> width(c.loads.size(), {0.0, 1e9});
+  std::vector<int> fingers(c.loads.size(), 0);
   bool inside = false, found = false;
-  double total = 0;
-  int fingers = 0;
   std::ostringstream os;
   for (auto line : lines) {
     const auto w = split(line);
@@ -130,39 +150,49 @@ double rewrite_load(const std::string& text, const Options& o, const Cell& c, st
       inside = false;
     } else if (inside && !w.empty() && (std::tolower(w[0][0]) == 'x' || std::tolower(w[0][0]) == 'm')) {
       if (w.size() < 6) throw WindowError(o.netlist + ": garbled device line '" + line + "'");
-      const bool load = w[5] == c.load.model && lower(w[2]) == gate && ends.count(lower(w[1])) && ends.count(lower(w[3])) &&
-                        lower(w[1]) != lower(w[3]);
-      if (load) {
-        bool width = false;
+      int match = -1;
+      for (size_t j = 0; j < c.loads.size(); ++j) {
+        const auto& d = c.loads[j].device;
+        const std::set<std::string> ends = {lower(d.d), lower(d.s)};
+        if (w[5] == d.model && lower(w[2]) == lower(d.g) && ends.count(lower(w[1])) && ends.count(lower(w[3])) &&
+            lower(w[1]) != lower(w[3])) {
+          if (match >= 0) throw WindowError(o.netlist + ": " + w[0] + " matches two loads");
+          match = static_cast<int>(j);
+        }
+      }
+      if (match >= 0) {
+        bool has_width = false;
         std::string rebuilt = w[0];
         for (size_t i = 1; i < w.size(); ++i) {
           std::string t = w[i];
           if (lower(t).rfind("w=", 0) == 0) {
             const double v = number(t.substr(2), o.netlist + ": load " + w[0]);
             if (v <= 0) throw WindowError(o.netlist + ": load " + w[0] + " has W <= 0");
-            total += v;
-            *least = std::min(*least, v);
-            t = "w={" + fmt(v) + "*wscale}";
-            width = true;
+            width[match].first += v;
+            width[match].second = std::min(width[match].second, v);
+            t = "w={" + fmt(v) + "*wscale" + std::to_string(match) + "}";
+            has_width = true;
           }
           rebuilt += " " + t;
         }
-        if (!width) throw WindowError(o.netlist + ": load " + w[0] + " has no w=");
-        ++fingers;
+        if (!has_width) throw WindowError(o.netlist + ": load " + w[0] + " has no w=");
+        ++fingers[match];
         line = rebuilt;
       }
     }
     os << line << "\n";
   }
   if (!found) throw WindowError(o.netlist + ": no .subckt " + o.cell);
-  if (!fingers)
-    throw WindowError(o.netlist + ": no load device (" + c.load.model + " gate " + c.load.g + " between " + c.load.d + " and " +
-                      c.load.s + ")");
-  const double schematic = c.load.w / 200.0;
-  if (std::fabs(total - schematic) > 0.01 * schematic)
-    throw WindowError(o.netlist + ": load W " + fmt(total) + " um against the schematic's " + fmt(schematic) + " um");
+  for (size_t j = 0; j < c.loads.size(); ++j) {
+    const auto& d = c.loads[j].device;
+    if (!fingers[j])
+      throw WindowError(o.netlist + ": no load device (" + d.model + " gate " + d.g + " between " + d.d + " and " + d.s + ")");
+    const double schematic = d.w / 200.0;
+    if (std::fabs(width[j].first - schematic) > 0.01 * schematic)
+      throw WindowError(o.netlist + ": load " + d.name + " W " + fmt(width[j].first) + " um against the schematic's " + fmt(schematic) + " um");
+  }
   *out = os.str();
-  return total;
+  return width;
 }
 
 // DECK
@@ -171,21 +201,58 @@ void apply(std::ostringstream& d, const Cell& c, const Vector& v, double vdd) {
   d << "  op\n";
 }
 
-// Reads Y into the const plot, where the loop state lives; each op plot is destroyed.
-void read_y(std::ostringstream& d, const Cell& c) {
+// Reads Y and F into the const plot, where the loop state lives; each op plot is destroyed.
+void read_y(std::ostringstream& d, const Cell& c, size_t j) {
   d << "  set ys = \"$&v(" << c.output << ")\"\n";
-  d << "  set fs = \"$&v(xdut." << c.node << ")\"\n";
+  d << "  set fs = \"$&v(xdut." << c.loads[j].node << ")\"\n";
   d << "  destroy all\n  setplot const\n";
 }
 
-std::string deck(const Options& o, const Cell& c, const std::vector<Vector>& words, const std::string& netlist_path, double drawn) {
+// One load's sweep: the scan, then a bisection for each edge and the words read at it.
+void sweep(std::ostringstream& d, const Options& o, const Cell& c, size_t j, const std::vector<Vector>& words, double drawn) {
   const double ratio = std::pow(o.to / o.from, 1.0 / (o.scan - 1));
   const double tol = o.tolerance_um / drawn;
+  const std::string param = "wscale" + std::to_string(j), tag = " " + std::to_string(j);
+
+  d << "let s = " << fmt(o.from) << "\nlet n = 0\nwhile n lt " << o.scan << "\n";
+  d << "  alterparam " << param << " = $&s\n  reset\n";
+  for (size_t k = 0; k < words.size(); ++k) {
+    apply(d, c, words[k], o.vdd);
+    d << "  echo \"vardo-scan" << tag << " $&n $&s " << k << " $&v(" << c.output << ")\"\n";
+    d << "  destroy all\n  setplot const\n";
+  }
+  d << "  let s = s * " << fmt(ratio) << "\n  let n = n + 1\nend\n";
+
+  for (const bool rises : {true, false}) {
+    const std::string side = rises ? "high" : "low";
+    d << "let a = " << fmt(o.from) << "\nlet b = " << fmt(o.to) << "\n";
+    d << "while b - a gt " << fmt(tol) << "\n  let c = (a + b) / 2\n  alterparam " << param << " = $&c\n  reset\n  let ok = 1\n";
+    for (const auto& v : words) {
+      if (v.rises != rises) continue;
+      apply(d, c, v, o.vdd);
+      read_y(d, c, j);
+      d << "  let ok = ok * ($ys " << (v.high ? "ge yhigh" : "le ylow") << ")\n";
+    }
+    d << "  if ok\n    let " << (rises ? "b" : "a") << " = c\n  else\n    let " << (rises ? "a" : "b") << " = c\n  end\nend\n";
+    d << "echo \"vardo-edge" << tag << " " << side << " $&a $&b\"\n";
+    d << "alterparam " << param << " = $&" << (rises ? "b" : "a") << "\nreset\n";
+    for (size_t k = 0; k < words.size(); ++k) {
+      if (words[k].rises != rises) continue;
+      apply(d, c, words[k], o.vdd);
+      read_y(d, c, j);
+      d << "  echo \"vardo-at" << tag << " " << k << " $ys $fs\"\n";
+    }
+  }
+  d << "alterparam " << param << " = 1\nreset\n";
+}
+
+std::string deck(const Options& o, const Cell& c, const std::vector<std::vector<Vector>>& words, const std::string& netlist_path,
+                 const std::vector<std::pair<double, double>>& width) {
   std::ostringstream d;
   d << "* vardo window " << o.cell << "\n";
   d << ".include " << o.header << "\n";
   d << ".include " << netlist_path << "\n";
-  d << ".param wscale=1\n";
+  for (size_t j = 0; j < c.loads.size(); ++j) d << ".param wscale" << j << "=1\n";
   d << "Xdut";
   for (const auto& p : c.ports) {
     if (p == "VGND" || p == "VNB") d << " 0";
@@ -197,37 +264,7 @@ std::string deck(const Options& o, const Cell& c, const std::vector<Vector>& wor
   for (size_t i = 0; i < c.inputs.size(); ++i) d << "Vin" << i << " " << c.inputs[i] << " 0 0\n";
   d << ".control\nset num_threads=1\n";
   d << "let yhigh = " << fmt(0.9 * o.vdd) << "\nlet ylow = " << fmt(0.1 * o.vdd) << "\n";
-
-  // SCAN
-  d << "let s = " << fmt(o.from) << "\nlet n = 0\nwhile n lt " << o.scan << "\n";
-  d << "  alterparam wscale = $&s\n  reset\n";
-  for (size_t k = 0; k < words.size(); ++k) {
-    apply(d, c, words[k], o.vdd);
-    d << "  echo \"vardo-scan $&n $&s " << k << " $&v(" << c.output << ")\"\n";
-    d << "  destroy all\n  setplot const\n";
-  }
-  d << "  let s = s * " << fmt(ratio) << "\n  let n = n + 1\nend\n";
-
-  // BISECTION, then V(F) at each edge
-  for (const bool high : {true, false}) {
-    d << "let a = " << fmt(o.from) << "\nlet b = " << fmt(o.to) << "\n";
-    d << "while b - a gt " << fmt(tol) << "\n  let c = (a + b) / 2\n  alterparam wscale = $&c\n  reset\n  let ok = 1\n";
-    for (const auto& v : words) {
-      if (v.high != high) continue;
-      apply(d, c, v, o.vdd);
-      read_y(d, c);
-      d << "  let ok = ok * ($ys " << (high ? "ge yhigh" : "le ylow") << ")\n";
-    }
-    d << "  if ok\n    let " << (high ? "b" : "a") << " = c\n  else\n    let " << (high ? "a" : "b") << " = c\n  end\nend\n";
-    d << "echo \"vardo-edge " << (high ? "high" : "low") << " $&a $&b\"\n";
-    d << "alterparam wscale = $&" << (high ? "b" : "a") << "\nreset\n";
-    for (size_t k = 0; k < words.size(); ++k) {
-      if (words[k].high != high) continue;
-      apply(d, c, words[k], o.vdd);
-      read_y(d, c);
-      d << "  echo \"vardo-at " << k << " $ys $fs\"\n";
-    }
-  }
+  for (size_t j = 0; j < c.loads.size(); ++j) sweep(d, o, c, j, words[j], width[j].first);
   d << "echo \"vardo-done\"\n.endc\n.end\n";
   return d.str();
 }
@@ -273,6 +310,9 @@ Result judge_log(const std::string& log, const Options& o, const std::vector<Vec
     }
   }
   if (!done || edge.size() != 2) throw WindowError("ngspice stopped before the end of the deck");
+  if (std::none_of(words.begin(), words.end(), [](const Vector& v) { return v.rises; }) ||
+      std::all_of(words.begin(), words.end(), [](const Vector& v) { return v.rises; }))
+    throw WindowError("a load's words must set both edges");
   for (int n = 0; n < o.scan; ++n)
     for (int k = 0; k < nw; ++k)
       if (pass[n][k] == -1) throw WindowError("ngspice log lacks scan point " + std::to_string(n) + " of word " + std::to_string(k));
@@ -287,7 +327,7 @@ Result judge_log(const std::string& log, const Options& o, const std::vector<Vec
     const bool start = pass[0][k], end = pass[o.scan - 1][k];
     const std::string name = "word " + std::to_string(k) + (words[k].high ? " (Y high)" : " (Y low)");
     if (flips > 1) throw WindowError(name + ": pass and fail alternate over the scan");
-    if (words[k].high) {
+    if (words[k].rises) {
       if (start) throw WindowError(name + ": passes at the sweep start, so W_lo lies below the sweep");
       if (!end) throw WindowError(name + ": fails at the sweep end, so W_lo lies above the sweep");
       int n = 0;
@@ -321,7 +361,7 @@ Result judge_log(const std::string& log, const Options& o, const std::vector<Vec
     if (!at_seen[k]) throw WindowError("word " + std::to_string(k) + " was not read at its edge");
     const bool ok = words[k].high ? at_y[k] >= 0.9 * o.vdd : at_y[k] <= 0.1 * o.vdd;
     if (!ok) throw WindowError("word " + std::to_string(k) + " fails at its own edge");
-    if (words[k].high) r.f_at_lo = std::min(r.f_at_lo, at_f[k]);
+    if (words[k].rises) r.f_at_lo = std::min(r.f_at_lo, at_f[k]);
     else r.f_at_hi = std::max(r.f_at_hi, at_f[k]);
     ++(words[k].high ? r.high_words : r.low_words);
   }
@@ -339,7 +379,7 @@ std::vector<Vector> threshold_vectors(int inputs, int m) {
       Vector v;
       v.on.assign(inputs, false);
       for (int i : pick) v.on[i] = true;
-      v.high = ones == m - 1;
+      v.high = v.rises = ones == m - 1;
       out.push_back(v);
       int i = ones - 1;
       while (i >= 0 && pick[i] == inputs - ones + i) --i;
@@ -351,12 +391,69 @@ std::vector<Vector> threshold_vectors(int inputs, int m) {
   return out;
 }
 
+std::vector<Vector> aggregate_vectors(const std::vector<int>& weight, int fixed) {
+  std::vector<int> data, control;
+  for (size_t i = 0; i < weight.size(); ++i) {
+    if (weight[i] < 0) throw WindowError("aggregate vectors: a negative weight");
+    (weight[i] ? control : data).push_back(static_cast<int>(i));
+  }
+  if (data.empty() || control.size() > 16) throw WindowError("aggregate vectors: no data input, or too many load gates");
+  std::vector<Vector> out;
+  for (int setting = 0; setting < (1 << control.size()); ++setting) {
+    int aw = fixed;
+    std::vector<bool> base(weight.size(), false);
+    for (size_t c = 0; c < control.size(); ++c) {
+      base[control[c]] = (setting >> c) & 1;
+      if (!base[control[c]]) aw += weight[control[c]];
+    }
+    for (const int ones : {aw - 1, aw}) {
+      if (ones < 0 || ones > static_cast<int>(data.size())) continue;
+      std::vector<int> pick(ones);
+      for (int i = 0; i < ones; ++i) pick[i] = i;
+      while (true) {
+        Vector v;
+        v.on = base;
+        for (int i : pick) v.on[data[i]] = true;
+        v.high = ones == aw;
+        v.rises = !v.high;
+        out.push_back(v);
+        int i = ones - 1;
+        while (i >= 0 && pick[i] == static_cast<int>(data.size()) - ones + i) --i;
+        if (i < 0) break;
+        ++pick[i];
+        for (int j = i + 1; j < ones; ++j) pick[j] = pick[j - 1] + 1;
+      }
+    }
+  }
+  return out;
+}
+
 double margin_pct(double drawn, double lo, double hi) {
   if (!(drawn > 0)) throw WindowError("drawn W must be positive");
   return 100.0 * std::min(drawn - lo, hi - drawn) / drawn;
 }
 
-Result measure(const Options& given, const std::vector<Vector>& words) {
+namespace {
+
+std::vector<Vector> own_words(const Cell& c) {
+  if (!c.aggregate) return threshold_vectors(static_cast<int>(c.inputs.size()), c.m);
+  std::vector<int> weight(c.inputs.size(), 0);
+  int fixed = 0;
+  for (const auto& l : c.loads) {
+    if (l.device.g == "VGND") {
+      fixed += l.weight;
+      continue;
+    }
+    const auto at = std::find(c.inputs.begin(), c.inputs.end(), l.device.g) - c.inputs.begin();
+    if (weight[at]) throw WindowError("two loads on one gate input " + l.device.g);
+    weight[at] = l.weight;
+  }
+  return aggregate_vectors(weight, fixed);
+}
+
+}  // namespace
+
+CellResult measure_cell(const Options& given, const std::vector<Vector>& words) {
   Options o = given;
   for (auto* path : {&o.netlist, &o.header, &o.dir})
     if (!path->empty()) *path = std::filesystem::absolute(*path).string();
@@ -372,14 +469,23 @@ Result measure(const Options& given, const std::vector<Vector>& words) {
   for (const auto& v : words) (v.high ? any_high : any_low) = true;
   if (!any_high || !any_low) throw WindowError("the words must hold both Y-high and Y-low words");
 
+  // each load is judged on the words in which it conducts
+  std::vector<std::vector<Vector>> mine(c.loads.size());
+  for (size_t j = 0; j < c.loads.size(); ++j)
+    for (const auto& v : words)
+      if (conducts(c, j, v)) mine[j].push_back(v);
+
   std::string netlist;
-  double least = 1e9;
-  const double drawn = rewrite_load(read_text(o.netlist, "netlist"), o, c, &netlist, &least);
+  const auto width = rewrite_loads(read_text(o.netlist, "netlist"), o, c, &netlist);
   // the kit has no model for a finger narrower than the map allows
-  try {
-    devices::device_name("sky130", 'p', static_cast<rules::Coord>(std::ceil(least * o.from * 200 - 1e-6)), c.load.l);
-  } catch (const devices::DeviceError& e) {
-    throw WindowError("the sweep start " + fmt(o.from) + " x W leaves a load finger of " + fmt(least * o.from) + " um: " + e.what());
+  for (size_t j = 0; j < c.loads.size(); ++j) {
+    const double least = width[j].second * o.from;
+    try {
+      devices::device_name("sky130", 'p', static_cast<rules::Coord>(std::ceil(least * 200 - 1e-6)), c.loads[j].device.l);
+    } catch (const devices::DeviceError& e) {
+      throw WindowError("the sweep start " + fmt(o.from) + " x W leaves a finger of " + c.loads[j].device.name + " of " + fmt(least) +
+                        " um: " + e.what());
+    }
   }
   const std::string net_path = o.dir + "/window_" + o.cell + ".spice";
   const std::string deck_path = o.dir + "/window_" + o.cell + ".sp";
@@ -388,7 +494,7 @@ Result measure(const Options& given, const std::vector<Vector>& words) {
   {
     std::ofstream n(net_path), d(deck_path);
     n << netlist;
-    d << deck(o, c, words, net_path, drawn);
+    d << deck(o, c, mine, net_path, width);
     if (!n || !d) throw WindowError("cannot write in " + o.dir);
   }
   const std::string cmd = "cd " + quote(o.dir) + " && OMP_NUM_THREADS=1 " + quote(o.ngspice) + " -b " + quote(deck_path) +
@@ -407,13 +513,53 @@ Result measure(const Options& given, const std::vector<Vector>& words) {
   std::istringstream err(read_text(err_path, "ngspice stderr"));
   for (std::string line; std::getline(err, line);)
     if (lower(line).find("error") != std::string::npos) throw WindowError("ngspice: " + line);
-  return judge_log(read_text(log_path, "ngspice log"), o, words, drawn);
+
+  // split stdout by load: "vardo-TAG J rest" goes to load J as "vardo-TAG rest"
+  const std::string log = read_text(log_path, "ngspice log");
+  std::vector<std::string> part(c.loads.size());
+  bool done = false;
+  std::istringstream in(log);
+  for (std::string line; std::getline(in, line);) {
+    const auto w = split(line);
+    if (w.empty()) continue;
+    if (w[0] == "vardo-done") {
+      done = true;
+    } else if (w[0].rfind("vardo-", 0) == 0) {
+      if (w.size() < 2 || w[1].find_first_not_of("0123456789") != std::string::npos || std::stoul(w[1]) >= c.loads.size())
+        throw WindowError("ngspice log: garbled '" + line + "'");
+      std::string rest = w[0];
+      for (size_t i = 2; i < w.size(); ++i) rest += " " + w[i];
+      part[std::stoul(w[1])] += rest + "\n";
+    } else if (lower(line).find("error") != std::string::npos) {
+      throw WindowError("ngspice log: " + line);
+    }
+  }
+  if (!done) throw WindowError("ngspice stopped before the end of the deck");
+  CellResult r;
+  r.margin = 1e9;
+  for (size_t j = 0; j < c.loads.size(); ++j) {
+    Options oj = o;
+    if (j) oj.drawn_um = 0;
+    try {
+      r.windows.push_back(judge_log(part[j] + "vardo-done\n", oj, mine[j], width[j].first));
+    } catch (const WindowError& e) {
+      throw WindowError(c.loads[j].device.name + ": " + e.what());
+    }
+    r.loads.push_back(c.loads[j].device.name);
+    r.margin = std::min(r.margin, r.windows.back().margin);
+  }
+  return r;
 }
 
-Result measure(const Options& o) {
-  const Cell c = read_cell(o);
-  return measure(o, threshold_vectors(static_cast<int>(c.inputs.size()), c.m));
+CellResult measure_cell(const Options& o) { return measure_cell(o, own_words(read_cell(o))); }
+
+Result measure(const Options& o, const std::vector<Vector>& words) {
+  const auto r = measure_cell(o, words);
+  if (r.windows.size() != 1) throw WindowError(o.cell + ": not a cell with one load");
+  return r.windows[0];
 }
+
+Result measure(const Options& o) { return measure(o, own_words(read_cell(o))); }
 
 Edges read_edges(const std::string& text, const std::string& bench, const std::string& corner) {
   const std::string head = bench + " " + corner + ":";

@@ -10,6 +10,7 @@
 #include <sstream>
 #include <string>
 
+#include "vardo/netlist.hpp"
 #include "vardo/window.hpp"
 
 namespace fs = std::filesystem;
@@ -80,7 +81,10 @@ TEST_CASE("th8m2 schematic at tt: a window around the load, the same for words i
   CHECK(r.low_words == 28);
   CHECK(r.lo_um < r.drawn_um);
   CHECK(r.drawn_um < r.hi_um);
-  CHECK(r.drawn_um == Catch::Approx(1.325));
+  const auto schematic = netlist::read_subckt(o.netlist);
+  const auto load = std::find_if(schematic.devices.begin(), schematic.devices.end(), [](const auto& d) { return d.name == "XP"; });
+  REQUIRE(load != schematic.devices.end());
+  CHECK(r.drawn_um == Catch::Approx(load->w / 200.0));
 
   auto reversed = words;
   std::reverse(reversed.begin(), reversed.end());
@@ -258,7 +262,7 @@ window::Options synthetic_options() {
   return o;
 }
 
-const std::vector<window::Vector> kTwoWords = {{{true, false}, true}, {{true, true}, false}};
+const std::vector<window::Vector> kTwoWords = {{{true, false}, true, true}, {{true, true}, false, false}};
 
 }  // namespace
 
@@ -300,4 +304,54 @@ TEST_CASE("log: what must fail", "[window]") {
       "vardo-scan 2 2 0 0.2\nvardo-scan 2 2 1 0.03\nvardo-scan 3 4 0 1.8\nvardo-scan 3 4 1 1.5\n"
       "vardo-edge high 0.7 0.7002\nvardo-at 0 1.7 0.83\nvardo-edge low 3 3.0002\nvardo-at 1 0.1 0.82\nvardo-done\n";
   REQUIRE_THROWS_WITH(window::judge_log(zigzag, four, kTwoWords, 2.0), ContainsSubstring("alternate"));
+}
+
+TEST_CASE("aggregate words: AW-1 and AW data ones for each setting of the load gates", "[window]") {
+  // A0..A7 data, then CLK_N (weight 1), O0 and O1 (weight 3); p_m tied on (weight 1)
+  const std::vector<int> weight = {0, 0, 0, 0, 0, 0, 0, 0, 1, 3, 3};
+  const auto words = window::aggregate_vectors(weight, 1);
+  REQUIRE(words.size() == 594);
+  for (const auto& v : words) {
+    int ones = 0;
+    for (int i = 0; i < 8; ++i) ones += v.on[i];
+    const int aw = 1 + (v.on[8] ? 0 : 1) + (v.on[9] ? 0 : 3) + (v.on[10] ? 0 : 3);
+    REQUIRE((ones == aw || ones == aw - 1));
+    REQUIRE(v.high == (ones == aw));
+    REQUIRE(v.rises == !v.high);
+  }
+  // all gates high: AW = 1, so no ones (Y low) and each single one (Y high)
+  const auto first = std::count_if(words.begin(), words.end(), [](const auto& v) { return v.on[8] && v.on[9] && v.on[10]; });
+  REQUIRE(first == 9);
+  REQUIRE_THROWS_AS(window::aggregate_vectors({1, 3}, 1), window::WindowError);
+  REQUIRE_THROWS_AS(window::aggregate_vectors({0, -1}, 1), window::WindowError);
+}
+
+TEST_CASE("aggregate directive: loads and weights, refused when garbled", "[window]") {
+  const std::string head = ".subckt agg A0 A1 G VGND VNB VPB VPWR Y\n";
+  const std::string body = "XN0 F A0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                           "XN1 F A1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                           "XPG F G VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15\n"
+                           "XPM F VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\n"
+                           "XIP Y F VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\n"
+                           "XIN Y F VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n";
+  const auto sc = netlist::parse_subckt("* vardo aggregate XPG=2 XPM=1\n" + head + body, "agg");
+  REQUIRE(sc.aggregate == std::vector<std::pair<std::string, int>>{{"XPG", 2}, {"XPM", 1}});
+  REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo aggregate XPG=0\n" + head + body, "agg"), netlist::NetlistError);
+  REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo aggregate XPG\n" + head + body, "agg"), netlist::NetlistError);
+  REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo aggregate XN0=1\n" + head + body, "agg"), netlist::NetlistError);
+  REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo aggregate XPG=1\n* vardo threshold m=1 load=XPM\n" + head + body, "agg"),
+                    netlist::NetlistError);
+}
+
+TEST_CASE("threshold directive: refused when garbled", "[window]") {
+  const std::string cell = kRoot + "/cells/vardo12_th8m2_1/vardo12_th8m2_1.spice";
+  std::ifstream in(cell);
+  std::stringstream text;
+  text << in.rdbuf();
+  std::string bad = text.str();
+  bad.replace(bad.find("* vardo threshold m=2 load=XP"), 29, "* vardo threshold m=x load=XP");
+  REQUIRE_THROWS_AS(netlist::parse_subckt(bad, "th"), netlist::NetlistError);
+  bad = text.str();
+  bad.replace(bad.find("* vardo threshold m=2 load=XP"), 29, "* vardo threshold m=2 load=XN0");
+  REQUIRE_THROWS_AS(netlist::parse_subckt(bad, "th"), netlist::NetlistError);
 }
