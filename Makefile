@@ -1,4 +1,4 @@
-CELLS ?= vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1
+CELLS ?= vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1 vardo12_agg8_1
 
 NPROC := $(shell nproc)
 PDK_ROOT ?= /opt/pdk
@@ -145,20 +145,28 @@ solver:
 # window at the two corners, measured on the extracted layout; the schematic is rewritten and the
 # cell redrawn. signoff sim exits non-zero on a missed row, which is expected before centring;
 # vardo centre fails on its own when a window line is missing.
+# The aggregate cell's loads move together: one scale, from the joint sweep of its study bench,
+# over CENTRE_ROUNDS rounds of measure, write and redraw.
 THRESHOLD_CELLS := vardo12_th8m2_1 vardo12_th8m5_1
+AGGREGATE_CELLS := vardo12_agg8_1
+CENTRE_CELLS ?= $(THRESHOLD_CELLS) $(AGGREGATE_CELLS)
 CENTRE_CORNERS := tt_025C_1v80 ss_100C_1v60
+CENTRE_ROUNDS ?= 2
 
 centre: all
 	@mkdir -p build/centre
-	@for cell in $(THRESHOLD_CELLS); do \
-	  bench=window_$$(echo $$cell | sed -e 's/^vardo12_//' -e 's/_1$$//'); \
-	  : > build/centre/$$cell.txt; \
-	  for corner in $(CENTRE_CORNERS); do \
-	    { signoff sim signoff/vardo12.toml $$bench --corner $$corner || echo "signoff sim exit $$?"; } | tee -a build/centre/$$cell.txt; \
+	@for round in $$(seq $(CENTRE_ROUNDS)); do \
+	  for cell in $(CENTRE_CELLS); do \
+	    bench=window_$$(echo $$cell | sed -e 's/^vardo12_//' -e 's/_1$$//'); config=signoff/vardo12.toml; \
+	    case " $(AGGREGATE_CELLS) " in *" $$cell "*) bench=$${bench}_joint; config=signoff/study.toml ;; esac; \
+	    : > build/centre/$$cell.txt; \
+	    for corner in $(CENTRE_CORNERS); do \
+	      { signoff sim $$config $$bench --corner $$corner || echo "signoff sim exit $$?"; } | tee -a build/centre/$$cell.txt; \
+	    done; \
+	    $(VARDO) centre $$cell build/centre/$$cell.txt --bench $$bench $(foreach c,$(CENTRE_CORNERS),--corner $(c)) || exit 1; \
 	  done; \
-	  $(VARDO) centre $$cell build/centre/$$cell.txt $(foreach c,$(CENTRE_CORNERS),--corner $(c)); \
+	  $(MAKE) --no-print-directory all || exit 1; \
 	done
-	$(MAKE) --no-print-directory all
 
 clean:
 	rm -rf build

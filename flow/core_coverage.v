@@ -1,7 +1,9 @@
-// Stage core coverage block: six vardo12_th8m2_1 then six vardo12_th8m5_1 in a chain, each reading the three before it.
-module core_coverage (x, y);
+// Stage core coverage block: a chain of six vardo12_th8m2_1 and six vardo12_th8m5_1, and two vardo12_agg8_1 on it.
+module core_coverage (x, clk_n, y, z);
   input [7:0] x;  // Borden code word
+  input clk_n;
   output y;
+  output [1:0] z;
 
   wire o0, o1, o2, o3, o4, o5, o6, o7, o8, o9, o10;
 
@@ -20,4 +22,10 @@ module core_coverage (x, y);
   vardo12_th8m5_1 th9 (.A0(o8), .A1(o7), .A2(o6), .A3(x[4]), .A4(x[5]), .A5(x[6]), .A6(x[7]), .A7(x[0]), .Y(o9));
   vardo12_th8m5_1 th10 (.A0(o9), .A1(o8), .A2(o7), .A3(x[5]), .A4(x[6]), .A5(x[7]), .A6(x[0]), .A7(x[1]), .Y(o10));
   vardo12_th8m5_1 th11 (.A0(o10), .A1(o9), .A2(o8), .A3(x[6]), .A4(x[7]), .A5(x[0]), .A6(x[1]), .A7(x[2]), .Y(y));
+
+  // AGGREGATE CELLS
+  vardo12_agg8_1 ag0 (.A0(x[0]), .A1(x[1]), .A2(x[2]), .A3(x[3]), .A4(x[4]), .A5(x[5]), .A6(x[6]), .A7(x[7]),
+                      .CLK_N(clk_n), .O0(o5), .O1(y), .Y(z[0]));
+  vardo12_agg8_1 ag1 (.A0(x[0]), .A1(x[1]), .A2(x[2]), .A3(x[3]), .A4(x[4]), .A5(x[5]), .A6(x[6]), .A7(x[7]),
+                      .CLK_N(o2), .O0(o8), .O1(o10), .Y(z[1]));
 endmodule

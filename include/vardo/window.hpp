@@ -44,6 +44,7 @@ struct Options {
   int scan = 24;        // points of the geometric scan, both ends included
   double tolerance_um = 0.001;
   double drawn_um = 0;  // 0: the load W in the netlist
+  bool joint_only = false;  // several loads: only the sweep of all of them together (centring)
 };
 
 struct Result {
@@ -58,6 +59,8 @@ struct CellResult {
   std::vector<std::string> loads;
   std::vector<Result> windows;
   double margin = 0;
+  bool has_joint = false;  // several loads: the window of one scale on all of them, in um of their sum
+  Result joint;
 };
 
 // A ratioed cell's windows at one corner: reads the schematic for its loads and ports, rewrites
@@ -84,11 +87,18 @@ struct Edges {
 
 // The edges from the line that `signoff sim` prints for a bench at a corner
 // ("BENCH CORNER: margin_pct=.., w_drawn_um=.., w_lo_um=.., w_hi_um=.., ..."). Exactly one such line.
-Edges read_edges(const std::string& text, const std::string& bench, const std::string& corner);
+Edges read_edges(const std::string& text, const std::string& bench, const std::string& corner,
+                 const std::string& lo_key = "w_lo_um", const std::string& hi_key = "w_hi_um");
 
 // The middle of the common window (greatest W_lo, least W_hi), on the 5 nm grid. With no common
 // window the middle of the gap comes back, so that both corners miss by the same amount.
 double centre(const std::vector<Edges>& corners);
+
+// The middle of the common window of one scale, unrounded (the loads of an aggregate cell).
+double centre_scale(const std::vector<Edges>& corners);
+
+// w_um on the 5 nm grid of each finger that the generator folds it into.
+double fold_round(double w_um);
 
 // The schematic text with the load's W set to w_um; every other byte unchanged.
 std::string set_load(const std::string& schematic, const std::string& load, double w_um);

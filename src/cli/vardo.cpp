@@ -51,6 +51,7 @@ int main(int argc, char** argv) {
   window->add_option("--scan", wopts.scan, "scan points");
   window->add_option("--drawn", wopts.drawn_um, "judge this load W in um instead of the netlist's");
   window->add_option("--ngspice", wopts.ngspice, "the ngspice binary");
+  window->add_flag("--joint-only", wopts.joint_only, "several loads: only the window of one scale on all of them");
 
   auto* centre = app.add_subcommand("centre", "set a threshold cell's load at the middle of its common window (writes the schematic)");
   std::string centre_cell, sims;
@@ -59,13 +60,16 @@ int main(int argc, char** argv) {
   centre->add_option("sims", sims, "the output of `signoff sim` for the cell's window bench at each corner")->required();
   centre->add_option("--root", root, "project root");
   centre->add_option("--corner", corners, "corners of the common window");
+  std::string centre_bench;
+  centre->add_option("--bench", centre_bench, "the bench whose lines are read (default window_NAME)");
   CLI11_PARSE(app, argc, argv);
   opts.prove = !no_proof;
   try {
     if (*window) {
       if (wopts.vdd == 0 && !vdd.empty()) wopts.vdd = std::stod(vdd);
       const auto cell_result = vardo::window::measure_cell(wopts);
-      std::cout << std::setprecision(6) << "margin_pct = " << cell_result.margin << "\n";
+      std::cout << std::setprecision(6);
+      if (!wopts.joint_only) std::cout << "margin_pct = " << cell_result.margin << "\n";
       for (size_t j = 0; j < cell_result.windows.size(); ++j) {
         const auto& r = cell_result.windows[j];
         // one load: the plain names that make centre reads
@@ -75,27 +79,48 @@ int main(int argc, char** argv) {
                   << "\n";
         if (cell_result.windows.size() > 1) std::cout << "margin_pct" << at << " = " << r.margin << "\n";
       }
+      if (cell_result.has_joint) {
+        const auto& r = cell_result.joint;
+        std::cout << "scale_lo = " << r.lo_um / r.drawn_um << "\nscale_hi = " << r.hi_um / r.drawn_um << "\nscale_margin_pct = " << r.margin
+                  << "\n";
+      }
     }
     if (*centre) {
       namespace W = vardo::window;
       const std::string path = root + "/cells/" + centre_cell + "/" + centre_cell + ".spice";
       const auto sc = vardo::netlist::read_subckt(path);
-      if (!sc.threshold_m) throw W::WindowError(centre_cell + ": no '* vardo threshold' line");
+      if (!sc.threshold_m && sc.aggregate.empty()) throw W::WindowError(centre_cell + ": no '* vardo threshold' or '* vardo aggregate' line");
       std::ifstream sim_in(sims), sch_in(path);
       if (!sim_in) throw W::WindowError("cannot read " + sims);
       std::stringstream sim_text, sch_text;
       sim_text << sim_in.rdbuf();
       sch_text << sch_in.rdbuf();
       std::string bench = centre_cell.substr(0, centre_cell.rfind('_'));
-      bench = "window_" + bench.substr(bench.find('_') + 1);
+      bench = centre_bench.empty() ? "window_" + bench.substr(bench.find('_') + 1) : centre_bench;
+      const bool one = sc.aggregate.empty();
       std::vector<W::Edges> edges;
       for (const auto& c : corners) {
-        edges.push_back(W::read_edges(sim_text.str(), bench, c));
-        std::cout << centre_cell << " " << c << ": window " << edges.back().lo << " to " << edges.back().hi << " um\n";
+        edges.push_back(one ? W::read_edges(sim_text.str(), bench, c) : W::read_edges(sim_text.str(), bench, c, "scale_lo", "scale_hi"));
+        std::cout << centre_cell << " " << c << ": window " << edges.back().lo << " to " << edges.back().hi << (one ? " um\n" : " of the drawn loads\n");
       }
-      const double w = W::centre(edges);
-      std::ofstream(path) << W::set_load(sch_text.str(), sc.load, w);
-      std::cout << centre_cell << ": load " << sc.load << " W = " << w << " um written to " << path << "\n";
+      std::string text = sch_text.str();
+      if (one) {
+        const double w = W::centre(edges);
+        text = W::set_load(text, sc.load, w);
+        std::cout << centre_cell << ": load " << sc.load << " W = " << w << " um\n";
+      } else {
+        // one scale on every load, each rounded to its fingers' grid
+        const double scale = W::centre_scale(edges);
+        for (const auto& [name, weight] : sc.aggregate)
+          for (const auto& d : sc.devices)
+            if (d.name == name) {
+              const double w = W::fold_round(d.w / 200.0 * scale);
+              text = W::set_load(text, name, w);
+              std::cout << centre_cell << ": load " << name << " W = " << w << " um (scale " << scale << ")\n";
+            }
+      }
+      std::ofstream(path) << text;
+      std::cout << centre_cell << ": written to " << path << "\n";
     }
     if (*layout) {
       const auto r = vardo::cellgen::layout_cell(root, cell, z3, opts);

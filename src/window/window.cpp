@@ -13,6 +13,7 @@
 
 #include "vardo/devices.hpp"
 #include "vardo/netlist.hpp"
+#include "vardo/template.hpp"
 
 namespace vardo::window {
 
@@ -204,7 +205,7 @@ void apply(std::ostringstream& d, const Cell& c, const Vector& v, double vdd) {
 // Reads Y and F into the const plot, where the loop state lives; each op plot is destroyed.
 void read_y(std::ostringstream& d, const Cell& c, size_t j) {
   d << "  set ys = \"$&v(" << c.output << ")\"\n";
-  d << "  set fs = \"$&v(xdut." << c.loads[j].node << ")\"\n";
+  d << "  set fs = \"$&v(xdut." << c.loads[std::min(j, c.loads.size() - 1)].node << ")\"\n";
   d << "  destroy all\n  setplot const\n";
 }
 
@@ -212,10 +213,17 @@ void read_y(std::ostringstream& d, const Cell& c, size_t j) {
 void sweep(std::ostringstream& d, const Options& o, const Cell& c, size_t j, const std::vector<Vector>& words, double drawn) {
   const double ratio = std::pow(o.to / o.from, 1.0 / (o.scan - 1));
   const double tol = o.tolerance_um / drawn;
-  const std::string param = "wscale" + std::to_string(j), tag = " " + std::to_string(j);
+  const std::string tag = " " + std::to_string(j);
+  // j past the last load: every load scaled together
+  auto set = [&](const std::string& value) {
+    std::string t;
+    for (size_t i = 0; i < c.loads.size(); ++i)
+      if (i == j || j == c.loads.size()) t += "alterparam wscale" + std::to_string(i) + " = " + value + "\n";
+    return t;
+  };
 
   d << "let s = " << fmt(o.from) << "\nlet n = 0\nwhile n lt " << o.scan << "\n";
-  d << "  alterparam " << param << " = $&s\n  reset\n";
+  d << set("$&s") << "  reset\n";
   for (size_t k = 0; k < words.size(); ++k) {
     apply(d, c, words[k], o.vdd);
     d << "  echo \"vardo-scan" << tag << " $&n $&s " << k << " $&v(" << c.output << ")\"\n";
@@ -226,7 +234,7 @@ void sweep(std::ostringstream& d, const Options& o, const Cell& c, size_t j, con
   for (const bool rises : {true, false}) {
     const std::string side = rises ? "high" : "low";
     d << "let a = " << fmt(o.from) << "\nlet b = " << fmt(o.to) << "\n";
-    d << "while b - a gt " << fmt(tol) << "\n  let c = (a + b) / 2\n  alterparam " << param << " = $&c\n  reset\n  let ok = 1\n";
+    d << "while b - a gt " << fmt(tol) << "\n  let c = (a + b) / 2\n" << set("$&c") << "  reset\n  let ok = 1\n";
     for (const auto& v : words) {
       if (v.rises != rises) continue;
       apply(d, c, v, o.vdd);
@@ -235,7 +243,7 @@ void sweep(std::ostringstream& d, const Options& o, const Cell& c, size_t j, con
     }
     d << "  if ok\n    let " << (rises ? "b" : "a") << " = c\n  else\n    let " << (rises ? "a" : "b") << " = c\n  end\nend\n";
     d << "echo \"vardo-edge" << tag << " " << side << " $&a $&b\"\n";
-    d << "alterparam " << param << " = $&" << (rises ? "b" : "a") << "\nreset\n";
+    d << set(rises ? "$&b" : "$&a") << "reset\n";
     for (size_t k = 0; k < words.size(); ++k) {
       if (words[k].rises != rises) continue;
       apply(d, c, words[k], o.vdd);
@@ -243,7 +251,7 @@ void sweep(std::ostringstream& d, const Options& o, const Cell& c, size_t j, con
       d << "  echo \"vardo-at" << tag << " " << k << " $ys $fs\"\n";
     }
   }
-  d << "alterparam " << param << " = 1\nreset\n";
+  d << set("1") << "reset\n";
 }
 
 std::string deck(const Options& o, const Cell& c, const std::vector<std::vector<Vector>>& words, const std::string& netlist_path,
@@ -264,7 +272,9 @@ std::string deck(const Options& o, const Cell& c, const std::vector<std::vector<
   for (size_t i = 0; i < c.inputs.size(); ++i) d << "Vin" << i << " " << c.inputs[i] << " 0 0\n";
   d << ".control\nset num_threads=1\n";
   d << "let yhigh = " << fmt(0.9 * o.vdd) << "\nlet ylow = " << fmt(0.1 * o.vdd) << "\n";
-  for (size_t j = 0; j < c.loads.size(); ++j) sweep(d, o, c, j, words[j], width[j].first);
+  double total = 0;
+  for (const auto& w : width) total += w.first;
+  for (size_t j = o.joint_only ? width.size() : 0; j < words.size(); ++j) sweep(d, o, c, j, words[j], j < width.size() ? width[j].first : total);
   d << "echo \"vardo-done\"\n.endc\n.end\n";
   return d.str();
 }
@@ -319,8 +329,10 @@ Result judge_log(const std::string& log, const Options& o, const std::vector<Vec
   for (int k = 0; k < nw; ++k)
     if (at_seen[k] != 0 && at_seen[k] != 1) throw WindowError("word " + std::to_string(k) + " read twice at its edge");
 
-  // each word passes on one side of one W only
+  // Each word passes on one side of one W only, or everywhere (a word of no ones needs no load).
+  // The window is where all pass, so its edges must lie inside the sweep.
   int first_high = 0, last_low = o.scan - 1;
+  bool rising_fail_at_start = false, falling_fail_at_end = false;
   for (int k = 0; k < nw; ++k) {
     int flips = 0;
     for (int n = 1; n < o.scan; ++n) flips += pass[n][k] != pass[n - 1][k];
@@ -328,19 +340,21 @@ Result judge_log(const std::string& log, const Options& o, const std::vector<Vec
     const std::string name = "word " + std::to_string(k) + (words[k].high ? " (Y high)" : " (Y low)");
     if (flips > 1) throw WindowError(name + ": pass and fail alternate over the scan");
     if (words[k].rises) {
-      if (start) throw WindowError(name + ": passes at the sweep start, so W_lo lies below the sweep");
       if (!end) throw WindowError(name + ": fails at the sweep end, so W_lo lies above the sweep");
+      rising_fail_at_start = rising_fail_at_start || !start;
       int n = 0;
       while (!pass[n][k]) ++n;
       first_high = std::max(first_high, n);
     } else {
       if (!start) throw WindowError(name + ": fails at the sweep start, so W_hi lies below the sweep");
-      if (end) throw WindowError(name + ": passes at the sweep end, so W_hi lies above the sweep");
+      falling_fail_at_end = falling_fail_at_end || !end;
       int n = o.scan - 1;
       while (!pass[n][k]) --n;
       last_low = std::min(last_low, n);
     }
   }
+  if (!rising_fail_at_start) throw WindowError("every word that sets W_lo passes at the sweep start, so W_lo lies below the sweep");
+  if (!falling_fail_at_end) throw WindowError("every word that sets W_hi passes at the sweep end, so W_hi lies above the sweep");
 
   Result r;
   r.drawn_um = o.drawn_um > 0 ? o.drawn_um : drawn;
@@ -474,6 +488,10 @@ CellResult measure_cell(const Options& given, const std::vector<Vector>& words) 
   for (size_t j = 0; j < c.loads.size(); ++j)
     for (const auto& v : words)
       if (conducts(c, j, v)) mine[j].push_back(v);
+  // several loads: one more sweep of all of them together, on every word
+  if (c.loads.size() > 1) mine.push_back(words);
+  if (o.joint_only && c.loads.size() < 2) throw WindowError(o.cell + ": a sweep of all loads together needs several loads");
+  const size_t first = o.joint_only ? c.loads.size() : 0;
 
   std::string netlist;
   const auto width = rewrite_loads(read_text(o.netlist, "netlist"), o, c, &netlist);
@@ -516,7 +534,7 @@ CellResult measure_cell(const Options& given, const std::vector<Vector>& words) 
 
   // split stdout by load: "vardo-TAG J rest" goes to load J as "vardo-TAG rest"
   const std::string log = read_text(log_path, "ngspice log");
-  std::vector<std::string> part(c.loads.size());
+  std::vector<std::string> part(mine.size());
   bool done = false;
   std::istringstream in(log);
   for (std::string line; std::getline(in, line);) {
@@ -525,7 +543,7 @@ CellResult measure_cell(const Options& given, const std::vector<Vector>& words) 
     if (w[0] == "vardo-done") {
       done = true;
     } else if (w[0].rfind("vardo-", 0) == 0) {
-      if (w.size() < 2 || w[1].find_first_not_of("0123456789") != std::string::npos || std::stoul(w[1]) >= c.loads.size())
+      if (w.size() < 2 || w[1].find_first_not_of("0123456789") != std::string::npos || std::stoul(w[1]) >= mine.size())
         throw WindowError("ngspice log: garbled '" + line + "'");
       std::string rest = w[0];
       for (size_t i = 2; i < w.size(); ++i) rest += " " + w[i];
@@ -537,7 +555,7 @@ CellResult measure_cell(const Options& given, const std::vector<Vector>& words) 
   if (!done) throw WindowError("ngspice stopped before the end of the deck");
   CellResult r;
   r.margin = 1e9;
-  for (size_t j = 0; j < c.loads.size(); ++j) {
+  for (size_t j = first; j < c.loads.size(); ++j) {
     Options oj = o;
     if (j) oj.drawn_um = 0;
     try {
@@ -547,6 +565,18 @@ CellResult measure_cell(const Options& given, const std::vector<Vector>& words) 
     }
     r.loads.push_back(c.loads[j].device.name);
     r.margin = std::min(r.margin, r.windows.back().margin);
+  }
+  if (mine.size() > c.loads.size()) {
+    double total = 0;
+    for (const auto& w : width) total += w.first;
+    Options joint = o;
+    joint.drawn_um = 0;
+    try {
+      r.joint = judge_log(part.back() + "vardo-done\n", joint, mine.back(), total);
+    } catch (const WindowError& e) {
+      throw WindowError(std::string("all loads together: ") + e.what());
+    }
+    r.has_joint = true;
   }
   return r;
 }
@@ -561,7 +591,8 @@ Result measure(const Options& o, const std::vector<Vector>& words) {
 
 Result measure(const Options& o) { return measure(o, own_words(read_cell(o))); }
 
-Edges read_edges(const std::string& text, const std::string& bench, const std::string& corner) {
+Edges read_edges(const std::string& text, const std::string& bench, const std::string& corner, const std::string& lo_key,
+                 const std::string& hi_key) {
   const std::string head = bench + " " + corner + ":";
   int found = 0;
   Edges e;
@@ -578,22 +609,31 @@ Edges read_edges(const std::string& text, const std::string& bench, const std::s
       if (eq == std::string::npos) throw WindowError("garbled figure '" + f + "' in '" + line + "'");
       figure[w[0].substr(0, eq)] = number(w[0].substr(eq + 1), head);
     }
-    if (!figure.count("w_lo_um") || !figure.count("w_hi_um")) throw WindowError(head + " lacks w_lo_um or w_hi_um");
-    e = {figure["w_lo_um"], figure["w_hi_um"]};
+    if (!figure.count(lo_key) || !figure.count(hi_key)) throw WindowError(head + " lacks " + lo_key + " or " + hi_key);
+    e = {figure[lo_key], figure[hi_key]};
   }
   if (found != 1) throw WindowError(std::to_string(found) + " lines for " + head + " (one expected)");
   if (!(e.lo > 0 && e.hi > 0)) throw WindowError(head + " edges must be positive");
   return e;
 }
 
-double centre(const std::vector<Edges>& corners) {
+double centre_scale(const std::vector<Edges>& corners) {
   if (corners.empty()) throw WindowError("no corner to centre on");
   double lo = 0, hi = 1e9;
   for (const auto& e : corners) {
     lo = std::max(lo, e.lo);
     hi = std::min(hi, e.hi);
   }
-  return std::round((lo + hi) / 2 * 200) / 200;
+  return (lo + hi) / 2;
+}
+
+double centre(const std::vector<Edges>& corners) { return std::round(centre_scale(corners) * 200) / 200; }
+
+double fold_round(double w_um) {
+  if (!(w_um > 0)) throw WindowError("a load W must be positive");
+  const double most = tmpl::max_pdiff_w / 200.0;
+  const int fingers = static_cast<int>(std::ceil(w_um / most - 1e-9));
+  return std::round(w_um * 200 / fingers) * fingers / 200;
 }
 
 std::string set_load(const std::string& schematic, const std::string& load, double w_um) {

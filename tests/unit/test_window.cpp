@@ -355,3 +355,57 @@ TEST_CASE("threshold directive: refused when garbled", "[window]") {
   bad.replace(bad.find("* vardo threshold m=2 load=XP"), 29, "* vardo threshold m=2 load=XN0");
   REQUIRE_THROWS_AS(netlist::parse_subckt(bad, "th"), netlist::NetlistError);
 }
+
+TEST_CASE("fold_round: each finger on the 5 nm grid", "[window]") {
+  REQUIRE(window::fold_round(1.4) == Catch::Approx(1.4));      // one finger
+  REQUIRE(window::fold_round(2.587) == Catch::Approx(2.59));   // two fingers of 1.295
+  REQUIRE(window::fold_round(2.583) == Catch::Approx(2.58));   // two of 1.29
+  REQUIRE(window::fold_round(4.336) == Catch::Approx(4.335));  // three of 1.445
+  REQUIRE_THROWS_AS(window::fold_round(0), window::WindowError);
+}
+
+TEST_CASE("centre_scale: the middle of the common scale window, corners in either order", "[window]") {
+  const window::Edges tt{1.05, 1.10}, ss{0.85, 0.95};
+  REQUIRE(window::centre_scale({tt, ss}) == Catch::Approx(1.0));
+  REQUIRE(window::centre_scale({ss, tt}) == Catch::Approx(1.0));
+  REQUIRE(window::read_edges("window_agg8 tt_025C_1v80: margin_pct=-3, scale_lo=1.05, scale_hi=1.1\n", "window_agg8",
+                             "tt_025C_1v80", "scale_lo", "scale_hi")
+              .hi == Catch::Approx(1.1));
+}
+
+TEST_CASE("log: a word that passes over the whole sweep does not bound the window", "[window]") {
+  const auto o = synthetic_options();
+  auto words = kTwoWords;
+  words.push_back({{false, false}, false, true});  // no ones: F stays high at any load
+  const std::string log = synthetic_log("0.7 0.7002", "vardo-scan 0 0.5 2 1.79\nvardo-scan 1 1 2 1.8\nvardo-scan 2 2 2 1.8\nvardo-at 2 1.8 1.7\n");
+  std::vector<window::Vector> words_low = words;
+  words_low[2].high = true;  // passes with Y high everywhere
+  const auto r = window::judge_log(log, o, words_low, 2.0);
+  REQUIRE(r.lo_um == Catch::Approx(1.4004));
+}
+
+TEST_CASE("aggregate cell: one scale on all loads, and a load whose edge the kit cannot reach", "[window][ngspice]") {
+  auto o = options("agg2");
+  o.root = kCases;
+  o.cell = "agg2";
+  o.netlist = kCases + "cells/agg2/agg2.spice";
+  o.to = 4;
+  o.joint_only = true;
+  const auto r = window::measure_cell(o);
+  REQUIRE(r.has_joint);
+  REQUIRE(r.windows.empty());
+  CHECK(r.joint.drawn_um == Catch::Approx(1.8));
+  CHECK(r.joint.lo_um < r.joint.drawn_um);
+  CHECK(r.joint.drawn_um < r.joint.hi_um);
+  // three words at each setting of G
+  CHECK(r.joint.high_words + r.joint.low_words == 6);
+
+  // each load alone: with XPM as drawn, one input cannot pull F low even with XPG at the kit's
+  // least W, so XPG's lower edge lies below the sweep and no window is reported
+  o = options("agg2_each");
+  o.root = kCases;
+  o.cell = "agg2";
+  o.netlist = kCases + "cells/agg2/agg2.spice";
+  o.to = 4;
+  REQUIRE_THROWS_WITH(window::measure_cell(o), ContainsSubstring("XPG: every word that sets W_lo passes at the sweep start"));
+}

@@ -9,7 +9,7 @@ yet' with the issue that will. A row says only what the named test or run does.
 | R1 | The column grid cannot be drawn. | x in 5 nm units; every width and spacing from include/vardo/rules.hpp, named after its kit rule; tests/unit/test_rules.cpp derives the contacted gate pitch, the diffusion break and the li1 pitch from the rules; signoff's drc (Magic and KLayout) on vardo12_th8m2_1 in stage core. | covered (issue 2) |
 | R2 | The grid charges two sites for every gate longer than 0.15 um. | The model's gate pitch is L + 2 x licon.11 + licon.1 (src/smt/model.cpp); tests/unit/test_rules.cpp checks 0.53 um at L = 0.25 um and the model's lower bound at L = 0.25 um. No cell with L > 0.15 um is drawn yet. | covered in the model; no drawn cell yet |
 | R3 | The 0.36 um nfet has models only at short L. | One device map, include/vardo/devices.hpp; tests/unit/test_devices.cpp (0.36 x 0.25 refused, limits each side); the schematic reader refuses a size the map refuses (tests/unit/test_netlist.cpp). | covered (issue 2) |
-| R4 | agg8's narrowest decision was not studied, and its loads were centred one at a time. | The window method is `vardo window` (src/window/window.cpp). At each corner it judges every deciding word on the extracted netlist, with the load's W changed in one ngspice process a cell and corner. tests/unit/test_window.cpp holds an edge just past each end of the sweep, a load on an edge, two orders of the words, a missing load, a garbled netlist, a second simulation of the edges and relation (1)'s edge ratio. vardo12_agg8_1 and its four loads sized together: issue 4. | method covered (issue 3); agg8 not yet (issue 4) |
+| R4 | agg8's narrowest decision was not studied, and its loads were centred one at a time. | The window method is `vardo window` (src/window/window.cpp). At each corner it judges every deciding word on the extracted netlist, with the load's W changed in one ngspice process a cell and corner. tests/unit/test_window.cpp holds an edge just past each end of the sweep, a load on an edge, two orders of the words, a missing load, a garbled netlist, a second simulation of the edges, relation (1)'s edge ratio and a two-load aggregate cell. vardo12_agg8_1's four loads are centred together by one scale from the sweep of all of them (`make centre`, two counted rounds), and its 594 deciding words are judged on the final extracted netlist (docs/windows.md). The biased loads: issue 4. | covered for the static loads (issue 3 and part of issue 4); biased loads not yet (issue 4) |
 | R5 | Pending rows of one stage fail the other stage. | signoff/vardo12.toml sets name = "vardo12-$stage"; signoff/pending keys rows vardo12:, vardo12-core: or vardo12-full:. Stage full is not configured yet. | covered for stage core (issue 2) |
 | R6 | Kind analog needs a typical corner and two extremes. | signoff/checker.toml is not written (build step 6). | not yet (no issue filed) |
 | R7 | A planted SMT fault can crash the build or trip the wrong check. | The realiser writes the .mag and lists its own violations beside it (build/mag/NAME.violations); it never stops the build (src/cellgen/cellgen.cpp). The [[fault]] load_outside_window of signoff/core.toml names one catcher, spec:th8m2_window, and was run on a clean and a patched copy (docs/windows.md). The two [[fault]] entries for a deleted spacing constraint and the tfrtp_1 feedback cut are not written. | partly (issues 2 and 3); SMT faults not yet (no issue filed) |

@@ -4,21 +4,21 @@ The stage core coverage block is the dense block that shows the stage A cells ro
 
 ## The block
 
-The block holds six vardo12_th8m2_1 (th0 to th5) and six vardo12_th8m5_1 (th6 to th11) in a chain. From th3 on, each cell reads the outputs of the three cells before it on A0 to A2 and five of the eight block inputs x[7:0] on A3 to A7. th0 to th2 take block inputs where the chain has no earlier cell, so every input pin is used. The output of th11 is the block output y. The taps are not in the netlist, because the flow inserts them.
+The block holds six vardo12_th8m2_1 (th0 to th5) and six vardo12_th8m5_1 (th6 to th11) in a chain, and two vardo12_agg8_1 (ag0, ag1) that read the code word and take O0, O1 and CLK_N from the chain and the input clk_n. From th3 on, each cell reads the outputs of the three cells before it on A0 to A2 and five of the eight block inputs x[7:0] on A3 to A7. th0 to th2 take block inputs where the chain has no earlier cell, so every input pin is used. The output of th11 is the block output y. The taps are not in the netlist, because the flow inserts them.
 
 | item | value |
 |---|---|
-| die | 30.82 x 24.48 um |
-| core | 26.22 x 16.32 um, 4 rows of 57 vardo12_site |
-| cells | 6 vardo12_th8m2_1 and 6 vardo12_th8m5_1, 162 sites |
-| taps from tapcell | 11 vardo12_tap_1 |
-| taps as fill | 55 vardo12_tap_1 |
-| placement density, cells only | 71.1% |
-| placement density, cells and taps | 75.9% |
-| largest step between taps in a row | 56 sites |
+| die | 35.42 x 24.48 um |
+| core | 30.82 x 16.32 um, 4 rows of 67 vardo12_site |
+| cells | 6 vardo12_th8m2_1, 6 vardo12_th8m5_1 and 2 vardo12_agg8_1, 198 sites |
+| taps from tapcell | 14 vardo12_tap_1 |
+| taps as fill | 56 vardo12_tap_1 |
+| placement density, cells only | 73.9% |
+| placement density, cells and taps | 79.1% |
+| largest step between taps in a row | 65 sites |
 | signal nets | 20 |
 
-The floorplan is set in flow/flow.mk (core_coverage_SITES and core_coverage_ROWS). Each row of 57 sites holds three or four cells of 12 and 15 sites between its taps. A wider cell or a new stage A cell needs a new floorplan, and the block grows as vardo12_agg8_1 and vardo12_tfrtp_1 arrive.
+The floorplan is set in flow/flow.mk (core_coverage_SITES and core_coverage_ROWS). Each row of 67 sites holds three or four cells of 12, 15 and 18 sites between its taps. A wider cell or a new stage A cell needs a new floorplan, and the block grows as vardo12_tfrtp_1 and vardo12_bias_1 arrive.
 
 ## Flow
 
@@ -51,36 +51,37 @@ Signals are routed on met1 to met4, and li1 is not a routing layer. The cells' p
 The run:
 
 - Command: `make signoff-core`, which builds the cells, runs `make block` and then `signoff run signoff/vardo12.toml -D stage=core`.
-- Commit: e683c83 and the working tree of the commit after it (vardo12_th8m2_1 at 12 sites, vardo12_th8m5_1 at 15 sites). Date: 2026-12-20, 03:52 to 04:03 UTC. Machine: 8 cores, and OpenROAD on 3 threads.
+- Commit: 94e1ee7 and the working tree of the commit after it (vardo12_th8m2_1 at 12 sites, vardo12_th8m5_1 at 15, vardo12_agg8_1 at 18). Date: 2026-12-20, 04:58 to 05:06 UTC. Machine: 8 cores, and OpenROAD on 3 threads.
 
-The detailed router reached zero violations in its fourth iteration.
+The detailed router reached zero violations in its fifth iteration.
 
 | iteration | violations |
 |---|---|
-| 0 | 9 |
-| 1 | 8 |
-| 2 | 1 |
-| 3 | 0 |
+| 0 | 13 |
+| 1 | 3 |
+| 2 | 2 |
+| 3 | 2 |
+| 4 | 0 |
 
-The routed wire is 699 um long (397 um met1, 284 um met2, 18 um met3) with 252 vias, and no li1 is used by the router.
+The routed wire is 789 um long (425 um met1, 334 um met2, 30 um met3) with 289 vias, and no li1 is used by the router.
 
 The wall time of each step is from build/block/core_coverage/steps.txt and the line that gds.py prints.
 
 | step | seconds |
 |---|---|
-| read (LEF, netlist, link) | 0.009 |
+| read (LEF, netlist, link) | 0.007 |
 | floorplan and tracks | 0.002 |
 | taps | 0.001 |
-| power grid | 0.005 |
-| placement and fill | 0.036 |
-| global routing | 0.143 |
-| detailed routing | 7.64 |
-| write ODB and DEF | 0.003 |
-| GDS (flow/gds.py) | 0.02 |
+| power grid | 0.003 |
+| placement and fill | 0.027 |
+| global routing | 0.106 |
+| detailed routing | 19.9 |
+| write ODB and DEF | 0.004 |
+| GDS (flow/gds.py) | 0.01 |
 
-signoff's routed check passed all six items: every row cell is used as now drawn, the block's LVS matches, and Magic and the kit's KLayout deck find no DRC violation. signoff notes that the block's timing, antennas and density are not checked there.
+signoff's routed check passed all seven items: every row cell is used as now drawn, the block's LVS matches, and Magic and the kit's KLayout deck find no DRC violation. signoff notes that the block's timing, antennas and density are not checked there.
 
-The first block of issue 9 (commit d953fe3) held twelve vardo12_th8m2_1 in 4 rows of 50 sites and also routed to zero violations in its fourth iteration, with 621 um of wire and 234 vias.
+Earlier blocks also routed to zero violations: twelve vardo12_th8m2_1 in 4 rows of 50 sites at commit d953fe3 (fourth iteration, 621 um of wire, 234 vias), and six vardo12_th8m2_1 with six vardo12_th8m5_1 in 4 rows of 57 sites at commit e683c83 (fourth iteration, 699 um, 252 vias).
 
 ## Tests of the flow
 

@@ -1,6 +1,6 @@
 # Threshold windows
 
-The threshold cells are ratioed. The pfet load (gate on VGND) holds node F up against the input nfets that are on, and the two n-dominant inverters read F. With m-1 inputs high Y must stay high, and with m inputs high it must fall. The load's W therefore has a window ("Efficient Highly Testable Borden Code Checkers", section II.A, relation (1)), and the window moves with the corner. We measure it on the extracted layout and draw the load in the middle of the common window of tt_025C_1v80 and ss_100C_1v60. These are the static loads of the paper, the baseline for the corner-tracking bias of the next step.
+The threshold cells are ratioed. The pfet load (gate on VGND) holds node F up against the input nfets that are on, and the two n-dominant inverters read F. With m-1 inputs high Y must stay high, and with m inputs high it must fall. The load's W therefore has a window ("Efficient Highly Testable Borden Code Checkers", section II.A, relation (1)), and the window moves with the corner. We measure it on the extracted layout and draw the load in the middle of the common window of tt_025C_1v80 and ss_100C_1v60. These are the static loads of the paper, the baseline for the corner-tracking bias of vardo12_bias_1, which is not built yet.
 
 ## Method
 
@@ -69,6 +69,33 @@ Two sets of channel lengths, both within the device map, were measured at schema
 - Longer input nfets with a long load open a common window of +-3.8%, close to the pre-study's +-3% at the same lengths. It costs 12 sites, 80% more cell, and the load is over three times the area, so we keep minimum L and leave the row pending for the corner-tracking bias of the next step.
 - Neither width is proved least: the descent stopped at an unknown below 27 sites in both runs.
 - These two rows are schematic level. The drawn cell's own windows, extracted, are in the table above.
+
+## vardo12_agg8_1
+
+The aggregate cell decides between AW - 1 and AW ones at each of the eight settings of O0, O1 and CLK_N, with AW = 3*!O0 + 3*!O1 + 1 + !CLK_N ("Efficient Highly Testable Borden Code Checkers", relations (2) and (3)). That is 594 deciding words. Its four loads are sized together, with one scale on relation (2)'s mid ratios, V_i - 1/8 units (2.875 for p_O1 and p_O0, 0.875 for p_m and p_clk), and the seed unit load is 0.9 um.
+
+`vardo window` gives two kinds of window for this cell.
+
+- Each load alone, swept with the other three as drawn, over the words in which it conducts. This is the window of the locked row agg8_window (bench window_agg8).
+- All four loads under one scale, over all 594 words (`--joint-only`, bench window_agg8_joint of signoff/study.toml). `make centre` uses it, because the loads must move together (R4).
+
+`make centre CENTRE_CELLS=vardo12_agg8_1` ran two rounds with the tool of commit 94e1ee7 and the joint sweep of the commit after it (2026-12-20, 04:36 to 04:56 UTC). The first round measured the seed loads (2.59 and 0.79 um) and wrote a scale of 1.025 (2.65 and 0.81 um). The second round measured the redrawn cell and found a scale of 1.001, which rounds to the same loads. The cell is 18 sites at these loads, against 14 at the seed loads. Neither width is proved least, and the staged search found the narrower layout only at the seed widths.
+
+The figures below are from `signoff sim signoff/study.toml window_agg8_joint --corner C` on the centred cell (04:59 to 05:05 UTC). The scale is relative to the drawn loads.
+
+| corner | scale_lo | scale_hi | margin of the drawn loads |
+|---|---|---|---|
+| tt_025C_1v80 | 1.093 | 1.169 | -9.3% |
+| ss_100C_1v60 | 0.852 | 0.910 | -9.0% |
+| ff_025C_1v80 | 1.255 | 1.307 | -25.4% |
+| sf_025C_1v80 | 1.382 | 1.467 | -38.2% |
+| fs_025C_1v80 | 0.854 | 0.908 | -9.2% |
+| tt_n40C_1v80 | 1.285 | 1.384 | -28.5% |
+| tt_100C_1v80 | 0.930 | 0.974 | -2.6% |
+
+- Each window is about +-3.4% wide, and tt and ss lie 25% apart, so static loads cannot serve both corners. The pre-study found the same at schematic level (+-4% at one corner, a 20% move).
+- Swept one at a time at tt_025C_1v80, every load's window is empty with the others as drawn: W_lo lies above W_hi for p_O1 and p_O0 (3.281 against 3.257 um, margin_pct -23.8%) and for p_m and p_clk (margin_pct -80.1%). At ss_100C_1v60 the word of eight ones fails even at the least W of p_m that the kit models, so the bench reports that error in place of a window. These are from `make signoff-core` at 04:58 UTC.
+- signoff's logic check sees the cell decide wrongly at both corners, as the windows predict. The rows agg8_window and the cell's logic stay pending for the corner-tracking bias.
 
 ## The planted load fault
 
