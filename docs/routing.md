@@ -51,7 +51,7 @@ Signals are routed on met1 to met4, and li1 is not a routing layer. The cells' p
 The run:
 
 - Command: `make signoff-core`, which builds the cells, runs `make block` and then `signoff run signoff/vardo12.toml -D stage=core`.
-- Commit: 94e1ee7 and the working tree of the commit after it (vardo12_th8m2_1 at 12 sites, vardo12_th8m5_1 at 15, vardo12_agg8_1 at 18). Date: 2026-12-20, 04:58 to 05:06 UTC. Machine: 8 cores, and OpenROAD on 3 threads.
+- Commit: c7b8d27 (vardo12_th8m2_1 at 12 sites, vardo12_th8m5_1 at 15, vardo12_agg8_1 at 18). Date: 2026-12-20, 04:58 to 05:06 UTC. Machine: 8 cores, and OpenROAD on 3 threads.
 
 The detailed router reached zero violations in its fifth iteration.
 
