@@ -1,6 +1,4 @@
-// vardo12_th8m2_1: Verilog model. Y = !(A0+A1+A2+A3+A4+A5+A6+A7 >= 2): the m-ones threshold
-// circuit of "Efficient Highly Testable Borden Code Checkers", section II.A, figure 1, with m = 2,
-// followed by the inverter that gives O_0. Ports in the schematic's order.
+// Two-of-eight threshold cell of the checker (module M_0, output O_0).
 `timescale 1ns / 1ps
 `celldefine
 module vardo12_th8m2_1 (A0, A1, A2, A3, A4, A5, A6, A7, VGND, VNB, VPB, VPWR, Y);

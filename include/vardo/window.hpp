@@ -90,8 +90,8 @@ struct Edges {
 Edges read_edges(const std::string& text, const std::string& bench, const std::string& corner,
                  const std::string& lo_key = "w_lo_um", const std::string& hi_key = "w_hi_um");
 
-// The middle of the common window (greatest W_lo, least W_hi), on the 5 nm grid. With no common
-// window the middle of the gap comes back, so that both corners miss by the same amount.
+// The middle of the common window (greatest W_lo, least W_hi), rounded by fold_round. With no
+// common window the middle of the gap comes back, so that both corners miss by the same amount.
 double centre(const std::vector<Edges>& corners);
 
 // The middle of the common window of one scale, unrounded (the loads of an aggregate cell).

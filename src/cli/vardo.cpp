@@ -61,7 +61,7 @@ int main(int argc, char** argv) {
   centre->add_option("--root", root, "project root");
   centre->add_option("--corner", corners, "corners of the common window");
   std::string centre_bench;
-  centre->add_option("--bench", centre_bench, "the bench whose lines are read (default window_NAME)");
+  centre->add_option("--bench", centre_bench, "the bench whose lines are read")->required();
   CLI11_PARSE(app, argc, argv);
   opts.prove = !no_proof;
   try {
@@ -95,8 +95,7 @@ int main(int argc, char** argv) {
       std::stringstream sim_text, sch_text;
       sim_text << sim_in.rdbuf();
       sch_text << sch_in.rdbuf();
-      std::string bench = centre_cell.substr(0, centre_cell.rfind('_'));
-      bench = centre_bench.empty() ? "window_" + bench.substr(bench.find('_') + 1) : centre_bench;
+      const std::string& bench = centre_bench;
       const bool one = sc.aggregate.empty();
       std::vector<W::Edges> edges;
       for (const auto& c : corners) {

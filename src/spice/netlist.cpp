@@ -188,14 +188,13 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
   for (const auto& g : sc.symmetric)
     for (const auto& n : g)
       if (!ports.count(n)) throw NetlistError(at + ": symmetric input " + n + " is not a port");
-  for (const auto& [name, weight] : sc.aggregate) {
-    const auto it = std::find_if(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == name; });
-    if (it == sc.devices.end() || it->type != 'p') throw NetlistError(at + ": aggregate load " + name + " is not a pfet of the cell");
-  }
   if (sc.threshold_m && !sc.aggregate.empty()) throw NetlistError(at + ": a cell is a threshold or an aggregate cell, not both");
-  if (sc.threshold_m) {
-    const auto it = std::find_if(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == sc.load; });
-    if (it == sc.devices.end() || it->type != 'p') throw NetlistError(at + ": threshold load " + sc.load + " is not a pfet of the cell");
+  std::vector<std::string> loads;
+  for (const auto& [name, weight] : sc.aggregate) loads.push_back(name);
+  if (sc.threshold_m) loads.push_back(sc.load);
+  for (const auto& name : loads) {
+    const auto it = std::find_if(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == name; });
+    if (it == sc.devices.end() || it->type != 'p') throw NetlistError(at + ": load " + name + " is not a pfet of the cell");
   }
   return sc;
 }

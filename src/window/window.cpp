@@ -5,12 +5,14 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <functional>
 #include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
 #include <sys/wait.h>
 
+#include "vardo/cellgen.hpp"
 #include "vardo/devices.hpp"
 #include "vardo/netlist.hpp"
 #include "vardo/template.hpp"
@@ -90,12 +92,11 @@ Cell read_cell(const Options& o) {
   for (const auto& [name, weight] : named)
     for (const auto& d : sc.devices)
       if (d.name == name) c.loads.push_back({d, weight, d.d == "VPWR" ? d.s : d.d});
-  const auto& supplies = netlist::supply_ports();
+  const auto pins = cellgen::make_problem(sc).pins;
   for (const auto& port : sc.ports) {
-    if (std::find(supplies.begin(), supplies.end(), port) != supplies.end()) continue;
-    bool diffusion = false;
-    for (const auto& d : sc.devices) diffusion = diffusion || d.d == port || d.s == port;
-    if (!diffusion) {
+    const auto it = pins.find(port);
+    if (it == pins.end()) continue;
+    if (it->second == "input") {
       c.inputs.push_back(port);
     } else {
       if (!c.output.empty()) throw WindowError(o.cell + ": more than one output port");
@@ -382,26 +383,36 @@ Result judge_log(const std::string& log, const Options& o, const std::vector<Vec
   return r;
 }
 
+namespace {
+
+// Calls visit with every set of k of the indices 0..n-1, in lexicographic order.
+void each_subset(int n, int k, const std::function<void(const std::vector<int>&)>& visit) {
+  if (k < 0 || k > n) return;
+  std::vector<int> pick(k);
+  for (int i = 0; i < k; ++i) pick[i] = i;
+  while (true) {
+    visit(pick);
+    int i = k - 1;
+    while (i >= 0 && pick[i] == n - k + i) --i;
+    if (i < 0) return;
+    ++pick[i];
+    for (int j = i + 1; j < k; ++j) pick[j] = pick[j - 1] + 1;
+  }
+}
+
+}  // namespace
+
 std::vector<Vector> threshold_vectors(int inputs, int m) {
   if (inputs < 1 || m < 1 || m > inputs) throw WindowError("threshold vectors: m must lie in 1.." + std::to_string(inputs));
   std::vector<Vector> out;
-  for (const int ones : {m - 1, m}) {
-    // input sets in lexicographic order
-    std::vector<int> pick(ones);
-    for (int i = 0; i < ones; ++i) pick[i] = i;
-    while (true) {
+  for (const int ones : {m - 1, m})
+    each_subset(inputs, ones, [&](const std::vector<int>& pick) {
       Vector v;
       v.on.assign(inputs, false);
       for (int i : pick) v.on[i] = true;
       v.high = v.rises = ones == m - 1;
       out.push_back(v);
-      int i = ones - 1;
-      while (i >= 0 && pick[i] == inputs - ones + i) --i;
-      if (i < 0) break;
-      ++pick[i];
-      for (int j = i + 1; j < ones; ++j) pick[j] = pick[j - 1] + 1;
-    }
-  }
+    });
   return out;
 }
 
@@ -420,24 +431,15 @@ std::vector<Vector> aggregate_vectors(const std::vector<int>& weight, int fixed)
       base[control[c]] = (setting >> c) & 1;
       if (!base[control[c]]) aw += weight[control[c]];
     }
-    for (const int ones : {aw - 1, aw}) {
-      if (ones < 0 || ones > static_cast<int>(data.size())) continue;
-      std::vector<int> pick(ones);
-      for (int i = 0; i < ones; ++i) pick[i] = i;
-      while (true) {
+    for (const int ones : {aw - 1, aw})
+      each_subset(static_cast<int>(data.size()), ones, [&](const std::vector<int>& pick) {
         Vector v;
         v.on = base;
         for (int i : pick) v.on[data[i]] = true;
         v.high = ones == aw;
         v.rises = !v.high;
         out.push_back(v);
-        int i = ones - 1;
-        while (i >= 0 && pick[i] == static_cast<int>(data.size()) - ones + i) --i;
-        if (i < 0) break;
-        ++pick[i];
-        for (int j = i + 1; j < ones; ++j) pick[j] = pick[j - 1] + 1;
-      }
-    }
+      });
   }
   return out;
 }
@@ -627,7 +629,7 @@ double centre_scale(const std::vector<Edges>& corners) {
   return (lo + hi) / 2;
 }
 
-double centre(const std::vector<Edges>& corners) { return std::round(centre_scale(corners) * 200) / 200; }
+double centre(const std::vector<Edges>& corners) { return fold_round(centre_scale(corners)); }
 
 double fold_round(double w_um) {
   if (!(w_um > 0)) throw WindowError("a load W must be positive");

@@ -160,8 +160,9 @@ TEST_CASE("centre: the middle of the common window, corners in either order", "[
   const window::Edges a{4.10, 5.05}, b{3.25, 4.00};
   REQUIRE(window::centre({a, b}) == Catch::Approx(4.05));
   REQUIRE(window::centre({b, a}) == Catch::Approx(4.05));
-  // on the 5 nm grid
+  // on the 5 nm grid of each finger: 4.34 um would fold into four fingers, 4.335 into three
   REQUIRE(window::centre({{1.0, 1.013}}) == Catch::Approx(1.005));
+  REQUIRE(window::centre({{4.30, 4.38}}) == Catch::Approx(4.335));
   REQUIRE_THROWS_AS(window::centre({}), window::WindowError);
 }
 
