@@ -18,6 +18,7 @@ The benches window_th8m2 and window_th8m5 of signoff/core.toml call the tool und
 
 - Relation (1) with Q1 and Q2 from the kit's BSIM4 cards (nfet_01v8 0.42/0.15 in nshort_model.48: binned vth0 0.4095 V and u0 0.0321 m²/Vs at 25 C, KPn 267 uA/V²; pfet_01v8 1.3/0.15 in pshort_model.32: vth0 -1.047 V, KPp 22.4 uA/V²) puts both th8m2 edges at tt about 13 times wider than ngspice (14.35 and 28.59 um against 1.105 and 2.180 um). The square law misses twice here. The on nfet is velocity-saturated at V(F) of 0.83 V (162.6 uA against 608 uA), and the load carries 3.5 times the square-law current, because its effective threshold is near 0.65 V and not the card's vth0.
 - In the ratio of the edges, KPn/KPp and (Vdd + Vtp)² cancel. With VOH = 0.8335 V and VOL = 0.8278 V (V(F) at which the reading inverters put Y at 90% and 10% of 1.8 V), relation (1) gives W_hi/W_lo = 1.992 for m = 2, and the tool measures 1.97. The unit test holds the ratio within 10%, which catches swapped edges or a factor of 2 on either edge.
+- The hand values above were worked out on 2026-12-20 at 02:33 UTC with a short script outside the repository, from the cards of the kit's continuous models and a DC sweep of the reading inverters for VOH and VOL. The measured ratio of 1.97 is the th8m2 schematic at tt in the same unit test, which recomputes the hand ratio from the values stated here.
 - The absolute edges are compared with a second simulation, a plain 5 nm scan of the load with its own deck (tests/unit/test_window.cpp). The two agree within 5 nm at tt.
 
 ## vardo12_th8m2_1
