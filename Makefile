@@ -1,4 +1,4 @@
-CELLS ?= vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1 vardo12_agg8_1
+CELLS ?= vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1 vardo12_agg8_1 vardo12_bias_1
 
 NPROC := $(shell nproc)
 PDK_ROOT ?= /opt/pdk
@@ -86,7 +86,9 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag tech/magic/views.tcl
 	@test -s build/gds/$*.gds || { cat build/log/views_$*.txt; echo "Magic wrote no build/gds/$*.gds"; exit 1; }
 	@test -s build/lef/$*.lef || { cat build/log/views_$*.txt; echo "Magic wrote no build/lef/$*.lef"; exit 1; }
 
-views: $(MAGS) $(VIEWS)
+# The cells are laid out side by side, one z3 each.
+views:
+	@$(MAKE) --no-print-directory -j$(NPROC) $(MAGS) $(VIEWS)
 
 # One cell redrawn with the vardo already built, and no cmake step: the planted faults' build.
 redraw-%:

@@ -30,6 +30,7 @@ struct Subckt {
   int threshold_m = 0;                              // "* vardo threshold m=M load=DEVICE"
   std::string load;                                 // the pfet load whose W sets the threshold
   std::vector<std::pair<std::string, int>> aggregate;  // "* vardo aggregate LOAD=V ...": loads and weights
+  std::string bias;                                 // "* vardo bias CELL": the cell that drives port VBP
 };
 
 // The supply ports every vardo12 cell has, in the kit's names.

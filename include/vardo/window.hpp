@@ -28,6 +28,9 @@ std::vector<Vector> threshold_vectors(int inputs, int m);
 // the loads tied on.
 std::vector<Vector> aggregate_vectors(const std::vector<int>& weight, int fixed);
 
+// Throws unless VBP lies at least 50 mV from both rails (a bias loop that settled).
+void check_vbp(double vbp, double vdd, const std::string& bias);
+
 // 100 * min(W - W_lo, W_hi - W) / W; negative outside the window, or everywhere when W_lo > W_hi.
 double margin_pct(double drawn, double lo, double hi);
 
@@ -61,13 +64,17 @@ struct CellResult {
   double margin = 0;
   bool has_joint = false;  // several loads: the window of one scale on all of them, in um of their sum
   Result joint;
+  bool biased = false;     // loads on VBP, from the cell of the schematic's "* vardo bias CELL" line
+  double vbp = 0;          // V, with every input low
 };
 
 // A ratioed cell's windows at one corner: reads the schematic for its loads and ports, rewrites
 // each load's W in a copy of the netlist, and runs one ngspice process with a geometric scan and
 // a bisection for each edge of each load, the other loads kept as drawn. A load's window is
-// judged on the words in which it conducts. Throws WindowError on a missing or garbled input, a
-// missing load, an ngspice error, a word that is not monotonic in W, or an edge outside the sweep.
+// judged on the words in which it conducts. Biased loads take VBP from the bias cell, which the
+// netlist must hold too. Throws WindowError on a missing or garbled input, a missing load, an
+// ngspice error, a word that is not monotonic in W, an edge outside the sweep, or VBP within
+// 50 mV of a rail.
 CellResult measure_cell(const Options& opts, const std::vector<Vector>& words);
 
 // The cell's own words (threshold_vectors or aggregate_vectors).

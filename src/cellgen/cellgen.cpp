@@ -204,6 +204,11 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
       for (int i = 0; i < kFirstWidths && !found; ++i, w += step) {
         tried = w;
         found = run.staged(w, 0, &best, &kept) == Verdict::sat;
+        // A refused placement says nothing of the others, so the whole query gets its turn.
+        if (!found) {
+          kept = run.file(w, "whole");
+          found = run.whole(w, 0, &best, kept) == Verdict::sat;
+        }
       }
       if (!found)
         throw CellgenError(cell + ": no layout found up to " + std::to_string(tried) + " sites (" +

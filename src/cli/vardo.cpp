@@ -84,6 +84,7 @@ int main(int argc, char** argv) {
         std::cout << "scale_lo = " << r.lo_um / r.drawn_um << "\nscale_hi = " << r.hi_um / r.drawn_um << "\nscale_margin_pct = " << r.margin
                   << "\n";
       }
+      if (cell_result.biased) std::cout << "vbp_v = " << cell_result.vbp << "\n";
     }
     if (*centre) {
       namespace W = vardo::window;

@@ -69,6 +69,7 @@ struct Load {
   netlist::Device device;
   int weight = 0;
   std::string node;  // the signal end (F)
+  std::string gate;  // what turns it on: VGND (always) or an input
 };
 
 struct Cell {
@@ -77,7 +78,31 @@ struct Cell {
   std::vector<Load> loads;
   std::vector<std::string> ports, inputs;
   std::string output;
+  std::string bias;  // the cell that drives VBP, for biased loads
 };
+
+const std::string kBiasPort = "VBP";
+constexpr double kRailBand = 0.05;  // V
+
+// A load on VBP is always on, or switched by a pfet between it and VPWR.
+Load biased_load(const Cell& c, const netlist::Subckt& sc, const netlist::Device& d, int weight) {
+  if (d.s == "VPWR" || d.d == "VPWR") return {d, weight, d.d == "VPWR" ? d.s : d.d, "VGND"};
+  std::vector<const netlist::Device*> found;
+  for (const auto& q : sc.devices) {
+    if (q.type != 'p' || q.g == kBiasPort || &q == &d) continue;
+    const bool top = q.s == "VPWR" || q.d == "VPWR";
+    const std::string other = q.d == "VPWR" ? q.s : q.d;
+    if (top && (other == d.s || other == d.d)) found.push_back(&q);
+  }
+  if (found.size() != 1)
+    throw WindowError(sc.name + ": biased load " + d.name + " has " + std::to_string(found.size()) +
+                      " switches between it and VPWR (one expected)");
+  const std::string inner = found[0]->d == "VPWR" ? found[0]->s : found[0]->d;
+  const std::string gate = found[0]->g;
+  if (gate != "VGND" && std::find(c.inputs.begin(), c.inputs.end(), gate) == c.inputs.end())
+    throw WindowError(sc.name + ": the switch of " + d.name + " has its gate on " + gate + ", neither VGND nor an input");
+  return {d, weight, d.d == inner ? d.s : d.d, gate};
+}
 
 Cell read_cell(const Options& o) {
   const auto sc = netlist::read_subckt(o.root + "/cells/" + o.cell + "/" + o.cell + ".spice");
@@ -87,15 +112,13 @@ Cell read_cell(const Options& o) {
   c.m = sc.threshold_m;
   c.aggregate = !sc.aggregate.empty();
   c.ports = sc.ports;
-  std::vector<std::pair<std::string, int>> named = sc.aggregate;
-  if (!c.aggregate) named = {{sc.load, c.m}};
-  for (const auto& [name, weight] : named)
-    for (const auto& d : sc.devices)
-      if (d.name == name) c.loads.push_back({d, weight, d.d == "VPWR" ? d.s : d.d});
+  c.bias = sc.bias;
+  const bool vbp = std::find(c.ports.begin(), c.ports.end(), kBiasPort) != c.ports.end();
+  if (vbp != !c.bias.empty()) throw WindowError(o.cell + ": a VBP port and a '* vardo bias CELL' line come together");
   const auto pins = cellgen::make_problem(sc).pins;
   for (const auto& port : sc.ports) {
     const auto it = pins.find(port);
-    if (it == pins.end()) continue;
+    if (it == pins.end() || port == kBiasPort) continue;
     if (it->second == "input") {
       c.inputs.push_back(port);
     } else {
@@ -104,17 +127,25 @@ Cell read_cell(const Options& o) {
     }
   }
   if (c.output.empty()) throw WindowError(o.cell + ": no output port");
+  std::vector<std::pair<std::string, int>> named = sc.aggregate;
+  if (!c.aggregate) named = {{sc.load, c.m}};
+  for (const auto& [name, weight] : named)
+    for (const auto& d : sc.devices) {
+      if (d.name != name) continue;
+      if (d.g == kBiasPort) c.loads.push_back(biased_load(c, sc, d, weight));
+      else c.loads.push_back({d, weight, d.d == "VPWR" ? d.s : d.d, d.g});
+    }
   if (!c.aggregate && (c.m < 1 || c.m > static_cast<int>(c.inputs.size())))
     throw WindowError(o.cell + ": threshold m = " + std::to_string(c.m) + " with " + std::to_string(c.inputs.size()) + " inputs");
   for (const auto& l : c.loads)
-    if (l.device.g != "VGND" && std::find(c.inputs.begin(), c.inputs.end(), l.device.g) == c.inputs.end())
-      throw WindowError(o.cell + ": load " + l.device.name + " has its gate on " + l.device.g + ", neither VGND nor an input");
+    if (l.gate != "VGND" && std::find(c.inputs.begin(), c.inputs.end(), l.gate) == c.inputs.end())
+      throw WindowError(o.cell + ": load " + l.device.name + " has its gate on " + l.gate + ", neither VGND, VBP nor an input");
   return c;
 }
 
-// Whether load j conducts in a word: its gate tied low, or its gate input low.
+// Whether load j conducts in a word: its gate, or its switch's, tied low or on an input that is low.
 bool conducts(const Cell& c, size_t j, const Vector& v) {
-  const auto& g = c.loads[j].device.g;
+  const auto& g = c.loads[j].gate;
   if (g == "VGND") return true;
   const auto it = std::find(c.inputs.begin(), c.inputs.end(), g);
   return !v.on[it - c.inputs.begin()];
@@ -197,6 +228,32 @@ std::vector<std::pair<double, double>> rewrite_loads(const std::string& text, co
   return width;
 }
 
+// The ports of .subckt name in a netlist; exactly one such .subckt.
+std::vector<std::string> subckt_ports(const std::string& text, const std::string& name, const std::string& origin) {
+  std::vector<std::string> ports;
+  int found = 0;
+  std::istringstream in(text);
+  std::string line, next;
+  bool more = static_cast<bool>(std::getline(in, line));
+  while (more) {
+    more = static_cast<bool>(std::getline(in, next));
+    while (more) {
+      const auto first = next.find_first_not_of(" \t");
+      if (first == std::string::npos || next[first] != '+') break;
+      line += " " + next.substr(first + 1);
+      more = static_cast<bool>(std::getline(in, next));
+    }
+    const auto w = split(line);
+    if (w.size() >= 2 && lower(w[0]) == ".subckt" && w[1] == name) {
+      ++found;
+      ports.assign(w.begin() + 2, w.end());
+    }
+    line = next;
+  }
+  if (found != 1) throw WindowError(origin + ": " + std::to_string(found) + " .subckt " + name + " (one expected)");
+  return ports;
+}
+
 // DECK
 void apply(std::ostringstream& d, const Cell& c, const Vector& v, double vdd) {
   for (size_t i = 0; i < c.inputs.size(); ++i) d << "  alter vin" << i << " dc = " << (v.on[i] ? fmt(vdd) : "0") << "\n";
@@ -256,7 +313,7 @@ void sweep(std::ostringstream& d, const Options& o, const Cell& c, size_t j, con
 }
 
 std::string deck(const Options& o, const Cell& c, const std::vector<std::vector<Vector>>& words, const std::string& netlist_path,
-                 const std::vector<std::pair<double, double>>& width) {
+                 const std::vector<std::pair<double, double>>& width, const std::vector<std::string>& bias_ports) {
   std::ostringstream d;
   d << "* vardo window " << o.cell << "\n";
   d << ".include " << o.header << "\n";
@@ -269,9 +326,20 @@ std::string deck(const Options& o, const Cell& c, const std::vector<std::vector<
     else d << " " << p;
   }
   d << " " << o.cell << "\n";
+  if (!c.bias.empty()) {
+    d << "Xbias";
+    for (const auto& p : bias_ports) {
+      if (p == "VGND" || p == "VNB") d << " 0";
+      else if (p == "VPWR" || p == "VPB") d << " vpwr";
+      else if (p == kBiasPort) d << " " << p;
+      else throw WindowError(c.bias + ": port " + p + " is neither a supply nor VBP");
+    }
+    d << " " << c.bias << "\n";
+  }
   d << "Vdd vpwr 0 " << fmt(o.vdd) << "\n";
   for (size_t i = 0; i < c.inputs.size(); ++i) d << "Vin" << i << " " << c.inputs[i] << " 0 0\n";
   d << ".control\nset num_threads=1\n";
+  if (!c.bias.empty()) d << "op\necho \"vardo-bias $&v(" << kBiasPort << ")\"\ndestroy all\nsetplot const\n";
   d << "let yhigh = " << fmt(0.9 * o.vdd) << "\nlet ylow = " << fmt(0.1 * o.vdd) << "\n";
   double total = 0;
   for (const auto& w : width) total += w.first;
@@ -444,6 +512,13 @@ std::vector<Vector> aggregate_vectors(const std::vector<int>& weight, int fixed)
   return out;
 }
 
+// An amplifier stuck at a rail leaves VBP there, and the windows would be those of static loads.
+void check_vbp(double vbp, double vdd, const std::string& bias) {
+  if (!(vbp >= kRailBand && vbp <= vdd - kRailBand))
+    throw WindowError("the bias loop of " + bias + " did not settle: VBP is " + fmt(vbp) + " V, within " + fmt(kRailBand * 1000) +
+                      " mV of a rail");
+}
+
 double margin_pct(double drawn, double lo, double hi) {
   if (!(drawn > 0)) throw WindowError("drawn W must be positive");
   return 100.0 * std::min(drawn - lo, hi - drawn) / drawn;
@@ -456,12 +531,12 @@ std::vector<Vector> own_words(const Cell& c) {
   std::vector<int> weight(c.inputs.size(), 0);
   int fixed = 0;
   for (const auto& l : c.loads) {
-    if (l.device.g == "VGND") {
+    if (l.gate == "VGND") {
       fixed += l.weight;
       continue;
     }
-    const auto at = std::find(c.inputs.begin(), c.inputs.end(), l.device.g) - c.inputs.begin();
-    if (weight[at]) throw WindowError("two loads on one gate input " + l.device.g);
+    const auto at = std::find(c.inputs.begin(), c.inputs.end(), l.gate) - c.inputs.begin();
+    if (weight[at]) throw WindowError("two loads on one gate input " + l.gate);
     weight[at] = l.weight;
   }
   return aggregate_vectors(weight, fixed);
@@ -514,7 +589,7 @@ CellResult measure_cell(const Options& given, const std::vector<Vector>& words) 
   {
     std::ofstream n(net_path), d(deck_path);
     n << netlist;
-    d << deck(o, c, mine, net_path, width);
+    d << deck(o, c, mine, net_path, width, c.bias.empty() ? std::vector<std::string>{} : subckt_ports(netlist, c.bias, o.netlist));
     if (!n || !d) throw WindowError("cannot write in " + o.dir);
   }
   const std::string cmd = "cd " + quote(o.dir) + " && OMP_NUM_THREADS=1 " + quote(o.ngspice) + " -b " + quote(deck_path) +
@@ -538,12 +613,17 @@ CellResult measure_cell(const Options& given, const std::vector<Vector>& words) 
   const std::string log = read_text(log_path, "ngspice log");
   std::vector<std::string> part(mine.size());
   bool done = false;
+  int bias_lines = 0;
+  double vbp = 0;
   std::istringstream in(log);
   for (std::string line; std::getline(in, line);) {
     const auto w = split(line);
     if (w.empty()) continue;
     if (w[0] == "vardo-done") {
       done = true;
+    } else if (w[0] == "vardo-bias") {
+      if (w.size() != 2 || bias_lines++) throw WindowError("ngspice log: garbled '" + line + "'");
+      vbp = number(w[1], "ngspice log: VBP");
     } else if (w[0].rfind("vardo-", 0) == 0) {
       if (w.size() < 2 || w[1].find_first_not_of("0123456789") != std::string::npos || std::stoul(w[1]) >= mine.size())
         throw WindowError("ngspice log: garbled '" + line + "'");
@@ -556,6 +636,14 @@ CellResult measure_cell(const Options& given, const std::vector<Vector>& words) 
   }
   if (!done) throw WindowError("ngspice stopped before the end of the deck");
   CellResult r;
+  if (!c.bias.empty()) {
+    if (bias_lines != 1) throw WindowError("ngspice log lacks VBP from " + c.bias);
+    check_vbp(vbp, o.vdd, c.bias);
+    r.biased = true;
+    r.vbp = vbp;
+  } else if (bias_lines) {
+    throw WindowError("ngspice log: VBP of a cell with no bias");
+  }
   r.margin = 1e9;
   for (size_t j = first; j < c.loads.size(); ++j) {
     Options oj = o;

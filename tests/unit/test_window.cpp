@@ -3,6 +3,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -409,4 +410,60 @@ TEST_CASE("aggregate cell: one scale on all loads, and a load whose edge the kit
   o.netlist = kCases + "cells/agg2/agg2.spice";
   o.to = 4;
   REQUIRE_THROWS_WITH(window::measure_cell(o), ContainsSubstring("XPG: every word that sets W_lo passes at the sweep start"));
+}
+
+// BIASED LOADS
+TEST_CASE("VBP within 50 mV of a rail is a loop that did not settle", "[window]") {
+  REQUIRE_NOTHROW(window::check_vbp(0.051, 1.8, "bias"));
+  REQUIRE_NOTHROW(window::check_vbp(1.749, 1.8, "bias"));
+  REQUIRE_THROWS_WITH(window::check_vbp(0.049, 1.8, "bias"), ContainsSubstring("did not settle"));
+  REQUIRE_THROWS_WITH(window::check_vbp(1.751, 1.8, "bias"), ContainsSubstring("did not settle"));
+  REQUIRE_THROWS_AS(window::check_vbp(std::nan(""), 1.8, "bias"), window::WindowError);
+}
+
+namespace {
+
+// agg2b and a bias cell in one netlist, as signoff gives a bench with both cells.
+window::Options biased(const std::string& name, const std::string& bias_file) {
+  auto o = options(name);
+  o.root = kCases;
+  o.cell = "agg2b";
+  o.netlist = o.dir + "/cells.spice";
+  std::ofstream out(o.netlist);
+  for (const auto& f : {kCases + "cells/agg2b/agg2b.spice", bias_file}) out << std::ifstream(f).rdbuf();
+  o.to = 4;
+  o.joint_only = true;
+  return o;
+}
+
+}  // namespace
+
+TEST_CASE("biased cell: VBP from vardo12_bias_1 sets the window, a stuck amplifier fails", "[window][ngspice]") {
+  const auto r = window::measure_cell(biased("agg2b", kRoot + "/cells/vardo12_bias_1/vardo12_bias_1.spice"));
+  REQUIRE(r.biased);
+  CHECK(r.vbp > 0.1);
+  CHECK(r.vbp < 1.0);
+  CHECK(r.joint.lo_um < r.joint.drawn_um);
+  CHECK(r.joint.drawn_um < r.joint.hi_um);
+  CHECK(r.joint.high_words + r.joint.low_words == 6);
+
+  REQUIRE_THROWS_WITH(window::measure_cell(biased("agg2b_stuck", kCases + "bias_stuck.spice")),
+                      ContainsSubstring("the bias loop of vardo12_bias_1 did not settle"));
+}
+
+TEST_CASE("biased cell: no bias cell in the netlist, or a VBP port without its line", "[window]") {
+  auto o = biased("agg2b_alone", kCases + "cells/agg2b/agg2b.spice");
+  std::ofstream(o.netlist) << std::ifstream(kCases + "cells/agg2b/agg2b.spice").rdbuf();
+  REQUIRE_THROWS_WITH(window::measure_cell(o), ContainsSubstring("0 .subckt vardo12_bias_1"));
+
+  o = biased("agg2b_no_line", kRoot + "/cells/vardo12_bias_1/vardo12_bias_1.spice");
+  const fs::path root = fs::path(o.dir) / "root";
+  fs::create_directories(root / "cells" / "agg2b");
+  std::ifstream in(kCases + "cells/agg2b/agg2b.spice");
+  std::ofstream cell(root / "cells" / "agg2b" / "agg2b.spice");
+  for (std::string line; std::getline(in, line);)
+    if (line.find("vardo bias") == std::string::npos) cell << line << "\n";
+  cell.close();
+  o.root = root.string();
+  REQUIRE_THROWS_WITH(window::measure_cell(o), ContainsSubstring("a VBP port and a '* vardo bias CELL' line come together"));
 }

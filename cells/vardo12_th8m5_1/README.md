@@ -4,14 +4,21 @@ The checker's module M_1: an m-ones threshold circuit with k = 8 inputs and m = 
 the inverter that gives O_1 ("Efficient Highly Testable Borden Code Checkers", section II.A,
 figure 1; section III for the n-dominant inverters).
 
-- Function: Y = !(A0+A1+A2+A3+A4+A5+A6+A7 >= 5).
-- Transistors: 8 input nfets on node F, a pfet load with its gate on VGND (three fingers), the
-  n-dominant inverter t1/t2 (F to OUT), and the n-dominant inverter OUT to Y. 15 fingers in all.
-- Ratioed: the load's W sets the threshold (relation (1)). At minimum L the windows of
-  tt_025C_1v80 and ss_100C_1v60 do not overlap, so the drawn load sits in the middle of the gap
-  and the row th8m5_window stays pending (docs/windows.md).
+| port | use |
+|---|---|
+| A0 to A7 | inputs, on the input nfets |
+| VBP | the load's gate, from vardo12_bias_1 |
+| Y | low when five or more inputs are high |
+
+- Transistors: 8 input nfets on node F, a pfet load with its gate on VBP (six fingers), the
+  n-dominant inverter t1/t2 (F to OUT, pfet 0.42, nfet 1.26 in two fingers), and the n-dominant
+  inverter OUT to Y. 19 fingers in all.
+- Ratioed: the load's W sets the threshold (relation (1)). With its gate on VGND the windows of
+  tt_025C_1v80 and ss_100C_1v60 do not overlap at minimum L (docs/windows.md). On VBP the load
+  follows the input nfets over the corners, because vardo12_bias_1 holds a replica of the same
+  ratio at the threshold of a reading inverter of the same sizes as t1/t2.
+- The load is 4.5 inputs' worth of the replica's ratio, 4.5 x 2.14 um, on its fingers' grid.
 - Files: vardo12_th8m5_1.spice (schematic, LVS source; `make centre` writes the load's W),
-  vardo12_th8m5_1.v (model).
-- Layout: drawn by `vardo layout vardo12_th8m5_1` at 15 sites, not proved least. The whole
-  query at 14 sites ended unknown at the proof rlimit of 4e9 after 25 minutes, so the schematic
-  does not carry the `* vardo proof` line, and signoff/pending keeps the proof open.
+  vardo12_th8m5_1.v (model; VBP carries no logic).
+- Layout: drawn by `vardo layout vardo12_th8m5_1` at 20 sites, not proved least. The static cell
+  was 15 sites.

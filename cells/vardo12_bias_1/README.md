@@ -1,0 +1,26 @@
+# vardo12_bias_1
+
+The corner-tracking bias of the ratioed cells. It sets VBP, the gate of every biased load in a
+block, so that a replica of vardo12_agg8_1's narrowest decision sits at the threshold of the
+cell's reading inverter at every corner. One cell serves a block.
+
+| port | use |
+|---|---|
+| VBP | output, the gate of the biased loads; analog, never driven to a rail in normal operation |
+| VGND, VNB, VPB, VPWR | supplies and wells |
+
+- Replica: one input nfet (0.42/0.15, gate on VPWR) against a pfet load of 2.14/0.15 on VBP,
+  which is 7.5/7 of the unit load of 2.0 um. Seven inputs on against 7.5 units is the middle of
+  the decision between seven and eight units.
+- Reference: VM, the threshold of the reading inverter (pfet 0.42, nfet 1.26), from a copy of
+  that inverter with its input on its output.
+- Amplifier: nfet pair 0.84/0.5 on FR and VM, pfet mirror 0.84/0.5, tail 0.42/1 with its gate on
+  VM. VBP rises with FR, so the loop through the replica's load is negative.
+- Compensation: VBP's own node. The loop settles with 20 fF on VBP (a lone cell) and with 1 pF
+  (the loads of a block).
+- Bench: benches/bias.sp, rows bias_vbp, bias_replica_error, bias_current, bias_startup and
+  bias_settle of signoff/core.toml. The cell has no logic, so signoff/core.toml gives it no
+  Verilog and lets these rows stand in for logic and arcs.
+- Files: vardo12_bias_1.spice (schematic, LVS source).
+- Layout: drawn by `vardo layout vardo12_bias_1`, not proved least. The staged search routes
+  none of its placements, and the whole query finds the first layout.
