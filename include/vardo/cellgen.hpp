@@ -36,6 +36,7 @@ struct Problem {
   std::vector<std::string> ports;                 // the schematic's port order (Magic port numbers)
   std::map<std::string, std::string> pins;        // signal port -> "input" or "output"
   std::vector<std::vector<int>> symmetric_runs;   // interchangeable fingers, in the order they are kept
+  std::vector<std::vector<int>> groups;           // placement groups, left to right ("* vardo group")
   bool proof_required = false;                    // "* vardo proof" in the schematic
   int net_id(const std::string& n) const;
   bool is_supply(const std::string& n) const { return n == "VGND" || n == "VPWR"; }

@@ -31,6 +31,7 @@ struct Subckt {
   std::string load;                                 // the pfet load whose W sets the threshold
   std::vector<std::pair<std::string, int>> aggregate;  // "* vardo aggregate LOAD=V ...": loads and weights
   std::string bias;                                 // "* vardo bias CELL": the cell that drives port VBP
+  std::vector<std::vector<std::string>> groups;    // "* vardo group NAME DEVICE ...": placed left to right
 };
 
 // The supply ports every vardo12 cell has, in the kit's names.

@@ -43,6 +43,7 @@ struct Run {
   std::string cell;
   double seconds = 0;
   int placements = 0;
+  bool count_spent = false;  // the last staged search refused every placement it could send
 
   Verdict solve(const ModelOptions& o, const fs::path& file, std::map<std::string, long long>* values) {
     write_text(file, build_model(p, o));
@@ -64,6 +65,7 @@ struct Run {
   // Placement, then routing on it; a refused placement goes back to the placement query. The
   // placement query first tightens the total net span, then loosens it one column a refusal.
   Verdict staged(int w, long long rlimit, Solution* sol, fs::path* kept) {
+    count_spent = false;
     ModelOptions po;
     po.sites = w;
     po.stage = Stage::placement;
@@ -136,6 +138,7 @@ struct Run {
       }
       po.refused.push_back(place);
     }
+    count_spent = true;
     return Verdict::unknown;  // count spent: not found, never unsat
   }
 
@@ -201,11 +204,14 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
       const int step = (lb + 1) / 2 + 2;
       int w = lb + step, tried = 0;
       bool found = false;
+      bool staged_missed = false;
       for (int i = 0; i < kFirstWidths && !found; ++i, w += step) {
         tried = w;
         found = run.staged(w, 0, &best, &kept) == Verdict::sat;
-        // A refused placement says nothing of the others, so the whole query gets its turn.
-        if (!found) {
+        staged_missed = staged_missed || !found;
+        // Refused placements say nothing of the others, so where every placement tried was
+        // refused the whole query gets its turn; where placement itself ran out it would too.
+        if (!found && run.count_spent) {
           kept = run.file(w, "whole");
           found = run.whole(w, 0, &best, kept) == Verdict::sat;
         }
@@ -221,7 +227,9 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
         const int below = best.sites - 1;
         Solution next;
         fs::path f;
-        Verdict v = run.staged(below, rl, &next, &f);
+        // Once the staged search has missed a width, a narrower one goes to the whole query.
+        Verdict v = staged_missed ? Verdict::unknown : run.staged(below, rl, &next, &f);
+        staged_missed = staged_missed || v != Verdict::sat;
         if (v != Verdict::sat && opts.prove) {
           f = run.file(below, "whole");
           v = run.whole(below, rl, &next, f);

@@ -71,6 +71,19 @@ Problem make_problem(const netlist::Subckt& sc) {
       if (same && gates.size() == run.size()) p.symmetric_runs.push_back(run);
     }
   }
+  // placement groups: every finger of each named device
+  std::set<std::string> grouped;
+  for (const auto& group : sc.groups) {
+    std::vector<int> members;
+    for (const auto& name : group) {
+      if (!grouped.insert(name).second) throw CellgenError(name + " is in two placement groups");
+      const auto before = members.size();
+      for (const auto& f : p.fingers)
+        if (f.device == name || f.device.rfind(name + "_f", 0) == 0) members.push_back(f.id);
+      if (members.size() == before) throw CellgenError("placement group names " + name + ", which is no device");
+    }
+    p.groups.push_back(members);
+  }
   // fingers of one folded device
   for (const auto& d : sc.devices) {
     std::vector<int> run;

@@ -207,6 +207,11 @@ struct Builder {
         as(d + ")", "one finger a row in a column");
       }
     if (!fixed)
+      for (size_t g = 1; g < p.groups.size(); ++g)
+        for (int a : p.groups[g - 1])
+          for (int b : p.groups[g])
+            as("(< " + id("col", a) + " " + id("col", b) + ")", "placement groups left to right");
+    if (!fixed)
       for (const auto& run : p.symmetric_runs)
         for (size_t k = 1; k < run.size(); ++k)
           as("(< " + id("col", run[k - 1]) + " " + id("col", run[k]) + ")", "symmetry breaking: interchangeable inputs");

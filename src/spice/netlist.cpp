@@ -99,11 +99,13 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
               throw NetlistError(where + ": aggregate load '" + w[i] + "' is not DEVICE=WEIGHT with a whole weight from 1");
             sc.aggregate.emplace_back(w[i].substr(0, eq), std::stoi(v));
           }
+        } else if (w[1] == "group" && w.size() >= 4) {
+          sc.groups.emplace_back(w.begin() + 3, w.end());
         } else if (w[1] == "bias" && w.size() == 3) {
           if (!sc.bias.empty()) throw NetlistError(where + ": a second vardo bias line");
           sc.bias = w[2];
         } else {
-          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, * vardo threshold m=M load=DEVICE, * vardo aggregate LOAD=V ..., or * vardo bias CELL)");
+          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, * vardo threshold m=M load=DEVICE, * vardo aggregate LOAD=V ..., * vardo bias CELL, or * vardo group NAME DEVICE ...)");
         }
       }
       continue;

@@ -24,3 +24,23 @@ TEST_CASE("problem: a device of one finger forms no run", "[problem]") {
                                         "one");
   REQUIRE(cellgen::make_problem(sc).symmetric_runs.empty());
 }
+
+TEST_CASE("problem: placement groups hold every finger of their devices, in order", "[problem]") {
+  const std::string body = ".subckt two A B VGND VNB VPB VPWR Y\n"
+                           "XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=3.0 L=0.15\n"
+                           "XN1 Y A M VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                           "XP2 Y B VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\n"
+                           "XN2 M B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n";
+  const auto p = cellgen::make_problem(netlist::parse_subckt("* vardo group a XP1 XN1\n* vardo group b XP2 XN2\n" + body, "two"));
+  REQUIRE(p.groups.size() == 2);
+  REQUIRE(p.groups[0] == std::vector<int>{0, 1, 2});  // XP1 in two fingers, then XN1
+  REQUIRE(p.groups[1] == std::vector<int>{3, 4});
+  const auto model = cellgen::build_model(p, {});
+  REQUIRE(model.find("(assert (< col0 col3)) ; placement groups left to right") != std::string::npos);
+  REQUIRE(model.find("(< col3 col0)") == std::string::npos);
+
+  REQUIRE_THROWS_AS(cellgen::make_problem(netlist::parse_subckt("* vardo group a XP1 XQ\n" + body, "two")), cellgen::CellgenError);
+  REQUIRE_THROWS_AS(cellgen::make_problem(netlist::parse_subckt("* vardo group a XP1\n* vardo group b XP1 XN2\n" + body, "two")),
+                    cellgen::CellgenError);
+  REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo group a\n" + body, "two"), netlist::NetlistError);
+}

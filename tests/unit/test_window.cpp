@@ -467,3 +467,12 @@ TEST_CASE("biased cell: no bias cell in the netlist, or a VBP port without its l
   o.root = root.string();
   REQUIRE_THROWS_WITH(window::measure_cell(o), ContainsSubstring("a VBP port and a '* vardo bias CELL' line come together"));
 }
+
+TEST_CASE("bias directive: one cell name, once", "[window]") {
+  const std::string body = ".subckt b A VBP VGND VNB VPB VPWR Y\nXN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                           "XP Y VBP VPWR VPB sky130_fd_pr__pfet_01v8 W=1 L=0.15\n.ends\n";
+  REQUIRE(netlist::parse_subckt("* vardo bias vardo12_bias_1\n" + body, "b").bias == "vardo12_bias_1");
+  REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo bias\n" + body, "b"), netlist::NetlistError);
+  REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo bias a b\n" + body, "b"), netlist::NetlistError);
+  REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo bias a\n* vardo bias b\n" + body, "b"), netlist::NetlistError);
+}

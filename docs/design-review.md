@@ -9,7 +9,7 @@ yet' with the issue that will. A row says only what the named test or run does.
 | R1 | The column grid cannot be drawn. | x in 5 nm units; every width and spacing from include/vardo/rules.hpp, named after its kit rule; tests/unit/test_rules.cpp derives the contacted gate pitch, the diffusion break and the li1 pitch from the rules; signoff's drc (Magic and KLayout) on vardo12_th8m2_1 in stage core. | covered (issue 2) |
 | R2 | The grid charges two sites for every gate longer than 0.15 um. | The model's gate pitch is L + 2 x licon.11 + licon.1 (src/smt/model.cpp); tests/unit/test_rules.cpp checks 0.53 um at L = 0.25 um and the model's lower bound at L = 0.25 um. No cell with L > 0.15 um is drawn yet. | covered in the model; no drawn cell yet |
 | R3 | The 0.36 um nfet has models only at short L. | One device map, include/vardo/devices.hpp; tests/unit/test_devices.cpp (0.36 x 0.25 refused, limits each side); the schematic reader refuses a size the map refuses (tests/unit/test_netlist.cpp). | covered (issue 2) |
-| R4 | agg8's narrowest decision was not studied, and its loads were centred one at a time. | The window method is `vardo window` (src/window/window.cpp). At each corner it judges every deciding word on the extracted netlist, with the load's W changed in one ngspice process a cell and corner. tests/unit/test_window.cpp holds an edge just past each end of the sweep, a load on an edge, two orders of the words, a missing load, a garbled netlist, a second simulation of the edges, relation (1)'s edge ratio and a two-load aggregate cell. vardo12_agg8_1's four loads are centred together by one scale from the sweep of all of them (`make centre`, two counted rounds), and its 594 deciding words are judged on the final extracted netlist (docs/windows.md). The biased loads: issue 4. | covered for the static loads (issue 3 and part of issue 4); biased loads not yet (issue 4) |
+| R4 | agg8's narrowest decision was not studied, and its loads were centred one at a time. | The window method is `vardo window` (src/window/window.cpp). At each corner it judges every deciding word on the extracted netlist, with the load's W changed in one ngspice process a cell and corner. tests/unit/test_window.cpp holds an edge just past each end of the sweep, a load on an edge, two orders of the words, a missing load, a garbled netlist, a second simulation of the edges, relation (1)'s edge ratio and a two-load aggregate cell. vardo12_agg8_1's four loads are centred together by one scale from the sweep of all of them (`make centre`, two counted rounds), and its 594 deciding words are judged on the final extracted netlist (docs/windows.md). Biased loads: the tool places the bias cell beside the cell and fails on VBP within 50 mV of a rail (a test feeds it a bias whose amplifier is stuck at VPWR); vardo12_th8m5_1's load on VBP holds both corners and five context corners (docs/windows.md). The switched loads of vardo12_agg8_1 on VBP are not drawn. | covered for the static loads and for vardo12_th8m5_1 on VBP (issues 3 and 4); agg8 on VBP not yet (issue 4) |
 | R5 | Pending rows of one stage fail the other stage. | signoff/vardo12.toml sets name = "vardo12-$stage"; signoff/pending keys rows vardo12:, vardo12-core: or vardo12-full:. Stage full is not configured yet. | covered for stage core (issue 2) |
 | R6 | Kind analog needs a typical corner and two extremes. | signoff/checker.toml is not written (build step 6). | not yet (no issue filed) |
 | R7 | A planted SMT fault can crash the build or trip the wrong check. | The realiser writes the .mag and lists its own violations beside it (build/mag/NAME.violations); it never stops the build (src/cellgen/cellgen.cpp). The [[fault]] load_outside_window of signoff/core.toml names one catcher, spec:th8m2_window, and was run on a clean and a patched copy (docs/windows.md). The two [[fault]] entries for a deleted spacing constraint and the tfrtp_1 feedback cut are not written. | partly (issues 2 and 3); SMT faults not yet (no issue filed) |
@@ -31,7 +31,7 @@ figures are in docs/second-review.md.
 |---|---|---|---|
 | 1 | The sizing loop may ship a ratioed cell at 0% window margin, with mismatch never gated. | signoff sim, th8m2_mismatch, 100 mismatch samples at tt_025C_1v80 and ss_100C_1v60 on the extracted vardo12_th8m2_1. At the seed sizing some samples misjudge a one-hot word at tt_025C_1v80 and a two-hot word at ss_100C_1v60. | held; row th8m2_decision_mm in signoff/core.toml (pending, issue 3); the loop's rule in the plan:study:sizing row |
 | 2 | Liberty delays of the ratioed cells miss their slowest transition when several inputs switch. | signoff sim, th8m2_deep_rise and th8m2_arcs at both corners: the 7-to-1 rise of Y is later than every single-input rise arc. | held; vardo char is not built: its rule in the plan:study:char row |
-| 3 | The fault study leaves out the bias cell, whose faults hit both checker outputs. | Nothing: vardo12_bias_1 and the fault study are not built. | not built yet: the rule in the plan:study:faults row |
+| 3 | The fault study leaves out the bias cell, whose faults hit both checker outputs. | vardo12_bias_1 is drawn; the fault study is not built. | not built yet: the rule in the plan:study:faults row |
 
 ## Review of the changed plan (R16 to R20)
 

@@ -1,6 +1,8 @@
 # Threshold windows
 
-The threshold cells are ratioed. The pfet load (gate on VGND) holds node F up against the input nfets that are on, and the two n-dominant inverters read F. With m-1 inputs high Y must stay high, and with m inputs high it must fall. The load's W therefore has a window ("Efficient Highly Testable Borden Code Checkers", section II.A, relation (1)), and the window moves with the corner. We measure it on the extracted layout and draw the load in the middle of the common window of tt_025C_1v80 and ss_100C_1v60. These are the static loads of the paper, the baseline for the corner-tracking bias of vardo12_bias_1, which is not built yet.
+The threshold cells are ratioed. The pfet load holds node F up against the input nfets that are on, and the two n-dominant inverters read F. With m-1 inputs high Y must stay high, and with m inputs high it must fall. The load's W therefore has a window ("Efficient Highly Testable Borden Code Checkers", section II.A, relation (1)), and the window moves with the corner. We measure it on the extracted layout and draw the load in the middle of the common window of tt_025C_1v80 and ss_100C_1v60.
+
+The paper's loads are static, with the gate on VGND. vardo12_th8m2_1 keeps a static load, because its window holds both corners with a margin of 21%. The static vardo12_th8m5_1 and vardo12_agg8_1 have no common window. vardo12_th8m5_1 now has its load on VBP from vardo12_bias_1, and its static figures below stay as the baseline. vardo12_agg8_1 is still static (see its section for the cost of its switched loads on VBP).
 
 ## Method
 
@@ -11,6 +13,7 @@ The threshold cells are ratioed. The pfet load (gate on VGND) holds node F up ag
 - One ngspice process a cell and corner, one thread. A geometric scan of 24 points from 0.5 to 2.5 times the drawn W (0.55 to 4 for the aggregate cell) checks that each word passes on one side of one W only and brackets both edges. A bisection over the whole sweep then finds each edge to 1 nm, and it must land inside the scan's bracket (within the bisection's own 1 nm).
 - A word that passes over the whole sweep, such as a word of no ones that any load holds high, does not bound the window. The window's own edges must lie inside the sweep: when every word of one side passes at the sweep's start, or one fails at its end, the run fails. So do a word that alternates, an ngspice error, a missing line and a sweep start below the kit's least W.
 - W_lo is the least W at which every m-1 word holds Y high, and W_hi the greatest W at which every m word pulls Y low. margin_pct = 100 x min(W - W_lo, W_hi - W) / W, with W the drawn load, as the locked file defines it.
+- A cell with its loads on VBP names its bias cell (`* vardo bias vardo12_bias_1`), and its bench lists both cells, so that signoff's netlist holds both. The deck places the bias cell beside the cell, and the loop settles again at every operating point of the sweep. VBP is read once with every input low, and a VBP within 50 mV of either rail fails the run, because an amplifier stuck at a rail would leave the loads static. A load on VBP with a switch pfet between it and VPWR conducts where the switch's gate is low.
 
 The benches window_th8m2 and window_th8m5 of signoff/core.toml call the tool under `signoff run`, so the rows th8m2_window and th8m5_window are judged at both corners on every landing. CI only measures. `make centre` writes the load's W into the schematic at design time (R11).
 
@@ -42,6 +45,29 @@ The benches window_th8m2 and window_th8m5 of signoff/core.toml call the tool und
 
 ## vardo12_th8m5_1
 
+### Load on VBP
+
+The load is one pfet of 9.63 um (six fingers) with its gate on VBP. vardo12_bias_1 holds one input nfet against 2.14 um on VBP at the threshold of a reading inverter of pfet 0.42 and nfet 1.26 um, so the cell's load is 4.5 of those replicas (4.5 x 2.14 um on its fingers' grid) and its first inverter t1/t2 has those same sizes. The bench window_th8m5 lists vardo12_th8m5_1 and vardo12_bias_1, and signoff's logic check of the cell has the bias cell in its fixture.
+
+The figures at tt_025C_1v80 and ss_100C_1v60 are from `signoff run signoff/vardo12.toml -D stage=core` at commit 30ef918 (2026-12-20, 08:25 to 08:31 UTC), and the context corners from `signoff sim signoff/study.toml window_th8m5 --corner C` at the same commit (08:32 to 08:34 UTC).
+
+| corner | W_lo (um) | W_hi (um) | drawn W (um) | margin_pct | VBP (V) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 8.598 | 10.748 | 9.63 | 10.7 | 0.424 |
+| ss_100C_1v60 | 8.621 | 10.824 | 9.63 | 10.5 | 0.451 |
+| ff_025C_1v80 | 8.607 | 10.706 | 9.63 | 10.6 | 0.404 |
+| sf_025C_1v80 | 8.499 | 10.525 | 9.63 | 9.3 | 0.283 |
+| fs_025C_1v80 | 8.710 | 10.988 | 9.63 | 9.6 | 0.561 |
+| tt_n40C_1v80 | 8.528 | 10.615 | 9.63 | 10.2 | 0.303 |
+| tt_100C_1v80 | 8.664 | 10.859 | 9.63 | 10.0 | 0.559 |
+
+- Over the seven corners W_lo spans 8.50 to 8.71 um and W_hi 10.53 to 10.99 um, where the static load's W_lo spanned 3.45 to 5.46 um. VBP moves from 0.28 to 0.56 V to make up the difference.
+- The common window is 8.710 to 10.525 um, and the drawn load has a margin of 9.3% at its worst corner. The load was not centred on the extracted cell, because its schematic value already lies within 0.5% of the common window's middle.
+- Row th8m5_window is met at both corners, and so is signoff's logic check of the cell.
+- The cost is 5 sites (20 against 15), a load of 2.2 times the static one's W, and a share of the bias cell's current, which serves the whole block.
+
+### Static load (baseline)
+
 `make centre` for this cell alone, one round, with the Makefile and tool of commit e683c83 (2026-12-20, 03:40 to 03:47 UTC) measured the extracted cell with its seed load of 4.05 um. The windows of tt_025C_1v80 (4.389 to 5.458 um) and ss_100C_1v60 (3.454 to 4.282 um) do not overlap, so it wrote 4.335 um, the middle of the gap, and the cell was redrawn (15 sites, not proved). The figures below are from `signoff sim signoff/study.toml window_th8m5 --corner C` on the redrawn cell at 03:48 UTC, and at 03:53 UTC for tt_100C_1v80, which needed the bracket fix of the commit after e683c83.
 
 | corner | W_lo (um) | W_hi (um) | drawn W (um) | margin_pct |
@@ -54,11 +80,11 @@ The benches window_th8m2 and window_th8m5 of signoff/core.toml call the tool und
 | tt_n40C_1v80 | 5.088 | 6.312 | 4.335 | -17.4 |
 | tt_100C_1v80 | 3.794 | 4.734 | 4.335 | 9.2 |
 
-- With static loads at minimum L there is no common window, as the pre-study found at schematic level (4.12 to 5.05 um at tt and 3.24 to 4.00 um at ss with a wider first inverter). The row th8m5_window stays pending with these windows, and so does signoff's logic check of the cell, which sees words of four ones pull Y low at tt_025C_1v80 and words of five ones leave it high at ss_100C_1v60.
+- With static loads at minimum L there is no common window, as the pre-study found at schematic level (4.12 to 5.05 um at tt and 3.24 to 4.00 um at ss with a wider first inverter). signoff's logic check saw words of four ones pull Y low at tt_025C_1v80 and words of five ones leave it high at ss_100C_1v60.
 - Each window is about 22% wide, and temperature alone moves it by more than that: from -40 C to 100 C at tt the lower edge falls from 5.09 to 3.79 um. A static load cannot follow the input nfets over the specification's corners.
 - The extracted edges lie 3 to 4% above the schematic's (4.27 to 5.27 um at tt with the same inverters). The drawn load is three fingers of 1.445 um where the schematic run had one device, and the extracted netlist adds the drawn diffusion and wiring. Which of these moves the edges was not traced.
 
-### Channel lengths tried
+#### Channel lengths tried
 
 Two sets of channel lengths, both within the device map, were measured at schematic level with `vardo window` on the schematic at both corners (2026-12-20, 03:14 to 03:17 UTC, with the window tool that commit e683c83 holds, on copies of the schematic). The cost is the width that `vardo layout --no-proof` found for each sizing, with the load at the middle of its windows.
 
@@ -68,7 +94,7 @@ Two sets of channel lengths, both within the device map, were measured at schema
 | 0.25 | 0.50 | 13.863 to 17.324 | 11.971 to 14.958 | 13.863 to 14.958 | +3.8% | 27 (load 14.4 um in 8 fingers) |
 | 0.50 | 0.50 | 8.075 to 10.101 | 6.242 to 7.819 | none | -1.6% | 27 (load 7.95 um in 5 fingers) |
 
-- Longer input nfets with a long load open a common window of +-3.8%, close to the pre-study's +-3% at the same lengths. It costs 12 sites, 80% more cell, and the load is over three times the area, so we keep minimum L and leave the row pending for the corner-tracking bias of the next step.
+- Longer input nfets with a long load open a common window of +-3.8%, close to the pre-study's +-3% at the same lengths. It costs 12 sites, 80% more cell, and the load is over three times the area, so we kept minimum L for the load on VBP above.
 - Neither width is proved least: in both runs the descent stopped below 27 sites without a proof.
 - These two rows are schematic level. The drawn cell's own windows, extracted, are in the table above.
 
@@ -99,32 +125,56 @@ The figures below are from `signoff sim signoff/study.toml window_agg8_joint --c
 - Swept one at a time at tt_025C_1v80, every load's window is empty with the others as drawn: W_lo lies above W_hi for p_O1 and p_O0 (3.281 against 3.257 um, margin_pct -23.8%) and for p_m and p_clk (margin_pct -80.1%). At ss_100C_1v60 the word of eight ones fails even at the least W of p_m that the kit models, so the bench reports that error in place of a window. These are from `make signoff-core` at 04:58 UTC.
 - signoff's logic check sees the cell decide wrongly at both corners, as the windows predict. The rows agg8_window and the cell's logic stay pending for the corner-tracking bias.
 
-## A first trial of the corner-tracking bias
+### Switched loads on VBP
 
-benches/study/bias_trial.sp is a schematic-level trial of the bias of architecture section 6, with a transistor amplifier in place of the pre-study's ideal one. It is groundwork for vardo12_bias_1, which is not drawn.
+Three of agg8's four loads are switched by O1, O0 and CLK_N, so on VBP each becomes a switch pfet in series with a VBP pfet. For the bias to track such a load, its replica needs the same switch (gate on VGND). A switch in series costs the load most of its strength, and the replica then needs a wider unit load, or VBP falls onto VGND at the slow corners. benches/study/switched_unit.sp measures VBP of the bias cell's schematic with a switch in its replica, at two switch widths and four unit loads. It was run by `sh benches/study/study_deck.sh switched_unit 8 PROCESS TEMP VDD` at the nine corners of the schematic trial (2026-12-20, 08:15 UTC, with the deck and script of commit 9d15340). The table gives VBP in V at the three corners that bound it.
 
-- VM is the threshold of vardo12_agg8_1's reading inverter (pfet 0.42 um, nfet 1.26 um), taken from a copy with its input on its output.
-- The replica is one input nfet on against 7.5/7 of a unit load (2.14 um) with its gate on VBP, which is 7 inputs against 7.5 units scaled down by 7.
-- A five-transistor amplifier (nfet pair 0.84/0.5 on FR and VM, pfet mirror 0.84/0.5, tail 0.42/1 with its gate on VM) drives VBP, which rises with FR, so the loop holds FR at VM. VBP carries 200 fF.
-- Two copies of the aggregate cell's narrowest decision, eight inputs against 7 and against 8 unit loads of 2.0 um on VBP, are judged in two states: 7 inputs on (7 units must lose, 8 must win) and 6 and 8 inputs on (6 against 7 units must lose to the load, 8 against 8 must win). ok_words counts the four outputs within 10% of their rails.
+| switch W / load W | unit load (um) | tt, 25 C | sf, 25 C | ss, -40 C, 1.60 V | pfet a unit (um) |
+|---|---|---|---|---|---|
+| 1 | 2.0 | 0.056 | 0.002 | 0.000 | 4.0 |
+| 1 | 2.4 | 0.175 | 0.022 | 0.008 | 4.8 |
+| 1 | 2.8 | 0.282 | 0.093 | 0.068 | 5.6 |
+| 1 | 3.2 | 0.366 | 0.189 | 0.131 | 6.4 |
+| 2 | 2.0 | 0.246 | 0.078 | 0.061 | 6.0 |
+| 2 | 2.4 | 0.352 | 0.190 | 0.137 | 7.2 |
+| 2 | 2.8 | 0.429 | 0.282 | 0.194 | 8.4 |
+| 2 | 3.2 | 0.489 | 0.353 | 0.237 | 9.6 |
 
-`sh benches/study/bias_trial.sh PROCESS TEMP VDD` runs it with the kit's combined models (2026-12-20, 05:06 UTC, at commit c7b8d27 with the trial files of the next commit).
+- Keeping VBP 0.1 V off VGND at all nine corners takes a unit of 3.2 um with a switch as wide, or 2.4 um with one twice as wide, so 6.4 um of pfet a unit at the least. The cell's eight units then need about 51 um of pfet, against 6.9 um in the static cell, or some 30 p fingers against 7.
+- Without a switch (the load of vardo12_th8m5_1) a unit of 2.0 um serves, with VBP from 0.20 to 0.55 V.
+- We have not drawn that cell. Taking the loads' gates to VBP or VPWR by a selector, with O1_N, O0_N and CLK from the cells that drive them, would keep the unswitched unit of 2.0 um, but it changes the cell's ports and the checker's wiring. The rows agg8_window and the cell's logic stay pending.
 
-| corner | VBP (V) | FR - VM (mV) | bias current (uA) | ok_words |
-|---|---|---|---|---|
-| tt, 25 C, 1.80 V | 0.423 | -5.8 | 170 | 4 |
-| ss, 100 C, 1.60 V | 0.448 | -5.0 | 90 | 4 |
-| ff, 25 C, 1.80 V | 0.402 | -6.6 | 211 | 4 |
-| sf, 25 C, 1.80 V | 0.291 | -7.7 | 189 | 4 |
-| fs, 25 C, 1.80 V | 0.554 | -4.4 | 150 | 4 |
-| tt, -40 C, 1.80 V | 0.310 | -6.2 | 181 | 4 |
-| tt, 100 C, 1.80 V | 0.551 | -5.8 | 162 | 4 |
-| ss, -40 C, 1.60 V | 0.204 | -6.0 | 103 | 4 |
-| ff, -40 C, 1.95 V | 0.379 | -7.0 | 267 | 4 |
+## vardo12_bias_1
 
-- One unit load of 2.0 um decides the narrowest word correctly at all nine corners, where the static loads of the same decision need 25% more W at tt than at ss. VBP moves from 0.20 to 0.55 V to make up the difference.
-- Most of the current is the VM copy, an inverter with its input on its output. A longer copy, or a VM taken from a smaller replica of the reading inverter, is the first thing to trim.
-- Only this one load size was run. The window in W of the biased loads, start-up, settling after a step on VBP's load, the switched loads (a switch pfet in series with each VBP pfet) and mismatch are not measured. These are the work of issue 4.
+The bias cell sets VBP so that a replica of vardo12_agg8_1's narrowest decision sits at the threshold of the cell's reading inverter (cells/vardo12_bias_1/README.md).
+
+- VM is the threshold of the reading inverter (pfet 0.42 um, nfet 1.26 um), from a copy with its input on its output.
+- The replica is one input nfet on (0.42/0.15) against 2.14 um on VBP, which is seven inputs against 7.5 unit loads of 2.0 um scaled down by 7.
+- A five-transistor amplifier (nfet pair 0.84/0.5 on FR and VM, pfet mirror 0.84/0.5, tail 0.42/1 with its gate on VM) drives VBP, which rises with FR, so the loop holds FR at VM. The loop has no compensation capacitor.
+- The cell is 23 sites (10.58 um), drawn by `vardo layout` and not proved least. The staged search routes none of its placements, and the whole query finds the first layout. It passes drc, lvs, pex, lef, abutment and original, and it sits in the routed core block on the loads of the six vardo12_th8m5_1.
+
+benches/bias.sp runs the extracted cell with 20 fF on VBP (a lone cell) and with 1 pF (a block's loads). The rows bias_vbp (0.1 to 1.0 V), bias_replica_error (within 20 mV), bias_current (at most 300 uA), bias_startup (at most 1 us after each supply ramp of 1 ns, 100 ns and 10 us) and bias_settle (back within 5 mV 200 ns after a vdd step through 20 fF) are the project's own, in signoff/core.toml. The figures at tt and ss are from the sign-off run of commit 30ef918 above, and the context corners from `signoff sim signoff/study.toml bias --corner C` at that commit (08:35 to 08:39 UTC). Start-up is the slowest of the three ramps.
+
+| corner | VBP (V) | FR - VM (mV) | current (uA) | start-up, 20 fF / 1 pF (ns) | kick, 20 fF / 1 pF (mV) | settling, 20 fF / 1 pF (ns) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.424 | -5.8 | 170 | 10 / 218 | 759 / 35 | 40 / 55 |
+| ss_100C_1v60 | 0.451 | -4.9 | 90 | 18 / 391 | 678 / 31 | 63 / 84 |
+| ff_025C_1v80 | 0.404 | -6.7 | 211 | 8 / 180 | 757 / 35 | 32 / 54 |
+| sf_025C_1v80 | 0.283 | -7.9 | 189 | 12 / 274 | 767 / 35 | 73 / 119 |
+| fs_025C_1v80 | 0.561 | -4.1 | 150 | 9 / 188 | 749 / 35 | 25 / 33 |
+| tt_n40C_1v80 | 0.303 | -6.3 | 181 | 10 / 215 | 762 / 35 | 55 / 69 |
+| tt_100C_1v80 | 0.559 | -5.6 | 161 | 10 / 228 | 755 / 35 | 31 / 51 |
+
+- Every row holds at every corner run. The least margin is the settling at sf_025C_1v80 with 1 pF, 119 ns against 200 ns.
+- The replica's error of -4 to -8 mV is the amplifier's systematic offset.
+- Most of the current is the VM copy, an inverter with its input on its output. A longer copy, or a VM from a smaller replica of the reading inverter, is the first thing to trim.
+- The 10 us ramp leaves VBP settled by its end at every corner, so its start-up figure is 0.
+- The bench's own figures are compared with hand values on an RC stand-in of the cell (tests/unit/test_bias_deck.cpp): DC values to 1%, and the start-up, kick and settling times of a 7 ns time constant to 5%.
+- Mismatch in the loop is not measured.
+
+### Schematic trial
+
+benches/study/bias_trial.sp was the schematic-level trial before the cell, with the same circuit and two copies of agg8's narrowest decision on VBP (eight inputs against 7 and against 8 unit loads of 2.0 um, 200 fF on VBP). It was run by `sh benches/study/bias_trial.sh PROCESS TEMP VDD` at commit c7b8d27 with the trial files of the next commit (2026-12-20, 05:06 UTC). That script is now `sh benches/study/study_deck.sh bias_trial 4 PROCESS TEMP VDD`. One unit load of 2.0 um decided the narrowest word correctly at nine corners (tt, ss, ff, sf, fs at their usual temperatures and supplies, tt at -40 and 100 C, ss at -40 C and 1.60 V, ff at -40 C and 1.95 V), with VBP from 0.20 to 0.55 V.
 
 ## The planted load fault
 

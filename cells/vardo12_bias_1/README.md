@@ -16,7 +16,7 @@ cell's reading inverter at every corner. One cell serves a block.
   that inverter with its input on its output.
 - Amplifier: nfet pair 0.84/0.5 on FR and VM, pfet mirror 0.84/0.5, tail 0.42/1 with its gate on
   VM. VBP rises with FR, so the loop through the replica's load is negative.
-- Compensation: VBP's own node. The loop settles with 20 fF on VBP (a lone cell) and with 1 pF
+- Compensation: none in the cell. The loop settles with 20 fF on VBP (a lone cell) and with 1 pF
   (the loads of a block).
 - Bench: benches/bias.sp, rows bias_vbp, bias_replica_error, bias_current, bias_startup and
   bias_settle of signoff/core.toml. The cell has no logic, so signoff/core.toml gives it no
