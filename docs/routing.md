@@ -4,21 +4,21 @@ The stage core coverage block is the dense block that shows the stage A cells ro
 
 ## The block
 
-The block holds six vardo12_th8m2_1 (th0 to th5) and six vardo12_th8m5_1 (th6 to th11) in a chain, and two vardo12_agg8_1 (ag0, ag1) that read the code word and take O0, O1 and CLK_N from the chain and the input clk_n. From th3 on, each cell reads the outputs of the three cells before it on A0 to A2 and five of the eight block inputs x[7:0] on A3 to A7. th0 to th2 take block inputs where the chain has no earlier cell, so every input pin is used. The output of th11 is the block output y. The taps are not in the netlist, because the flow inserts them.
+The block holds six vardo12_th8m2_1 (th0 to th5) and six vardo12_th8m5_1 (th6 to th11) in a chain, and two vardo12_agg8_1 (ag0, ag1) that read the code word and take O0, O1 and CLK_N from the chain and the input clk_n. From th3 on, each cell reads the outputs of the three cells before it on A0 to A2 and five of the eight block inputs x[7:0] on A3 to A7. th0 to th2 take block inputs where the chain has no earlier cell, so every input pin is used. The output of th11 is the block output y. vardo12_bias_1 (bias0) drives the net vbp, the load gate of th6 to th11. The taps are not in the netlist, because the flow inserts them.
 
 | item | value |
 |---|---|
-| die | 35.42 x 24.48 um |
-| core | 30.82 x 16.32 um, 4 rows of 67 vardo12_site |
-| cells | 6 vardo12_th8m2_1, 6 vardo12_th8m5_1 and 2 vardo12_agg8_1, 198 sites |
+| die | 43.24 x 24.48 um |
+| core | 38.64 x 16.32 um, 4 rows of 84 vardo12_site |
+| cells | 6 vardo12_th8m2_1, 6 vardo12_th8m5_1, 2 vardo12_agg8_1 and 1 vardo12_bias_1, 251 sites |
 | taps from tapcell | 14 vardo12_tap_1 |
-| taps as fill | 56 vardo12_tap_1 |
-| placement density, cells only | 73.9% |
-| placement density, cells and taps | 79.1% |
+| taps as fill | 71 vardo12_tap_1 |
+| placement density, cells only | 74.7% |
+| placement density, cells and taps | 78.9% |
 | largest step between taps in a row | 65 sites |
-| signal nets | 20 |
+| signal nets | 24 |
 
-The floorplan is set in flow/flow.mk (core_coverage_SITES and core_coverage_ROWS). Each row of 67 sites holds three or four cells of 12, 15 and 18 sites between its taps. A wider cell or a new stage A cell needs a new floorplan, and the block grows as vardo12_tfrtp_1 and vardo12_bias_1 arrive.
+The floorplan is set in flow/flow.mk (core_coverage_SITES and core_coverage_ROWS). Each row of 84 sites holds three to five cells of 12, 18, 20 and 23 sites between its taps. A wider cell or a new stage A cell needs a new floorplan: 73 sites a row left two cells without a legal site once vardo12_th8m5_1 grew to 20 sites. The block grows again when vardo12_tfrtp_1 arrives.
 
 ## Flow
 
@@ -50,38 +50,36 @@ Signals are routed on met1 to met4, and li1 is not a routing layer. The cells' p
 
 The run:
 
-- Command: `make signoff-core`, which builds the cells, runs `make block` and then `signoff run signoff/vardo12.toml -D stage=core`.
-- Commit: c7b8d27 (vardo12_th8m2_1 at 12 sites, vardo12_th8m5_1 at 15, vardo12_agg8_1 at 18). Date: 2026-12-20, 04:58 to 05:06 UTC. Machine: 8 cores, and OpenROAD on 3 threads.
+- Command: `make block`, then `signoff run signoff/vardo12.toml -D stage=core`.
+- Commit: 30ef918 (vardo12_th8m2_1 at 12 sites, vardo12_th8m5_1 at 20 with its load on VBP, vardo12_agg8_1 at 18, vardo12_bias_1 at 23). Date: 2026-12-20, 08:24 to 08:31 UTC. Machine: 8 cores, and OpenROAD on 3 threads.
 
-The detailed router reached zero violations in its fifth iteration.
+The detailed router reached zero violations in its fourth iteration.
 
 | iteration | violations |
 |---|---|
-| 0 | 13 |
-| 1 | 3 |
-| 2 | 2 |
-| 3 | 2 |
-| 4 | 0 |
+| 0 | 7 |
+| 1 | 13 |
+| 2 | 9 |
+| 3 | 0 |
 
-The routed wire is 789 um long (425 um met1, 334 um met2, 30 um met3) with 289 vias, and no li1 is used by the router.
+The routed wire is 1148 um long with 327 vias, and no li1 is used by the router.
 
-The wall time of each step is from build/block/core_coverage/steps.txt and the line that gds.py prints.
+The wall time of each step is from build/block/core_coverage/steps.txt.
 
 | step | seconds |
 |---|---|
-| read (LEF, netlist, link) | 0.007 |
+| read (LEF, netlist, link) | 0.013 |
 | floorplan and tracks | 0.002 |
-| taps | 0.001 |
-| power grid | 0.003 |
-| placement and fill | 0.027 |
-| global routing | 0.106 |
-| detailed routing | 19.9 |
-| write ODB and DEF | 0.004 |
-| GDS (flow/gds.py) | 0.01 |
+| taps | 0.002 |
+| power grid | 0.005 |
+| placement and fill | 0.045 |
+| global routing | 0.159 |
+| detailed routing | 11.6 |
+| write ODB and DEF | 0.008 |
 
-signoff's routed check passed all seven items: every row cell is used as now drawn, the block's LVS matches, and Magic and the kit's KLayout deck find no DRC violation. signoff notes that the block's timing, antennas and density are not checked there.
+signoff's routed check passed all eight items: every row cell is used as now drawn, the block's LVS matches, and Magic and the kit's KLayout deck find no DRC violation. signoff notes that the block's timing, antennas and density are not checked there.
 
-Earlier blocks also routed to zero violations: twelve vardo12_th8m2_1 in 4 rows of 50 sites at commit d953fe3 (fourth iteration, 621 um of wire, 234 vias), and six vardo12_th8m2_1 with six vardo12_th8m5_1 in 4 rows of 57 sites at commit e683c83 (fourth iteration, 699 um, 252 vias).
+Earlier blocks also routed to zero violations: twelve vardo12_th8m2_1 in 4 rows of 50 sites at commit d953fe3 (fourth iteration, 621 um of wire, 234 vias), six vardo12_th8m2_1 with six vardo12_th8m5_1 in 4 rows of 57 sites at commit e683c83 (fourth iteration, 699 um, 252 vias), and the same with two vardo12_agg8_1 in 4 rows of 67 sites at commit c7b8d27 (fifth iteration, 789 um, 289 vias).
 
 ## Tests of the flow
 
