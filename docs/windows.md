@@ -142,6 +142,21 @@ Three of agg8's four loads are switched by O1, O0 and CLK_N, so on VBP each beco
 
 - Keeping VBP 0.1 V off VGND at all nine corners takes a unit of 3.2 um with a switch as wide, or 2.4 um with one twice as wide, so 6.4 um of pfet a unit at the least. The cell's eight units then need about 51 um of pfet, against 6.9 um in the static cell, or some 30 p fingers against 7.
 - Without a switch (the load of vardo12_th8m5_1) a unit of 2.0 um serves, with VBP from 0.20 to 0.55 V.
+
+The windows of such a cell were measured at schematic level. benches/study/agg8_switched holds the cell with every load a switch and a VBP pfet of the same W (unit 3.2 um, 9.6 um for the loads of weight 3, p_m's switch on VGND), and the bias cell's schematic with the same switch in its replica (3.43 um each). `sh benches/study/agg8_switched.sh PROCESS TEMP VDD` runs `vardo window --joint-only` on the two (2026-12-20, 08:57 to 09:14 UTC, with the files of commit ecf02e3). The scale is relative to these loads, over all 594 deciding words.
+
+| corner | scale_lo | scale_hi | VBP (V) |
+|---|---|---|---|
+| tt_025C_1v80 | 0.899 | 1.038 | 0.366 |
+| ss_100C_1v60 | 0.913 | 1.059 | 0.421 |
+| ff_025C_1v80 | 0.916 | 1.015 | 0.358 |
+| sf_025C_1v80 | 0.876 | 1.020 | 0.190 |
+| fs_025C_1v80 | 0.926 | 1.052 | 0.529 |
+| tt_n40C_1v80 | 0.885 | 1.054 | 0.230 |
+| tt_100C_1v80 | 0.914 | 1.014 | 0.518 |
+
+- The seven windows overlap from 0.926 to 1.014, so loads at a scale of 0.97 would hold every corner run with +-4.5%, where the static loads' windows lie 25% apart at tt and ss.
+- This is the schematic, not a drawn cell. Its loads carry about 51 um of pfet in some 32 p fingers. A layout was not tried, and the largest cell the geometry core has drawn holds 19 fingers (vardo12_th8m5_1).
 - We have not drawn that cell. Taking the loads' gates to VBP or VPWR by a selector, with O1_N, O0_N and CLK from the cells that drive them, would keep the unswitched unit of 2.0 um, but it changes the cell's ports and the checker's wiring. The rows agg8_window and the cell's logic stay pending.
 
 ## vardo12_bias_1
