@@ -209,8 +209,8 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
         tried = w;
         found = run.staged(w, 0, &best, &kept) == Verdict::sat;
         staged_missed = staged_missed || !found;
-        // Refused placements say nothing of the others, so where every placement tried was
-        // refused the whole query gets its turn; where placement itself ran out it would too.
+        // Refused placements say nothing of the others, so where every placement sent was refused
+        // the whole query gets its turn. Where a placement query ended unknown, so would it.
         if (!found && run.count_spent) {
           kept = run.file(w, "whole");
           found = run.whole(w, 0, &best, kept) == Verdict::sat;

@@ -153,17 +153,21 @@ bool conducts(const Cell& c, size_t j, const Vector& v) {
 
 // Copies the netlist with every finger of load j drawn as w={W*wscaleJ}; returns each load's
 // total W and its narrowest finger.
-std::vector<std::pair<double, double>> rewrite_loads(const std::string& text, const Options& o, const Cell& c, std::string* out) {
+// The netlist's lines with each '+' continuation joined to the line before it.
+std::vector<std::string> joined_lines(const std::string& text) {
   std::vector<std::string> lines;
-  {
-    std::istringstream in(text);
-    for (std::string raw; std::getline(in, raw);) {
-      if (!raw.empty() && raw.back() == '\r') raw.pop_back();
-      const auto first = raw.find_first_not_of(" \t");
-      if (first != std::string::npos && raw[first] == '+' && !lines.empty()) lines.back() += " " + raw.substr(first + 1);
-      else lines.push_back(raw);
-    }
+  std::istringstream in(text);
+  for (std::string raw; std::getline(in, raw);) {
+    if (!raw.empty() && raw.back() == '\r') raw.pop_back();
+    const auto first = raw.find_first_not_of(" \t");
+    if (first != std::string::npos && raw[first] == '+' && !lines.empty()) lines.back() += " " + raw.substr(first + 1);
+    else lines.push_back(raw);
   }
+  return lines;
+}
+
+std::vector<std::pair<double, double>> rewrite_loads(const std::string& text, const Options& o, const Cell& c, std::string* out) {
+  const auto lines = joined_lines(text);
   std::vector<std::pair<double, double>> width(c.loads.size(), {0.0, 1e9});
   std::vector<int> fingers(c.loads.size(), 0);
   bool inside = false, found = false;
@@ -232,23 +236,12 @@ std::vector<std::pair<double, double>> rewrite_loads(const std::string& text, co
 std::vector<std::string> subckt_ports(const std::string& text, const std::string& name, const std::string& origin) {
   std::vector<std::string> ports;
   int found = 0;
-  std::istringstream in(text);
-  std::string line, next;
-  bool more = static_cast<bool>(std::getline(in, line));
-  while (more) {
-    more = static_cast<bool>(std::getline(in, next));
-    while (more) {
-      const auto first = next.find_first_not_of(" \t");
-      if (first == std::string::npos || next[first] != '+') break;
-      line += " " + next.substr(first + 1);
-      more = static_cast<bool>(std::getline(in, next));
-    }
+  for (const auto& line : joined_lines(text)) {
     const auto w = split(line);
     if (w.size() >= 2 && lower(w[0]) == ".subckt" && w[1] == name) {
       ++found;
       ports.assign(w.begin() + 2, w.end());
     }
-    line = next;
   }
   if (found != 1) throw WindowError(origin + ": " + std::to_string(found) + " .subckt " + name + " (one expected)");
   return ports;
