@@ -140,7 +140,7 @@ Three of agg8's four loads are switched by O1, O0 and CLK_N, so on VBP each beco
 | 2 | 2.8 | 0.429 | 0.282 | 0.194 | 8.4 |
 | 2 | 3.2 | 0.489 | 0.353 | 0.237 | 9.6 |
 
-- Keeping VBP 0.1 V off VGND at all nine corners takes a unit of 3.2 um with a switch as wide, or 2.4 um with one twice as wide, so 6.4 um of pfet a unit at the least. The cell's eight units then need about 51 um of pfet, against 6.9 um in the static cell, or some 30 p fingers against 7.
+- Keeping VBP 0.1 V off VGND at all nine corners takes a unit of 3.2 um with a switch as wide, or 2.4 um with one twice as wide, so 6.4 um of pfet a unit at the least. The cell's eight units then need about 51 um of pfet, against 6.9 um in the static cell, or about 32 p fingers against 7.
 - Without a switch (the load of vardo12_th8m5_1) a unit of 2.0 um serves, with VBP from 0.20 to 0.55 V.
 
 The windows of such a cell were measured at schematic level. benches/study/agg8_switched holds the cell with every load a switch and a VBP pfet of the same W (unit 3.2 um, 9.6 um for the loads of weight 3, p_m's switch on VGND), and the bias cell's schematic with the same switch in its replica (3.43 um each). `sh benches/study/agg8_switched.sh PROCESS TEMP VDD` runs `vardo window --joint-only` on the two (2026-12-20, 08:57 to 09:14 UTC, with the files of commit ecf02e3). The scale is relative to these loads, over all 594 deciding words.
@@ -182,7 +182,7 @@ benches/bias.sp runs the extracted cell with 20 fF on VBP (a lone cell) and with
 
 - Every row holds at every corner run. The least margin is the settling at sf_025C_1v80 with 1 pF, 119 ns against 200 ns.
 - The replica's error of -4 to -8 mV is the amplifier's systematic offset.
-- Most of the current is the VM copy, an inverter with its input on its output. A longer copy, or a VM from a smaller replica of the reading inverter, is the first thing to trim.
+- Most of the current is the replica's: one input nfet on against its load at F = VM. At schematic level the replica draws 159.7 uA at tt_025C_1v80 and 85.3 uA at ss_100C_1v60, the VM copy 9.4 and 4.5 uA and the amplifier 1.1 and 0.6 uA (`sh benches/study/study_deck.sh bias_branches 3 PROCESS TEMP VDD`, 2026-12-20, 09:19 UTC, with the deck of the commit after 5c4985e). The replica cannot be narrower than one input nfet, so trimming it means a longer L for both its devices, which was not tried, because it would loosen the tracking of the cells' own devices.
 - The 10 us ramp leaves VBP settled by its end at every corner, so its start-up figure is 0.
 - The bench's own figures are compared with hand values on an RC stand-in of the cell (tests/unit/test_bias_deck.cpp): DC values to 1%, and the start-up, kick and settling times of a 7 ns time constant to 5%.
 - Mismatch in the loop is not measured.
