@@ -182,7 +182,7 @@ benches/bias.sp runs the extracted cell with 20 fF on VBP (a lone cell) and with
 
 - Every row holds at every corner run. The least margin is the settling at sf_025C_1v80 with 1 pF, 119 ns against 200 ns.
 - The replica's error of -4 to -8 mV is the amplifier's systematic offset.
-- Most of the current is the replica's: one input nfet on against its load at F = VM. At schematic level the replica draws 159.7 uA at tt_025C_1v80 and 85.3 uA at ss_100C_1v60, the VM copy 9.4 and 4.5 uA and the amplifier 1.1 and 0.6 uA (`sh benches/study/study_deck.sh bias_branches 3 PROCESS TEMP VDD`, 2026-12-20, 09:19 UTC, with the deck of the commit after 5c4985e). The replica cannot be narrower than one input nfet, so trimming it means a longer L for both its devices, which was not tried, because it would loosen the tracking of the cells' own devices.
+- Most of the current is the replica's: one input nfet on against its load at F = VM. At schematic level the replica draws 159.7 uA at tt_025C_1v80 and 85.3 uA at ss_100C_1v60, the VM copy 9.4 and 4.5 uA and the amplifier 1.1 and 0.6 uA (`sh benches/study/study_deck.sh bias_branches 3 PROCESS TEMP VDD`, 2026-12-20, 09:19 UTC, with the deck of commit f689dbb). The replica cannot be narrower than one input nfet, so trimming it means a longer L for both its devices. That was not tried, because the replica's devices are kept equal to the cells' own so that they track.
 - The 10 us ramp leaves VBP settled by its end at every corner, so its start-up figure is 0.
 - The bench's own figures are compared with hand values on an RC stand-in of the cell (tests/unit/test_bias_deck.cpp): DC values to 1%, and the start-up, kick and settling times of a 7 ns time constant to 5%.
 - Mismatch in the loop is not measured.
