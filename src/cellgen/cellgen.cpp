@@ -204,16 +204,16 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
       const int step = (lb + 1) / 2 + 2;
       int w = lb + step, tried = 0;
       bool found = false;
-      bool staged_missed = false;
+      bool staged_missed = false;  // the best layout so far came from the whole query
       for (int i = 0; i < kFirstWidths && !found; ++i, w += step) {
         tried = w;
         found = run.staged(w, 0, &best, &kept) == Verdict::sat;
-        staged_missed = staged_missed || !found;
         // Refused placements say nothing of the others, so where every placement sent was refused
         // the whole query gets its turn. Where a placement query ended unknown, so would it.
         if (!found && run.count_spent) {
           kept = run.file(w, "whole");
           found = run.whole(w, 0, &best, kept) == Verdict::sat;
+          staged_missed = found;
         }
       }
       if (!found)
