@@ -9,7 +9,7 @@ Routing uses li1 on the gate lines and the contact lines beside them, on tracks 
 - The placement query (columns, flips, shared diffusion) is solved first. Search-order constraints steer it towards most gates on one poly line, then the least total net span, then the fewest breaks. They are not rules, and the search drops them when they leave no placement.
 - The routing query takes the placement's columns and chooses the flips, the sharing and the routing. When it answers unsat, those columns are refused and the next placement is tried, up to 8 placements a width. An exhausted count means not found, never unsat.
 - The first layout is searched at a generous width (the row lower bound plus half of it plus two sites, then wider in the same steps, four widths at most). Where the staged search sends its full count of placements to routing at such a width and every one is refused, the whole query there gets its turn, because refused placements say nothing of the others. The descent then tries one site less at a time.
-- Where the staged search finds nothing, the whole query at that width holds placement and routing in one problem. Its unsat proves the width above it least. Its sat continues the descent. Its unknown stops the descent, and the cell is "not proved". Once the staged search has missed a width, every narrower width goes straight to the whole query.
+- Where the staged search finds nothing, the whole query at that width holds placement and routing in one problem. Its unsat proves the width above it least. Its sat continues the descent. Its unknown stops the descent, and the cell is "not proved". Once the whole query has given a layout, at a first width or in the descent, every narrower width goes straight to it.
 - Schematic lines `* vardo group NAME DEVICE ...` make placement groups, which are placed left to right in the order of their lines, every finger of one group before every finger of the next.
 - A schematic line `* vardo proof` makes the proof required, and an unknown then fails the cell. The whole query has an rlimit of 4e9 where the proof is required and 2e8 elsewhere. Every other query has 2e8, and the search-order tightenings have 5e7.
 
