@@ -155,6 +155,7 @@ The windows of such a cell were measured at schematic level. benches/study/agg8_
 | tt_n40C_1v80 | 0.885 | 1.054 | 0.230 |
 | tt_100C_1v80 | 0.914 | 1.014 | 0.518 |
 
+- VBP at tt, 0.366 V, is the figure of switched_unit.sp for the same replica (unit 3.2 um, switch as wide), from a second deck.
 - The seven windows overlap from 0.926 to 1.014, so loads at a scale of 0.97 would hold every corner run with +-4.5%, where the static loads' windows lie 25% apart at tt and ss.
 - This is the schematic, not a drawn cell. Its loads carry about 51 um of pfet in some 32 p fingers. A layout was not tried, and the largest cell the geometry core has drawn holds 19 fingers (vardo12_th8m5_1).
 - We have not drawn that cell. Taking the loads' gates to VBP or VPWR by a selector, with O1_N, O0_N and CLK from the cells that drive them, would keep the unswitched unit of 2.0 um, but it changes the cell's ports and the checker's wiring. The rows agg8_window and the cell's logic stay pending.
@@ -182,7 +183,7 @@ benches/bias.sp runs the extracted cell with 20 fF on VBP (a lone cell) and with
 
 - Every row holds at every corner run. The least margin is the settling at sf_025C_1v80 with 1 pF, 119 ns against 200 ns.
 - The replica's error of -4 to -8 mV is the amplifier's systematic offset.
-- Most of the current is the replica's: one input nfet on against its load at F = VM. At schematic level the replica draws 159.7 uA at tt_025C_1v80 and 85.3 uA at ss_100C_1v60, the VM copy 9.4 and 4.5 uA and the amplifier 1.1 and 0.6 uA (`sh benches/study/study_deck.sh bias_branches 3 PROCESS TEMP VDD`, 2026-12-20, 09:19 UTC, with the deck of commit f689dbb). The replica cannot be narrower than one input nfet, so trimming it means a longer L for both its devices. That was not tried, because the replica's devices are kept equal to the cells' own so that they track.
+- Most of the current is the replica's: one input nfet on against its load at F = VM. At schematic level the replica draws 159.7 uA at tt_025C_1v80 and 85.3 uA at ss_100C_1v60, the VM copy 9.4 and 4.5 uA and the amplifier 1.1 and 0.6 uA (`sh benches/study/study_deck.sh bias_branches 3 PROCESS TEMP VDD`, 2026-12-20, 09:19 UTC, with the deck of commit f689dbb). The replica cannot be narrower than one input nfet, so trimming it means a longer L for both its devices. That was not tried, because the replica's devices are kept equal to the cells' own so that they track. The three branches add up to 170.2 uA at tt, the extracted cell's ivdd_ua in the table.
 - The 10 us ramp leaves VBP settled by its end at every corner, so its start-up figure is 0.
 - The bench's own figures are compared with hand values on an RC stand-in of the cell (tests/unit/test_bias_deck.cpp): DC values to 1%, and the start-up, kick and settling times of a 7 ns time constant to 5%.
 - Mismatch in the loop is not measured.
