@@ -1,6 +1,6 @@
 # CI time
 
-One run of .ci/run on a fresh clone of main, on this machine, with one z3 of a study run beside it for its last few minutes.
+One run of .ci/run on a fresh clone of main, on this machine with nothing else running.
 
 - Command: `git clone -q /work/main /work/cirun && cd /work/cirun && env -i PATH="$PATH" HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk PYTHON_EXE="$PYTHON_EXE" bash .ci/run`
 - Commit: 1e610cc. Date: 2026-12-20, 09:26 to 09:49 UTC.
