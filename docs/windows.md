@@ -186,7 +186,16 @@ benches/bias.sp runs the extracted cell with 20 fF on VBP (a lone cell) and with
 - Most of the current is the replica's: one input nfet on against its load at F = VM. At schematic level the replica draws 159.7 uA at tt_025C_1v80 and 85.3 uA at ss_100C_1v60, the VM copy 9.4 and 4.5 uA and the amplifier 1.1 and 0.6 uA (`sh benches/study/study_deck.sh bias_branches 3 PROCESS TEMP VDD`, 2026-12-20, 09:19 UTC, with the deck of commit f689dbb). The replica cannot be narrower than one input nfet, so trimming it means a longer L for both its devices. That was not tried, because the replica's devices are kept equal to the cells' own so that they track. The three branches add up to 170.2 uA at tt, the extracted cell's ivdd_ua in the table.
 - The 10 us ramp leaves VBP settled by its end at every corner, so its start-up figure is 0.
 - The bench's own figures are compared with hand values on an RC stand-in of the cell (tests/unit/test_bias_deck.cpp): DC values to 1%, and the start-up, kick and settling times of a 7 ns time constant to 5%.
-- Mismatch in the loop is not measured.
+
+Local mismatch moves the loop far more than the corners do. `signoff sim signoff/vardo12.toml bias --corner tt_025C_1v80 --samples 30` at commit 65d5655 (2026-12-20, 09:51 to 09:55 UTC) gives VBP 0.308 to 0.488 V with a sigma of 43 mV, FR - VM from -36 to +20 mV (sigma 14 mV) and a current of 147 to 214 uA. The windows of vardo12_th8m5_1's schematic at tt with VBP held by a source at the nominal 0.424 V and 43 mV either side (`vardo window` on the schematic with a stand-in bias cell, 10:00 UTC, same commit) are:
+
+| VBP (V) | W_lo (um) | W_hi (um) | margin at 9.63 um |
+|---|---|---|---|
+| 0.381 | 7.645 | 9.548 | -0.9% |
+| 0.424 | 8.460 | 10.563 | 9.7% |
+| 0.467 | 9.436 | 11.781 | 2.0% |
+
+One sigma of the bias cell's mismatch therefore takes up the th8m5 margin. The row bias_vbp_mm of signoff/core.toml bounds sigma(VBP) at 10 mV, a quarter of that, and stays pending. A replica of several input nfets against their loads in parallel and a wider amplifier pair are the remedies, at the cost of current and sites, and neither was tried.
 
 ### Schematic trial
 
