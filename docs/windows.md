@@ -195,7 +195,7 @@ Local mismatch moves the loop far more than the corners do. `signoff sim signoff
 | 0.424 | 8.460 | 10.563 | 9.7% |
 | 0.467 | 9.436 | 11.781 | 2.0% |
 
-One sigma of the bias cell's mismatch therefore takes up the th8m5 margin. The row bias_vbp_mm of signoff/core.toml bounds sigma(VBP) at 10 mV, a quarter of that, and stays pending. A replica of several input nfets against their loads in parallel and a wider amplifier pair are the remedies, at the cost of current and sites, and neither was tried.
+One sigma of the bias cell's mismatch therefore takes up the th8m5 margin. The row bias_vbp_mm of signoff/core.toml bounds sigma(VBP) at 10 mV, a quarter of that, and stays pending (42.9 mV in `signoff run signoff/vardo12.toml -D stage=core --only spec` at commit fc54614). A replica of several input nfets against their loads in parallel and a wider amplifier pair are the remedies, and neither was tried. If sigma falls with the square root of the replica's area, 10 mV takes about 18 replicas, some 3 mA at tt, so a bias that holds under mismatch needs more than a larger copy of this one.
 
 ### Schematic trial
 
