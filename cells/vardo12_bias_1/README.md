@@ -19,7 +19,8 @@ cell's reading inverter at every corner. One cell serves a block.
 - Compensation: none in the cell. The loop settles with 20 fF on VBP (a lone cell) and with 1 pF
   (the loads of a block).
 - Bench: benches/bias.sp, rows bias_vbp, bias_replica_error, bias_current, bias_startup and
-  bias_settle of signoff/core.toml. The cell has no logic, so signoff/core.toml gives it no
+  bias_settle of signoff/core.toml, met at both corners. Row bias_vbp_mm (sigma of VBP under
+  local mismatch at most 10 mV) is pending at 43 mV. The cell has no logic, so signoff/core.toml gives it no
   Verilog and lets these rows stand in for logic and arcs.
 - Files: vardo12_bias_1.spice (schematic, LVS source).
 - Layout: drawn by `vardo layout vardo12_bias_1`, not proved least. The staged search routes
