@@ -157,7 +157,7 @@ The windows of such a cell were measured at schematic level. benches/study/agg8_
 
 - VBP at tt, 0.366 V, is the figure of switched_unit.sp for the same replica (unit 3.2 um, switch as wide), from a second deck.
 - The seven windows overlap from 0.926 to 1.014, so loads at a scale of 0.97 would hold every corner run with +-4.5%, where the static loads' windows lie 25% apart at tt and ss.
-- This is the schematic, not a drawn cell. Its loads carry about 51 um of pfet in some 32 p fingers. A layout was not tried, and the largest cell the geometry core has drawn holds 19 fingers (vardo12_th8m5_1).
+- This is the schematic, not a drawn cell. Its loads carry about 51 um of pfet in some 32 p fingers, 43 fingers in all, where the largest cell the geometry core has drawn holds 19 (vardo12_th8m5_1). `vardo layout --no-proof` with the code of commit 1e610cc (2026-12-20, 09:51 to 10:05 UTC) found no layout: the placement queries at 44 and 60 sites ended unknown, the one placement sent to routing at 76 sites gave none, and the run was stopped at 92 sites while still searching.
 - We have not drawn that cell. Taking the loads' gates to VBP or VPWR by a selector, with O1_N, O0_N and CLK from the cells that drive them, would keep the unswitched unit of 2.0 um, but it changes the cell's ports and the checker's wiring. The rows agg8_window and the cell's logic stay pending.
 
 ## vardo12_bias_1
