@@ -15,20 +15,20 @@ Routing uses li1 on the gate lines and the contact lines beside them, on tracks 
 
 ## The ladder
 
-The ladder is `make solver` with LADDER_JOBS=8, one z3 a cell, at commit 1a45d70 (with a docs edit uncommitted) on 2026-12-20 at 08:57 to 09:06 UTC, on this machine's 8 cores with one other z3 run beside it. The z3 seconds are the wall time of the cell's z3 runs. The kit's cells are 2.72 um tall and ours 4.08 um, so the same sites hold 1.5 times the area.
+The ladder is `make solver` with LADDER_JOBS=8, one z3 a cell, at commit ec09621 on 2026-12-20 at 10:06 to 10:15 UTC, on this machine's 8 cores with one other z3 run beside it. The z3 seconds are the wall time of the cell's z3 runs. The kit's cells are 2.72 um tall and ours 4.08 um, so the same sites hold 1.5 times the area.
 
 | cell | devices | sites | proof | z3 s | placements routed | kit's nearest cell | its sites |
 |---|---|---|---|---|---|---|---|
-| ladder_inv | 2 | 3 | proved least | 9.6 | 5 | sky130_fd_sc_hd__inv_1 | 3 |
-| ladder_nand2 | 4 | 3 | proved least | 4.7 | 5 | sky130_fd_sc_hd__nand2_1 | 3 |
-| ladder_th4m2 | 7 | 8 | proved least | 33.6 | 12 | none of this function; sky130_fd_sc_hd__maj3_1 | 8 |
-| ladder_aoi22 | 8 | 5 | proved least | 24.4 | 9 | sky130_fd_sc_hd__a22oi_1 | 6 |
-| vardo12_th8m2_1 | 13 | 12 | proved least | 148.0 | 16 | none of this function | |
-| ladder_agg8 | 16 | 14 | not proved | 262.6 | 12 | none of this function | |
+| ladder_inv | 2 | 3 | proved least | 8.4 | 5 | sky130_fd_sc_hd__inv_1 | 3 |
+| ladder_nand2 | 4 | 3 | proved least | 4.1 | 5 | sky130_fd_sc_hd__nand2_1 | 3 |
+| ladder_th4m2 | 7 | 8 | proved least | 32.6 | 12 | none of this function; sky130_fd_sc_hd__maj3_1 | 8 |
+| ladder_aoi22 | 8 | 5 | proved least | 23.8 | 9 | sky130_fd_sc_hd__a22oi_1 | 6 |
+| vardo12_th8m2_1 | 13 | 12 | proved least | 141.5 | 16 | none of this function | |
+| ladder_agg8 | 16 | 14 | not proved | 259.7 | 12 | none of this function | |
 | ladder_dfrtp | 26 | no layout up to 44 sites | | | 3 | sky130_fd_sc_hd__dfrtp_1 | 20 |
 | ladder_tfrtp | 26 | no layout up to 44 sites | | | 4 | no toggle flop; sky130_fd_sc_hd__dfrtp_1 | 20 |
 
-The sum of z3 seconds over the six cells with a result is 483 s, and the whole target took 522 s of wall time, most of it in the two flops that found nothing. The widths and proof states are those of the run at commit d953fe3, before the search changes of this issue, whose z3 sum was 538 s.
+The sum of z3 seconds over the six cells with a result is 470 s, and the whole target took 546 s of wall time, most of it in the two flops that found nothing. The widths and proof states are those of the run at commit d953fe3, before the search changes of this issue, whose z3 sum was 538 s.
 
 - No cell that was laid out is wider in sites than the kit's nearest cell. ladder_th4m2 equals maj3_1, and ladder_aoi22 is one site narrower than a22oi_1.
 - vardo12_th8m2_1 is 12 sites, one site wider than the 11 of the first model, whose cell did not route in a block. Under the routability rules above, the whole query at 11 sites answered unsat.
