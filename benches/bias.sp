@@ -1,14 +1,10 @@
 vardo12_bias_1: VBP, replica error, static current, start-up over supply ramps, settling after a kick on VBP
-* VBP carries cvbp, the gate capacitance of the block's loads (swept by the rows' at).
-* A load cell's F node swinging by vdd couples onto VBP through the loads' gate-drain overlap;
-* the kick is a vdd step through 20 fF at 1 us.
-* Figures: vbp_v, replica_error_mv (V(FR) - V(VM)) and ivdd_ua at DC; startup_ns for each ramp
-* of 1 ns, 100 ns and 10 us, the time from its end until VBP stays within 5 mV of its DC value;
-* kick_mv, the largest excursion after the kick; settle_ns, its time back within 5 mV.
 .param cvbp=50f tramp=1n kick=0
 Vdd vpwr 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Xbias 0 0 vpwr vpwr vbp vardo12_bias_1
+* cvbp stands for the gate capacitance of the block's loads
 Cvbp vbp 0 {cvbp}
+* A load cell's F swinging by vdd couples onto VBP through its loads' gate-drain overlap.
 Vkick kick 0 pwl(0 0 1u 0 1.001u {kick})
 Ckick kick vbp 20f
 .control
@@ -31,7 +27,8 @@ echo "vbp_v = $&vbp0"
 echo "replica_error_mv = $&err"
 echo "ivdd_ua = $&ib"
 
-* START-UP: one startup_ns a ramp, 0 where VBP is settled by the ramp's end
+* START-UP
+* One startup_ns a ramp: from its end until VBP stays within 5 mV, 0 if settled by then.
 foreach ramp 1e-9 1e-7 1e-5
   alterparam tramp = $ramp
   reset
@@ -49,6 +46,7 @@ foreach ramp 1e-9 1e-7 1e-5
 end
 
 * KICK
+* kick_mv is the largest excursion, settle_ns the time back within 5 mV.
 alterparam tramp = 1e-9
 alterparam kick = $&const.vd
 reset

@@ -1,31 +1,31 @@
 # CI time
 
-One run of .ci/run on a fresh clone of main, on this machine with nothing else running.
+One run of .ci/run on a fresh clone of main, on this machine. A `signoff sim` of the bias bench ran beside it during the make step.
 
 - Command: `git clone -q /work/main /work/cirun && cd /work/cirun && env -i PATH="$PATH" HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk PYTHON_EXE="$PYTHON_EXE" bash .ci/run`
-- Commit: 1e610cc. Date: 2026-12-20, 09:26 to 09:49 UTC.
+- Commit: c53d5bf. Date: 2026-12-20, 10:44 to 11:17 UTC.
 - Machine: `nproc` 8, 23 GiB. make and ctest run with -j8 (NPROC is `nproc`).
 - The Debian packages were installed already, so `make deps` only checked them; a new machine also downloads them. The clone lay beside the shared folder, so signoff's lock check was judged.
 
 | step | what it runs | seconds |
 |---|---|---|
-| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, vardo layout of vardo12_tap_1, vardo12_th8m2_1, vardo12_th8m5_1, vardo12_agg8_1 and vardo12_bias_1 side by side, Magic GDS and LEF | 501 |
-| check: test | ctest, 132 tests, and tech/test_solver_table.sh | 508 |
+| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, vardo layout of vardo12_tap_1, vardo12_th8m2_1, vardo12_th8m5_1, vardo12_agg8_1 and vardo12_bias_1 side by side, Magic GDS and LEF | 539 |
+| check: test | ctest, 132 tests, and tech/test_solver_table.sh | 554 |
 | check: all | nothing left to build | 1 |
-| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose spec check (the window, mismatch and bias benches) took 190 s and its faults check 173 s | 379 |
-| total | | 1389 |
+| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic and spec checks ran side by side for 310 s (the window, mismatch and bias benches, the bias bench also with 30 mismatch samples) and whose faults check took 166 s | 496 |
+| total | | 1590 |
 
 The longest tests are those that run z3 or ngspice.
 
 | test | seconds |
 |---|---|
-| a flop that meets an unknown below its best width (ladder D flop, a listed miss that finds no layout) | 507 |
-| vardo12_th8m2_1 proved least | 155 |
-| th8m2 schematic window at tt, both word orders, an edge on and past each end | 75 |
-| relabelled inputs of the ladder th4m2, two layouts | 70 |
-| a biased cell with vardo12_bias_1, and a bias stuck at VPWR | 38 |
-| th8m2 edges against a plain 5 nm scan | 30 |
-| the two-load aggregate cell | 29 |
-| the flow's own tests (flow/test_flow.py) | 11 |
+| a flop that meets an unknown below its best width (ladder D flop, a listed miss that finds no layout) | 552 |
+| vardo12_th8m2_1 proved least | 148 |
+| th8m2 schematic window at tt, both word orders, an edge on and past each end | 74 |
+| relabelled inputs of the ladder th4m2, two layouts | 58 |
+| a biased cell with vardo12_bias_1, and a bias stuck at VPWR | 30 |
+| th8m2 edges against a plain 5 nm scan | 27 |
+| the two-load aggregate cell | 22 |
+| the flow's own tests (flow/test_flow.py) | 10 |
 
-The test step is as long as the flop test, and the make step as long as its slowest cell (vardo12_th8m5_1 or vardo12_agg8_1, about 5 to 7 minutes each). On a machine with 2 cores both run side by side less; that was not measured here.
+The test step is as long as the flop test, and the make step as long as its slowest cell (vardo12_th8m5_1 or vardo12_agg8_1, about 5 to 7 minutes each). An earlier run at commit 1e610cc, before the mismatch row and with nothing else running, took 1389 s (make 501, test 508, signoff-core 379). On a machine with 2 cores both steps run side by side less; that was not measured here.
