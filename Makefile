@@ -111,7 +111,7 @@ signoff-core: all block
 	  *) echo "signoff-core: last line is '$$last'"; exit 1 ;; \
 	esac
 
-# Every step runs even after one fails. "check-step NAME SECONDS" lines feed docs/ci.md.
+# Every step runs even after one fails. "check-step NAME SECONDS" lines feed doc/ci.md.
 check:
 	@rc=0; \
 	t=$$(date +%s); $(MAKE) --no-print-directory test || { rc=1; echo "check: unit tests failed"; }; \

@@ -4,7 +4,7 @@
 * (high when two or more inputs are high); the n-dominant inverter of section III gives Y = O_0.
 * Sizing: inputs 0.42/0.15; inverters 0.42/0.15 nfet and pfet (n-dominant by mobility). The
 * load's W is written by `make centre`: the middle of the common window of tt_025C_1v80 and
-* ss_100C_1v60 on the extracted layout (docs/windows.md). The seed was 1.325 um.
+* ss_100C_1v60 on the extracted layout (doc/windows.md). The seed was 1.325 um.
 * vardo symmetric A0 A1 A2 A3 A4 A5 A6 A7
 * vardo proof
 * vardo threshold m=2 load=XP

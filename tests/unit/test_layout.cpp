@@ -254,7 +254,7 @@ TEST_CASE("layout: a required proof that meets an unknown fails, names the width
 }
 
 // A listed miss: the core finds no layout for the 26-device ladder flop within its counts, so
-// there is no best width to keep (docs/solver.md).
+// there is no best width to keep (doc/solver.md).
 TEST_CASE("layout: a flop that meets an unknown below its best width keeps it, not proved", "[z3][!mayfail]") {
   TmpRoot t("ladder_dfrtp", kLadder / "dfrtp.spice");
   const auto r = run(t, 1000);

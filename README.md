@@ -25,7 +25,7 @@ signoff (/usr/local/bin/signoff) judges what the build has made, from DRC and LV
 
 A ratioed cell's schematic names its loads: `* vardo threshold m=5 load=XP` for a threshold cell, `* vardo aggregate XPO1=3 XPO0=3 XPM=1 XPCLK=1` for the aggregate cell. A cell whose loads have their gates on VBP also names the cell that drives it, `* vardo bias vardo12_bias_1`, and its bench lists both cells so that the netlist holds the bias loop. `vardo window CELL` measures each load's window at one corner on the extracted netlist, and fails when VBP settles within 50 mV of a rail. It runs one ngspice process that sweeps each load's W (L fixed, the other loads as drawn) over every deciding word in which that load conducts, and it prints the windows' edges and margin_pct. Under `signoff run` the benches window_th8m2, window_th8m5 and window_agg8 call it at each corner with signoff's netlist, models and run folder.
 
-`make centre` is a design-time target that CI never runs. It measures each ratioed cell at tt_025C_1v80 and ss_100C_1v60 with `signoff sim`, writes the middle of the common window into the cell's schematic with `vardo centre`, and redraws the cell, for CENTRE_ROUNDS rounds (2 unless set). The aggregate cell's four loads take one scale, from the sweep of all of them together (`vardo window --joint-only`, bench window_agg8_joint of signoff/study.toml). docs/windows.md has the study and the runs.
+`make centre` is a design-time target that CI never runs. It measures each ratioed cell at tt_025C_1v80 and ss_100C_1v60 with `signoff sim`, writes the middle of the common window into the cell's schematic with `vardo centre`, and redraws the cell, for CENTRE_ROUNDS rounds (2 unless set). The aggregate cell's four loads take one scale, from the sweep of all of them together (`vardo window --joint-only`, bench window_agg8_joint of signoff/study.toml). doc/windows.md has the study and the runs.
 
 ## Solver ladder
 

@@ -17,7 +17,7 @@ section II.B, relation (3) with m = 1, t = 2, f = 2).
   setting of O0, O1 and CLK_N. The loads are static (the paper's baseline), so their window
   moves with the corner, and tt and ss have no common window. Loads on VBP need a switch in
   series and about 51 um of pfet; that cell holds the seven corners run at schematic level and is not
-  drawn (docs/windows.md).
+  drawn (doc/windows.md).
 - Files: vardo12_agg8_1.spice (schematic, LVS source; `make centre` scales the four loads
   together), vardo12_agg8_1.v (model).
 - Layout: drawn by `vardo layout vardo12_agg8_1`, not proved least.

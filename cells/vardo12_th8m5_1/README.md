@@ -14,7 +14,7 @@ figure 1; section III for the n-dominant inverters).
   n-dominant inverter t1/t2 (F to OUT, pfet 0.42, nfet 1.26 in two fingers), and the n-dominant
   inverter OUT to Y. 19 fingers in all.
 - Ratioed: the load's W sets the threshold (relation (1)). With its gate on VGND the windows of
-  tt_025C_1v80 and ss_100C_1v60 do not overlap at minimum L (docs/windows.md). On VBP the load
+  tt_025C_1v80 and ss_100C_1v60 do not overlap at minimum L (doc/windows.md). On VBP the load
   follows the input nfets over the corners, because vardo12_bias_1 holds a replica of the same
   ratio at the threshold of a reading inverter of the same sizes as t1/t2.
 - The load is 4.5 inputs' worth of the replica's ratio, 4.5 x 2.14 um, on its fingers' grid.
