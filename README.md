@@ -11,7 +11,7 @@ On a Debian machine, from the project's root:
 
 `make` first checks the Debian packages that the build needs (DEBIAN_PACKAGES in the Makefile). When it runs as root, it installs the missing ones with apt-get. Any other user gets the one apt-get line to run as root, and make stops. It then makes .venv with z3 from PyPI's z3-solver 5.4.0.0, builds build/cmake/bin/vardo, and draws every cell of CELLS into build/mag, build/gds and build/lef.
 
-The make package itself must be installed first. Magic, Netgen, ngspice, KLayout, signoff and the PDK are not Debian packages, and the machine must already have them.
+When make is missing, .ci/run installs it with apt-get before it runs `make`, because make cannot install its own tool. Magic, Netgen, ngspice, KLayout, signoff and the PDK are not Debian packages, and the machine must already have them.
 
 `make check` runs the unit tests, the build of `make` and the sign-off of stage core, and then prints signoff/pending. Every step runs even after one has failed. It fails when a test fails or when the sign-off ends in anything but SIGNOFF PASS or SIGNOFF OPEN.
 
