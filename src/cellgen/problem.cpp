@@ -1,12 +1,16 @@
-// vardo12: schematic -> layout problem (fingers, nets, pins, symmetric inputs).
 #include <algorithm>
 #include <set>
 
-#include "vardo/cellgen.hpp"
+#include "vardo/problem.hpp"
+#include "vardo/slots.hpp"
 #include "vardo/devices.hpp"
 #include "vardo/template.hpp"
 
 namespace vardo::cellgen {
+
+namespace R = vardo::rules;
+namespace T = vardo::tmpl;
+namespace SL = vardo::slots;
 
 Problem make_problem(const netlist::Subckt& sc) {
   Problem p;
@@ -92,6 +96,103 @@ Problem make_problem(const netlist::Subckt& sc) {
     if (run.size() > 1) p.symmetric_runs.push_back(run);
   }
   return p;
+}
+
+// PLACEMENT MEASURES
+int Problem::net_id(const std::string& n) const {
+  auto it = std::find(nets.begin(), nets.end(), n);
+  if (it == nets.end()) throw CellgenError("unknown net " + n);
+  return static_cast<int>(it - nets.begin());
+}
+
+long long Solution::at(const std::string& name) const {
+  auto it = v.find(name);
+  if (it == v.end()) throw CellgenError("solution lacks " + name);
+  return it->second;
+}
+
+const std::string& side_net(const Finger& f, bool right, bool flip) { return right != flip ? f.d : f.s; }
+
+Stack contact_stack(char row, Coord w) {
+  Stack s{};
+  const Coord half = R::licon_1_size / 2;
+  if (row == 'n') {
+    s.dlo = T::y_ndiff_bottom;
+    s.dhi = T::y_ndiff_bottom + w;
+    int n = 0;
+    // licon.5a and licon.5c: 0.06 um of diffusion below and above the stack
+    while (T::track_y(1 + n) + half + R::licon_5c_diff_encl_dir <= s.dhi) ++n;
+    s.count = n;
+    s.clo = T::track_y(1) - half;
+    s.chi = T::track_y(n) + half;
+  } else {
+    s.dhi = T::y_pdiff_top;
+    s.dlo = T::y_pdiff_top - w;
+    int n = 0;
+    while (T::track_y(10 - n) - half - R::licon_5c_diff_encl_dir >= s.dlo) ++n;
+    s.count = n;
+    s.chi = T::track_y(10) + half;
+    s.clo = T::track_y(10 - n + 1) - half;
+  }
+  if (s.count < 1) throw CellgenError("diffusion too narrow for one licon");
+  return s;
+}
+
+int lower_bound_sites(const Problem& p) {
+  int best = 1;
+  for (char row : {'n', 'p'}) {
+    Coord span = 0;
+    int n = 0;
+    for (const auto& f : p.fingers)
+      if (f.row == row) {
+        span += f.l;
+        ++n;
+      }
+    if (!n) continue;
+    span += (n - 1) * SL::gap_series + 2 * SL::side;
+    best = std::max<int>(best, static_cast<int>((span + T::site_width - 1) / T::site_width));
+  }
+  return best;
+}
+
+int max_pairs(const Problem& p) {
+  std::map<std::string, std::array<int, 2>> count;
+  for (const auto& f : p.fingers) count[f.g][f.row == 'n' ? 0 : 1] += 1;
+  int total = 0;
+  for (const auto& [g, c] : count) total += std::min(c[0], c[1]);
+  return total;
+}
+
+int count_breaks(const Problem& p, const Placement& q) {
+  int count = 0;
+  for (int j = 1; j < q.columns; ++j)
+    for (int r = 0; r < 2; ++r) {
+      bool left = false, right = false;
+      for (size_t f = 0; f < p.fingers.size(); ++f)
+        if ((p.fingers[f].row == 'n') == (r == 0)) {
+          left = left || q.column[f] == j - 1;
+          right = right || q.column[f] == j;
+        }
+      count += left && right && !(j < static_cast<int>(q.shared.size()) && q.shared[j][r]);
+    }
+  return count;
+}
+
+int total_span(const Problem& p, const Placement& q) {
+  int total = 0;
+  for (const auto& net : p.nets) {
+    if (p.is_supply(net)) continue;
+    int a = 1 << 20, b = -1, count = 0;
+    for (size_t f = 0; f < p.fingers.size(); ++f) {
+      const auto& g = p.fingers[f];
+      if (g.s != net && g.d != net && g.g != net) continue;
+      a = std::min(a, q.column[f]);
+      b = std::max(b, q.column[f]);
+      ++count;
+    }
+    if (count >= 2) total += b - a;
+  }
+  return total;
 }
 
 }  // namespace vardo::cellgen

@@ -8,7 +8,7 @@
 #include <set>
 #include <sstream>
 
-#include "vardo/cellgen.hpp"
+#include "vardo/realise.hpp"
 
 namespace vardo::cellgen {
 

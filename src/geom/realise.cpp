@@ -3,7 +3,7 @@
 #include <map>
 #include <set>
 
-#include "vardo/cellgen.hpp"
+#include "vardo/realise.hpp"
 #include "vardo/slots.hpp"
 #include "vardo/template.hpp"
 

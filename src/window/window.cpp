@@ -12,7 +12,7 @@
 #include <sstream>
 #include <sys/wait.h>
 
-#include "vardo/cellgen.hpp"
+#include "vardo/problem.hpp"
 #include "vardo/devices.hpp"
 #include "vardo/netlist.hpp"
 #include "vardo/template.hpp"

@@ -1,6 +1,6 @@
 #include <catch2/catch_test_macros.hpp>
 
-#include "vardo/cellgen.hpp"
+#include "vardo/model.hpp"
 #include "vardo/netlist.hpp"
 
 using namespace vardo;

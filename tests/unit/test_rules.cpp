@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "vardo/cellgen.hpp"
+#include "vardo/model.hpp"
 #include "vardo/rules.hpp"
 #include "vardo/slots.hpp"
 #include "vardo/template.hpp"

@@ -7,7 +7,7 @@
 #include <sstream>
 #include <string>
 
-#include "vardo/cellgen.hpp"
+#include "vardo/problem.hpp"
 #include "vardo/rules.hpp"
 #include "vardo/tap.hpp"
 #include "vardo/template.hpp"
