@@ -1,7 +1,6 @@
 CELLS ?= vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1 vardo12_agg8_1 vardo12_bias_1
 
 NPROC := $(shell nproc)
-PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON ?= python3
 Z3_SOLVER_VERSION := 5.4.0.0
@@ -33,7 +32,7 @@ SHELL := /bin/bash
 MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
 VIEWS := $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef)
 
-.PHONY: all deps venv cmake views test signoff-core check solver centre clean
+.PHONY: all deps pdk venv cmake views test signoff-core check solver centre clean
 
 all: venv cmake views
 
@@ -54,6 +53,12 @@ deps:
 	  apt-get update; \
 	  apt-get install -y $$missing; \
 	fi
+
+# PDK
+# PDK_ROOT comes from the environment. Every rule that reads the kit waits on this one.
+pdk:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must name the folder that holds sky130A"; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT is $(PDK_ROOT), which holds no sky130A folder"; exit 1; }
 
 # PYTHON AND Z3
 venv: $(Z3)
@@ -80,7 +85,7 @@ build/mag/%.mag: $(VARDO) $(Z3) $$(wildcard cells/$$*/*)
 	$(VARDO_LAYOUT)
 	@test -s $@ || { echo "$(VARDO_LAYOUT) wrote no $@"; exit 1; }
 
-build/gds/%.gds build/lef/%.lef: build/mag/%.mag tech/magic/views.tcl
+build/gds/%.gds build/lef/%.lef: build/mag/%.mag tech/magic/views.tcl | pdk
 	@mkdir -p build/gds build/lef build/log
 	$(MAGIC_VIEWS) || { cat build/log/views_$*.txt; exit 1; }
 	@test -s build/gds/$*.gds || { cat build/log/views_$*.txt; echo "Magic wrote no build/gds/$*.gds"; exit 1; }
@@ -91,18 +96,18 @@ views:
 	@$(MAKE) --no-print-directory -j$(NPROC) $(MAGS) $(VIEWS)
 
 # One cell redrawn with the vardo already built, and no cmake step: the planted faults' build.
-redraw-%:
+redraw-%: | pdk
 	@mkdir -p build/mag build/smt build/gds build/lef build/log
 	$(VARDO_LAYOUT)
 	$(MAGIC_VIEWS) || { cat build/log/views_$*.txt; exit 1; }
 
 # TESTS AND SIGN-OFF
-test: venv cmake
+test: venv cmake | pdk
 	$(CTEST)
 	tech/test_solver_table.sh
 
 # signoff exits 0 on SIGNOFF OPEN and PARTIAL too, so the last line is read as well.
-signoff-core: all block
+signoff-core: all block | pdk
 	@mkdir -p build/log
 	$(SIGNOFF_CORE) | tee build/log/signoff_core.txt
 	@last=$$(tail -n 1 build/log/signoff_core.txt); \
@@ -155,7 +160,7 @@ CENTRE_CELLS ?= $(THRESHOLD_CELLS) $(AGGREGATE_CELLS)
 CENTRE_CORNERS := tt_025C_1v80 ss_100C_1v60
 CENTRE_ROUNDS ?= 2
 
-centre: all
+centre: all | pdk
 	@mkdir -p build/centre
 	@for round in $$(seq $(CENTRE_ROUNDS)); do \
 	  for cell in $(CENTRE_CELLS); do \
@@ -174,3 +179,6 @@ clean:
 	rm -rf build
 
 -include flow/flow.mk
+
+# The flow reads the kit's technology LEF and layer map.
+$(foreach b,$(BLOCKS),build/block/$(b)/final.odb build/block/$(b)/final.gds) flow-test: | pdk

@@ -1,7 +1,8 @@
 #!/bin/sh
 set -eu
 [ $# -eq 3 ] || { echo "usage: agg8_switched.sh PROCESS TEMP VDD" >&2; exit 1; }
-lib="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -f "$lib" ] || { echo "agg8_switched.sh: no $lib" >&2; exit 1; }
 study=benches/study/agg8_switched
 dir="build/study/agg8_switched/$1_$2_$3"

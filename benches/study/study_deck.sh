@@ -2,7 +2,8 @@
 set -eu
 [ $# -eq 5 ] || { echo "usage: study_deck.sh DECK FIGURES PROCESS TEMP VDD" >&2; exit 1; }
 deck=$1 count=$2
-lib="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -f "benches/study/$deck.sp" ] || { echo "study_deck.sh: no benches/study/$deck.sp" >&2; exit 1; }
 [ -f "$lib" ] || { echo "study_deck.sh: no $lib" >&2; exit 1; }
 dir="build/study/$deck/$3_$4_$5"

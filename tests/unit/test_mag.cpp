@@ -181,7 +181,8 @@ TEST_CASE("mag: a label on an unknown Magic layer throws") {
 
 TEST_CASE("mag: Magic reads back the label, port, box and FIXED_BBOX", "[magic]") {
   const char* pdk = std::getenv("PDK_ROOT");
-  const fs::path rc = fs::path(pdk ? pdk : "/opt/pdk") / "sky130A/libs.tech/magic/sky130A.magicrc";
+  if (!pdk || !*pdk) FAIL("PDK_ROOT is not set: Magic needs the kit's sky130A.magicrc under it");
+  const fs::path rc = fs::path(pdk) / "sky130A/libs.tech/magic/sky130A.magicrc";
   REQUIRE(fs::is_regular_file(rc));
   std::string tmpl = (fs::temp_directory_path() / "vardo_mag_XXXXXX").string();
   REQUIRE(::mkdtemp(tmpl.data()) != nullptr);

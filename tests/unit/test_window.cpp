@@ -25,7 +25,8 @@ const std::string kCases = kRoot + "/tests/cases/window/";
 
 std::string pdk_root() {
   const char* p = std::getenv("PDK_ROOT");
-  return p ? p : "/opt/pdk";
+  if (!p || !*p) FAIL("PDK_ROOT is not set: the window tests read the kit's models under it");
+  return p;
 }
 
 // A run folder and a tt_025C_1v80 header of the kit's combined models.

@@ -19,7 +19,7 @@ Other targets are `make deps`, `make venv`, `make test`, `make signoff-core`, `m
 
 ## Sign-off
 
-signoff (/usr/local/bin/signoff) judges what the build has made, from DRC and LVS to the specification's benches. The project needs it and does not replace or repeat its checks. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed has a row on signoff/pending, and those rows are still open work. `make check` accepts OPEN so that CI can run before the library is complete.
+signoff, on PATH, judges what the build has made, from DRC and LVS to the specification's benches. The project needs it and does not replace or repeat its checks. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed has a row on signoff/pending, and those rows are still open work. `make check` accepts OPEN so that CI can run before the library is complete.
 
 ## Threshold windows
 
@@ -52,4 +52,4 @@ build/ladder is emptied first. Each cell is a make target of its own, and LADDER
 - ngspice: simulation of extracted netlists.
 - OpenROAD: the routed coverage block (flow/pnr.tcl).
 - KLayout: block GDS (flow/gds.py, with $PYTHON_EXE).
-- The PDK: sky130A under PDK_ROOT (/opt/pdk).
+- The PDK: sky130A under $PDK_ROOT, which the environment sets. `make` stops when it is unset or holds no sky130A.

@@ -1,8 +1,13 @@
 # CI time
 
-One run of .ci/run on a fresh clone of main, on this machine. A `signoff sim` of the bias bench ran beside it during the make step.
+CI runs .ci/run on a fresh clone of main. From the project's root:
 
-- Command: `git clone -q /work/main /work/cirun && cd /work/cirun && env -i PATH="$PATH" HOME=$(mktemp -d) CI=true PDK_ROOT=/opt/pdk PYTHON_EXE="$PYTHON_EXE" bash .ci/run`
+    d=$(mktemp -d); git clone -q . $d/p && cd $d/p && HOME=$(mktemp -d) CI=true bash .ci/run
+
+PDK_ROOT and PYTHON_EXE come from the environment, and the build stops when PDK_ROOT is unset. signoff's lock check compares the project with ../shared/lock, which a clone in a temporary folder does not have beside it.
+
+The figures below are from one run on this machine, with a `signoff sim` of the bias bench beside it during the make step. That run used .ci/run under `env -i`, passing on PATH, HOME, CI, PDK_ROOT and PYTHON_EXE only.
+
 - Commit: c53d5bf. Date: 2026-12-20, 10:44 to 11:17 UTC.
 - Machine: `nproc` 8, 23 GiB. make and ctest run with -j8 (NPROC is `nproc`).
 - The Debian packages were installed already, so `make deps` only checked them; a new machine also downloads them. The clone lay beside the shared folder, so signoff's lock check was judged.
