@@ -27,14 +27,15 @@ constexpr Coord m1_pad_x = R::ct_1_size / 2 + R::m1_5_encl_mcon_dir;
 constexpr Coord m1_pad_y = R::ct_1_size / 2 + R::m1_4_encl_mcon;
 constexpr Coord m1_wire_half = R::m1_1_width / 2;
 
-// Tracks of the middle band that hold pin access points: the router's mcon, via1 and met1 pad
-// there keep m1.2 to met1 on tracks 1 and 10.
+// Tracks of the middle band that hold pin access points
 constexpr int access_lo = 3;
 constexpr int access_hi = 8;
 
-// Gate pads and internal met1 trunks stay on these tracks.
+// Gate pads and poly jumpers
 constexpr int pad_lo = 2;
 constexpr int pad_hi = 9;
+
+// Internal met1 trunks, an OBS in the LEF
 constexpr int m1_low = T::first_signal_track;
 constexpr int m1_high = T::last_signal_track;
 

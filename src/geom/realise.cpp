@@ -73,6 +73,7 @@ geom::Layout realise(const Problem& p, const Solution& s) {
   if (static_cast<int>(q.column.size()) != N || static_cast<int>(q.flip.size()) != N)
     throw CellgenError("placement does not match the problem");
   auto val = [&](const std::string& k) { return s.at(k); };
+  auto flag = [&](const std::string& k) { return s.v.count(k) && s.v.at(k) != 0; };
   auto key = [](const std::string& a, long long i, long long j) { return a + std::to_string(i) + "_" + std::to_string(j); };
   auto contact = [&](const std::string& layer, Coord x, Coord y) {
     const Coord h = R::licon_1_size / 2;
@@ -161,14 +162,23 @@ geom::Layout realise(const Problem& p, const Solution& s) {
       if (r == 0) L.add("poly", {x[k] - half, st.dlo - R::poly_8_endcap, x[k] + half, yt(t) + SL::pad_poly_y});
       else L.add("poly", {x[k] - half, yt(t) - SL::pad_poly_y, x[k] + half, st.dhi + R::poly_8_endcap});
       if (r == 1 && sp) continue;
-      const long long jog = val(key("jg", r, k));
+      // a line end joined by a jumper keeps its pad of poly but has no polycont
+      const bool bare = flag(key("np", r, k));
+      const long long jog = bare ? 0 : val(key("jg", r, k));
       const Coord xp = jog < 0 ? xline[3 * k + 1] : jog > 0 ? xline[3 * (k + 1)] : x[k];
       const Coord wide = std::max(SL::pad_poly_x, half);
       L.add("poly", {std::min(x[k] - wide, xp - SL::pad_poly_x), yt(t) - SL::pad_poly_y,
                      std::max(x[k] + wide, xp + SL::pad_poly_x), yt(t) + SL::pad_poly_y});
+      if (bare) continue;
       contact("polycont", xp, yt(t));
       L.add("locali", {xp - SL::pad_li_x, yt(t) - SL::li_half, xp + SL::pad_li_x, yt(t) + SL::li_half});
     }
+  }
+  // poly jumpers between neighbouring gate lines
+  for (int j = 1; j < K; ++j) {
+    if (!flag("jx" + std::to_string(j))) continue;
+    const Coord y = yt(val("jt" + std::to_string(j))), half = R::poly_1a_width / 2;
+    L.add("poly", {x[j - 1] - h[j - 1], y - half, x[j] + h[j], y + half});
   }
 
   // LI1

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "vardo/access.hpp"
 #include "vardo/model.hpp"
 #include "vardo/slots.hpp"
 #include "vardo/template.hpp"
@@ -184,10 +185,15 @@ struct Builder {
   void geometry();
 
   // PADS
-  std::vector<std::array<std::string, 2>> pad, pt, jg;
+  // pad: a gate line ends in the band with a pad of poly; pc: that pad has a polycont
+  std::vector<std::array<std::string, 2>> pad, pc, np, pt, jg;
   std::vector<std::string> shp;
+  std::vector<std::string> jx, ja, jb, jt;  // jumper per junction: present, p row left, p row right, track
 
   void pads();
+  void jumper_vars(bool jumpers);
+  void jumper_rules();
+  std::string joins(int j, int ra, int rb) const;
 
   // ROUTING
   struct Contrib {

@@ -4,13 +4,24 @@ namespace vardo::cellgen::detail {
 
 void Builder::pads() {
   pad.resize(K);
+  pc.resize(K);
+  np.assign(K, {kF, kF});
   pt.resize(K);
   jg.resize(K);
   shp.resize(K);
+  // Jumpers are a routing choice; the placement query keeps a polycont on every gate.
+  const bool jumpers = o.stage != Stage::placement && K > 1;
   for (int k = 0; k < K; ++k) {
     shp[k] = def_bool(id("sp", k), And({P[k][0], P[k][1], Eq(GN[k][0], GN[k][1])}));
     pad[k][0] = P[k][0];
     pad[k][1] = def_bool(id("pp", k), And({P[k][1], Not(shp[k])}));
+    for (int r = 0; r < 2; ++r) {
+      if (jumpers && pad[k][r] != kF) {
+        np[k][r] = id("np", r, k);
+        decl(np[k][r], "Bool");
+      }
+      pc[k][r] = def_bool(id("pc", r, k), And({pad[k][r], Not(np[k][r])}));
+    }
     for (int r = 0; r < 2; ++r) {
       pt[k][r] = id("pt", r, k);
       decl(pt[k][r], "Int");
@@ -23,9 +34,10 @@ void Builder::pads() {
       const std::string right_free = k + 1 == K ? kT : Or({Not(used[k + 1]), en[k + 1]});
       as(Imp(Eq(jg[k][r], "(- 1)"), left_free), "poly jog: poly.2 to the next gate");
       as(Imp(Eq(jg[k][r], "1"), right_free), "poly jog: poly.2 to the next gate");
+      as(Imp(np[k][r], Eq(jg[k][r], "0")), "no jog without a polycont");
       const Coord npc = R::licon_1_size / 2 + R::npc_5_encl_licon + R::npc_2_spacing / 2;
-      if (k == 0) as(Imp(And({pad[k][r], Eq(jg[k][r], "(- 1)")}), Le(S(npc), xr[0])), "npc.5 and half of npc.2 to the cell side");
-      as(Imp(And({pad[k][r], Eq(jg[k][r], "1")}), Le(Add({xl[k + 1], S(npc)}), W)), "npc.5 and half of npc.2 to the cell side");
+      if (k == 0) as(Imp(And({pc[k][r], Eq(jg[k][r], "(- 1)")}), Le(S(npc), xr[0])), "npc.5 and half of npc.2 to the cell side");
+      as(Imp(And({pc[k][r], Eq(jg[k][r], "1")}), Le(Add({xl[k + 1], S(npc)}), W)), "npc.5 and half of npc.2 to the cell side");
     }
     as(Imp(And({pad[k][0], pad[k][1]}), Le(Add({pt[k][0], "2"}), pt[k][1])), "poly.2 between the pads of one column");
     // diffusion of this column and its neighbours
@@ -50,26 +62,28 @@ void Builder::pads() {
                          Le(Add({x[k], S(R::licon_1_size / 2 + R::npc_5_encl_licon + R::npc_2_spacing / 2)}), W)})),
        "npc.5 and half of npc.2 to the cell side");
   }
+  jumper_vars(jumpers);
+
   // neighbouring columns
   for (int j = 1; j < K; ++j) {
     const int a = j - 1, b = j;
     const std::string near = And({used[b], Lt(Add({d[j], h[a], h[b]}), S(2 * SL::pad_poly_x + R::poly_2_spacing))});
     for (int r = 0; r < 2; ++r)
       for (int r2 = 0; r2 < 2; ++r2) {
-        const std::string both = And({near, pad[a][r], pad[b][r2]});
+        const std::string both = And({near, pad[a][r], pad[b][r2], Not(joins(j, r, r2))});
         as(Imp(both, Or({Le(Add({pt[a][r], "2"}), pt[b][r2]), Le(Add({pt[b][r2], "2"}), pt[a][r])})),
            "poly.2 and npc.2 between pads of neighbouring gates");
       }
     for (int r = 0; r < 2; ++r)
       for (int r2 = 0; r2 < 2; ++r2)
-        as(Imp(And({pad[a][r], pad[b][r2], Eq(jg[a][r], "1"), Eq(jg[b][r2], "(- 1)")}),
+        as(Imp(And({pc[a][r], pc[b][r2], Eq(jg[a][r], "1"), Eq(jg[b][r2], "(- 1)")}),
                Or({Le(Add({pt[a][r], "2"}), pt[b][r2]), Le(Add({pt[b][r2], "2"}), pt[a][r])})),
            "npc.2 between two pads jogged into one break");
     // two pads on one track keep li.3 (their li1 runs 0.08 past the polycont)
     const std::string li_near = And({used[b], Lt(Add({d[j], h[a], h[b]}), S(2 * SL::pad_li_x + R::li_3_spacing))});
     for (int r = 0; r < 2; ++r)
       for (int r2 = 0; r2 < 2; ++r2)
-        as(Imp(And({li_near, pad[a][r], pad[b][r2]}), Not(Eq(pt[a][r], pt[b][r2]))), "li.3 between pads of neighbouring gates");
+        as(Imp(And({li_near, pc[a][r], pc[b][r2]}), Not(Eq(pt[a][r], pt[b][r2]))), "li.3 between pads of neighbouring gates");
     // series slot: a pad keeps poly.2 from the next gate's poly line
     const std::string tight = And({used[b], Eq(d[j], S(SL::gap_series))});
     as(Imp(tight, And({Not(shp[a]), Not(shp[b])})), "poly.2: no poly line through the band beside a series slot");
@@ -81,6 +95,78 @@ void Builder::pads() {
       }
     }
   }
+  if (jumpers) jumper_rules();
+}
+
+// POLY JUMPERS
+// A gate joins the gate of the next column in poly across the band, under the li1 of other nets,
+// which is how a clock or reset net crosses a contact line that li1 walls off. There is at most
+// one jumper a junction. It lies on the end track of each line that it joins, where the other
+// row's line end already keeps poly.2, and a shared line takes it on any track of the band.
+void Builder::jumper_vars(bool jumpers) {
+  jx.assign(K + 1, kF);
+  ja.assign(K + 1, kF);
+  jb.assign(K + 1, kF);
+  jt.assign(K + 1, "0");
+  if (!jumpers) return;
+  for (int j = 1; j < K; ++j) {
+    jx[j] = id("jx", j);
+    ja[j] = id("ja", j);
+    jb[j] = id("jb", j);
+    jt[j] = id("jt", j);
+    decl(jx[j], "Bool");
+    decl(ja[j], "Bool");
+    decl(jb[j], "Bool");
+    decl(jt[j], "Int");
+  }
+}
+
+std::string Builder::joins(int j, int ra, int rb) const {
+  if (jx[j] == kF) return kF;
+  return And({jx[j], ra ? ja[j] : Not(ja[j]), rb ? jb[j] : Not(jb[j])});
+}
+
+void Builder::jumper_rules() {
+  for (int j = 1; j < K; ++j) {
+    const int a = j - 1, b = j;
+    const std::string X = jx[j];
+    as(Imp(X, And({used[b], Not(Eq(d[j], S(SL::gap_series)))})), "poly.2: no jumper across a series slot");
+    as(And({Le(S(SL::pad_lo), jt[j]), Le(jt[j], S(SL::pad_hi))}));
+    for (const auto& [k, row] : {std::pair<int, std::string>{a, ja[j]}, {b, jb[j]}}) {
+      as(Imp(And({X, Not(row)}), P[k][0]));
+      as(Imp(And({X, row}), pad[k][1]), "a shared poly line is joined as its n gate");
+      as(Imp(And({X, Not(shp[k])}), Eq(jt[j], Ite(row, pt[k][1], pt[k][0]))), "a jumper ends the lines it joins");
+    }
+    const std::string net = Ite(ja[j], GN[a][1], GN[a][0]);
+    as(Imp(X, And({Eq(net, Ite(jb[j], GN[b][1], GN[b][0])), Not(Eq(net, S(gnd))), Not(Eq(net, S(pwr)))})),
+       "a jumper joins two gates of one signal net");
+    as(Imp(X, Not(And({Ite(ja[j], pc[a][1], pc[a][0]), Ite(jb[j], pc[b][1], pc[b][0])}))),
+       "npc.2: one polycont for two joined gates");
+    // poly.4: the jumper's edge to the diffusion of both columns
+    for (int k : {a, b})
+      for (int f = 0; f < N; ++f) {
+        if (p.fingers[f].row == 'n') {
+          const Coord need = st[f].dhi + R::poly_4_to_diff + R::poly_1a_width / 2;
+          int tmin = 0;
+          while (T::track_y(tmin) < need) ++tmin;
+          as(Imp(And({X, at[f][k]}), Le(S(tmin), jt[j])), "poly.4");
+        } else {
+          const Coord need = st[f].dlo - R::poly_4_to_diff - R::poly_1a_width / 2;
+          int tmax = T::kTracks;
+          while (T::track_y(tmax) > need) --tmax;
+          as(Imp(And({X, at[f][k]}), Le(jt[j], S(tmax))), "poly.4");
+        }
+      }
+  }
+  // a gate with no polycont is joined to one that has
+  for (int k = 0; k < K; ++k)
+    for (int r = 0; r < 2; ++r) {
+      if (np[k][r] == kF) continue;
+      std::vector<std::string> via;
+      if (k >= 1) via.push_back(And({jx[k], r ? jb[k] : Not(jb[k]), Ite(ja[k], pc[k - 1][1], pc[k - 1][0])}));
+      if (k + 1 < K) via.push_back(And({jx[k + 1], r ? ja[k + 1] : Not(ja[k + 1]), Ite(jb[k + 1], pc[k + 1][1], pc[k + 1][0])}));
+      as(Imp(np[k][r], Or(via)), "a gate with no polycont reaches one through a jumper");
+    }
 }
 
 void Builder::routing() {
@@ -96,7 +182,7 @@ void Builder::routing() {
       decl(dr(l, t), "Bool");
       decl(nd(l, t), "Int");
     }
-    for (int t : {SL::m1_low, SL::m1_high}) {
+    for (int t = SL::m1_low; t <= SL::m1_high; ++t) {
       decl(md(l, t), "Bool");
       decl(mn(l, t), "Int");
     }
@@ -134,9 +220,9 @@ void Builder::routing() {
       }
   for (int k = 0; k < K; ++k)
     for (int r = 0; r < 2; ++r) {
-      if (pad[k][r] == kF) continue;
+      if (pc[k][r] == kF) continue;
       for (int j = -1; j <= 1; ++j) {
-        const std::string here = And({pad[k][r], Eq(jg[k][r], S(j))});
+        const std::string here = And({pc[k][r], Eq(jg[k][r], S(j))});
         for (int t = SL::pad_lo; t <= SL::pad_hi; ++t) add_li(3 * k + 2 + j, t, And({here, Eq(pt[k][r], S(t))}), GN[k][r]);
         for (int n = 0; n < nets; ++n) {
           const std::string tc = And({here, Eq(GN[k][r], S(n))});
@@ -172,7 +258,7 @@ void Builder::routing() {
     ex[n] = def_bool(id("ex", n), Or(any));
     as(And({Le("1", tr[n]), Le(tr[n], "10"), Le("0", lo[n]), Le(lo[n], hi[n]), Le(hi[n], lastline), Le("0", mlo),
             Le(mlo, mhi), Le(mhi, lastline)}));
-    as(Or({Eq(mt, S(SL::m1_low)), Eq(mt, S(SL::m1_high))}), "met1 inside the cell only on tracks 1 and 10");
+    as(And({Le(S(SL::m1_low), mt), Le(mt, S(SL::m1_high))}), "met1 on any track from 1 to 10");
     as(Imp(Or({ul[n], um[n]}), ex[n]), "no trunk for a net with no terminal");
     std::vector<std::string> bridge;
     for (size_t i = 0; i < terms[n].size(); ++i) {
@@ -183,19 +269,18 @@ void Builder::routing() {
       as(Imp(t.cond, Or({bl, bm})));
       as(Imp(bl, And({t.cond, ul[n], Le(lo[n], S(t.line)), Le(S(t.line), hi[n])})));
       as(Imp(bm, And({t.cond, um[n], Le(mlo, S(t.line)), Le(S(t.line), mhi)})));
-      for (int m : {SL::m1_low, SL::m1_high}) mcon[t.line][m].push_back(And({bm, Eq(mt, S(m))}));
+      for (int m = SL::m1_low; m <= SL::m1_high; ++m) mcon[t.line][m].push_back(And({bm, Eq(mt, S(m))}));
       bridge.push_back(And({bl, bm}));
       // each terminal along its own line to its trunks
       for (int k = 1; k <= 10; ++k) {
         std::string c;
         if (t.row == 0) {
-          c = Or({And({bl, Lt(t.cnt, S(k)), Le(S(k), tr[n])}), And({bm, Eq(mt, S(SL::m1_high)), Lt(t.cnt, S(k))})});
+          c = Or({And({bl, Lt(t.cnt, S(k)), Le(S(k), tr[n])}), And({bm, Lt(t.cnt, S(k)), Le(S(k), mt)})});
         } else if (t.row == 1) {
           const std::string top = Add({"11", Neg(t.cnt)});
-          c = Or({And({bl, Lt(S(k), top), Le(tr[n], S(k))}), And({bm, Eq(mt, S(SL::m1_low)), Lt(S(k), top)})});
+          c = Or({And({bl, Lt(S(k), top), Le(tr[n], S(k))}), And({bm, Lt(S(k), top), Le(mt, S(k))})});
         } else {
-          c = Or({And({bl, between(S(k), t.cnt, tr[n])}), And({bm, Eq(mt, S(SL::m1_low)), Le(S(k), t.cnt)}),
-                  And({bm, Eq(mt, S(SL::m1_high)), Le(t.cnt, S(k))})});
+          c = Or({And({bl, between(S(k), t.cnt, tr[n])}), And({bm, between(S(k), t.cnt, mt)})});
         }
         add_li(t.line, k, c, S(n));
       }
@@ -214,17 +299,17 @@ void Builder::routing() {
       const std::string span = And({ul[n], Le(lo[n], S(l)), Le(S(l), hi[n])});
       for (int t = 1; t <= 10; ++t) add_li(l, t, And({span, Eq(tr[n], S(t))}), S(n));
       const std::string mspan = And({um[n], Le(mlo, S(l)), Le(S(l), mhi)});
-      for (int t : {SL::m1_low, SL::m1_high}) m1[l][t].push_back({And({mspan, Eq(mt, S(t))}), S(n)});
+      for (int t = SL::m1_low; t <= SL::m1_high; ++t) m1[l][t].push_back({And({mspan, Eq(mt, S(t))}), S(n)});
     }
   }
 
   // gates tied to a supply: a stub on the pad's track and a drop to the rail
   for (int k = 0; k < K; ++k)
     for (int r = 0; r < 2; ++r) {
-      if (pad[k][r] == kF) continue;
+      if (pc[k][r] == kF) continue;
       for (const bool low : {true, false}) {
         const int sn = low ? gnd : pwr;
-        const std::string c = And({pad[k][r], Eq(GN[k][r], S(sn))});
+        const std::string c = And({pc[k][r], Eq(GN[k][r], S(sn))});
         if (c == kF) continue;
         const std::string dl = id(low ? "dg" : "dp", r, k);
         decl(dl, "Int");
@@ -274,7 +359,7 @@ void Builder::routing() {
          "one contact line where the junction has no break");
   // met1 nodes
   for (int l = 0; l < L; ++l)
-    for (int t : {SL::m1_low, SL::m1_high}) {
+    for (int t = SL::m1_low; t <= SL::m1_high; ++t) {
       std::vector<std::string> any;
       for (const auto& c : m1[l][t]) {
         as(Imp(c.cond, And({md(l, t), Eq(mn(l, t), c.net)})), "m1.2: one met1 net a place");
@@ -283,11 +368,11 @@ void Builder::routing() {
       as(Imp(md(l, t), Or(any)));
     }
   for (int j = 0; j <= K; ++j)
-    for (int t : {SL::m1_low, SL::m1_high})
+    for (int t = SL::m1_low; t <= SL::m1_high; ++t)
       as(Imp(Not(en[j]), And({Eq(md(3 * j, t), md(3 * j + 1, t)), Imp(md(3 * j, t), Eq(mn(3 * j, t), mn(3 * j + 1, t)))})));
   // mcons of the met1 trunks; coincident contact lines share theirs
   for (int j = 0; j <= K; ++j)
-    for (int t : {SL::m1_low, SL::m1_high}) {
+    for (int t = SL::m1_low; t <= SL::m1_high; ++t) {
       auto& a = mcon[3 * j][t];
       auto& b = mcon[3 * j + 1][t];
       const std::vector<std::string> a0 = a, b0 = b;
@@ -295,22 +380,36 @@ void Builder::routing() {
       for (const auto& c : a0) b.push_back(And({Not(en[j]), c}));
     }
   for (int l = 0; l < L; ++l)
-    for (int t : {SL::m1_low, SL::m1_high}) {
+    for (int t = SL::m1_low; t <= SL::m1_high; ++t) {
       const std::string c = id("mc", l, t);
       decl(c, "Bool");
       as("(= " + c + " " + Or(mcon[l][t]) + ")");
     }
   for (int j = 0; j <= K; ++j)
-    for (int t : {SL::m1_low, SL::m1_high})
+    for (int t = SL::m1_low; t <= SL::m1_high; ++t)
       as(Imp(Not(en[j]), Eq(id("mc", 3 * j, t), id("mc", 3 * j + 1, t))));
   for (int j = 0; j < K; ++j)
-    for (int t : {SL::m1_low, SL::m1_high}) {
+    for (int t = SL::m1_low; t <= SL::m1_high; ++t) {
       const int g = 3 * j + 2;
       for (int l2 : {3 * j + 1, 3 * j + 3}) {
         as(Imp(And({md(g, t), md(l2, t)}), Eq(mn(g, t), mn(l2, t))), "m1.2: a gate line and the contact line beside it");
         as(Not(And({id("mc", g, t), id("mc", l2, t)})), "ct.2: mcons on neighbouring lines");
       }
     }
+  // met1 pads of mcons on one track or the next keep m1.2 and ct.2 apart in x, except one net's on one track
+  const Coord apart = 2 * SL::m1_pad_x + R::m1_2_spacing;
+  for (int l = 0; l < L; ++l)
+    for (int l2 = l; l2 < std::min(L, l + 5); ++l2)
+      for (int t = SL::m1_low; t <= SL::m1_high; ++t)
+        for (int t2 = std::max(SL::m1_low, t - 1); t2 <= std::min(SL::m1_high, t + 1); ++t2) {
+          if (l2 == l && t2 <= t) continue;
+          const std::string both = And({id("mc", l, t), id("mc", l2, t2)});
+          const std::string spaced = Le(Add({xline[l], S(apart)}), xline[l2]);
+          if (t2 == t)
+            as(Imp(And({both, Not(Eq(mn(l, t), mn(l2, t)))}), spaced), "m1.2 between met1 pads of two nets");
+          else
+            as(Imp(both, spaced), "m1.2 and ct.2 between mcons on neighbouring tracks");
+        }
 }
 
 std::string Builder::lastline_expr() {
@@ -330,7 +429,7 @@ void Builder::pins() {
     decl(ip, "Int");
     decl(ap, "Int");
     as(And({Le("0", ip), Lt(ip, S(o.sites)), Le(S(SL::access_lo), ap), Le(ap, S(SL::access_hi))}),
-       "pin access on a site centre in the middle band, clear of met1 on tracks 1 and 10 (m1.2)");
+       "pin access on a site centre of the middle band");
     as(And({ex[n], ul[n], Eq(tr[n], ap)}), "the pin's li1 trunk is on its access track");
     const std::string xs = "(+ " + S(T::column_x(0)) + " (* " + S(T::site_width) + " " + ip + "))";
     std::vector<std::string> cov;
@@ -359,6 +458,21 @@ void Builder::pins() {
     cov.push_back(cl);
     cov.push_back(cr);
     as(Or(cov));
+
+    // the access pad keeps m1.2 to the cell's met1: a trunk on its track, an mcon's pad on the next
+    const Coord clear = access::pad_width / 2 + R::m1_2_spacing + SL::m1_pad_x;
+    for (int l = 0; l < L; ++l) {
+      const std::string far = Or({Le(Add({xs, S(clear)}), xline[l]), Le(Add({xline[l], S(clear)}), xs)});
+      for (int t = SL::access_lo - 1; t <= SL::access_hi + 1; ++t) {
+        if (t >= SL::access_lo && t <= SL::access_hi) {
+          as(Imp(And({md(l, t), Eq(ap, S(t))}), far), "m1.2: access pad to met1 on its track");
+          if (l + 1 < L)
+            as(Imp(And({md(l, t), md(l + 1, t), Eq(ap, S(t))}), Or({Lt(xs, xline[l]), Lt(xline[l + 1], xs)})),
+               "m1.2: access pad off a met1 trunk on its track");
+        }
+        as(Imp(And({id("mc", l, t), Or({Eq(ap, S(t - 1)), Eq(ap, S(t + 1))})}), far), "m1.2: access pad to an mcon's pad on the next track");
+      }
+    }
   }
   for (size_t a = 0; a < names.size(); ++a)
     for (size_t b = a + 1; b < names.size(); ++b) {

@@ -4,7 +4,9 @@
 #include <string>
 #include <vector>
 
+#include "vardo/access.hpp"
 #include "vardo/model.hpp"
+#include "vardo/realise.hpp"
 #include "vardo/rules.hpp"
 #include "vardo/slots.hpp"
 #include "vardo/template.hpp"
@@ -122,4 +124,69 @@ TEST_CASE("rules: the model states the slot widths") {
   CHECK(has(text, "(= x1 (+ x0 h0 d1 h1))"));
   CHECK(has(text, "(or (= d1 42) (<= 56 d1))"));
   CHECK(has(text, "42 56) 160)"));
+}
+
+// ROUTING RESOURCES
+TEST_CASE("rules: a poly jumper keeps poly.2 to another net's line end two tracks off, not one") {
+  // the jumper is 0.15 um of poly on its track; a line end carries a pad of poly 0.165 um each side of its track
+  auto gap = [](int tracks) { return tracks * tmpl::track_pitch - slots::pad_poly_y - rules::poly_1a_width / 2; };
+  CHECK(gap(2) == nm(440));
+  CHECK(gap(2) >= rules::poly_2_spacing);
+  CHECK(gap(1) < rules::poly_2_spacing);
+
+  // drawn: a jumper from one gate line to the next, and the neighbouring gate line of another net
+  // ending above it at poly.2 and 5 nm past it
+  const Coord y = tmpl::track_y(4), half = rules::poly_1a_width / 2;
+  auto drawn = [&](Coord space) {
+    geom::Layout l;
+    l.name = "jumper_case";
+    l.bbox = {0, 0, 1000, 1000};
+    l.add("poly", {100 - half, 0, 100 + half, y + half});
+    l.add("poly", {186 - half, 0, 186 + half, y + half});
+    l.add("poly", {100 - half, y - half, 186 + half, y + half});
+    const Coord bottom = y + half + space;
+    l.add("poly", {186 - slots::pad_poly_x, bottom, 186 + slots::pad_poly_x, bottom + 2 * slots::pad_poly_y});
+    return cellgen::check_layout(l);
+  };
+  CHECK(drawn(rules::poly_2_spacing).empty());
+  const auto past = drawn(rules::poly_2_spacing - 1);
+  REQUIRE(past.size() == 1);
+  CHECK(past[0].rfind("poly.2: ", 0) == 0);
+}
+
+TEST_CASE("rules: the routing model states jumpers and met1 on middle tracks with their kit rules") {
+  auto p = row(2, nm(150), 2);
+  p.fingers[2].g = "G0";
+  p.fingers[3].g = "G1";
+  p.nets = {"G0", "G1", "N1", "N2", "P2", "P3", "VGND", "VPWR"};
+  p.pins = {{"G0", "input"}};
+  cellgen::Placement q;
+  q.columns = 2;
+  q.column = {0, 1, 0, 1};
+  q.flip = {false, false, false, false};
+  q.shared.assign(3, {false, false});
+  q.uncontacted.assign(3, {false, false});
+  cellgen::ModelOptions o;
+  o.sites = 8;
+  o.stage = cellgen::Stage::routing;
+  o.fixed = &q;
+  const std::string text = cellgen::build_model(p, o);
+  CHECK(has(text, "(declare-fun jx1 () Bool)"));
+  CHECK(has(text, "; poly.2: no jumper across a series slot"));
+  CHECK(has(text, "; poly.4"));
+  CHECK(has(text, "; npc.2: one polycont for two joined gates"));
+  CHECK(has(text, "(and (<= 1 mt"));
+  CHECK(has(text, "; met1 on any track from 1 to 10"));
+  CHECK(has(text, "; m1.2 and ct.2 between mcons on neighbouring tracks"));
+  // the access pad's clearance: half the router's pad, m1.2 and half an mcon's met1 pad
+  const Coord clear = access::pad_width / 2 + rules::m1_2_spacing + slots::m1_pad_x;
+  CHECK(clear == nm(445));
+  CHECK(has(text, "(* 92 ip_G0)) 89)"));
+  CHECK(has(text, "; m1.2: access pad to met1 on its track"));
+  CHECK(has(text, "; m1.2: access pad to an mcon's pad on the next track"));
+
+  // the placement query draws no jumper
+  o.stage = cellgen::Stage::placement;
+  o.fixed = nullptr;
+  CHECK_FALSE(has(cellgen::build_model(p, o), "jx1"));
 }
