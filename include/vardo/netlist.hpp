@@ -21,6 +21,12 @@ struct Device {
   int line = 0;
 };
 
+// One "* vardo place" line, its words after "place" as written; src/cellgen/ reads them.
+struct PlaceLine {
+  std::string where;  // file:line
+  std::vector<std::string> words;
+};
+
 struct Subckt {
   std::string name;
   std::vector<std::string> ports;
@@ -32,6 +38,7 @@ struct Subckt {
   std::vector<std::pair<std::string, int>> aggregate;  // "* vardo aggregate LOAD=V ...": loads and weights
   std::string bias;                                 // "* vardo bias CELL": the cell that drives port VBP
   std::vector<std::vector<std::string>> groups;    // "* vardo group NAME DEVICE ...": placed left to right
+  std::vector<PlaceLine> place;                    // "* vardo place width|n|p ...": the committed placement
 };
 
 // The supply ports every vardo12 cell has, in the kit's names.
@@ -41,7 +48,8 @@ const std::vector<std::string>& supply_ports();
 // or unreadable file; a garbled line; a device whose model is not one that vardo12 draws; a size
 // off the 5 nm grid or refused by the device map (devices.hpp); a missing supply port (a cell with
 // no device, a tap or fill, has VGND and VPWR only); a signal
-// port that no device touches; a second .subckt; a missing .ends.
+// port that no device touches; a second .subckt; a missing .ends; a "* vardo place" line that is
+// not width, n or p with words after it, or a second one of a kind.
 Subckt read_subckt(const std::string& path);
 Subckt parse_subckt(const std::string& text, const std::string& origin);
 

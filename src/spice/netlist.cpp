@@ -101,11 +101,16 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
           }
         } else if (w[1] == "group" && w.size() >= 4) {
           sc.groups.emplace_back(w.begin() + 3, w.end());
+        } else if (w[1] == "place" && w.size() >= 4 && (w[2] == "width" || w[2] == "n" || w[2] == "p")) {
+          if (w[2] == "width" && w.size() != 4) throw NetlistError(where + ": garbled place line (expected * vardo place width SITES)");
+          for (const auto& line : sc.place)
+            if (line.words[0] == w[2]) throw NetlistError(where + ": a second vardo place " + w[2] + " line (first at " + line.where + ")");
+          sc.place.push_back({where, std::vector<std::string>(w.begin() + 2, w.end())});
         } else if (w[1] == "bias" && w.size() == 3) {
           if (!sc.bias.empty()) throw NetlistError(where + ": a second vardo bias line");
           sc.bias = w[2];
         } else {
-          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, * vardo threshold m=M load=DEVICE, * vardo aggregate LOAD=V ..., * vardo bias CELL, or * vardo group NAME DEVICE ...)");
+          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, * vardo threshold m=M load=DEVICE, * vardo aggregate LOAD=V ..., * vardo bias CELL, * vardo group NAME DEVICE ..., or * vardo place width|n|p ...)");
         }
       }
       continue;
