@@ -164,6 +164,15 @@ TEST_CASE("access: pad to the cell's met1, at m1.2 and 5 nm past", "[access]") {
   }
 }
 
+TEST_CASE("access: pad to a met1 trunk on a middle track, at m1.2 and 5 nm past", "[access]") {
+  // the trunk on track 5 starts with an mcon's met1 pad, as the realiser draws it
+  CHECK(access::check(read_case("trunk_mid_140")).ok);
+  const auto result = access::check(read_case("trunk_mid_135"));
+  CHECK(!result.ok);
+  CHECK(result.pins == Names{"A"});
+  CHECK(result.reason == "A: every pad breaks m1.2 to the cell's met1");
+}
+
 // VERTICAL TRACK LIMIT
 TEST_CASE("access: two points on one vertical track pass, three fail", "[access]") {
   const auto two = access::check(read_case("column_two"));
