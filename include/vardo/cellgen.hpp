@@ -22,15 +22,25 @@ struct LayoutResult {
   std::vector<std::string> violations;
 };
 
-// The whole path for one cell: reads cells/NAME/NAME.spice under root, finds a first layout at a
-// generous width and descends one site at a time (staged: placement, then routing on it, a counted
-// number of placements a width). Where no layout is found, the whole query at that width decides:
-// unsat proves the width above least, sat continues the descent, unknown stops it (not proved; an
-// error where the proof is required). Keeps build/smt/NAME.smt2 (the query of the drawn layout)
-// and build/smt/NAME.proof.smt2, writes build/smt/NAME.result, build/mag/NAME.mag and, if the
+// The build of one cell from cells/NAME/NAME.spice under root. Routes the placement committed in
+// the schematic's "* vardo place" lines at its width (flips and sharing as committed, the routing
+// query choosing pads, jogs and routing only) and never searches. Where "* vardo proof" stands,
+// the whole query at one site less must answer unsat. Fails, naming the cell, on a schematic with
+// devices and no committed placement, on a committed placement that does not route, and on a
+// required proof not met. Keeps build/smt/NAME.smt2 (the routing query) and
+// build/smt/NAME.proof.smt2, writes build/smt/NAME.result, build/mag/NAME.mag and, if the
 // realiser's own check finds a violation, build/mag/NAME.violations. On any error nothing is left
-// at build/mag/NAME.mag.
-LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path,
-                         const LayoutOptions& opts);
+// at build/mag/NAME.mag. A cell with no device (a tap) is drawn without z3.
+LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path);
+
+// Design time. Finds a first layout at a generous width and descends one site at a time (staged:
+// placement, then routing on it, a counted number of placements a width). Where no layout is
+// found, the whole query at that width decides: unsat proves the width above least, sat continues
+// the descent, unknown stops it (not proved; an error where the proof is required). Writes the
+// kept placement into the schematic as "* vardo place" lines, replacing the old ones, and then
+// builds the cell from them with layout_cell. If that build fails, the schematic is put back as
+// it was. The result's z3 seconds count the search and the build.
+LayoutResult place_cell(const std::string& root, const std::string& cell, const std::string& z3_path,
+                        const LayoutOptions& opts);
 
 }  // namespace vardo::cellgen

@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "vardo/cellgen.hpp"
+#include "vardo/place.hpp"
 #include "vardo/slots.hpp"
 #include "vardo/tap.hpp"
 #include "vardo/template.hpp"
@@ -64,7 +65,7 @@ struct Run {
 
   // Placement, then routing on it; a refused placement goes back to the placement query. The
   // placement query first tightens the total net span, then loosens it one column a refusal.
-  Verdict staged(int w, long long rlimit, Solution* sol, fs::path* kept) {
+  Verdict staged(int w, long long rlimit, Solution* sol) {
     count_spent = false;
     ModelOptions po;
     po.sites = w;
@@ -133,7 +134,6 @@ struct Run {
         sol->sites = w;
         sol->place = read_placement(p, v, &place);
         sol->v = v;
-        *kept = rf;
         return Verdict::sat;
       }
       po.refused.push_back(place);
@@ -170,22 +170,62 @@ int used_sites(const Problem& p, const Solution& s) {
   return static_cast<int>((right + tmpl::site_width - 1) / tmpl::site_width);
 }
 
+const char* verdict_name(Verdict v) { return v == Verdict::sat ? "sat" : v == Verdict::unsat ? "unsat" : "unknown"; }
+
+struct Paths {
+  fs::path schematic, mag, violations, smt, result;
+  Paths(const std::string& root, const std::string& cell) {
+    const fs::path base(root);
+    schematic = base / "cells" / cell / (cell + ".spice");
+    mag = base / "build" / "mag" / (cell + ".mag");
+    violations = base / "build" / "mag" / (cell + ".violations");
+    smt = base / "build" / "smt";
+    result = smt / (cell + ".result");
+  }
+  void clear() const {
+    std::error_code ec;
+    for (const auto& f : {mag, violations, result}) fs::remove(f, ec);
+  }
+};
+
+void write_result(const fs::path& file, const LayoutResult& res) {
+  std::ostringstream r;
+  r << "sites " << res.sites << "\nproof " << (res.proved ? "proved" : "not-proved") << "\nz3_seconds " << std::fixed
+    << std::setprecision(1) << res.z3_seconds << "\nplacements " << res.placements << "\n";
+  write_text(file, r.str());
+}
+
+// Written beside and renamed, so that a failed write never leaves half a schematic.
+void write_schematic(const fs::path& path, const std::string& text) {
+  const fs::path tmp = path.string() + ".tmp";
+  write_text(tmp, text);
+  fs::rename(tmp, path);
+}
+
+std::string read_text(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw CellgenError("cannot read " + path.string());
+  std::ostringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+netlist::Subckt read_cell(const Paths& at, const std::string& cell) {
+  auto sc = netlist::read_subckt(at.schematic.string());
+  if (sc.name != cell) throw CellgenError("schematic names .subckt " + sc.name + ", not " + cell);
+  return sc;
+}
+
 }  // namespace
 
-LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path,
-                         const LayoutOptions& opts) {
-  const fs::path base(root);
-  const fs::path mag = base / "build" / "mag" / (cell + ".mag");
-  const fs::path viol = base / "build" / "mag" / (cell + ".violations");
-  const fs::path smt = base / "build" / "smt";
-  const fs::path result = smt / (cell + ".result");
-  std::error_code ec;
-  for (const auto& f : {mag, viol, result}) fs::remove(f, ec);
+LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path) {
+  const Paths at(root, cell);
+  at.clear();
+  const std::string again = ": run make place CELL=" + cell;
   LayoutResult res;
   geom::Layout layout;
   try {
-    const auto sc = netlist::read_subckt((base / "cells" / cell / (cell + ".spice")).string());
-    if (sc.name != cell) throw CellgenError("schematic names .subckt " + sc.name + ", not " + cell);
+    const auto sc = read_cell(at, cell);
     if (sc.devices.empty()) {
       if (cell.rfind("vardo12_tap_", 0) != 0) throw CellgenError(cell + ": a schematic with no device is drawn only for tap cells");
       layout = geom::draw_tap(cell);
@@ -195,83 +235,135 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
       Problem p = make_problem(sc);
       p.proof_required = sc.proof;
       res.required = sc.proof;
-      Run run{p, z3_path, smt, cell};
+      if (sc.place.empty())
+        throw CellgenError(cell + ": no committed placement (no * vardo place lines in " + at.schematic.string() + ")" + again);
+      const Committed committed = read_committed(p, sc);
+      Run run{p, z3_path, at.smt, cell};
 
-      // FIRST LAYOUT
-      const int lb = lower_bound_sites(p);
-      Solution best;
-      fs::path kept;
-      const int step = (lb + 1) / 2 + 2;
-      int w = lb + step, tried = 0;
-      bool found = false;
-      bool staged_missed = false;  // the best layout so far came from the whole query
-      for (int i = 0; i < kFirstWidths && !found; ++i, w += step) {
-        tried = w;
-        found = run.staged(w, 0, &best, &kept) == Verdict::sat;
-        // Refused placements say nothing of the others, so where every placement sent was refused
-        // the whole query gets its turn. Where a placement query ended unknown, so would it.
-        if (!found && run.count_spent) {
-          kept = run.file(w, "whole");
-          found = run.whole(w, 0, &best, kept) == Verdict::sat;
-          staged_missed = found;
-        }
-      }
-      if (!found)
-        throw CellgenError(cell + ": no layout found up to " + std::to_string(tried) + " sites (" +
-                           std::to_string(run.placements) + " placements routed)");
-      best.sites = used_sites(p, best);
+      // COMMITTED ROUTING
+      ModelOptions ro;
+      ro.sites = committed.sites;
+      ro.stage = Stage::routing;
+      ro.fixed = &committed.place;
+      ro.free_flips = false;
+      Solution sol;
+      const Verdict rv = run.solve(ro, at.smt / (cell + ".smt2"), &sol.v);
+      res.placements = 1;
+      if (rv != Verdict::sat)
+        throw CellgenError(cell + ": the committed placement does not route at " + std::to_string(committed.sites) +
+                           " sites (z3 answered " + verdict_name(rv) + ")" + again);
+      sol.sites = committed.sites;
+      sol.place = committed.place;
 
-      // DESCENT
-      const long long rl = opts.descent_rlimit;
-      while (best.sites > 1) {
-        const int below = best.sites - 1;
-        Solution next;
-        fs::path f;
-        // Once the staged search has missed a width, a narrower one goes to the whole query.
-        Verdict v = staged_missed ? Verdict::unknown : run.staged(below, rl, &next, &f);
-        staged_missed = staged_missed || v != Verdict::sat;
-        if (v != Verdict::sat && opts.prove) {
-          f = run.file(below, "whole");
-          v = run.whole(below, rl, &next, f);
-          if (v == Verdict::unsat) {
-            fs::copy_file(f, smt / (cell + ".proof.smt2"), fs::copy_options::overwrite_existing);
-            res.proved = true;
-          }
-        }
-        if (v != Verdict::sat) break;
-        best = next;
-        best.sites = used_sites(p, best);
-        kept = f;
+      // PROOF
+      if (p.proof_required) {
+        const int below = committed.sites - 1;
+        const fs::path f = run.file(below, "whole");
+        Solution narrower;
+        const Verdict pv = run.whole(below, 0, &narrower, f);
+        if (pv != Verdict::unsat)
+          throw CellgenError(cell + ": the least width is not proved: the whole query at " + std::to_string(below) +
+                             " sites answered " + verdict_name(pv) + again);
+        fs::copy_file(f, at.smt / (cell + ".proof.smt2"), fs::copy_options::overwrite_existing);
+        res.proved = true;
       }
-      if (res.required && !res.proved)
-        throw CellgenError(cell + ": the least width is not proved: z3 answered unknown or ran out of placements at " +
-                           std::to_string(best.sites - 1) + " sites");
-      res.sites = best.sites;
-      res.placements = run.placements;
+      res.sites = committed.sites;
       res.z3_seconds = run.seconds;
-      fs::copy_file(kept, smt / (cell + ".smt2"), fs::copy_options::overwrite_existing);
-      layout = realise(p, best);
+      layout = realise(p, sol);
     }
     res.violations = check_layout(layout);
     std::ostringstream text;
     geom::write_mag(layout, text);
-    const fs::path tmp = mag.string() + ".tmp";
+    const fs::path tmp = at.mag.string() + ".tmp";
     write_text(tmp, text.str());
-    fs::rename(tmp, mag);
+    fs::rename(tmp, at.mag);
     if (!res.violations.empty()) {
       std::string v;
       for (const auto& line : res.violations) v += line + "\n";
-      write_text(viol, v);
+      write_text(at.violations, v);
     }
-    std::ostringstream r;
-    r << "sites " << res.sites << "\nproof " << (res.proved ? "proved" : "not-proved") << "\nz3_seconds " << std::fixed
-      << std::setprecision(1) << res.z3_seconds << "\nplacements " << res.placements << "\n";
-    write_text(result, r.str());
+    write_result(at.result, res);
   } catch (...) {
-    fs::remove(mag, ec);
-    fs::remove(mag.string() + ".tmp", ec);
+    std::error_code ec;
+    fs::remove(at.mag, ec);
+    fs::remove(at.mag.string() + ".tmp", ec);
     throw;
   }
+  return res;
+}
+
+LayoutResult place_cell(const std::string& root, const std::string& cell, const std::string& z3_path,
+                        const LayoutOptions& opts) {
+  const Paths at(root, cell);
+  at.clear();
+  const auto sc = read_cell(at, cell);
+  if (sc.devices.empty()) return layout_cell(root, cell, z3_path);
+  Problem p = make_problem(sc);
+  p.proof_required = sc.proof;
+  Run run{p, z3_path, at.smt, cell};
+  bool proved = false;
+
+  // FIRST LAYOUT
+  const int lb = lower_bound_sites(p);
+  Solution best;
+  const int step = (lb + 1) / 2 + 2;
+  int w = lb + step, tried = 0;
+  bool found = false;
+  bool staged_missed = false;  // the best layout so far came from the whole query
+  for (int i = 0; i < kFirstWidths && !found; ++i, w += step) {
+    tried = w;
+    found = run.staged(w, 0, &best) == Verdict::sat;
+    // Refused placements say nothing of the others, so where every placement sent was refused
+    // the whole query gets its turn. Where a placement query ended unknown, so would it.
+    if (!found && run.count_spent) {
+      found = run.whole(w, 0, &best, run.file(w, "whole")) == Verdict::sat;
+      staged_missed = found;
+    }
+  }
+  if (!found)
+    throw CellgenError(cell + ": no layout found up to " + std::to_string(tried) + " sites (" +
+                       std::to_string(run.placements) + " placements routed)");
+  best.sites = used_sites(p, best);
+
+  // DESCENT
+  const long long rl = opts.descent_rlimit;
+  while (best.sites > 1) {
+    const int below = best.sites - 1;
+    Solution next;
+    // Once the staged search has missed a width, a narrower one goes to the whole query.
+    Verdict v = staged_missed ? Verdict::unknown : run.staged(below, rl, &next);
+    staged_missed = staged_missed || v != Verdict::sat;
+    if (v != Verdict::sat && opts.prove) {
+      const fs::path f = run.file(below, "whole");
+      v = run.whole(below, rl, &next, f);
+      if (v == Verdict::unsat) {
+        fs::copy_file(f, at.smt / (cell + ".proof.smt2"), fs::copy_options::overwrite_existing);
+        proved = true;
+      }
+    }
+    if (v != Verdict::sat) break;
+    best = next;
+    best.sites = used_sites(p, best);
+  }
+  if (sc.proof && !proved)
+    throw CellgenError(cell + ": the least width is not proved: z3 answered unknown or ran out of placements at " +
+                       std::to_string(best.sites - 1) + " sites");
+
+  // COMMIT AND BUILD
+  const std::string before = read_text(at.schematic);
+  write_schematic(at.schematic, replace_place_lines(before, place_lines(p, best.place, best.sites)));
+  LayoutResult res;
+  try {
+    res = layout_cell(root, cell, z3_path);
+  } catch (const std::exception& e) {
+    write_schematic(at.schematic, before);
+    throw CellgenError(cell + ": the build from the written place lines failed, and the schematic is put back as it was: " +
+                       e.what());
+  }
+  res.proved = res.proved || proved;
+  res.placements = run.placements;
+  res.z3_seconds += run.seconds;
+  write_result(at.result, res);
   return res;
 }
 

@@ -24,15 +24,20 @@ int main(int argc, char** argv) {
   app.require_subcommand(1);
   std::string root = ".";
   std::string z3 = ".venv/bin/z3";
-  auto* layout = app.add_subcommand("layout", "draw one cell: cells/CELL/CELL.spice -> build/mag/CELL.mag");
+  auto* layout = app.add_subcommand("layout", "build one cell from its committed placement: cells/CELL/CELL.spice -> build/mag/CELL.mag");
   std::string cell;
-  vardo::cellgen::LayoutOptions opts;
-  bool no_proof = false;
   layout->add_option("cell", cell, "cell name")->required();
   layout->add_option("--root", root, "project root");
   layout->add_option("--z3", z3, "the z3 binary (z3-solver's, in .venv)");
-  layout->add_option("--rlimit", opts.descent_rlimit, "z3 rlimit of every query below the first layout's width (tests)");
-  layout->add_flag("--no-proof", no_proof, "stop the descent at the first width the staged search misses");
+
+  auto* place = app.add_subcommand("place", "search one cell's placement, write its * vardo place lines into the schematic and build it");
+  vardo::cellgen::LayoutOptions opts;
+  bool no_proof = false;
+  place->add_option("cell", cell, "cell name")->required();
+  place->add_option("--root", root, "project root");
+  place->add_option("--z3", z3, "the z3 binary (z3-solver's, in .venv)");
+  place->add_option("--rlimit", opts.descent_rlimit, "z3 rlimit of every query below the first layout's width (tests)");
+  place->add_flag("--no-proof", no_proof, "stop the descent at the first width the staged search misses");
 
   auto* window = app.add_subcommand("window", "a threshold cell's load window at one corner, on its extracted netlist");
   vardo::window::Options wopts;
@@ -122,12 +127,13 @@ int main(int argc, char** argv) {
       std::ofstream(path) << text;
       std::cout << centre_cell << ": written to " << path << "\n";
     }
-    if (*layout) {
-      const auto r = vardo::cellgen::layout_cell(root, cell, z3, opts);
+    if (*layout || *place) {
+      const auto r = *place ? vardo::cellgen::place_cell(root, cell, z3, opts) : vardo::cellgen::layout_cell(root, cell, z3);
       std::cout << cell << ": " << r.sites << " sites ("
                 << static_cast<double>(r.sites * vardo::tmpl::site_width) / vardo::rules::kDbuPerUm << " um), "
                 << (r.proved ? "proved least" : "not proved") << ", z3 " << std::fixed << std::setprecision(1)
-                << r.z3_seconds << " s, " << r.placements << " placements tried\n";
+                << r.z3_seconds << " s, " << r.placements << (*place ? " placements tried\n" : " placement routed\n");
+      if (*place) std::cout << cell << ": place lines written to " << root << "/cells/" << cell << "/" << cell << ".spice\n";
       if (!r.violations.empty())
         std::cout << cell << ": " << r.violations.size() << " violations found by the realiser's check, listed in build/mag/"
                   << cell << ".violations\n";

@@ -14,6 +14,7 @@
 
 #include "vardo/cellgen.hpp"
 #include "vardo/netlist.hpp"
+#include "vardo/place.hpp"
 #include "vardo/template.hpp"
 #include "vardo/z3run.hpp"
 
@@ -26,6 +27,7 @@ const std::string kRoot = VARDO_ROOT;
 const std::string kCell = "vardo12_th8m2_1";
 const std::string kZ3 = kRoot + "/.venv/bin/z3";
 const fs::path kLadder = fs::path(kRoot) / "tests" / "cases" / "layout" / "ladder";
+const fs::path kPlaced = fs::path(kRoot) / "tests" / "cases" / "layout" / "place";
 
 // A temporary project root that holds one cell's schematic; removed at the end.
 struct TmpRoot {
@@ -64,11 +66,18 @@ std::string slurp(const fs::path& p) {
   return s.str();
 }
 
-cellgen::LayoutResult run(const TmpRoot& t, long long rlimit = 0) {
+// The search: vardo place.
+cellgen::LayoutResult place(const TmpRoot& t, long long rlimit = 0) {
   require_z3();
   cellgen::LayoutOptions o;
   o.descent_rlimit = rlimit;
-  return cellgen::layout_cell(t.dir.string(), t.cell, kZ3, o);
+  return cellgen::place_cell(t.dir.string(), t.cell, kZ3, o);
+}
+
+// The build: vardo layout.
+cellgen::LayoutResult build(const TmpRoot& t) {
+  require_z3();
+  return cellgen::layout_cell(t.dir.string(), t.cell, kZ3);
 }
 
 struct Box {
@@ -117,11 +126,21 @@ Mag parse_mag(const std::string& text) {
   return m;
 }
 
-std::string layout_error(const TmpRoot& t, const std::string& z3, long long rlimit = 0) {
+std::string place_error(const TmpRoot& t, long long rlimit) {
+  require_z3();
   try {
     cellgen::LayoutOptions o;
     o.descent_rlimit = rlimit;
-    cellgen::layout_cell(t.dir.string(), t.cell, z3, o);
+    cellgen::place_cell(t.dir.string(), t.cell, kZ3, o);
+  } catch (const std::exception& e) {
+    return e.what();
+  }
+  return "";
+}
+
+std::string build_error(const TmpRoot& t, const std::string& z3 = kZ3) {
+  try {
+    cellgen::layout_cell(t.dir.string(), t.cell, z3);
   } catch (const std::exception& e) {
     return e.what();
   }
@@ -174,13 +193,9 @@ int check_pins(const Mag& m, const netlist::Subckt& sc, int sites) {
   return pins;
 }
 
-}  // namespace
-
-TEST_CASE("layout: th8m2 proved least by the whole query, clean, pins on track crossings", "[z3]") {
-  TmpRoot t;
-  const auto r = run(t);
-  std::cout << kCell << ": " << r.sites << " sites, " << (r.proved ? "proved" : "not proved") << ", z3 " << r.z3_seconds
-            << " s, " << r.placements << " placements\n";
+// The th8m2 checks that the search and the build share: proved, clean, the proof query holding
+// placement and routing, and every pin on a track crossing.
+void check_th8m2(const TmpRoot& t, const cellgen::LayoutResult& r) {
   CHECK(r.sites > 0);
   CHECK(r.required);
   CHECK(r.proved);
@@ -189,17 +204,13 @@ TEST_CASE("layout: th8m2 proved least by the whole query, clean, pins on track c
   CHECK(fs::exists(t.mag()));
   CHECK_FALSE(fs::exists(t.dir / "build" / "mag" / (kCell + ".violations")));
 
-  // R16: the proof holds placement and routing; the placement query alone is sat at that width
+  // R16: the proof holds placement and routing
   const std::string proof = slurp(t.smt(kCell + ".proof.smt2"));
   CHECK(has(proof, "width <= " + std::to_string(r.sites - 1) + " sites, stage whole"));
   CHECK(has(proof, "(declare-fun col0 () Int)"));
   CHECK(has(proof, "(declare-fun dr0_1 () Bool)"));
   CHECK(has(proof, "; li.3: a gate line and the contact line beside it"));
   CHECK(has(proof, "; the pin's trunk covers a track crossing"));
-  const auto placement = t.smt(kCell + ".w" + std::to_string(r.sites - 1) + ".place.smt2");
-  REQUIRE(fs::exists(placement));
-  CHECK(smt::run_z3(kZ3, placement.string()).verdicts.at(0) == "sat");
-  CHECK(smt::run_z3(kZ3, t.smt(kCell + ".proof.smt2").string()).verdicts.at(0) == "unsat");
 
   // R17: eight gates drift against the tracks; every pin still sits on a crossing
   const Mag m = parse_mag(slurp(t.mag()));
@@ -220,30 +231,82 @@ TEST_CASE("layout: th8m2 proved least by the whole query, clean, pins on track c
   CHECK(has(result, "proof proved\n"));
 }
 
-TEST_CASE("layout: the same schematic gives the same .mag byte for byte", "[z3]") {
+// The schematic with its place lines taken out.
+std::string without_place_lines(const std::string& text) { return cellgen::replace_place_lines(text, ""); }
+
+}  // namespace
+
+// SEARCH
+// Design time only: these run the layout search, and make test leaves them out (ctest -LE search).
+
+TEST_CASE("place: th8m2 proved least by the whole query, clean, pins on track crossings", "[z3][search]") {
+  TmpRoot t;
+  const auto r = place(t);
+  std::cout << kCell << ": " << r.sites << " sites, " << (r.proved ? "proved" : "not proved") << ", z3 " << r.z3_seconds
+            << " s, " << r.placements << " placements\n";
+  check_th8m2(t, r);
+
+  // R16: the placement query alone is sat at the width below. It is written here, because the
+  // descent writes none at a width that it sends straight to the whole query.
+  auto p = cellgen::make_problem(netlist::read_subckt(t.schematic().string()));
+  p.proof_required = true;
+  cellgen::ModelOptions po;
+  po.sites = r.sites - 1;
+  po.stage = cellgen::Stage::placement;
+  po.search_order = false;
+  const auto placement = t.smt(kCell + ".below.place.smt2");
+  std::ofstream(placement) << cellgen::build_model(p, po);
+  CHECK(smt::run_z3(kZ3, placement.string()).verdicts.at(0) == "sat");
+  CHECK(smt::run_z3(kZ3, t.smt(kCell + ".proof.smt2").string()).verdicts.at(0) == "unsat");
+  CHECK(netlist::read_subckt(t.schematic().string()).place.size() == 3);
+}
+
+TEST_CASE("place: the same schematic gives the same .mag byte for byte", "[z3][search]") {
   TmpRoot a("ladder_nand2", kLadder / "nand2.spice"), b("ladder_nand2", kLadder / "nand2.spice");
-  const auto ra = run(a), rb = run(b);
+  const auto ra = place(a), rb = place(b);
   CHECK(ra.sites == rb.sites);
   const std::string first = slurp(a.mag()), second = slurp(b.mag());
   CHECK(!first.empty());
   CHECK(first == second);
+  CHECK(slurp(a.schematic()) == slurp(b.schematic()));
   CHECK(check_pins(parse_mag(first), netlist::read_subckt(a.schematic().string()), ra.sites) == 3);
 }
 
-TEST_CASE("layout: inputs relabelled on the devices give the same width (R9)", "[z3]") {
+TEST_CASE("place: a committed placement builds the same .mag byte for byte as the search's own layout", "[z3][search]") {
+  TmpRoot t("ladder_nand2", kLadder / "nand2.spice");
+  const auto searched = place(t);
+  const std::string kept = slurp(t.mag());
+  CHECK(!kept.empty());
+
+  // only the place lines were added to the schematic
+  const std::string schematic = slurp(t.schematic());
+  CHECK(without_place_lines(schematic) == slurp(kLadder / "nand2.spice"));
+  const auto sc = netlist::read_subckt(t.schematic().string());
+  REQUIRE(sc.place.size() == 3);
+  CHECK(sc.place[0].words == std::vector<std::string>{"width", std::to_string(searched.sites)});
+
+  const auto built = build(t);
+  CHECK(built.sites == searched.sites);
+  CHECK(built.placements == 1);
+  CHECK(slurp(t.mag()) == kept);
+  CHECK(slurp(t.schematic()) == schematic);
+}
+
+TEST_CASE("place: inputs relabelled on the devices give the same width (R9)", "[z3][search]") {
   TmpRoot a("ladder_th4m2", kLadder / "th4m2.spice"), b("ladder_th4m2", kLadder / "th4m2.spice");
   b.use_case("th4m2_relabelled.spice");
-  const auto ra = run(a), rb = run(b);
+  const auto ra = place(a), rb = place(b);
   CHECK(slurp(a.smt("ladder_th4m2.smt2")) != slurp(b.smt("ladder_th4m2.smt2")));
   CHECK(ra.proved);
   CHECK(rb.proved);
   CHECK(ra.sites == rb.sites);
 }
 
-TEST_CASE("layout: a required proof that meets an unknown fails, names the width and leaves no .mag", "[z3]") {
+TEST_CASE("place: a required proof that meets an unknown fails, names the width and leaves no .mag", "[z3][search]") {
   TmpRoot t("ladder_th4m2", kLadder / "th4m2.spice");
   write_stale_mag(t);
-  const std::string m = layout_error(t, kZ3, 1000);
+  const std::string before = slurp(t.schematic());
+  const std::string m = place_error(t, 1000);
   INFO(m);
   CHECK(has(m, "ladder_th4m2: the least width is not proved"));
   const auto at = m.rfind(" at ");
@@ -251,18 +314,136 @@ TEST_CASE("layout: a required proof that meets an unknown fails, names the width
   CHECK(std::atoi(m.c_str() + at + 4) > 0);
   CHECK(has(m.substr(at), " sites"));
   CHECK_FALSE(fs::exists(t.mag()));
+  CHECK(slurp(t.schematic()) == before);
 }
 
 // A listed miss: the core finds no layout for the 26-device ladder flop within its counts, so
 // there is no best width to keep (doc/solver.md).
-TEST_CASE("layout: a flop that meets an unknown below its best width keeps it, not proved", "[z3][!mayfail]") {
+TEST_CASE("place: a flop that meets an unknown below its best width keeps it, not proved", "[z3][search][!mayfail]") {
   TmpRoot t("ladder_dfrtp", kLadder / "dfrtp.spice");
-  const auto r = run(t, 1000);
+  const auto r = place(t, 1000);
   CHECK_FALSE(r.required);
   CHECK_FALSE(r.proved);
   CHECK(r.sites > 0);
   CHECK(fs::exists(t.mag()));
   CHECK(has(slurp(t.smt("ladder_dfrtp.result")), "proof not-proved\n"));
+}
+
+// BUILD
+
+// Fails, never skips, until cells/vardo12_th8m2_1 carries its place lines.
+TEST_CASE("layout: th8m2 from its committed placement is proved least, clean, pins on track crossings", "[z3]") {
+  TmpRoot t;
+  if (netlist::read_subckt(t.schematic().string()).place.empty())
+    FAIL("cells/" << kCell << "/" << kCell << ".spice has no * vardo place lines: run make place CELL=" << kCell);
+  const auto r = build(t);
+  std::cout << kCell << ": built at " << r.sites << " sites, " << (r.proved ? "proved" : "not proved") << ", z3 "
+            << r.z3_seconds << " s\n";
+  check_th8m2(t, r);
+  CHECK(r.placements == 1);
+  CHECK(has(slurp(t.smt(kCell + ".smt2")), "sites, stage routing"));
+}
+
+TEST_CASE("layout: a committed placement gives the same .mag twice, byte for byte", "[z3]") {
+  TmpRoot a("ladder_nand2", kPlaced / "nand2.spice"), b("ladder_nand2", kPlaced / "nand2.spice");
+  const auto ra = build(a), rb = build(b);
+  CHECK(ra.sites == 3);
+  CHECK(rb.sites == 3);
+  CHECK_FALSE(ra.proved);
+  const std::string first = slurp(a.mag()), second = slurp(b.mag());
+  CHECK(!first.empty());
+  CHECK(first == second);
+  CHECK(check_pins(parse_mag(first), netlist::read_subckt(a.schematic().string()), ra.sites) == 3);
+  CHECK(slurp(a.schematic()) == slurp(kPlaced / "nand2.spice"));
+
+  // the search left no file behind
+  for (const auto& f : fs::directory_iterator(a.dir / "build" / "smt")) {
+    INFO(f.path().string());
+    CHECK(f.path().filename().string().find(".place") == std::string::npos);
+  }
+}
+
+TEST_CASE("layout: a committed placement that no longer fits fails, naming the cell, and leaves no .mag", "[z3]") {
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {"narrow.spice", "ladder_nand2: the committed placement does not route at 2 sites (z3 answered unsat)"},
+      {"bad_mark.spice", "ladder_nand2: the committed placement does not route at 3 sites (z3 answered unsat)"},
+  };
+  for (const auto& [file, expect] : cases) {
+    INFO(file);
+    TmpRoot t("ladder_nand2", kPlaced / file);
+    write_stale_mag(t);
+    require_z3();
+    const std::string m = build_error(t);
+    INFO(m);
+    CHECK(has(m, expect));
+    CHECK(has(m, "run make place CELL=ladder_nand2"));
+    CHECK_FALSE(fs::exists(t.mag()));
+  }
+}
+
+TEST_CASE("layout: a cell with devices and no committed placement fails, naming the cell, and leaves no .mag") {
+  TmpRoot t("ladder_nand2", kLadder / "nand2.spice");
+  write_stale_mag(t);
+  const std::string m = build_error(t);
+  INFO(m);
+  CHECK(has(m, "ladder_nand2: no committed placement"));
+  CHECK(has(m, "run make place CELL=ladder_nand2"));
+  CHECK_FALSE(fs::exists(t.mag()));
+  CHECK_FALSE(fs::exists(t.smt("ladder_nand2.smt2")));
+}
+
+TEST_CASE("layout: a garbled or inconsistent * vardo place line fails, naming the file and line") {
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {"missing_finger.spice", "ladder_nand2.spice:5: XNB is not placed"},
+      {"finger_twice.spice", "ladder_nand2.spice:6: XPA is placed twice"},
+      {"unknown_mark.spice", "ladder_nand2.spice:5: unknown junction mark ':'"},
+      {"width_not_number.spice", "ladder_nand2.spice:4: width '2.5' is not a whole number of sites"},
+      {"width_zero.spice", "ladder_nand2.spice:4: width '0' is not a whole number of sites"},
+      {"width_two_words.spice", "ladder_nand2.spice:4: garbled place line"},
+      {"unknown_row.spice", "ladder_nand2.spice:6: unknown vardo directive"},
+      {"unequal_columns.spice", "ladder_nand2.spice:6: row p has 2 columns, row n has 3"},
+      {"wrong_row.spice", "ladder_nand2.spice:5: XPA is a finger of row p, not of row n"},
+      {"unknown_finger.spice", "ladder_nand2.spice:5: column 1 'XNC' names no finger of ladder_nand2"},
+      {"empty_column.spice", "ladder_nand2.spice:5: column 2 holds no finger in either row"},
+      {"mark_beside_empty.spice", "ladder_nand2.spice:5: the mark '=' between columns 1 and 2 has no finger on one side"},
+      {"ends_on_mark.spice", "ladder_nand2.spice:5: the row ends on the junction mark '='"},
+      {"missing_row.spice", "ladder_nand2.spice:4: no * vardo place p line"},
+      {"second_width.spice", "ladder_nand2.spice:7: a second vardo place width line"},
+      {"group_order.spice", "ladder_nand2.spice:5: XNA of placement group 2 is not right of XNB of group 1"},
+  };
+  for (const auto& [file, expect] : cases) {
+    INFO(file);
+    TmpRoot t("ladder_nand2", kPlaced / file);
+    write_stale_mag(t);
+    const std::string m = build_error(t);
+    INFO(m);
+    CHECK(has(m, expect));
+    CHECK_FALSE(fs::exists(t.mag()));
+    CHECK_FALSE(fs::exists(t.smt("ladder_nand2.smt2")));
+  }
+}
+
+TEST_CASE("place lines: written from a placement and read back, old ones replaced, every other line kept") {
+  const auto sc = netlist::read_subckt((kPlaced / "nand2.spice").string());
+  const auto p = cellgen::make_problem(sc);
+  const auto committed = cellgen::read_committed(p, sc);
+  CHECK(committed.sites == 3);
+  CHECK(committed.place.columns == 2);
+  const std::string lines = cellgen::place_lines(p, committed.place, committed.sites);
+  CHECK(lines ==
+        "* vardo place width 3\n"
+        "* vardo place n XNA/f = XNB/f\n"
+        "* vardo place p XPA/f = XPB\n");
+
+  // where the old lines stood, a continuation of theirs going with them
+  const std::string old_lines = "* vardo place width 9\n* vardo place n XNA | XNB\n+ | -\n* vardo place p XPA | XPB | -\n";
+  const std::string head = "* a cell\r\n* vardo proof\n", tail = ".subckt c A VGND VNB VPB VPWR\n.ends";
+  CHECK(cellgen::replace_place_lines(head + old_lines + "* note\n" + tail, lines) == head + lines + "* note\n" + tail);
+  // none before: after the last vardo line above .subckt, else just above .subckt
+  CHECK(cellgen::replace_place_lines(head + "* note\n" + tail, lines) == head + lines + "* note\n" + tail);
+  CHECK(cellgen::replace_place_lines("* a cell\n" + tail, lines) == "* a cell\n" + lines + tail);
+  CHECK(cellgen::replace_place_lines(head + "*  vardo place n XNA\n" + tail, "") == head + tail);
+  CHECK_THROWS_AS(cellgen::replace_place_lines("* a cell\n", lines), cellgen::CellgenError);
 }
 
 TEST_CASE("layout: a broken schematic fails, names the fault and leaves no .mag") {
@@ -276,7 +457,7 @@ TEST_CASE("layout: a broken schematic fails, names the fault and leaves no .mag"
     TmpRoot t;
     t.use_case(file);
     write_stale_mag(t);
-    const std::string m = layout_error(t, kZ3);
+    const std::string m = build_error(t);
     INFO(m);
     CHECK(has(m, expect));
     CHECK_FALSE(fs::exists(t.mag()));
@@ -284,17 +465,17 @@ TEST_CASE("layout: a broken schematic fails, names the fault and leaves no .mag"
   TmpRoot t;
   fs::remove(t.schematic());
   write_stale_mag(t);
-  const std::string m = layout_error(t, kZ3);
+  const std::string m = build_error(t);
   INFO(m);
   CHECK(has(m, "vardo12_th8m2_1.spice"));
   CHECK_FALSE(fs::exists(t.mag()));
 }
 
 TEST_CASE("layout: a missing z3 fails and leaves no .mag") {
-  TmpRoot t;
+  TmpRoot t("ladder_nand2", kPlaced / "nand2.spice");
   write_stale_mag(t);
   const std::string missing = (t.dir / "no_z3").string();
-  const std::string m = layout_error(t, missing);
+  const std::string m = build_error(t, missing);
   INFO(m);
   CHECK(has(m, missing));
   CHECK_FALSE(fs::exists(t.mag()));

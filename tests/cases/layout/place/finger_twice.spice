@@ -1,0 +1,12 @@
+* ladder_nand2: 2-input NAND, Y = !(A & B)
+* Test case for tests/unit/test_layout.cpp: place/nand2.spice with XPA twice on row p.
+* Must fail vardo layout, naming line 6 and XPA.
+* vardo place width 3
+* vardo place n XNA/f = XNB/f
+* vardo place p XPA/f = XPA
+.subckt ladder_nand2 A B VGND VNB VPB VPWR Y
+XNA Y A n1 VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XNB n1 B VGND VNB sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+XPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15
+.ends
