@@ -14,7 +14,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VARDO_LAYOUT = $(VARDO) layout $*
 MAGIC_VIEWS = CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tech/magic/views.tcl < /dev/null > build/log/views_$*.txt 2>&1
 
-CTEST = ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j$(NPROC)
+# Test cases tagged [search] run the layout search: make test leaves them out, make test-search runs them.
+CTEST = ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j$(NPROC) -LE '^search$$'
+CTEST_SEARCH = ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j$(NPROC) -L '^search$$'
 SIGNOFF_CORE = signoff run signoff/vardo12.toml -D stage=core
 
 # Solver ladder
@@ -32,7 +34,7 @@ SHELL := /bin/bash
 MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
 VIEWS := $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef)
 
-.PHONY: all deps pdk venv cmake views test signoff-core check solver centre clean
+.PHONY: all deps pdk venv cmake views test test-search signoff-core check place solver centre clean
 
 all: venv cmake views
 
@@ -106,6 +108,10 @@ test: venv cmake | pdk
 	$(CTEST)
 	tech/test_solver_table.sh
 
+# Design time only, never in make check or CI.
+test-search: venv cmake
+	$(CTEST_SEARCH)
+
 # signoff exits 0 on SIGNOFF OPEN and PARTIAL too, so the last line is read as well.
 signoff-core: all block | pdk
 	@mkdir -p build/log
@@ -134,7 +140,7 @@ check:
 $(LADDER_DIR)/log/%.txt: $$(call ladder_source,$$*) $(VARDO) $(Z3)
 	@mkdir -p $(LADDER_DIR)/cells/$* $(@D)
 	@cp $< $(LADDER_DIR)/cells/$*/$*.spice
-	@rc=0; $(VARDO) layout $* --root $(LADDER_DIR) > $@.run 2>&1 || rc=$$?; \
+	@rc=0; $(VARDO) place $* --root $(LADDER_DIR) > $@.run 2>&1 || rc=$$?; \
 	echo "exit $$rc" >> $@.run; mv $@.run $@; cat $@
 
 # Every run starts from an empty build/ladder, so the table never reads an old result.
@@ -146,6 +152,20 @@ solver:
 	tech/solver_table.sh $(LADDER_DIR) $$(( $$(date +%s) - start )) $(LADDER_CELLS) > $(LADDER_DIR)/solver.txt || rc=1; \
 	echo; cat $(LADDER_DIR)/solver.txt; \
 	exit $$rc
+
+# COMMITTED PLACEMENT
+# Design time only, never in make, make check or CI: the layout search of one cell writes its
+# * vardo place lines into the schematic, and the cell's views are remade from them.
+ifneq ($(filter place,$(MAKECMDGOALS)),)
+ifeq ($(CELL),)
+$(error usage: make place CELL=NAME)
+endif
+endif
+
+place: venv cmake | pdk
+	@mkdir -p build/mag build/smt
+	$(VARDO) place $(CELL)
+	@$(MAKE) --no-print-directory build/gds/$(CELL).gds build/lef/$(CELL).lef
 
 # CENTRING
 # Design time only, never in CI: each threshold cell's load goes to the middle of its common

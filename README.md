@@ -15,7 +15,7 @@ When make is missing, .ci/run installs it with apt-get before it runs `make`, be
 
 `make check` runs the unit tests, the build of `make` and the sign-off of stage core, and then prints signoff/pending. Every step runs even after one has failed. It fails when a test fails or when the sign-off ends in anything but SIGNOFF PASS or SIGNOFF OPEN.
 
-Other targets are `make deps`, `make venv`, `make test`, `make signoff-core`, `make solver`, `make centre`, `make block`, `make flow-test` and `make clean`. `make block` places and routes the stage core coverage block (flow/core_coverage.v) with OpenROAD and writes its GDS with KLayout, and `make flow-test` runs the tests of that flow's own code.
+Other targets are `make deps`, `make venv`, `make test`, `make test-search`, `make signoff-core`, `make place`, `make solver`, `make centre`, `make block`, `make flow-test` and `make clean`. `make block` places and routes the stage core coverage block (flow/core_coverage.v) with OpenROAD and writes its GDS with KLayout, and `make flow-test` runs the tests of that flow's own code.
 
 ## Sign-off
 
@@ -29,7 +29,7 @@ A ratioed cell's schematic names its loads: `* vardo threshold m=5 load=XP` for 
 
 ## Solver ladder
 
-`make solver` lays out a ladder of test cells with vardo and tabulates how the SMT model copes as cells grow.
+`make solver` lays out a ladder of test cells with `vardo place` and tabulates how the SMT model copes as cells grow.
 
 | cell | devices | schematic |
 |---|---|---|
@@ -43,6 +43,14 @@ A ratioed cell's schematic names its loads: `* vardo threshold m=5 load=XP` for 
 | ladder_tfrtp | 26 | tests/cases/layout/ladder/tfrtp.spice |
 
 build/ladder is emptied first. Each cell is a make target of its own, and LADDER_JOBS of them (`nproc` unless set) run side by side with one z3 each. build/ladder/solver.txt then lists, for each cell, the devices, the width in sites, the proof state, the z3 seconds and the placements tried. It ends with the sum of z3 seconds and the wall time of the target. A cell whose run fails, or whose .result is missing or cannot be read, is a row marked failed with its reason, and the target exits non-zero after the table is written. A schematic line `* vardo proof` requires the least width to be proved, so a cell with that line that is not proved has failed as well.
+
+The build never searches. A cell's placement is committed in its schematic, and `vardo layout` routes it at the committed width:
+
+    * vardo place width 3
+    * vardo place n XNA/f = XNB/f
+    * vardo place p XPA/f = XPB
+
+Each row lists its columns left to right, each a finger (with /f when flipped) or `-` for none. Between two columns stands `|` for no sharing, `=` for shared diffusion with a contact or `~` for a shared node with no contact. `make place CELL=NAME` is the design-time step that writes these lines, and CI never runs it. It runs the search of `vardo place`, replaces the cell's old lines and remakes its .mag, GDS and LEF from the new ones. Where `* vardo proof` stands, the build runs the query at one site less and fails unless it is unsat. A committed placement that no longer routes after a rule or schematic change fails the build with the cell's name, and so does a cell with devices and no `* vardo place` lines. `make place` is then run for that cell. `make test-search` runs the unit tests that search (Catch2 tag [search]), which `make test` leaves out.
 
 ## Tools
 
