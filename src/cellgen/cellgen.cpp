@@ -25,6 +25,9 @@ constexpr int kTriesPerSpan = 3;        // refusals before the span bound grows 
 constexpr long long kOrderRlimit = 50000000;  // each query that tightens the search order
 constexpr int kFirstWidths = 4;         // generous widths tried for the first layout
 constexpr int kSpanSteps = 24;          // tightenings of the total net span
+// Routing one placement of a flop on middle-track met1 and jumpers needs about ten times the
+// model's default; a 26-finger routing query was sat in 143 s at this limit and unknown at 2e8.
+constexpr long long kRouteRlimit = 2000000000;  // each routing query, the build's too
 constexpr long long kWholeRlimit = 4000000000;  // a required proof refutes every placement; z3's largest rlimit
 
 void write_text(const fs::path& path, const std::string& text) {
@@ -126,6 +129,7 @@ struct Run {
       ro.free_flips = true;
       ro.refused.clear();
       ro.span_bound = -1;
+      ro.rlimit = rlimit ? rlimit : kRouteRlimit;
       ++placements;
       const fs::path rf = file(w, "route" + std::to_string(attempt));
       const Verdict rv = solve(ro, rf, &v);
@@ -246,6 +250,7 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
       ro.stage = Stage::routing;
       ro.fixed = &committed.place;
       ro.free_flips = false;
+      ro.rlimit = kRouteRlimit;
       Solution sol;
       const Verdict rv = run.solve(ro, at.smt / (cell + ".smt2"), &sol.v);
       res.placements = 1;
