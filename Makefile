@@ -137,10 +137,15 @@ check:
 
 # SOLVER LADDER
 # A cell's run never stops make. Its exit code ends the log, and the table turns it into a failed row.
+# The search's .result is kept as CELL.search.result before the build from its place lines writes its own.
 $(LADDER_DIR)/log/%.txt: $$(call ladder_source,$$*) $(VARDO) $(Z3)
 	@mkdir -p $(LADDER_DIR)/cells/$* $(@D)
 	@cp $< $(LADDER_DIR)/cells/$*/$*.spice
 	@rc=0; $(VARDO) place $* --root $(LADDER_DIR) > $@.run 2>&1 || rc=$$?; \
+	if [ $$rc -eq 0 ]; then \
+	  mv $(LADDER_DIR)/build/smt/$*.result $(LADDER_DIR)/build/smt/$*.search.result; \
+	  $(VARDO) layout $* --root $(LADDER_DIR) >> $@.run 2>&1 || rc=$$?; \
+	fi; \
 	echo "exit $$rc" >> $@.run; mv $@.run $@; cat $@
 
 # Every run starts from an empty build/ladder, so the table never reads an old result.

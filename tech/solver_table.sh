@@ -32,14 +32,15 @@ read_result() {
 
 commit=$(git describe --always --dirty 2>/dev/null || echo unknown)
 printf 'make solver, commit %s, %s\n\n' "$commit" "$(date -u '+%Y-%m-%d %H:%M UTC')"
-printf '%-18s %7s %5s %-10s %8s %10s  %s\n' cell devices sites proof "z3 s" placements note
+printf '%-18s %7s %5s %-10s %8s %10s %8s  %s\n' cell devices sites proof "z3 s" placements "build s" note
 
 failed=0
 z3_sum=0
 for cell in "$@"; do
     spice=$dir/cells/$cell/$cell.spice
     log=$dir/log/$cell.txt
-    result=$dir/build/smt/$cell.result
+    result=$dir/build/smt/$cell.search.result
+    build=$dir/build/smt/$cell.result
 
     devices=-
     [ -f "$spice" ] && devices=$(awk '{ word = tolower($1) } word == ".subckt" { inside = 1 } word == ".ends" { inside = 0 } inside && word ~ /^[xm]/ { ++n } END { print n + 0 }' "$spice")
@@ -56,20 +57,27 @@ for cell in "$@"; do
         reason="no $result"
     elif ! fields=$(read_result "$result"); then
         reason="$result: $fields"
+    elif [ ! -f "$build" ]; then
+        reason="no $build"
+    elif ! built=$(read_result "$build"); then
+        reason="$build: $built"
     else
         read -r sites proof seconds placements <<< "$fields"
+        read -r build_sites build_proof build_seconds build_placements <<< "$built"
         if [ "$proof" != proved ] && grep -qx '\* vardo proof' "$spice"; then
             reason="proof required, result says $proof"
+        elif [ "$build_sites" != "$sites" ]; then
+            reason="the build gives $build_sites sites, the search $sites"
         fi
     fi
 
     if [ -n "$reason" ]; then
         failed=1
-        printf '%-18s %7s %5s %-10s %8s %10s  %s\n' "$cell" "$devices" - failed - - "$reason"
+        printf '%-18s %7s %5s %-10s %8s %10s %8s  %s\n' "$cell" "$devices" - failed - - - "$reason"
         continue
     fi
     z3_sum=$(awk -v a="$z3_sum" -v b="$seconds" 'BEGIN { printf "%.3f", a + b }')
-    printf '%-18s %7s %5s %-10s %8s %10s\n' "$cell" "$devices" "$sites" "${proof/-/ }" "$seconds" "$placements"
+    printf '%-18s %7s %5s %-10s %8s %10s %8s\n' "$cell" "$devices" "$sites" "${proof/-/ }" "$seconds" "$placements" "$build_seconds"
 done
 
 printf '\nz3 seconds, sum over the cells with a result: %.1f\n' "$z3_sum"

@@ -245,18 +245,6 @@ TEST_CASE("place: th8m2 proved least by the whole query, clean, pins on track cr
   std::cout << kCell << ": " << r.sites << " sites, " << (r.proved ? "proved" : "not proved") << ", z3 " << r.z3_seconds
             << " s, " << r.placements << " placements\n";
   check_th8m2(t, r);
-
-  // R16: the placement query alone is sat at the width below. It is written here, because the
-  // descent writes none at a width that it sends straight to the whole query.
-  auto p = cellgen::make_problem(netlist::read_subckt(t.schematic().string()));
-  p.proof_required = true;
-  cellgen::ModelOptions po;
-  po.sites = r.sites - 1;
-  po.stage = cellgen::Stage::placement;
-  po.search_order = false;
-  const auto placement = t.smt(kCell + ".below.place.smt2");
-  std::ofstream(placement) << cellgen::build_model(p, po);
-  CHECK(smt::run_z3(kZ3, placement.string()).verdicts.at(0) == "sat");
   CHECK(smt::run_z3(kZ3, t.smt(kCell + ".proof.smt2").string()).verdicts.at(0) == "unsat");
   CHECK(netlist::read_subckt(t.schematic().string()).place.size() == 3);
 }
@@ -330,6 +318,27 @@ TEST_CASE("place: a flop that meets an unknown below its best width keeps it, no
 }
 
 // BUILD
+
+// A listed miss (R16): the staged search cannot prove a width because a placement can be sat
+// where no routing is. Under the routing rules of issue 14 th8m2's least width of 11 sites is set
+// by placement alone, so this cell no longer shows it (doc/solver.md).
+TEST_CASE("layout: th8m2's placement query alone is sat one site below its committed width", "[z3][!mayfail]") {
+  require_z3();
+  TmpRoot t;
+  const auto sc = netlist::read_subckt(t.schematic().string());
+  REQUIRE(!sc.place.empty());
+  auto p = cellgen::make_problem(sc);
+  const auto committed = cellgen::read_committed(p, sc);
+  cellgen::ModelOptions po;
+  po.sites = committed.sites - 1;
+  po.stage = cellgen::Stage::placement;
+  po.search_order = false;
+  const auto placement = t.smt(kCell + ".below.place.smt2");
+  fs::create_directories(placement.parent_path());
+  std::ofstream(placement) << cellgen::build_model(p, po);
+  CHECK(smt::run_z3(kZ3, placement.string()).verdicts.at(0) == "sat");
+}
+
 
 // Fails, never skips, until cells/vardo12_th8m2_1 carries its place lines.
 TEST_CASE("layout: th8m2 from its committed placement is proved least, clean, pins on track crossings", "[z3]") {

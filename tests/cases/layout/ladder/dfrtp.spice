@@ -1,4 +1,8 @@
 * ladder_dfrtp: D flop on CLK rise, RESET_B low clears Q, transmission-gate master and slave
+* vardo group clock XCKN XCKP XCBN XCBP
+* vardo group master XM1N XM1P XM2NA XM2NB XM2PA XM2PB XMFN XMFP XMKN XMKP
+* vardo group slave XS1N XS1P XS2N XS2P XSFNA XSFNB XSFPA XSFPB XSKN XSKP
+* vardo group output XQN XQP
 .subckt ladder_dfrtp CLK D RESET_B VGND VNB VPB VPWR Q
 XCKN clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XCKP clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
