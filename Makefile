@@ -174,8 +174,8 @@ place: venv cmake | pdk
 
 # CENTRING
 # Design time only, never in CI: each threshold cell's load goes to the middle of its common
-# window at the two corners, measured on the extracted layout; the schematic is rewritten and the
-# cell redrawn. signoff sim exits non-zero on a missed row, which is expected before centring;
+# window at the two corners, measured on the extracted layout; the schematic is rewritten, and the
+# cell placed again and redrawn. signoff sim exits non-zero on a missed row, which is expected before centring;
 # vardo centre fails on its own when a window line is missing.
 # The aggregate cell's loads move together: one scale, from the joint sweep of its study bench,
 # over CENTRE_ROUNDS rounds of measure, write and redraw.
@@ -196,6 +196,7 @@ centre: all | pdk
 	      { signoff sim $$config $$bench --corner $$corner || echo "signoff sim exit $$?"; } | tee -a build/centre/$$cell.txt; \
 	    done; \
 	    $(VARDO) centre $$cell build/centre/$$cell.txt --bench $$bench $(foreach c,$(CENTRE_CORNERS),--corner $(c)) || exit 1; \
+	    $(VARDO) place $$cell || exit 1; \
 	  done; \
 	  $(MAKE) --no-print-directory all || exit 1; \
 	done

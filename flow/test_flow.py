@@ -199,6 +199,9 @@ def gds_cases(placed_def, routed_def):
 
 
 def main():
+    if not PDK_ROOT or not Path(PDK_ROOT, "sky130A").is_dir():
+        print(f"FAIL  PDK_ROOT is unset or holds no sky130A: '{PDK_ROOT}'")
+        return 1
     shutil.rmtree(ROOT / RUNS, ignore_errors=True)
     (ROOT / RUNS).mkdir(parents=True)
     placed_def, routed_def = pnr_cases()

@@ -25,7 +25,19 @@ signoff, on PATH, judges what the build has made, from DRC and LVS to the specif
 
 A ratioed cell's schematic names its loads: `* vardo threshold m=5 load=XP` for a threshold cell, `* vardo aggregate XPO1=3 XPO0=3 XPM=1 XPCLK=1` for the aggregate cell. A cell whose loads have their gates on VBP also names the cell that drives it, `* vardo bias vardo12_bias_1`, and its bench lists both cells so that the netlist holds the bias loop. `vardo window CELL` measures each load's window at one corner on the extracted netlist, and fails when VBP settles within 50 mV of a rail. It runs one ngspice process that sweeps each load's W (L fixed, the other loads as drawn) over every deciding word in which that load conducts, and it prints the windows' edges and margin_pct. Under `signoff run` the benches window_th8m2, window_th8m5 and window_agg8 call it at each corner with signoff's netlist, models and run folder.
 
-`make centre` is a design-time target that CI never runs. It measures each ratioed cell at tt_025C_1v80 and ss_100C_1v60 with `signoff sim`, writes the middle of the common window into the cell's schematic with `vardo centre`, and redraws the cell, for CENTRE_ROUNDS rounds (2 unless set). The aggregate cell's four loads take one scale, from the sweep of all of them together (`vardo window --joint-only`, bench window_agg8_joint of signoff/study.toml). doc/windows.md has the study and the runs.
+`make centre` is a design-time target that CI never runs. It measures each ratioed cell at tt_025C_1v80 and ss_100C_1v60 with `signoff sim`, writes the middle of the common window into the cell's schematic with `vardo centre`, and places and redraws the cell with `vardo place`, because a new load W can change the fingers that the committed placement holds. It does so for CENTRE_ROUNDS rounds (2 unless set). The aggregate cell's four loads take one scale, from the sweep of all of them together (`vardo window --joint-only`, bench window_agg8_joint of signoff/study.toml). doc/windows.md has the study and the runs.
+
+## Layout
+
+The build never searches. A cell's placement is committed in its schematic, and `vardo layout` routes it at the committed width:
+
+    * vardo place width 3
+    * vardo place n XNA/f = XNB/f
+    * vardo place p XPA/f = XPB
+
+Each row lists its columns left to right, each a finger (with /f when flipped) or `-` for none. Between two columns stands `|` for no sharing, `=` for shared diffusion with a contact or `~` for a shared node with no contact. `make place CELL=NAME` is the design-time step that writes these lines, and CI never runs it. It runs the search of `vardo place`, replaces the cell's old lines and remakes its .mag, GDS and LEF from the new ones. Where `* vardo proof` stands, the build runs the query at one site less and fails unless it is unsat. A committed placement that no longer routes after a rule or schematic change fails the build with the cell's name, and so does a cell with devices and no `* vardo place` lines. `make place` is then run for that cell. `make test-search` runs the unit tests that search (Catch2 tag [search]), which `make test` leaves out.
+
+doc/solver.md describes the layout model, its routing resources and the search.
 
 ## Solver ladder
 
@@ -42,15 +54,7 @@ A ratioed cell's schematic names its loads: `* vardo threshold m=5 load=XP` for 
 | ladder_dfrtp | 26 | tests/cases/layout/ladder/dfrtp.spice |
 | ladder_tfrtp | 26 | tests/cases/layout/ladder/tfrtp.spice |
 
-build/ladder is emptied first. Each cell is a make target of its own, and LADDER_JOBS of them (`nproc` unless set) run side by side with one z3 each. build/ladder/solver.txt then lists, for each cell, the devices, the width in sites, the proof state, the z3 seconds and the placements tried. It ends with the sum of z3 seconds and the wall time of the target. A cell whose run fails, or whose .result is missing or cannot be read, is a row marked failed with its reason, and the target exits non-zero after the table is written. A schematic line `* vardo proof` requires the least width to be proved, so a cell with that line that is not proved has failed as well.
-
-The build never searches. A cell's placement is committed in its schematic, and `vardo layout` routes it at the committed width:
-
-    * vardo place width 3
-    * vardo place n XNA/f = XNB/f
-    * vardo place p XPA/f = XPB
-
-Each row lists its columns left to right, each a finger (with /f when flipped) or `-` for none. Between two columns stands `|` for no sharing, `=` for shared diffusion with a contact or `~` for a shared node with no contact. `make place CELL=NAME` is the design-time step that writes these lines, and CI never runs it. It runs the search of `vardo place`, replaces the cell's old lines and remakes its .mag, GDS and LEF from the new ones. Where `* vardo proof` stands, the build runs the query at one site less and fails unless it is unsat. A committed placement that no longer routes after a rule or schematic change fails the build with the cell's name, and so does a cell with devices and no `* vardo place` lines. `make place` is then run for that cell. `make test-search` runs the unit tests that search (Catch2 tag [search]), which `make test` leaves out.
+build/ladder is emptied first. Each cell is a make target of its own, and LADDER_JOBS of them (`nproc` unless set) run side by side with one z3 each. build/ladder/solver.txt then lists, for each cell, the devices, the width in sites, the proof state, the z3 seconds and the placements tried by the search, and the z3 seconds of the build from the lines that the search wrote. It ends with the sum of z3 seconds and the wall time of the target. A cell whose run fails, or whose .result is missing or cannot be read, is a row marked failed with its reason, and the target exits non-zero after the table is written. A schematic line `* vardo proof` requires the least width to be proved, so a cell with that line that is not proved has failed as well.
 
 ## Tools
 
