@@ -7,6 +7,9 @@
 * pfet 0.42 um puts its threshold below the middle of F's swing.
 * vardo symmetric A0 A1 A2 A3 A4 A5 A6 A7
 * vardo aggregate XPO1=3 XPO0=3 XPM=1 XPCLK=1
+* vardo place width 16
+* vardo place n XN0 = XN1/f = XN2 = XN3/f = XN4 = XN5/f = XN6 | XN7 | XIN_f0/f = XIN_f1
+* vardo place p XPO0_f0 = XPO0_f1/f = XPO1_f0 = XPO1_f1/f | - | XPCLK = XPM/f | - | XIP | -
 .subckt vardo12_agg8_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK_N O0 O1 VGND VNB VPB VPWR Y
 XN0 F A0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XN1 F A1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15

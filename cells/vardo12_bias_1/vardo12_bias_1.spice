@@ -5,6 +5,9 @@
 * of that inverter with its input on its output.
 * Sizing: unit load 2.0 um, so the replica's load is 2.14 um; amplifier pair and mirror
 * 0.84/0.5, tail 0.42/1 from VM (the schematic trial of doc/windows.md).
+* vardo place width 14
+* vardo place n XRN | - | XM1/f = XM2 | XMT/f | XVN_f0/f = XVN_f1
+* vardo place p XRL_f0 = XRL_f1/f | - | XM3 | XM4 | - | XVP
 .subckt vardo12_bias_1 VGND VNB VPB VPWR VBP
 XVP VM VM VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XVN VM VM VGND VNB sky130_fd_pr__nfet_01v8 W=1.26 L=0.15

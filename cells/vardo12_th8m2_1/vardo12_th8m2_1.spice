@@ -8,6 +8,9 @@
 * vardo symmetric A0 A1 A2 A3 A4 A5 A6 A7
 * vardo proof
 * vardo threshold m=2 load=XP
+* vardo place width 11
+* vardo place n XT2/f = XN0 = XN1/f = XN2 = XN3/f = XN4 = XN5/f = XN6 = XN7/f = XIN
+* vardo place p - | XT1 | - | - | - | - | XP/f | - | XIP | -
 .subckt vardo12_th8m2_1 A0 A1 A2 A3 A4 A5 A6 A7 VGND VNB VPB VPWR Y
 XN0 F A0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XN1 F A1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15

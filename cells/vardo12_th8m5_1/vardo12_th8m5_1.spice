@@ -10,6 +10,9 @@
 * vardo symmetric A0 A1 A2 A3 A4 A5 A6 A7
 * vardo threshold m=5 load=XP
 * vardo bias vardo12_bias_1
+* vardo place width 18
+* vardo place n XIN/f = XN0 = XN1/f = XN2 = XN3/f = XN4 = XN5/f = XN6 = XN7/f | - | - | - | - | - | - | XT2_f0 = XT2_f1/f
+* vardo place p XIP | - | - | - | - | - | - | - | - | XP_f0/f = XP_f1 = XP_f2/f = XP_f3 = XP_f4/f = XP_f5 | - | XT1/f
 .subckt vardo12_th8m5_1 A0 A1 A2 A3 A4 A5 A6 A7 VBP VGND VNB VPB VPWR Y
 XN0 F A0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XN1 F A1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
