@@ -82,8 +82,9 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - A proof required of every cell blocks tfrtp_1.
      - high
      - The proof binds only cells marked `* vardo proof`, the others keep their best width.
-     - In tests/unit/test_layout.cpp the ladder th4m2 with a small rlimit fails naming the width.
-       The ladder D flop finds no layout and is a listed miss (issue 14).
+     - In tests/unit/test_layout.cpp ([search] cases, `make test-search`) the ladder th4m2 with a
+       small rlimit fails naming the width, and the ladder D flop keeps its first layout, not
+       proved (doc/solver.md).
    * - R11
      - Centring in the build undoes the planted load fault.
      - high
@@ -136,8 +137,9 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - A staged search cannot prove one site less.
      - high
      - Staging only finds layouts. The query at one site less is one whole problem.
-     - tests/unit/test_layout.cpp reads th8m2's proof file for placement and routing, sees its
-       placement query sat and the proof unsat.
+     - tests/unit/test_layout.cpp reads th8m2's proof file for placement and routing and sees the
+       proof unsat. Its case that the placement query alone is sat one site below is a listed miss
+       since issue 14, because th8m2's 11 sites are now set by placement (doc/solver.md).
    * - R17
      - A slot grid cannot state the pin-access rules.
      - high
@@ -153,10 +155,10 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - The routability exit rule is void in SKY130.
      - high
      - Pins leave on met2, from at most two access points on a vertical track, each with its
-       mcon and via1.
-     - tests/unit/test_access.cpp on every committed cell LEF, with cases just past each spacing
-       and the unroutable cell of commit 3688a98. The routed core block (`make block`) and
-       signoff's routed check (doc/routing.md).
+       mcon and via1. Internal met1 on a middle track keeps m1.2 to every access pad.
+     - tests/unit/test_access.cpp on every committed cell LEF, with cases just past each spacing,
+       a met1 trunk on a middle track at m1.2 and 5 nm past, and the unroutable cell of commit
+       3688a98. The routed core block (`make block`) and signoff's routed check (doc/routing.md).
    * - R20
      - With loads on VBP a stuck-on p or p_m moves the threshold, so it is no expected miss.
      - high
@@ -194,4 +196,6 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - high
      - `make place` searches at design time and commits the placement, and the build only routes
        it.
-     - Not yet (issue 14).
+     - tests/unit/test_layout.cpp: a committed placement builds the search's .mag byte for byte,
+       one that no longer fits and garbled place lines fail naming the cell or line. `make test`
+       leaves out every [search] case. .ci/run's step times in doc/ci.md.

@@ -1,7 +1,3 @@
-// vardo12 realiser's own check (Boost.Polygon): width, spacing and area of the layers that the
-// model spaces. It reports, it never stops the build; the sign-off DRC is signoff's (Magic and
-// KLayout). Not checked here: notches inside one merged shape, enclosures, wells and implants.
-// An unknown layer name or an empty rectangle is reported as a violation.
 #include <algorithm>
 #include <boost/polygon/polygon.hpp>
 #include <cmath>
@@ -93,6 +89,23 @@ std::vector<std::string> check_layout(const geom::Layout& l) {
           out.push_back(s.str());
         }
       }
+    }
+    // notches and holes inside one shape: a closing by just under half the spacing fills them
+    for (size_t i = 0; i < polys.size(); ++i) {
+      using namespace gtl::operators;
+      PolySet one;
+      one.insert(polys[i]);
+      PolySet closed = one;
+      closed.bloat2(rule.space - 1, rule.space - 1, rule.space - 1, rule.space - 1);
+      closed.shrink2(rule.space - 1, rule.space - 1, rule.space - 1, rule.space - 1);
+      PolySet gaps = closed - one;
+      std::vector<RectD> slot;
+      gaps.get_rectangles(slot);
+      if (slot.empty()) continue;
+      std::ostringstream s;
+      s << rule.srule << ": " << rule.name << " notch or hole narrower than " << um(rule.space) << " um near ("
+        << um(gtl::xl(slot[0]) / 2.0) << ", " << um(gtl::yl(slot[0]) / 2.0) << ")";
+      out.push_back(s.str());
     }
     const double need = 2.0 * rule.space;
     for (size_t i = 0; i < polys.size(); ++i)

@@ -174,11 +174,13 @@ geom::Layout realise(const Problem& p, const Solution& s) {
       L.add("locali", {xp - SL::pad_li_x, yt(t) - SL::li_half, xp + SL::pad_li_x, yt(t) + SL::li_half});
     }
   }
-  // poly jumpers between neighbouring gate lines
+  // poly jumpers between neighbouring gate lines, as tall as the line ends' pads so that no
+  // notch of poly.2 opens between them
   for (int j = 1; j < K; ++j) {
     if (!flag("jx" + std::to_string(j))) continue;
-    const Coord y = yt(val("jt" + std::to_string(j))), half = R::poly_1a_width / 2;
-    L.add("poly", {x[j - 1] - h[j - 1], y - half, x[j] + h[j], y + half});
+    const Coord y = yt(val("jt" + std::to_string(j)));
+    L.add("poly", {x[j - 1] - std::max(SL::pad_poly_x, h[j - 1]), y - SL::pad_poly_y, x[j] + std::max(SL::pad_poly_x, h[j]),
+                   y + SL::pad_poly_y});
   }
 
   // LI1
@@ -204,9 +206,14 @@ geom::Layout realise(const Problem& p, const Solution& s) {
     const auto [l, t] = lt;
     const Coord xc = xline[l], yc = yt(t);
     L.add("locali", {xc - SL::li_half, yc - SL::li_half, xc + SL::li_half, yc + SL::li_half});
-    if (t < 10 && net_at(l, t + 1) == n) L.add("locali", {xc - SL::li_half, yc, xc + SL::li_half, yt(t + 1)});
+    const bool up = t < 10 && net_at(l, t + 1) == n;
+    if (up) L.add("locali", {xc - SL::li_half, yc, xc + SL::li_half, yt(t + 1)});
     if (l + 1 < lines && net_at(l + 1, t) == n && xline[l + 1] != xc)
       L.add("locali", {xc, yc - SL::li_half, xline[l + 1], yc + SL::li_half});
+    // two rises of one net on lines closer than li.3 leave a slot between them: fill it
+    if (up && l + 1 < lines && net_at(l + 1, t) == n && net_at(l + 1, t + 1) == n && xline[l + 1] != xc &&
+        xline[l + 1] - xc < 2 * SL::li_half + R::li_3_spacing)
+      L.add("locali", {xc, yc, xline[l + 1], yt(t + 1)});
   }
   for (const auto& c : conts) {
     const Coord xc = xline[c.line];

@@ -101,8 +101,8 @@ void Builder::pads() {
 // POLY JUMPERS
 // A gate joins the gate of the next column in poly across the band, under the li1 of other nets,
 // which is how a clock or reset net crosses a contact line that li1 walls off. There is at most
-// one jumper a junction. It lies on the end track of each line that it joins, where the other
-// row's line end already keeps poly.2, and a shared line takes it on any track of the band.
+// one jumper a junction. It lies on the pad track of each line that it joins, where the other
+// row's line end already keeps poly.2, and it is drawn as tall as those pads.
 void Builder::jumper_vars(bool jumpers) {
   jx.assign(K + 1, kF);
   ja.assign(K + 1, kF);
@@ -135,23 +135,23 @@ void Builder::jumper_rules() {
     for (const auto& [k, row] : {std::pair<int, std::string>{a, ja[j]}, {b, jb[j]}}) {
       as(Imp(And({X, Not(row)}), P[k][0]));
       as(Imp(And({X, row}), pad[k][1]), "a shared poly line is joined as its n gate");
-      as(Imp(And({X, Not(shp[k])}), Eq(jt[j], Ite(row, pt[k][1], pt[k][0]))), "a jumper ends the lines it joins");
+      as(Imp(X, Eq(jt[j], Ite(row, pt[k][1], pt[k][0]))), "a jumper lies on the line end's pad of poly, a shared line's too");
     }
     const std::string net = Ite(ja[j], GN[a][1], GN[a][0]);
     as(Imp(X, And({Eq(net, Ite(jb[j], GN[b][1], GN[b][0])), Not(Eq(net, S(gnd))), Not(Eq(net, S(pwr)))})),
        "a jumper joins two gates of one signal net");
     as(Imp(X, Not(And({Ite(ja[j], pc[a][1], pc[a][0]), Ite(jb[j], pc[b][1], pc[b][0])}))),
        "npc.2: one polycont for two joined gates");
-    // poly.4: the jumper's edge to the diffusion of both columns
+    // poly.4: the jumper, as tall as a pad of poly, to the diffusion of both columns
     for (int k : {a, b})
       for (int f = 0; f < N; ++f) {
         if (p.fingers[f].row == 'n') {
-          const Coord need = st[f].dhi + R::poly_4_to_diff + R::poly_1a_width / 2;
+          const Coord need = st[f].dhi + R::poly_4_to_diff + SL::pad_poly_y;
           int tmin = 0;
           while (T::track_y(tmin) < need) ++tmin;
           as(Imp(And({X, at[f][k]}), Le(S(tmin), jt[j])), "poly.4");
         } else {
-          const Coord need = st[f].dlo - R::poly_4_to_diff - R::poly_1a_width / 2;
+          const Coord need = st[f].dlo - R::poly_4_to_diff - SL::pad_poly_y;
           int tmax = T::kTracks;
           while (T::track_y(tmax) > need) --tmax;
           as(Imp(And({X, at[f][k]}), Le(jt[j], S(tmax))), "poly.4");

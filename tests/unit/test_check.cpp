@@ -1,17 +1,3 @@
-// Tests of the realiser's own check (cellgen::check_layout, src/geom/check.cpp).
-// Drives: check_layout on small Layouts built here, in 5 nm units; no z3.
-// Holds: for li1 (locali), met1 (metal1), poly and diffusion (ndiff), a width 5 nm under the
-// rule (li.1 0.17 um, m1.1 0.14 um, poly.1a 0.15 um, difftap.1 0.15 um) fails and one at the
-// rule passes, in x, in y and as a stub on a wide shape; a spacing 5 nm under the rule
-// (li.3 0.17 um, m1.2 0.14 um, poly.2 0.21 um, difftap.3 0.27 um) fails and one at the rule
-// passes, side by side in x and one above the other in y; a corner-to-corner pair just under the
-// rule (Euclidean) fails and one just over passes; two shapes that meet only at a corner fail;
-// an area 5 nm of height under li.6 (0.0561 um2) and m1.6 (0.083 um2) fails and one at the rule
-// passes; shapes of two layers that overlap and two shapes of one layer that touch along an edge
-// give no violation; each contact type counts on the layers of its Magic planes; each violation
-// line starts with its rule name; the least spacing of a pair is reported, and the list is the
-// same in both orders of insertion; an unknown Magic layer name and an inverted rectangle are
-// reported.
 #include <catch2/catch_test_macros.hpp>
 
 #include <algorithm>
@@ -119,6 +105,31 @@ TEST_CASE("check: spacing 5 nm under the rule fails, at the rule passes, in x an
     CHECK(y_bad.size() == 1);
     CHECK(cellgen::check_layout(layout_of({{L.magic, {0, 0, 100, 100}}, {L.magic, {100 + s, 0, 200 + s, 100}}})).empty());
     CHECK(cellgen::check_layout(layout_of({{L.magic, {0, 0, 100, 100}}, {L.magic, {0, 100 + s, 100, 200 + s}}})).empty());
+  }
+}
+
+TEST_CASE("check: a notch or a hole 5 nm under the spacing inside one shape fails, at the spacing passes") {
+  for (const auto& L : kLayers) {
+    INFO(L.magic << " " << L.srule);
+    const Coord s = L.space;
+    // a U: two prongs joined at the bottom, the notch between them open at the top
+    auto u = [&](Coord gap) {
+      return cellgen::check_layout(layout_of({{L.magic, {0, 0, 100, 300}}, {L.magic, {100 + gap, 0, 200 + gap, 300}},
+                                              {L.magic, {0, 0, 200 + gap, 100}}}));
+    };
+    // a ring: the same prongs joined at both ends
+    auto ring = [&](Coord gap) {
+      return cellgen::check_layout(layout_of({{L.magic, {0, 0, 100, 300}}, {L.magic, {100 + gap, 0, 200 + gap, 300}},
+                                              {L.magic, {0, 0, 200 + gap, 100}}, {L.magic, {0, 200, 200 + gap, 300}}}));
+    };
+    for (const auto& bad : {u(s - 1), ring(s - 1)}) {
+      INFO(joined(bad));
+      CHECK(all_named(bad, L.srule));
+      CHECK(bad.size() == 1);
+      CHECK(bad[0].find("notch or hole") != std::string::npos);
+    }
+    CHECK(u(s).empty());
+    CHECK(ring(s).empty());
   }
 }
 

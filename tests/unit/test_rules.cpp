@@ -128,24 +128,24 @@ TEST_CASE("rules: the model states the slot widths") {
 
 // ROUTING RESOURCES
 TEST_CASE("rules: a poly jumper keeps poly.2 to another net's line end two tracks off, not one") {
-  // the jumper is 0.15 um of poly on its track; a line end carries a pad of poly 0.165 um each side of its track
-  auto gap = [](int tracks) { return tracks * tmpl::track_pitch - slots::pad_poly_y - rules::poly_1a_width / 2; };
-  CHECK(gap(2) == nm(440));
+  // the jumper and every line end carry a pad of poly 0.165 um each side of their track
+  auto gap = [](int tracks) { return tracks * tmpl::track_pitch - 2 * slots::pad_poly_y; };
+  CHECK(gap(2) == nm(350));
   CHECK(gap(2) >= rules::poly_2_spacing);
   CHECK(gap(1) < rules::poly_2_spacing);
 
-  // drawn: a jumper from one gate line to the next, and the neighbouring gate line of another net
-  // ending above it at poly.2 and 5 nm past it
-  const Coord y = tmpl::track_y(4), half = rules::poly_1a_width / 2;
+  // drawn: a jumper from one gate line to the next, the pads of both line ends, and the
+  // neighbouring gate line of another net ending above it at poly.2 and 5 nm past it
+  const Coord y = tmpl::track_y(4), half = rules::poly_1a_width / 2, px = slots::pad_poly_x, py = slots::pad_poly_y;
   auto drawn = [&](Coord space) {
     geom::Layout l;
     l.name = "jumper_case";
     l.bbox = {0, 0, 1000, 1000};
-    l.add("poly", {100 - half, 0, 100 + half, y + half});
-    l.add("poly", {186 - half, 0, 186 + half, y + half});
-    l.add("poly", {100 - half, y - half, 186 + half, y + half});
-    const Coord bottom = y + half + space;
-    l.add("poly", {186 - slots::pad_poly_x, bottom, 186 + slots::pad_poly_x, bottom + 2 * slots::pad_poly_y});
+    l.add("poly", {100 - half, 0, 100 + half, y});
+    l.add("poly", {186 - half, 0, 186 + half, y});
+    l.add("poly", {100 - px, y - py, 186 + px, y + py});
+    const Coord bottom = y + py + space;
+    l.add("poly", {186 - px, bottom, 186 + px, bottom + 2 * py});
     return cellgen::check_layout(l);
   };
   CHECK(drawn(rules::poly_2_spacing).empty());
