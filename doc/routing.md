@@ -8,17 +8,17 @@ The block holds six vardo12_th8m2_1 (th0 to th5) and six vardo12_th8m5_1 (th6 to
 
 | item | value |
 |---|---|
-| die | 43.24 x 24.48 um |
-| core | 38.64 x 16.32 um, 4 rows of 84 vardo12_site |
-| cells | 6 vardo12_th8m2_1, 6 vardo12_th8m5_1, 2 vardo12_agg8_1 and 1 vardo12_bias_1, 251 sites |
+| die | 39.56 x 24.48 um |
+| core | 34.96 x 16.32 um, 4 rows of 76 vardo12_site |
+| cells | 6 vardo12_th8m2_1, 6 vardo12_th8m5_1, 2 vardo12_agg8_1 and 1 vardo12_bias_1, 220 sites |
 | taps from tapcell | 14 vardo12_tap_1 |
-| taps as fill | 71 vardo12_tap_1 |
-| placement density, cells only | 74.7% |
-| placement density, cells and taps | 78.9% |
+| taps as fill | 70 vardo12_tap_1 |
+| placement density, cells only | 72.4% |
+| placement density, cells and taps | 77.0% |
 | largest step between taps in a row | 65 sites |
 | signal nets | 24 |
 
-The floorplan is set in flow/flow.mk (core_coverage_SITES and core_coverage_ROWS). Each row of 84 sites holds three to five cells of 12, 18, 20 and 23 sites between its taps. A wider cell or a new stage A cell needs a new floorplan: 73 sites a row left two cells without a legal site once vardo12_th8m5_1 grew to 20 sites. The block grows again when vardo12_tfrtp_1 arrives.
+The floorplan is set in flow/flow.mk (core_coverage_SITES and core_coverage_ROWS). Each row of 76 sites holds three to five cells of 11, 14, 16 and 18 sites between its taps. The rows were 84 sites long until the routing rules of issue 14 made every cell narrower. At 73 sites a row, detailed placement left one cell without a legal site (`make block core_coverage_SITES=73` at commit 25ffec6). A wider cell or a new stage A cell needs a new floorplan, and the block grows again when vardo12_tfrtp_1 arrives.
 
 ## Flow
 
@@ -27,7 +27,7 @@ Every number below is a fixed setting at the top of flow/pnr.tcl or in flow/flow
 - Library. The kit's technology LEF sky130_fd_sc_hd__nom.tlef supplies the layers and vias only. Its site unithd is not used. The site is views/lef/vardo12_site.lef and the cells are build/lef of the cells in CELLS.
 - Floorplan. The core starts 5 sites and one row from the die origin, so every row lies on the block's tracks whether it is flipped or not.
 - Taps. tapcell places vardo12_tap_1 at the derived pitch of 65 sites (tmpl::tap_pitch_sites). It sets taps twice its distance apart in the inner rows (its distance apart in the first and last row) and staggers neighbouring rows, so it is given half the pitch. Each row end also gets a tap, because a staggered row would otherwise run a whole pitch before its first tap. The largest step in the table above is the row with no inner tap.
-- Power. met1 followpins (0.48 um) lie on the cells' rails. Five met4 straps 1.60 um wide alternate VGND and VPWR 5.52 um apart (pitch 11.04 um, offset 2.76 um) and carry the block's supply pins. Vias join met1 to met4 where they cross.
+- Power. met1 followpins (0.48 um) lie on the cells' rails. met4 straps 1.60 um wide alternate VGND and VPWR 5.52 um apart (pitch 11.04 um, offset 2.76 um) and carry the block's supply pins. Vias join met1 to met4 where they cross.
 - Placement. place_pins puts the signal pins on met2 at the top and bottom edges and on met3 at the sides. Global placement uses an 8 x 8 bin grid and a target density of 0.9 (or the block's own utilisation if that is higher), and detailed placement follows. The gaps are then filled with vardo12_tap_1, because vardo12_fill_1 does not exist yet.
 - Routing. Global routing runs at most 50 congestion iterations. Detailed routing runs iterations 0 to 19 at most, with seed 42 and 3 threads.
 
@@ -50,36 +50,36 @@ Signals are routed on met1 to met4, and li1 is not a routing layer. The cells' p
 
 The run:
 
-- Command: `make block`, then `signoff run signoff/vardo12.toml -D stage=core`.
-- Commit: 30ef918 (vardo12_th8m2_1 at 12 sites, vardo12_th8m5_1 at 20 with its load on VBP, vardo12_agg8_1 at 18, vardo12_bias_1 at 23). Date: 2026-12-20, 08:24 to 08:31 UTC. Machine: 8 cores, and OpenROAD on 3 threads.
+- Command: `make block core_coverage_SITES=76`, then `signoff run signoff/vardo12.toml -D stage=core --only routed`. flow/flow.mk sets 76 from this run on.
+- Commit: 25ffec6 (vardo12_th8m2_1 at 11 sites, vardo12_th8m5_1 at 18 with its load on VBP, vardo12_agg8_1 at 16, vardo12_bias_1 at 14, each routed from its committed placement). Date: 2026-12-20, about 17:55 UTC. Machine: 8 cores, and OpenROAD on 3 threads.
 
 The detailed router reached zero violations in its fourth iteration.
 
 | iteration | violations |
 |---|---|
-| 0 | 7 |
-| 1 | 13 |
-| 2 | 9 |
+| 0 | 19 |
+| 1 | 18 |
+| 2 | 31 |
 | 3 | 0 |
 
-The routed wire is 1148 um long with 327 vias, and no li1 is used by the router.
+The routed wire is 1002 um long with 348 vias, and no li1 is used by the router.
 
 The wall time of each step is from build/block/core_coverage/steps.txt.
 
 | step | seconds |
 |---|---|
-| read (LEF, netlist, link) | 0.013 |
+| read (LEF, netlist, link) | 0.012 |
 | floorplan and tracks | 0.002 |
-| taps | 0.002 |
-| power grid | 0.005 |
-| placement and fill | 0.045 |
-| global routing | 0.159 |
-| detailed routing | 11.6 |
-| write ODB and DEF | 0.008 |
+| taps | 0.001 |
+| power grid | 0.006 |
+| placement and fill | 0.039 |
+| global routing | 0.165 |
+| detailed routing | 13.5 |
+| write ODB and DEF | 0.006 |
 
 signoff's routed check passed all eight items: every row cell is used as now drawn, the block's LVS matches, and Magic and the kit's KLayout deck find no DRC violation. signoff notes that the block's timing, antennas and density are not checked there.
 
-Earlier blocks also routed to zero violations: twelve vardo12_th8m2_1 in 4 rows of 50 sites at commit d953fe3 (fourth iteration, 621 um of wire, 234 vias), six vardo12_th8m2_1 with six vardo12_th8m5_1 in 4 rows of 57 sites at commit e683c83 (fourth iteration, 699 um, 252 vias), and the same with two vardo12_agg8_1 in 4 rows of 67 sites at commit c7b8d27 (fifth iteration, 789 um, 289 vias).
+Earlier blocks also routed to zero violations: the same cells in 4 rows of 84 sites at commit 30ef918, drawn before issue 14 at 12, 20, 18 and 23 sites (fourth iteration, 1148 um of wire, 327 vias), the issue 14 cells in the same 84-site rows at commit 25ffec6 (fourth iteration, 1063 um, 351 vias), twelve vardo12_th8m2_1 in 4 rows of 50 sites at commit d953fe3 (fourth iteration, 621 um of wire, 234 vias), six vardo12_th8m2_1 with six vardo12_th8m5_1 in 4 rows of 57 sites at commit e683c83 (fourth iteration, 699 um, 252 vias), and the same with two vardo12_agg8_1 in 4 rows of 67 sites at commit c7b8d27 (fifth iteration, 789 um, 289 vias).
 
 ## Tests of the flow
 

@@ -20,4 +20,6 @@ section II.B, relation (3) with m = 1, t = 2, f = 2).
   drawn (doc/windows.md).
 - Files: vardo12_agg8_1.spice (schematic, LVS source; `make centre` scales the four loads
   together), vardo12_agg8_1.v (model).
-- Layout: drawn by `vardo layout vardo12_agg8_1`, not proved least.
+- Layout: 16 sites, placed by `make place` and routed from its `* vardo place` lines by
+  `vardo layout`, not proved least. It was 18 sites before jumpers and middle-track met1 came
+  into the model.

@@ -23,5 +23,6 @@ cell's reading inverter at every corner. One cell serves a block.
   local mismatch at most 10 mV) is pending at 43 mV. The cell has no logic, so signoff/core.toml gives it no
   Verilog and lets these rows stand in for logic and arcs.
 - Files: vardo12_bias_1.spice (schematic, LVS source).
-- Layout: drawn by `vardo layout vardo12_bias_1`, not proved least. The staged search routes
-  none of its placements, and the whole query finds the first layout.
+- Layout: 14 sites, placed by `make place` and routed from its `* vardo place` lines by
+  `vardo layout`, not proved least. It was 23 sites before jumpers and middle-track met1 came
+  into the model, when the staged search routed none of its placements.

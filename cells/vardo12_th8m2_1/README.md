@@ -9,5 +9,6 @@ figure 1; section III for the n-dominant inverters).
   inverter t1/t2 (F to OUT), and the n-dominant inverter OUT to Y. 13 in all.
 - Ratioed: F settles between the rails; the load's W sets the threshold (relation (1)).
 - Files: vardo12_th8m2_1.spice (schematic, LVS source, seed sizing), vardo12_th8m2_1.v (model).
-- Layout: drawn by `vardo layout vardo12_th8m2_1`; the width is z3's least for the model in
-  src/smt/model.cpp, and z3 answers unsat for one site less.
+- Layout: 11 sites, placed by `make place` and routed from its `* vardo place` lines by
+  `vardo layout`. The whole query at 10 sites is unsat, so 11 is the model's least. It was 12
+  sites before jumpers and middle-track met1 came into the model.

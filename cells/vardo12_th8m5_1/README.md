@@ -20,6 +20,7 @@ figure 1; section III for the n-dominant inverters).
 - The load is 4.5 inputs' worth of the replica's ratio, 4.5 x 2.14 um, on its fingers' grid.
 - Files: vardo12_th8m5_1.spice (schematic, LVS source; `make centre` writes the load's W),
   vardo12_th8m5_1.v (model; VBP carries no logic).
-- Layout: drawn by `vardo layout vardo12_th8m5_1` at 20 sites, not proved least. The whole query
-  at 19 sites ended unknown at 2e8 and, in a separate run, at the proof rlimit of 4e9 after 27
-  minutes, so the schematic does not carry `* vardo proof`. The static cell was 15 sites.
+- Layout: 18 sites, placed by `make place` and routed from its `* vardo place` lines by
+  `vardo layout`, not proved least. In `make place` the whole query at 17 sites ended unknown at
+  2e8, so the schematic does not carry `* vardo proof`. It was 20 sites before jumpers and
+  middle-track met1 came into the model, and the static cell was 15.
