@@ -118,9 +118,9 @@ inline std::string Neg(const std::string& a) {
 inline std::string Max(const std::string& a, const std::string& b) { return Ite(Le(a, b), b, a); }
 
 // MODEL
-// Each net has at most one li1 trunk on a track and one met1 trunk on track 1 or 10; a terminal
-// reaches a trunk along its own line. li1 cannot cross li1, so this is what limits routing, not
-// the track count.
+// Each net has at most one li1 trunk and one met1 trunk, each on one track, and a terminal reaches
+// a trunk along its own line. li1 cannot cross li1, so this is what limits routing, not the track
+// count.
 struct Builder {
   const Problem& p;
   const ModelOptions& o;

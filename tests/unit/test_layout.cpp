@@ -174,7 +174,7 @@ int check_pins(const Mag& m, const netlist::Subckt& sc, int sites) {
     const long long i = (cx - tmpl::column_x(0)) / tmpl::site_width, j = (cy - tmpl::track_y(0)) / tmpl::track_pitch;
     CHECK(i >= 0);
     CHECK(i < sites);
-    CHECK(j >= 3);  // the middle band: the router's met1 pad keeps m1.2 to met1 on tracks 1 and 10
+    CHECK(j >= 3);  // access points of the middle band
     CHECK(j <= 8);
     // the crossing's 0.17 um square lies inside li1, every 5 nm point of it
     const long long h = 17;
