@@ -305,9 +305,8 @@ TEST_CASE("place: a required proof that meets an unknown fails, names the width 
   CHECK(slurp(t.schematic()) == before);
 }
 
-// A listed miss: the core finds no layout for the 26-device ladder flop within its counts, so
-// there is no best width to keep (doc/solver.md).
-TEST_CASE("place: a flop that meets an unknown below its best width keeps it, not proved", "[z3][search][!mayfail]") {
+// The ladder D flop's first layout is kept when every query below it meets the small rlimit.
+TEST_CASE("place: a flop that meets an unknown below its best width keeps it, not proved", "[z3][search]") {
   TmpRoot t("ladder_dfrtp", kLadder / "dfrtp.spice");
   const auto r = place(t, 1000);
   CHECK_FALSE(r.required);
