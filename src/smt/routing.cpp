@@ -135,7 +135,7 @@ void Builder::jumper_rules() {
     for (const auto& [k, row] : {std::pair<int, std::string>{a, ja[j]}, {b, jb[j]}}) {
       as(Imp(And({X, Not(row)}), P[k][0]));
       as(Imp(And({X, row}), pad[k][1]), "a shared poly line is joined as its n gate");
-      as(Imp(X, Eq(jt[j], Ite(row, pt[k][1], pt[k][0]))), "a jumper lies on the line end's pad of poly, a shared line's too");
+      as(Imp(X, Eq(jt[j], Ite(row, pt[k][1], pt[k][0]))), "poly.2: a jumper lies on the pad track of each line it joins, so no notch opens");
     }
     const std::string net = Ite(ja[j], GN[a][1], GN[a][0]);
     as(Imp(X, And({Eq(net, Ite(jb[j], GN[b][1], GN[b][0])), Not(Eq(net, S(gnd))), Not(Eq(net, S(pwr)))})),
