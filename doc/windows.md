@@ -167,7 +167,7 @@ The bias cell sets VBP so that a replica of vardo12_agg8_1's narrowest decision 
 - VM is the threshold of the reading inverter (pfet 0.42 um, nfet 1.26 um), from a copy with its input on its output.
 - The replica is one input nfet on (0.42/0.15) against 2.14 um on VBP, which is seven inputs against 7.5 unit loads of 2.0 um scaled down by 7.
 - A five-transistor amplifier (nfet pair 0.84/0.5 on FR and VM, pfet mirror 0.84/0.5, tail 0.42/1 with its gate on VM) drives VBP, which rises with FR, so the loop holds FR at VM. The loop has no compensation capacitor.
-- The cell is 23 sites (10.58 um), drawn by `vardo layout` and not proved least. The staged search routes none of its placements, and the whole query finds the first layout. It passes drc, lvs, pex, lef, abutment and original, and it sits in the routed core block on the loads of the six vardo12_th8m5_1.
+- The cell was 23 sites (10.58 um) when these figures were taken, not proved least. The staged search routed none of its placements, and the whole query found the first layout. Under the routing rules of issue 14 it is 14 sites (doc/solver.md). It passes drc, lvs, pex, lef, abutment and original, and it sits in the routed core block on the loads of the six vardo12_th8m5_1.
 
 benches/bias.sp runs the extracted cell with 20 fF on VBP (a lone cell) and with 1 pF (a block's loads). The rows bias_vbp (0.1 to 1.0 V), bias_replica_error (within 20 mV), bias_current (at most 300 uA), bias_startup (at most 1 us after each supply ramp of 1 ns, 100 ns and 10 us) and bias_settle (back within 5 mV 200 ns after a vdd step through 20 fF) are the project's own, in signoff/core.toml. The figures at tt and ss are from the sign-off run of commit 30ef918 above, and the context corners from `signoff sim signoff/study.toml bias --corner C` at that commit (08:35 to 08:39 UTC). Start-up is the slowest of the three ramps.
 
