@@ -44,6 +44,9 @@ struct Subckt {
 // The supply ports every vardo12 cell has, in the kit's names.
 const std::vector<std::string>& supply_ports();
 
+// The blank-separated words of a line.
+std::vector<std::string> words(const std::string& s);
+
 // Reads the one .subckt in the file. Throws NetlistError, naming the file and line, on: a missing
 // or unreadable file; a garbled line; a device whose model is not one that vardo12 draws; a size
 // off the 5 nm grid or refused by the device map (devices.hpp); a missing supply port (a cell with

@@ -12,19 +12,11 @@ namespace {
 
 const char kRows[2] = {'n', 'p'};
 
-std::vector<std::string> words(const std::string& line) {
-  std::istringstream in(line);
-  std::vector<std::string> out;
-  std::string w;
-  while (in >> w) out.push_back(w);
-  return out;
-}
-
 // The words of a comment line after its '*', or nothing when the line is no comment.
 std::vector<std::string> comment_words(const std::string& line) {
   const auto start = line.find_first_not_of(" \t");
   if (start == std::string::npos || line[start] != '*') return {};
-  return words(line.substr(start + 1));
+  return netlist::words(line.substr(start + 1));
 }
 
 bool is_place_line(const std::string& line) {
@@ -43,7 +35,7 @@ bool is_continuation(const std::string& line) {
 }
 
 bool is_subckt(const std::string& line) {
-  auto w = words(line);
+  auto w = netlist::words(line);
   if (w.empty()) return false;
   std::transform(w[0].begin(), w[0].end(), w[0].begin(), [](unsigned char c) { return std::tolower(c); });
   return w[0] == ".subckt";

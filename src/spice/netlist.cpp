@@ -16,15 +16,15 @@ const std::vector<std::string>& supply_ports() {
   return p;
 }
 
-namespace {
-
-std::vector<std::string> split(const std::string& s) {
+std::vector<std::string> words(const std::string& s) {
   std::istringstream in(s);
   std::vector<std::string> out;
   std::string t;
   while (in >> t) out.push_back(t);
   return out;
 }
+
+namespace {
 
 std::string lower(std::string s) {
   std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
@@ -79,7 +79,7 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
     const std::string where = origin + ":" + std::to_string(ln);
     if (st.empty()) continue;
     if (st[0] == '*') {
-      auto w = split(st.substr(1));
+      auto w = words(st.substr(1));
       if (w.size() >= 2 && w[0] == "vardo") {
         if (w[1] == "proof" && w.size() == 2) {
           sc.proof = true;
@@ -115,7 +115,7 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
       }
       continue;
     }
-    auto w = split(st);
+    auto w = words(st);
     const std::string head = lower(w[0]);
     if (head == ".subckt") {
       if (in_sub || ended) throw NetlistError(where + ": a second .subckt (one cell a file)");
