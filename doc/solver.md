@@ -57,6 +57,8 @@ The whole target took 3828 s of wall time (17:46 to 18:50 UTC), most of it in la
 - No cell but the flops is wider in sites than the kit's nearest cell. ladder_th4m2 is one site narrower than maj3_1, and ladder_aoi22 one narrower than a22oi_1.
 - The drawn cells were placed again under the new rules (`vardo place` of commit 1d54dfe, one process a cell side by side, 2026-12-20 17:07 to 17:31 UTC, lines committed in f86ce98): vardo12_th8m2_1 went from 12 to 11 sites and stays proved least, vardo12_th8m5_1 from 20 to 18, vardo12_agg8_1 from 18 to 16 and vardo12_bias_1 from 23 to 14. None of the last three is proved. The build of commit 25ffec6, which holds every jumper to a pad track, routes the same placements at the same widths. Their committed routing queries use two to four jumpers each and put met1 on middle tracks (z3 -model on each build query).
 
+The unit tests that search ran as `ctest --test-dir build/cmake -L search -j4`, the command of `make test-search`, on commit 9133c33 (2026-12-20, 19:20 to 19:28 UTC, beside a run of .ci/run): 6 of 6 passed in 491 s. The longest were th8m2 proved least (465 s) and the ladder D flop that meets an unknown below its best width (481 s).
+
 Listed misses of the unit tests (Catch2 [!mayfail]):
 
 - "layout: th8m2's placement query alone is sat one site below its committed width" (R16). The placement query at 10 sites is unsat, because th8m2's 11 sites are now set by placement alone. The whole query still proves 11 least, which the build checks on every run.
