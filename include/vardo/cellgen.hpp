@@ -38,8 +38,9 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
 // found, the whole query at that width decides: unsat proves the width above least, sat continues
 // the descent, unknown stops it (not proved; an error where the proof is required). Writes the
 // kept placement into the schematic as "* vardo place" lines, replacing the old ones, and then
-// builds the cell from them with layout_cell. If that build fails, the schematic is put back as
-// it was. The result's z3 seconds count the search and the build.
+// builds the cell from them as layout_cell does, less the proof query where the search has just
+// answered it. If that build fails, the schematic is put back as it was. The result's z3 seconds
+// count the search and the build.
 LayoutResult place_cell(const std::string& root, const std::string& cell, const std::string& z3_path,
                         const LayoutOptions& opts);
 

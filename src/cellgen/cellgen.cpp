@@ -220,9 +220,9 @@ netlist::Subckt read_cell(const Paths& at, const std::string& cell) {
   return sc;
 }
 
-}  // namespace
-
-LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path) {
+// The build. proved_by_search: the search has refuted this very width less one in the same whole
+// query, so the build does not run it again.
+LayoutResult build_cell(const std::string& root, const std::string& cell, const std::string& z3_path, bool proved_by_search) {
   const Paths at(root, cell);
   at.clear();
   const std::string again = ": run make place CELL=" + cell;
@@ -261,7 +261,9 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
       sol.place = committed.place;
 
       // PROOF
-      if (p.proof_required) {
+      if (p.proof_required && proved_by_search) {
+        res.proved = true;
+      } else if (p.proof_required) {
         const int below = committed.sites - 1;
         const fs::path f = run.file(below, "whole");
         Solution narrower;
@@ -295,6 +297,12 @@ LayoutResult layout_cell(const std::string& root, const std::string& cell, const
     throw;
   }
   return res;
+}
+
+}  // namespace
+
+LayoutResult layout_cell(const std::string& root, const std::string& cell, const std::string& z3_path) {
+  return build_cell(root, cell, z3_path, false);
 }
 
 LayoutResult place_cell(const std::string& root, const std::string& cell, const std::string& z3_path,
@@ -359,7 +367,7 @@ LayoutResult place_cell(const std::string& root, const std::string& cell, const 
   write_schematic(at.schematic, replace_place_lines(before, place_lines(p, best.place, best.sites)));
   LayoutResult res;
   try {
-    res = layout_cell(root, cell, z3_path);
+    res = build_cell(root, cell, z3_path, proved);
   } catch (const std::exception& e) {
     write_schematic(at.schematic, before);
     throw CellgenError(cell + ": the build from the written place lines failed, and the schematic is put back as it was: " +
