@@ -43,4 +43,4 @@ The longest tests are those that run ngspice or z3.
 | the aggregate cell's one scale on all loads | 27 |
 | the flow's own tests (flow/test_flow.py) | 10 |
 
-Two earlier runs of the same .ci/run on fresh clones passed as well: commit 8499553 in 793 s (make 163, test 134, signoff-core 495), beside the ladder run of doc/solver.md and a [search] test, and commit cbfda23 in 530 s (make 121, test 76, signoff-core 331), beside a short ctest run. Before issue 14, at commit c53d5bf, the build searched every cell and the tests held the flop search, and .ci/run took 1590 s (make 539, test 554, signoff-core 496). On a machine with 2 cores the steps run side by side less, which was not measured here.
+A later run at commit 46b85be, whose change since fce321a touches only the design-time `vardo place` and the docs, passed in 680 s (make 147, test 107, signoff-core 425) on 2026-12-20 from 19:37:48 UTC, with nothing else running. Two earlier runs of the same .ci/run on fresh clones passed as well: commit 8499553 in 793 s (make 163, test 134, signoff-core 495), beside the ladder run of doc/solver.md and a [search] test, and commit cbfda23 in 530 s (make 121, test 76, signoff-core 331), beside a short ctest run. Before issue 14, at commit c53d5bf, the build searched every cell and the tests held the flop search, and .ci/run took 1590 s (make 539, test 554, signoff-core 496). On a machine with 2 cores the steps run side by side less, which was not measured here.
