@@ -11,6 +11,7 @@ namespace vardo::cellgen {
 struct LayoutOptions {
   bool prove = true;                 // run the whole query at one site less
   long long descent_rlimit = 0;      // 0: the model's own; else the rlimit of every query below the first width
+  int first_width = 0;               // 0: from the lower bound; else the first width tried, in sites
 };
 
 struct LayoutResult {

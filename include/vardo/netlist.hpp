@@ -35,6 +35,8 @@ struct Subckt {
   bool proof = false;                               // "* vardo proof": least width must be proved
   int threshold_m = 0;                              // "* vardo threshold m=M load=DEVICE"
   std::string load;                                 // the pfet load whose W sets the threshold
+  bool sense_high = false;                          // sense=high: Y high from m, else Y low from m
+  std::vector<std::pair<std::string, int>> weights;  // INPUT=WEIGHT: inputs of several unit fingers
   std::vector<std::pair<std::string, int>> aggregate;  // "* vardo aggregate LOAD=V ...": loads and weights
   std::string bias;                                 // "* vardo bias CELL": the cell that drives port VBP
   std::vector<std::vector<std::string>> groups;    // "* vardo group NAME DEVICE ...": placed left to right

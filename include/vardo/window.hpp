@@ -22,6 +22,11 @@ struct Vector {
 // every word of m ones (Y low), each in lexicographic order of its input set.
 std::vector<Vector> threshold_vectors(int inputs, int m);
 
+// The words of a threshold cell whose input i drives weight[i] unit fingers: every word of
+// weighted sum m-1, then every word of m, each in lexicographic order of its input set. Y is
+// high from m with sense_high, else below m. Unit weights with sense low give threshold_vectors.
+std::vector<Vector> weighted_vectors(const std::vector<int>& weight, int m, bool sense_high);
+
 // The words of an aggregate cell: for each setting of the load gates that are inputs, with AW
 // the weight of the loads whose gate is low, every word of AW-1 data ones (Y low) and of AW data
 // ones (Y high). weight[i] is input i's load weight, 0 for a data input; fixed is the weight of
@@ -77,7 +82,7 @@ struct CellResult {
 // 50 mV of a rail.
 CellResult measure_cell(const Options& opts, const std::vector<Vector>& words);
 
-// The cell's own words (threshold_vectors or aggregate_vectors).
+// The cell's own words (weighted_vectors or aggregate_vectors).
 CellResult measure_cell(const Options& opts);
 
 // A threshold cell's one window.

@@ -320,7 +320,10 @@ LayoutResult place_cell(const std::string& root, const std::string& cell, const 
   const int lb = lower_bound_sites(p);
   Solution best;
   const int step = (lb + 1) / 2 + 2;
-  int w = lb + step, tried = 0;
+  if (opts.first_width && opts.first_width < lb)
+    throw CellgenError(cell + ": first width " + std::to_string(opts.first_width) + " lies below the lower bound of " +
+                       std::to_string(lb) + " sites");
+  int w = opts.first_width ? opts.first_width : lb + step, tried = 0;
   bool found = false;
   bool staged_missed = false;  // the best layout so far came from the whole query
   for (int i = 0; i < kFirstWidths && !found; ++i, w += step) {

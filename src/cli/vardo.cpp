@@ -38,6 +38,7 @@ int main(int argc, char** argv) {
   place->add_option("--z3", z3, "the z3 binary (z3-solver's, in .venv)");
   place->add_option("--rlimit", opts.descent_rlimit, "z3 rlimit of every query below the first layout's width (tests)");
   place->add_flag("--no-proof", no_proof, "stop the descent at the first width the staged search misses");
+  place->add_option("--first-width", opts.first_width, "first width tried, in sites (default: from the lower bound)");
 
   auto* window = app.add_subcommand("window", "a threshold cell's load window at one corner, on its extracted netlist");
   vardo::window::Options wopts;

@@ -85,12 +85,28 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
           sc.proof = true;
         } else if (w[1] == "symmetric" && w.size() >= 4) {
           sc.symmetric.emplace_back(w.begin() + 2, w.end());
-        } else if (w[1] == "threshold" && w.size() == 4 && w[2].rfind("m=", 0) == 0 && w[3].rfind("load=", 0) == 0) {
+        } else if (w[1] == "threshold" && w.size() >= 4 && w[2].rfind("m=", 0) == 0 && w[3].rfind("load=", 0) == 0) {
           const std::string m = w[2].substr(2);
           if (m.empty() || m.size() > 2 || m.find_first_not_of("0123456789") != std::string::npos || std::stoi(m) < 1)
             throw NetlistError(where + ": threshold m must be a whole number from 1");
           sc.threshold_m = std::stoi(m);
           sc.load = w[3].substr(5);
+          // sense=high, then INPUT=WEIGHT for inputs of more than one unit
+          size_t i = 4;
+          if (i < w.size() && w[i].rfind("sense=", 0) == 0) {
+            if (w[i] != "sense=high" && w[i] != "sense=low") throw NetlistError(where + ": threshold sense must be high or low");
+            sc.sense_high = w[i] == "sense=high";
+            ++i;
+          }
+          for (; i < w.size(); ++i) {
+            const auto eq = w[i].find('=');
+            const std::string v = eq == std::string::npos ? "" : w[i].substr(eq + 1);
+            if (eq == 0 || v.empty() || v.size() > 2 || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) < 1)
+              throw NetlistError(where + ": threshold weight '" + w[i] + "' is not INPUT=WEIGHT with a whole weight from 1");
+            for (const auto& [name, weight] : sc.weights)
+              if (name == w[i].substr(0, eq)) throw NetlistError(where + ": a second weight of " + name);
+            sc.weights.emplace_back(w[i].substr(0, eq), std::stoi(v));
+          }
         } else if (w[1] == "aggregate" && w.size() >= 3) {
           for (size_t i = 2; i < w.size(); ++i) {
             const auto eq = w[i].find('=');
@@ -110,7 +126,7 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
           if (!sc.bias.empty()) throw NetlistError(where + ": a second vardo bias line");
           sc.bias = w[2];
         } else {
-          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, * vardo threshold m=M load=DEVICE, * vardo aggregate LOAD=V ..., * vardo bias CELL, * vardo group NAME DEVICE ..., or * vardo place width|n|p ...)");
+          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, * vardo threshold m=M load=DEVICE [sense=high|low] [INPUT=WEIGHT ...], * vardo aggregate LOAD=V ..., * vardo bias CELL, * vardo group NAME DEVICE ..., or * vardo place width|n|p ...)");
         }
       }
       continue;
@@ -198,6 +214,8 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
   for (const auto& g : sc.symmetric)
     for (const auto& n : g)
       if (!ports.count(n)) throw NetlistError(at + ": symmetric input " + n + " is not a port");
+  for (const auto& [name, weight] : sc.weights)
+    if (!ports.count(name)) throw NetlistError(at + ": threshold weight names " + name + ", which is not a port");
   if (sc.threshold_m && !sc.aggregate.empty()) throw NetlistError(at + ": a cell is a threshold or an aggregate cell, not both");
   std::vector<std::string> loads;
   for (const auto& [name, weight] : sc.aggregate) loads.push_back(name);

@@ -75,6 +75,8 @@ struct Load {
 struct Cell {
   bool aggregate = false;
   int m = 0;
+  bool sense_high = false;
+  std::vector<int> weight;  // a threshold cell's unit fingers on each input
   std::vector<Load> loads;
   std::vector<std::string> ports, inputs;
   std::string output;
@@ -135,8 +137,17 @@ Cell read_cell(const Options& o) {
       if (d.g == kBiasPort) c.loads.push_back(biased_load(c, sc, d, weight));
       else c.loads.push_back({d, weight, d.d == "VPWR" ? d.s : d.d, d.g});
     }
-  if (!c.aggregate && (c.m < 1 || c.m > static_cast<int>(c.inputs.size())))
-    throw WindowError(o.cell + ": threshold m = " + std::to_string(c.m) + " with " + std::to_string(c.inputs.size()) + " inputs");
+  c.sense_high = sc.sense_high;
+  c.weight.assign(c.inputs.size(), 1);
+  for (const auto& [name, weight] : sc.weights) {
+    const auto at = std::find(c.inputs.begin(), c.inputs.end(), name);
+    if (at == c.inputs.end()) throw WindowError(o.cell + ": threshold weight on " + name + ", which is not an input");
+    c.weight[at - c.inputs.begin()] = weight;
+  }
+  int most = 0;
+  for (int w : c.weight) most += w;
+  if (!c.aggregate && (c.m < 1 || c.m > most))
+    throw WindowError(o.cell + ": threshold m = " + std::to_string(c.m) + " with inputs of " + std::to_string(most) + " units");
   for (const auto& l : c.loads)
     if (l.gate != "VGND" && std::find(c.inputs.begin(), c.inputs.end(), l.gate) == c.inputs.end())
       throw WindowError(o.cell + ": load " + l.device.name + " has its gate on " + l.gate + ", neither VGND, VBP nor an input");
@@ -477,6 +488,39 @@ std::vector<Vector> threshold_vectors(int inputs, int m) {
   return out;
 }
 
+std::vector<Vector> weighted_vectors(const std::vector<int>& weight, int m, bool sense_high) {
+  int most = 0;
+  for (int w : weight) {
+    if (w < 1) throw WindowError("weighted vectors: a weight below 1");
+    most += w;
+  }
+  if (weight.empty() || m < 1 || m > most) throw WindowError("weighted vectors: m must lie in 1.." + std::to_string(most));
+  std::vector<Vector> out;
+  const int n = static_cast<int>(weight.size());
+  for (const int sum : {m - 1, m}) {
+    // index sets in lexicographic order, as each_subset gives them for unit weights
+    std::vector<bool> on(n, false);
+    std::function<void(int, int)> pick = [&](int from, int left) {
+      if (left == 0) {
+        Vector v;
+        v.on = on;
+        v.rises = sum == m - 1;
+        v.high = sense_high ? sum == m : sum == m - 1;
+        out.push_back(v);
+        return;
+      }
+      for (int i = from; i < n; ++i) {
+        if (weight[i] > left) continue;
+        on[i] = true;
+        pick(i + 1, left - weight[i]);
+        on[i] = false;
+      }
+    };
+    pick(0, sum);
+  }
+  return out;
+}
+
 std::vector<Vector> aggregate_vectors(const std::vector<int>& weight, int fixed) {
   std::vector<int> data, control;
   for (size_t i = 0; i < weight.size(); ++i) {
@@ -520,7 +564,7 @@ double margin_pct(double drawn, double lo, double hi) {
 namespace {
 
 std::vector<Vector> own_words(const Cell& c) {
-  if (!c.aggregate) return threshold_vectors(static_cast<int>(c.inputs.size()), c.m);
+  if (!c.aggregate) return weighted_vectors(c.weight, c.m, c.sense_high);
   std::vector<int> weight(c.inputs.size(), 0);
   int fixed = 0;
   for (const auto& l : c.loads) {

@@ -63,6 +63,50 @@ TEST_CASE("threshold words: m-1 ones high, then m ones low", "[window]") {
   REQUIRE_THROWS_AS(window::threshold_vectors(8, 9), window::WindowError);
 }
 
+TEST_CASE("weighted words: unit weights are the threshold words, agg8's weights give 594", "[window]") {
+  for (const int m : {2, 5}) {
+    const auto plain = window::threshold_vectors(8, m);
+    const auto unit = window::weighted_vectors(std::vector<int>(8, 1), m, false);
+    REQUIRE(unit.size() == plain.size());
+    for (size_t k = 0; k < plain.size(); ++k) {
+      REQUIRE(unit[k].on == plain[k].on);
+      REQUIRE(unit[k].high == plain[k].high);
+      REQUIRE(unit[k].rises == plain[k].rises);
+    }
+  }
+
+  // A0..A7 and CLK_N one unit, O0 and O1 three; Y high from 8 units
+  const std::vector<int> weight = {1, 1, 1, 1, 1, 1, 1, 1, 1, 3, 3};
+  const auto words = window::weighted_vectors(weight, 8, true);
+  REQUIRE(words.size() == 594);
+  int high = 0;
+  for (const auto& v : words) {
+    int units = 0;
+    for (size_t i = 0; i < weight.size(); ++i) units += v.on[i] * weight[i];
+    REQUIRE((units == 7 || units == 8));
+    REQUIRE(v.high == (units == 8));
+    REQUIRE(v.rises == (units == 7));
+    high += v.high;
+  }
+  // the paper's AW words: each setting of O0, O1 and CLK_N, AW - 1 and AW data ones
+  REQUIRE(high == 1 + 8 + 2 * (56 + 70) + 28 + 8);
+  const auto paper = window::aggregate_vectors({0, 0, 0, 0, 0, 0, 0, 0, 1, 3, 3}, 1);
+  REQUIRE(paper.size() == words.size());
+  for (const auto& v : paper)
+    REQUIRE(std::count_if(words.begin(), words.end(), [&](const auto& w) { return w.on == v.on && w.high == v.high; }) == 1);
+
+  // sense low: the same words with Y inverted
+  const auto low = window::weighted_vectors(weight, 8, false);
+  REQUIRE(low.size() == words.size());
+  for (size_t k = 0; k < low.size(); ++k) REQUIRE(low[k].high == !words[k].high);
+
+  REQUIRE(window::weighted_vectors({3, 1}, 4, true).size() == 2);
+  REQUIRE_THROWS_AS(window::weighted_vectors({3, 1}, 5, true), window::WindowError);
+  REQUIRE_THROWS_AS(window::weighted_vectors({3, 1}, 0, true), window::WindowError);
+  REQUIRE_THROWS_AS(window::weighted_vectors({3, 0}, 2, true), window::WindowError);
+  REQUIRE_THROWS_AS(window::weighted_vectors({}, 1, true), window::WindowError);
+}
+
 TEST_CASE("margin: zero on an edge, negative past it, the nearer edge counts", "[window]") {
   REQUIRE(window::margin_pct(1.0, 1.0, 2.0) == 0.0);
   REQUIRE(window::margin_pct(2.0, 1.0, 2.0) == 0.0);
@@ -244,6 +288,82 @@ TEST_CASE("th8m2 edges at tt agree with a plain 5 nm scan", "[window][ngspice]")
   CHECK(std::abs(r.hi_um - hi) <= 0.005);
 }
 
+// The single-threshold vardo12_agg8_1 at tt on its schematic, with VBP from the bias cell's
+// schematic, over the nine words of O0 = O1 = CLK_N = 0 (seven and eight ones of A0..A7).
+TEST_CASE("agg8 schematic at tt: relation (1) for m = 8, and edges from a plain 5 nm scan", "[window][ngspice]") {
+  auto o = options("agg8");
+  o.cell = "vardo12_agg8_1";
+  o.netlist = o.dir + "/cells.spice";
+  {
+    std::ofstream out(o.netlist);
+    for (const auto& f : {kRoot + "/cells/vardo12_agg8_1/vardo12_agg8_1.spice", kRoot + "/cells/vardo12_bias_1/vardo12_bias_1.spice"})
+      out << std::ifstream(f).rdbuf();
+  }
+  std::vector<window::Vector> words;
+  for (const auto& v : window::weighted_vectors({1, 1, 1, 1, 1, 1, 1, 1, 1, 3, 3}, 8, true))
+    if (!v.on[8] && !v.on[9] && !v.on[10]) words.push_back(v);
+  REQUIRE(words.size() == 9);
+  const auto r = window::measure_cell(o, words);
+  REQUIRE(r.biased);
+  REQUIRE(r.windows.size() == 1);
+  const auto& w = r.windows[0];
+  CHECK(w.lo_um < w.drawn_um);
+  CHECK(w.drawn_um < w.hi_um);
+
+  // Relation (1) as in the th8m2 case, with one reading inverter (pfet 0.42, nfet 1.26): V(F) of
+  // 0.8008 V puts Y at 10% of 1.8 V and 0.7021 V at 90% (DC sweep of that inverter at tt, 25 C).
+  // VBP is fixed by the replica, so the load's KPp and (Vdd + Vtp)^2 cancel as before.
+  {
+    const double vdd = 1.8, vtn = 0.4095, voh = 0.8008, vol = 0.7021;
+    const double q1 = 2 * (vdd - vtn) * voh - voh * voh, q2 = 2 * (vdd - vtn) * vol - vol * vol;
+    const double hand = 8 * q2 / (7 * q1);
+    CHECK(hand == Catch::Approx(1.052).margin(0.001));
+    CHECK(w.hi_um / w.lo_um == Catch::Approx(hand).epsilon(0.10));
+  }
+
+  // second simulation: the load scanned in 5 nm steps, 0.1 um either side of each edge
+  const fs::path dir = fs::path(o.dir);
+  std::ofstream deck(dir / "scan.sp");
+  deck << "agg8 load scan at tt\n.lib " << pdk_root() << "/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 25\n"
+       << ".include " << kRoot << "/cells/vardo12_bias_1/vardo12_bias_1.spice\n"
+       << ".param wl=1.0\nVdd vdd 0 1.8\nVon on 0 1.8\nVb b 0 0\nXbias 0 0 vdd vdd vbp vardo12_bias_1\n"
+       << "XP f vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wl} l=0.15\n"
+       << "XB f b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+  for (int i = 0; i < 7; ++i) deck << "XA" << i << " f on 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+  for (int i = 0; i < 7; ++i) deck << "XO" << i << " f 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+  deck << "XIP y f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\nXIN y f 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15\n"
+       << ".control\nset num_threads=1\nlet k = 0\nwhile k lt 82\n  let w = " << w.lo_um - 0.1 << " + 0.005 * k\n"
+       << "  if k gt 40\n    let w = " << w.hi_um - 0.1 << " + 0.005 * (k - 41)\n  end\n  alterparam wl = $&w\n  reset\n"
+       << "  alter vb dc = 0\n  op\n  echo \"seven $&w $&v(y)\"\n  destroy all\n"
+       << "  alter vb dc = 1.8\n  op\n  echo \"eight $&w $&v(y)\"\n  destroy all\n  let k = k + 1\nend\n.endc\n.end\n";
+  deck.close();
+  const std::string cmd = "cd '" + o.dir + "' && OMP_NUM_THREADS=1 ngspice -b scan.sp > scan.txt 2>&1";
+  REQUIRE(std::system(cmd.c_str()) == 0);
+
+  // first W where seven on pull Y low; last where eight on leave Y high
+  std::ifstream log(dir / "scan.txt");
+  std::map<double, double> seven, eight;
+  int points = 0;
+  for (std::string line; std::getline(log, line);) {
+    std::istringstream in(line);
+    std::string tag;
+    double wl = 0, y = 0;
+    if (!(in >> tag >> wl >> y) || (tag != "seven" && tag != "eight")) continue;
+    (tag == "seven" ? seven : eight)[wl] = y;
+    ++points;
+  }
+  REQUIRE(points == 164);
+  double lo = 0, hi = 0;
+  for (const auto& [wl, y] : seven)
+    if (lo == 0 && y <= 0.1 * 1.8) lo = wl;
+  for (const auto& [wl, y] : eight)
+    if (y >= 0.9 * 1.8) hi = wl;
+  REQUIRE(lo > w.lo_um - 0.1);
+  REQUIRE(hi > w.hi_um - 0.1);
+  CHECK(std::abs(w.lo_um - lo) <= 0.005);
+  CHECK(std::abs(w.hi_um - hi) <= 0.005);
+}
+
 // LOG READING
 namespace {
 
@@ -357,6 +477,48 @@ TEST_CASE("threshold directive: refused when garbled", "[window]") {
   bad = text.str();
   bad.replace(bad.find("* vardo threshold m=2 load=XP"), 29, "* vardo threshold m=2 load=XN0");
   REQUIRE_THROWS_AS(netlist::parse_subckt(bad, "th"), netlist::NetlistError);
+}
+
+TEST_CASE("threshold directive: sense and input weights", "[window]") {
+  const std::string body = ".subckt w A B VGND VNB VPB VPWR Y\n"
+                           "XA F A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                           "XB F B VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                           "XP F VGND VPWR VPB sky130_fd_pr__pfet_01v8 W=1 L=0.15\n"
+                           "XIP Y F VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\n"
+                           "XIN Y F VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n";
+  auto sc = netlist::parse_subckt("* vardo threshold m=2 load=XP\n" + body, "w");
+  REQUIRE(!sc.sense_high);
+  REQUIRE(sc.weights.empty());
+  sc = netlist::parse_subckt("* vardo threshold m=3 load=XP sense=high B=2\n" + body, "w");
+  REQUIRE(sc.sense_high);
+  REQUIRE(sc.weights == std::vector<std::pair<std::string, int>>{{"B", 2}});
+  REQUIRE(netlist::parse_subckt("* vardo threshold m=3 load=XP B=2\n" + body, "w").weights.size() == 1);
+  for (const std::string bad : {"sense=up", "B=0", "B", "=2", "C=2", "B=2 B=3", "B=x"})
+    REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo threshold m=3 load=XP " + bad + "\n" + body, "w"), netlist::NetlistError);
+}
+
+// R21 of the design review: a unit is the bias replica's load, and a decision between m - 1 and
+// m units takes m - 0.5 of them. A quarter unit either way is the bound; the earlier agg8 load,
+// 7 units where 7.5 were meant, lies a half unit off.
+TEST_CASE("biased loads: m - 0.5 units of the bias cell's replica load", "[window]") {
+  const auto bias = netlist::read_subckt(kRoot + "/cells/vardo12_bias_1/vardo12_bias_1.spice");
+  double unit = 0;
+  for (const auto& d : bias.devices)
+    if (d.type == 'p' && d.g == "VBP" && d.d != "VBP" && d.s != "VBP") unit += d.w / 200.0;
+  REQUIRE(unit > 0);
+  int cells = 0;
+  for (const std::string cell : {"vardo12_th8m5_1", "vardo12_agg8_1"}) {
+    const auto sc = netlist::read_subckt(kRoot + "/cells/" + cell + "/" + cell + ".spice");
+    REQUIRE(sc.bias == "vardo12_bias_1");
+    const auto load = std::find_if(sc.devices.begin(), sc.devices.end(), [&](const auto& d) { return d.name == sc.load; });
+    REQUIRE(load != sc.devices.end());
+    REQUIRE(load->g == "VBP");
+    const double units = load->w / 200.0 / unit;
+    INFO(cell << ": load of " << units << " units");
+    CHECK(std::fabs(units - (sc.threshold_m - 0.5)) <= 0.25);
+    ++cells;
+  }
+  REQUIRE(cells == 2);
 }
 
 TEST_CASE("fold_round: each finger on the 5 nm grid", "[window]") {
