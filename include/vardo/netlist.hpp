@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -39,6 +40,7 @@ struct Subckt {
   std::vector<std::pair<std::string, int>> weights;  // INPUT=WEIGHT: inputs of several unit fingers
   std::vector<std::pair<std::string, int>> aggregate;  // "* vardo aggregate LOAD=V ...": loads and weights
   std::string bias;                                 // "* vardo bias CELL": the cell that drives port VBP
+  std::map<std::string, int> fingers;              // "* vardo fingers DEVICE=COUNT": more fingers than W needs
   std::vector<std::vector<std::string>> groups;    // "* vardo group NAME DEVICE ...": placed left to right
   std::vector<PlaceLine> place;                    // "* vardo place width|n|p ...": the committed placement
 };

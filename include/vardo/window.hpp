@@ -104,13 +104,13 @@ Edges read_edges(const std::string& text, const std::string& bench, const std::s
 
 // The middle of the common window (greatest W_lo, least W_hi), rounded by fold_round. With no
 // common window the middle of the gap comes back, so that both corners miss by the same amount.
-double centre(const std::vector<Edges>& corners);
+double centre(const std::vector<Edges>& corners, int fingers = 0);
 
 // The middle of the common window of one scale, unrounded (the loads of an aggregate cell).
 double centre_scale(const std::vector<Edges>& corners);
 
-// w_um on the 5 nm grid of each finger that the generator folds it into.
-double fold_round(double w_um);
+// w_um on the 5 nm grid of each finger: the least count that the row holds, or the count asked for.
+double fold_round(double w_um, int fingers = 0);
 
 // The schematic text with the load's W set to w_um; every other byte unchanged.
 std::string set_load(const std::string& schematic, const std::string& load, double w_um);

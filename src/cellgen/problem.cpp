@@ -21,6 +21,12 @@ Problem make_problem(const netlist::Subckt& sc) {
   for (const auto& d : sc.devices) {
     const Coord maxw = d.type == 'n' ? tmpl::max_ndiff_w : tmpl::max_pdiff_w;
     int nf = 1;
+    const auto asked = sc.fingers.find(d.name);
+    if (asked != sc.fingers.end()) {
+      nf = asked->second;
+      if (d.w / nf > maxw || d.w % nf)
+        throw CellgenError(d.name + ": W does not fold into " + std::to_string(nf) + " fingers on the 5 nm grid within the row");
+    }
     while (d.w / nf > maxw || d.w % nf) {
       ++nf;
       if (nf > 64) throw CellgenError(d.name + ": W cannot be folded into fingers on the 5 nm grid");

@@ -111,7 +111,8 @@ int main(int argc, char** argv) {
       }
       std::string text = sch_text.str();
       if (one) {
-        const double w = W::centre(edges);
+        const auto asked = sc.fingers.find(sc.load);
+        const double w = W::centre(edges, asked == sc.fingers.end() ? 0 : asked->second);
         text = W::set_load(text, sc.load, w);
         std::cout << centre_cell << ": load " << sc.load << " W = " << w << " um\n";
       } else {

@@ -115,6 +115,15 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
               throw NetlistError(where + ": aggregate load '" + w[i] + "' is not DEVICE=WEIGHT with a whole weight from 1");
             sc.aggregate.emplace_back(w[i].substr(0, eq), std::stoi(v));
           }
+        } else if (w[1] == "fingers" && w.size() >= 3) {
+          for (size_t i = 2; i < w.size(); ++i) {
+            const auto eq = w[i].find('=');
+            const std::string v = eq == std::string::npos ? "" : w[i].substr(eq + 1);
+            if (eq == 0 || v.empty() || v.size() > 2 || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) < 1)
+              throw NetlistError(where + ": fingers '" + w[i] + "' is not DEVICE=COUNT with a whole count from 1");
+            if (!sc.fingers.emplace(w[i].substr(0, eq), std::stoi(v)).second)
+              throw NetlistError(where + ": a second finger count of " + w[i].substr(0, eq));
+          }
         } else if (w[1] == "group" && w.size() >= 4) {
           sc.groups.emplace_back(w.begin() + 3, w.end());
         } else if (w[1] == "place" && w.size() >= 4 && (w[2] == "width" || w[2] == "n" || w[2] == "p")) {
@@ -126,7 +135,7 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
           if (!sc.bias.empty()) throw NetlistError(where + ": a second vardo bias line");
           sc.bias = w[2];
         } else {
-          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, * vardo threshold m=M load=DEVICE [sense=high|low] [INPUT=WEIGHT ...], * vardo aggregate LOAD=V ..., * vardo bias CELL, * vardo group NAME DEVICE ..., or * vardo place width|n|p ...)");
+          throw NetlistError(where + ": unknown vardo directive (expected: * vardo symmetric A B ..., * vardo proof, * vardo threshold m=M load=DEVICE [sense=high|low] [INPUT=WEIGHT ...], * vardo aggregate LOAD=V ..., * vardo bias CELL, * vardo fingers DEVICE=COUNT ..., * vardo group NAME DEVICE ..., or * vardo place width|n|p ...)");
         }
       }
       continue;
@@ -214,6 +223,9 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
   for (const auto& g : sc.symmetric)
     for (const auto& n : g)
       if (!ports.count(n)) throw NetlistError(at + ": symmetric input " + n + " is not a port");
+  for (const auto& [name, count] : sc.fingers)
+    if (std::none_of(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == name; }))
+      throw NetlistError(at + ": finger count of " + name + ", which is no device");
   for (const auto& [name, weight] : sc.weights)
     if (!ports.count(name)) throw NetlistError(at + ": threshold weight names " + name + ", which is not a port");
   if (sc.threshold_m && !sc.aggregate.empty()) throw NetlistError(at + ": a cell is a threshold or an aggregate cell, not both");

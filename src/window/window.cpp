@@ -754,13 +754,15 @@ double centre_scale(const std::vector<Edges>& corners) {
   return (lo + hi) / 2;
 }
 
-double centre(const std::vector<Edges>& corners) { return fold_round(centre_scale(corners)); }
+double centre(const std::vector<Edges>& corners, int fingers) { return fold_round(centre_scale(corners), fingers); }
 
-double fold_round(double w_um) {
+double fold_round(double w_um, int fingers) {
   if (!(w_um > 0)) throw WindowError("a load W must be positive");
   const double most = tmpl::max_pdiff_w / 200.0;
-  const int fingers = static_cast<int>(std::ceil(w_um / most - 1e-9));
-  return std::round(w_um * 200 / fingers) * fingers / 200;
+  const int least = static_cast<int>(std::ceil(w_um / most - 1e-9));
+  if (fingers && fingers < least) throw WindowError("a load of " + fmt(w_um) + " um needs " + std::to_string(least) + " fingers");
+  const int n = fingers ? fingers : least;
+  return std::round(w_um * 200 / n) * n / 200;
 }
 
 std::string set_load(const std::string& schematic, const std::string& load, double w_um) {

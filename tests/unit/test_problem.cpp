@@ -17,6 +17,19 @@ TEST_CASE("problem: the fingers of a folded device are interchangeable", "[probl
   for (int f : p.symmetric_runs[0]) REQUIRE(p.fingers[f].w == p.fingers[0].w);
 }
 
+TEST_CASE("problem: a finger count asked for, and one the row or grid refuses", "[problem]") {
+  const std::string body = ".subckt fold A VGND VNB VPB VPWR Y\n"
+                           "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=4.5 L=0.15\n"
+                           "XN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n";
+  const auto p = cellgen::make_problem(netlist::parse_subckt("* vardo fingers XP=5\n" + body, "fold"));
+  REQUIRE(p.fingers.size() == 6);
+  REQUIRE(p.symmetric_runs[0].size() == 5);
+  REQUIRE(p.fingers[0].w == 180);  // 0.9 um
+  // two fingers of 2.25 um do not fit the p row; seven of 0.643 um are off the grid
+  REQUIRE_THROWS_AS(cellgen::make_problem(netlist::parse_subckt("* vardo fingers XP=2\n" + body, "fold")), cellgen::CellgenError);
+  REQUIRE_THROWS_AS(cellgen::make_problem(netlist::parse_subckt("* vardo fingers XP=7\n" + body, "fold")), cellgen::CellgenError);
+}
+
 TEST_CASE("problem: a device of one finger forms no run", "[problem]") {
   const auto sc = netlist::parse_subckt(".subckt one A VGND VNB VPB VPWR Y\n"
                                         "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.5 L=0.15\n"

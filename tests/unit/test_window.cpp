@@ -521,12 +521,26 @@ TEST_CASE("biased loads: m - 0.5 units of the bias cell's replica load", "[windo
   REQUIRE(cells == 2);
 }
 
+TEST_CASE("fingers directive: a count per device, refused when garbled", "[window]") {
+  const std::string body = ".subckt f A VGND VNB VPB VPWR Y\n"
+                           "XN Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                           "XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.2 L=0.15\n.ends\n";
+  REQUIRE(netlist::parse_subckt("* vardo fingers XP=3\n" + body, "f").fingers.at("XP") == 3);
+  for (const std::string bad : {"XP=0", "XP", "=3", "XQ=3", "XP=3 XP=4", "XP=x"})
+    REQUIRE_THROWS_AS(netlist::parse_subckt("* vardo fingers " + bad + "\n" + body, "f"), netlist::NetlistError);
+}
+
 TEST_CASE("fold_round: each finger on the 5 nm grid", "[window]") {
   REQUIRE(window::fold_round(1.4) == Catch::Approx(1.4));      // one finger
   REQUIRE(window::fold_round(2.587) == Catch::Approx(2.59));   // two fingers of 1.295
   REQUIRE(window::fold_round(2.583) == Catch::Approx(2.58));   // two of 1.29
   REQUIRE(window::fold_round(4.336) == Catch::Approx(4.335));  // three of 1.445
   REQUIRE_THROWS_AS(window::fold_round(0), window::WindowError);
+  // a count asked for: 16.05 um in eleven fingers of 1.46, not nine of 1.785
+  REQUIRE(window::fold_round(16.05, 11) == Catch::Approx(16.06));
+  REQUIRE(window::fold_round(16.05) == Catch::Approx(16.065));
+  REQUIRE(window::fold_round(16.05, 9) == Catch::Approx(16.065));
+  REQUIRE_THROWS_AS(window::fold_round(16.05, 8), window::WindowError);
 }
 
 TEST_CASE("centre_scale: the middle of the common scale window, corners in either order", "[window]") {
