@@ -6,12 +6,13 @@ Vlow glow 0 0.4227
 Vhigh ghigh 0 0.4478
 Xlow vpwr glow vpwr vpwr sky130_fd_pr__pfet_01v8 W=1.835 L=2
 Xhigh vpwr ghigh vpwr vpwr sky130_fd_pr__pfet_01v8 W=1.835 L=2
+* densities in fF/um², from the intrinsic cgg of each device
 .control
 set num_threads=1
 op
-let low_ff_um2 = @m.xlow.msky130_fd_pr__pfet_01v8[cgg] * 1e15 / (1.835 * 2)
-let high_ff_um2 = @m.xhigh.msky130_fd_pr__pfet_01v8[cgg] * 1e15 / (1.835 * 2)
-echo "low_ff_um2 = $&low_ff_um2"
-echo "high_ff_um2 = $&high_ff_um2"
+let low_density = @m.xlow.msky130_fd_pr__pfet_01v8[cgg] * 1e15 / (1.835 * 2)
+let high_density = @m.xhigh.msky130_fd_pr__pfet_01v8[cgg] * 1e15 / (1.835 * 2)
+echo "low_density = $&low_density"
+echo "high_density = $&high_density"
 .endc
 .end
