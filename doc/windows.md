@@ -197,6 +197,103 @@ Local mismatch moves the loop far more than the corners do. `signoff sim signoff
 
 One sigma of the bias cell's mismatch therefore takes up the th8m5 margin. The row bias_vbp_mm of signoff/core.toml bounds sigma(VBP) at 10 mV, a quarter of that, and stays pending (42.9 mV in `signoff run signoff/vardo12.toml -D stage=core --only spec` at commit fc54614). A replica of several input nfets against their loads in parallel and a wider amplifier pair are the remedies, and neither was tried. If sigma falls with the square root of the replica's area, 10 mV takes about 18 replicas, some 3 mA at tt, so a bias that holds under mismatch needs more than a larger copy of this one.
 
+### Kick
+
+In the checker, M_1 and one aggregate module often decide a word together. Their F nodes then fall at once, and the gate-drain capacitance of their loads pulls VBP down. On the next word they rise and lift it. VBP carries only the load gates of the block's ratioed cells, some 50 fF, so benches/bias.sp puts the checker's cells themselves on VBP: one vardo12_th8m5_1 (M_1) and two vardo12_agg8_1, A1 with CLK_N = !clk and A2 with CLK_N = clk. The parameter cvbp stays as the routing of VBP, which the cells' netlists leave out. The routed VBP of the core coverage block is about 41 um of met1 and met2 for seven pins (read from its DEF), a few fF, and the rows are judged at 2 fF and 20 fF, because the smaller gives the larger kick and the larger the slower loop. The 1 pF of the first bench is gone.
+
+The inputs are ideal sources with edges of 100 ps. The eight data inputs are shared, O0 and O1 follow the word at once, and clk changes with every word, as the divider makes it in the checker.
+
+| from tword | word | clk | F nodes |
+|---|---|---|---|
+| 0 | 0 to 7 ones (A0 to A6) | falls | M_1 falls, A1 falls (6 to 8 units), A2 stays at 7 units |
+| 0.5 us | 7 ones to 0 | rises | M_1 and A1 rise |
+| 1.0 us | 0 | falls | A1 and A2 trade 6 and 7 units and both stay high |
+| 1.5 us | 0 to 7 ones | rises | M_1 falls, A2 falls (6 to 8 units), A1 stays at 7 units |
+
+- kick_mv is the largest excursion of VBP from its DC value once the word is held, from the end of the edge on. It is printed for clk low and then for clk high. During the edge O0 and O1 fall while the data rise, and in the waveforms of a trial run at tt both aggregate F nodes jumped up for some 50 ps and VBP first moved up. No word is held then, so the figure leaves it out.
+- kick_settle_ns runs from the start of the edge until VBP stays within ktol (6 mV, below).
+- kick_rise_mv is the excursion after the word back to 0.
+- In the checker O0 and O1 come from M_0 and M_1 a cell delay after the word, so the aggregate F nodes first fall further (up to 13 units on) before they settle. The bench does not model that lag, and the kick in the checker can be larger.
+- The step of the first bench stays as the test of the loop's recovery (step_mv, settle_ns, row bias_settle). It is now the charge of a vdd step through 20 fF, put into VBP over 1 ns, because the 20 fF capacitor stayed on VBP in every run and would have taken some 30% off the kick.
+- The bias cell has its own supply source, so ivdd_ua still counts the bias cell alone.
+
+#### Tolerance
+
+The narrowest window is the 7 against 8 units of vardo12_agg8_1. `sh benches/study/kick_window.sh PROCESS TEMP VDD VBP` runs `vardo window` on its schematic with a stand-in bias cell that holds VBP at the given value, here the bias cell's DC value (from its schematic) and 5 mV either side. The runs were made at commit 4364830 (2026-12-20, 20:51 to 20:56 UTC for ss and 20:56 to 21:04 UTC for tt), on the single-threshold schematic of vardo12_agg8_1 with its load of 16.1 um in 14 fingers, which the working tree held and which was not yet committed.
+
+| corner | VBP (V) | W_lo (um) | W_hi (um) | margin at 16.1 um |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.418 | 15.000 | 16.149 | 0.3% |
+| tt_025C_1v80 | 0.423 | 15.184 | 16.345 | 1.5% |
+| tt_025C_1v80 | 0.428 | 15.372 | 16.544 | 2.8% |
+| ss_100C_1v60 | 0.443 | 15.224 | 16.511 | 2.6% |
+| ss_100C_1v60 | 0.448 | 15.481 | 16.786 | 3.8% |
+| ss_100C_1v60 | 0.453 | 15.745 | 17.070 | 2.2% |
+
+- A lower VBP makes the load stronger, so the window moves down, by 0.039 um of load per mV at tt and 0.053 um at ss.
+- At tt the drawn load lies 0.245 um below W_hi. VBP may fall 6.3 mV before a word of 8 units fails to pull Y high, and it may rise 24.4 mV. At ss the load lies 0.619 um above W_lo. VBP may rise 11.7 mV before a word of 7 units pulls Y high, and it may fall 12.5 mV.
+- The window spans 29 mV of VBP at tt and 24 mV at ss. The drawn load is not at its middle at either corner, which is why the tolerance is 6 mV and not half the span.
+- A falling F pulls VBP down, so row bias_kick holds kick_mv to 6 mV. The next word lifts it, so row bias_kick_rise holds kick_rise_mv to 11 mV. While the peak stays inside its band no held word sees VBP outside it, and the settling has no row.
+- The same script on the earlier load of 16.065 um at tt (commit b62ffa2, 20:37 to 20:49 UTC) gave edges within 1 nm of these and a tolerance of 7.2 mV.
+
+#### Results
+
+The figures are from `signoff sim signoff/vardo12.toml bias --schematic --corner C` at commit 863ef5b (2026-12-20, 21:06 to 21:11 UTC for tt and 21:11 to 21:15 UTC for ss), on the same schematic of vardo12_agg8_1. The extracted cells have not been run, because vardo12_agg8_1 had no layout yet. Each kick figure is the same in both clk phases, because A1 and A2 are one cell that trade roles.
+
+tt_025C_1v80:
+
+| figure | bound | cvbp 2 fF | cvbp 20 fF |
+|---|---|---|---|
+| kick_mv, clk low and clk high (mV) | at most 6 | 27.9 | 20.7 |
+| kick_rise_mv (mV) | at most 11 | 26.5 | 20.1 |
+| kick_settle_ns, back within 6 mV (ns) | | 1.9 | 2.1 |
+| step_mv (mV) | | 682 | 498 |
+| settle_ns (ns) | at most 200 | 41.4 | 39.3 |
+| startup_ns, slowest ramp (ns) | at most 1000 | 61.4 | 53.8 |
+| vbp_v (V) | 0.1 to 1.0 | 0.423 | 0.423 |
+| replica_error_mv (mV) | -20 to 20 | -5.8 | -5.8 |
+| ivdd_ua (uA) | at most 300 | 170 | 170 |
+
+ss_100C_1v60:
+
+| figure | bound | cvbp 2 fF | cvbp 20 fF |
+|---|---|---|---|
+| kick_mv, clk low and clk high (mV) | at most 6 | 29.7 | 22.4 |
+| kick_rise_mv (mV) | at most 11 | 34.6 | 26.5 |
+| kick_settle_ns, back within 6 mV (ns) | | 3.3 | 3.6 |
+| step_mv (mV) | | 637 | 452 |
+| settle_ns (ns) | at most 200 | 67.2 | 63.7 |
+| startup_ns, slowest ramp (ns) | at most 1000 | 89.0 | 74.0 |
+| vbp_v (V) | 0.1 to 1.0 | 0.448 | 0.448 |
+| replica_error_mv (mV) | -20 to 20 | -5.0 | -5.0 |
+| ivdd_ua (uA) | at most 300 | 90 | 90 |
+
+- Rows bias_kick and bias_kick_rise fail at both corners, by a factor of 1.8 to 5.
+- The loop is quick on some 50 fF and brings VBP back within 6 mV in 1.9 to 3.6 ns. The kick is short, but it comes exactly while the aggregate cell decides.
+- In the same runs, 30 mismatch samples at the deck's default cvbp of 10 fF give kick_mv from 21.7 to 27.7 mV at tt and from 21.7 to 29.2 mV at ss, a sigma of about 1.5 mV.
+- The other rows of the bias cell hold with the cells on VBP, and bias_vbp_mm still fails (sigma of VBP 35 mV on the schematic at both corners).
+
+#### Check by charge sharing
+
+At tt with 2 fF, the bench's DC states give the swings of F: M_1 from 1.800 to 0.358 V, A1 from 1.151 to 0.679 V, and A2 none. The kit's pshort_model cards for L = 0.15 um give cgdo = 0.0525 fF/um and cf = 0.0120 fF/um, 0.0645 fF/um of gate-drain overlap and fringe, so the charge is 0.0645 x (9.63 x 1.442 + 16.1 x 0.473) = 1.39 fC. The cards' toxe of 4.23 nm gives Cox = 8.16 fF/um², and with Leff = 0.156 um (dlc = -3 nm) a load in saturation holds 2/3 Cox W Leff plus the overlap on both sides, 0.98 fF per um of W. VBP carries 44.0 um of load (9.63, 2 x 16.1 and the replica's 2.14), 43.0 fF, plus 0.3 fF of amplifier drains and 2 fF of cvbp, 45.3 fF in all. The hand value is 1.39 fC / 45.3 fF = 30.6 mV, against 27.9 mV simulated. At 20 fF it is 21.9 mV against 20.7 mV.
+
+The sum agrees better than its parts. `sh benches/study/study_deck.sh kick_charge 4 tt 25 1.8` (commit 24b713f, 2026-12-20, 21:07 UTC) holds each load's gate at VBP and moves its drain through the same swing. M_1's load takes 1.39 fC against 0.90 fC of overlap, because its channel leaves the linear region, and A1's takes 0.05 fC against 0.49 fC, because its saturated channel gives back nearly all of its overlap charge. The two add up to 1.45 fC, within 5% of the overlap estimate.
+
+#### Capacitor on VBP
+
+The kick is charge sharing, so it falls as one over VBP's capacitance. `sh benches/study/kick_cap.sh PROCESS TEMP VDD CVBP` runs the bench on the same schematics with a larger cvbp (commit 4364830, 2026-12-20, 20:56 to 21:03 UTC). The first line is from the sign-off runs above.
+
+| cvbp (fF) | tt kick_mv | tt kick_rise_mv | ss kick_mv | ss kick_rise_mv |
+|---|---|---|---|---|
+| 2 | 27.9 | 26.5 | 29.7 | 34.6 |
+| 222 | 5.32 | 5.37 | 5.95 | 7.34 |
+| 252 | 4.80 | 4.84 | 5.37 | 6.63 |
+
+- 220 fF more than the 2 fF of routing meets both rows at both corners, with ss's kick_mv at 5.95 mV against 6 mV, so we would size it at 250 fF. For the kick a capacitor to VPWR acts like this one to ground, because the bench's VPWR is ideal. Start-up and the step would differ, and they are to be run again once the capacitor is in the bias cell's netlist.
+- As a pfet MOS capacitor (gate on VBP, source, drain and well on VPWR), 250 fF at the cards' Cox is 30.6 um² of gate. `sh benches/study/study_deck.sh kick_moscap 2 PROCESS TEMP VDD` (commit 8b61c4f, 2026-12-20, 21:17 UTC) gives a pfet of 1.835/2 um in this bias 7.2 fF/um² at tt and 6.6 fF/um² at ss (89% and 81% of Cox), so ss needs about 38 um². With the row's tallest p diffusion of 1.835 um that is 20.6 um of gate length. As 21 fingers of 1 um with a contact between each two (0.28 um) it is about 27.4 um wide, 60 sites, four times the bias cell. Longer fingers save contacts (12 fingers of 1.72 um take about 54 sites), but by an estimate of some 40 kohm a square for the channel, not simulated, such a finger charges in about the time of the kick's edge.
+- The n row could carry part of it as an nfet with its gate on VPWR and its channel on VBP, which should be inverted at both corners. It has not been sized.
+- Nothing is drawn, and the rows stay as derived.
+
 ### Schematic trial
 
 benches/study/bias_trial.sp was the schematic-level trial before the cell, with the same circuit and two copies of agg8's narrowest decision on VBP (eight inputs against 7 and against 8 unit loads of 2.0 um, 200 fF on VBP). It was run by `sh benches/study/bias_trial.sh PROCESS TEMP VDD` at commit c7b8d27 with the trial files of the next commit (2026-12-20, 05:06 UTC). That script is now `sh benches/study/study_deck.sh bias_trial 4 PROCESS TEMP VDD`. One unit load of 2.0 um decided the narrowest word correctly at nine corners (tt, ss, ff, sf, fs at their usual temperatures and supplies, tt at -40 and 100 C, ss at -40 C and 1.60 V, ff at -40 C and 1.95 V), with VBP from 0.20 to 0.55 V.
