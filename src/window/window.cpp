@@ -259,23 +259,52 @@ std::vector<std::string> subckt_ports(const std::string& text, const std::string
 }
 
 // DECK
-void apply(std::ostringstream& d, const Cell& c, const Vector& v, double vdd) {
-  for (size_t i = 0; i < c.inputs.size(); ++i) d << "  alter vin" << i << " dc = " << (v.on[i] ? fmt(vdd) : "0") << "\n";
-  d << "  op\n";
+// Every word is one point of a DC sweep of the source Vidx: input i follows a pwl of v(idx) that
+// holds each word's bit around its integer index. One dc over a range of words costs about one
+// op, where an op a word re-ran the models' setup each time (ten times slower at ss_100C_1v60).
+// Each sweep's words sit in one block, those that set W_lo first; index -1 holds every input low.
+struct Layout {
+  std::vector<int> base, rising;                 // per sweep: first index, count of W_lo words
+  std::vector<std::vector<size_t>> order;        // per sweep: word index at each position
+};
+
+Layout lay_out(const std::vector<std::vector<Vector>>& words) {
+  Layout l;
+  int next = 0;
+  for (const auto& ws : words) {
+    l.base.push_back(next);
+    std::vector<size_t> order;
+    for (const bool rises : {true, false})
+      for (size_t k = 0; k < ws.size(); ++k)
+        if (ws[k].rises == rises) order.push_back(k);
+    l.rising.push_back(static_cast<int>(std::count_if(ws.begin(), ws.end(), [](const Vector& v) { return v.rises; })));
+    next += static_cast<int>(order.size());
+    l.order.push_back(order);
+  }
+  return l;
 }
 
-// Reads Y and F into the const plot, where the loop state lives; each op plot is destroyed.
-void read_y(std::ostringstream& d, const Cell& c, size_t j) {
-  d << "  set ys = \"$&v(" << c.output << ")\"\n";
-  d << "  set fs = \"$&v(xdut." << c.loads[std::min(j, c.loads.size() - 1)].node << ")\"\n";
-  d << "  destroy all\n  setplot const\n";
+void inputs(std::ostringstream& d, const Cell& c, const std::vector<std::vector<Vector>>& words, const Layout& l, double vdd) {
+  d << "Vidx idx 0 -1\n";
+  for (size_t i = 0; i < c.inputs.size(); ++i) {
+    d << "Bin" << i << " " << c.inputs[i] << " 0 V = pwl(v(idx), -1.5, 0, -0.6, 0";
+    for (size_t j = 0; j < words.size(); ++j)
+      for (size_t p = 0; p < l.order[j].size(); ++p) {
+        const int at = l.base[j] + static_cast<int>(p);
+        const std::string v = words[j][l.order[j][p]].on[i] ? fmt(vdd) : "0";
+        d << "\n+ , " << fmt(at - 0.4) << ", " << v << ", " << fmt(at + 0.4) << ", " << v;
+      }
+    d << ")\n";
+  }
 }
 
 // One load's sweep: the scan, then a bisection for each edge and the words read at it.
-void sweep(std::ostringstream& d, const Options& o, const Cell& c, size_t j, const std::vector<Vector>& words, double drawn) {
+void sweep(std::ostringstream& d, const Options& o, const Cell& c, size_t j, const std::vector<Vector>& words, const Layout& l,
+           double drawn) {
   const double ratio = std::pow(o.to / o.from, 1.0 / (o.scan - 1));
   const double tol = o.tolerance_um / drawn;
   const std::string tag = " " + std::to_string(j);
+  const int count = static_cast<int>(words.size());
   // j past the last load: every load scaled together
   auto set = [&](const std::string& value) {
     std::string t;
@@ -283,35 +312,41 @@ void sweep(std::ostringstream& d, const Options& o, const Cell& c, size_t j, con
       if (i == j || j == c.loads.size()) t += "alterparam wscale" + std::to_string(i) + " = " + value + "\n";
     return t;
   };
+  // the dc plot's vectors, copied into the const plot, where the loop state lives
+  auto dc = [&](int first, int last) {
+    d << "  dc vidx " << l.base[j] + first << " " << l.base[j] + last << " 1\n";
+    d << "  let yv = v(" << c.output << ")\n";
+    d << "  let fv = v(xdut." << c.loads[std::min(j, c.loads.size() - 1)].node << ")\n";
+    d << "  set pl = $curplot\n  setplot const\n  let yv = {$pl}.yv\n  let fv = {$pl}.fv\n  destroy $pl\n";
+  };
 
   d << "let s = " << fmt(o.from) << "\nlet n = 0\nwhile n lt " << o.scan << "\n";
   d << set("$&s") << "  reset\n";
-  for (size_t k = 0; k < words.size(); ++k) {
-    apply(d, c, words[k], o.vdd);
-    d << "  echo \"vardo-scan" << tag << " $&n $&s " << k << " $&v(" << c.output << ")\"\n";
-    d << "  destroy all\n  setplot const\n";
-  }
+  dc(0, count - 1);
+  // a dc of one point leaves a scalar, which ngspice will not index
+  auto at = [](const std::string& v, int p, int size) { return size == 1 ? v : v + "[" + std::to_string(p) + "]"; };
+  for (int p = 0; p < count; ++p)
+    d << "  let t = " << at("yv", p, count) << "\n  echo \"vardo-scan" << tag << " $&n $&s " << l.order[j][p] << " $&t\"\n";
   d << "  let s = s * " << fmt(ratio) << "\n  let n = n + 1\nend\n";
 
   for (const bool rises : {true, false}) {
     const std::string side = rises ? "high" : "low";
+    const int first = rises ? 0 : l.rising[j], last = rises ? l.rising[j] - 1 : count - 1;
+    if (first > last) continue;  // judge_log refuses a load whose words miss a side
+    const bool high = words[l.order[j][first]].high;
+    for (int p = first; p <= last; ++p)
+      if (words[l.order[j][p]].high != high) throw WindowError("the words of one edge must all put Y on one rail");
     d << "let a = " << fmt(o.from) << "\nlet b = " << fmt(o.to) << "\n";
-    d << "while b - a gt " << fmt(tol) << "\n  let c = (a + b) / 2\n" << set("$&c") << "  reset\n  let ok = 1\n";
-    for (const auto& v : words) {
-      if (v.rises != rises) continue;
-      apply(d, c, v, o.vdd);
-      read_y(d, c, j);
-      d << "  let ok = ok * ($ys " << (v.high ? "ge yhigh" : "le ylow") << ")\n";
-    }
+    d << "while b - a gt " << fmt(tol) << "\n  let c = (a + b) / 2\n" << set("$&c") << "  reset\n";
+    dc(first, last);
+    d << "  let ok = vecmin(yv " << (high ? "ge yhigh" : "le ylow") << ")\n";
     d << "  if ok\n    let " << (rises ? "b" : "a") << " = c\n  else\n    let " << (rises ? "a" : "b") << " = c\n  end\nend\n";
     d << "echo \"vardo-edge" << tag << " " << side << " $&a $&b\"\n";
     d << set(rises ? "$&b" : "$&a") << "reset\n";
-    for (size_t k = 0; k < words.size(); ++k) {
-      if (words[k].rises != rises) continue;
-      apply(d, c, words[k], o.vdd);
-      read_y(d, c, j);
-      d << "  echo \"vardo-at" << tag << " " << k << " $ys $fs\"\n";
-    }
+    dc(first, last);
+    for (int p = first; p <= last; ++p)
+      d << "let t = " << at("yv", p - first, last - first + 1) << "\nlet u = " << at("fv", p - first, last - first + 1)
+        << "\necho \"vardo-at" << tag << " " << l.order[j][p] << " $&t $&u\"\n";
   }
   d << set("1") << "reset\n";
 }
@@ -341,13 +376,15 @@ std::string deck(const Options& o, const Cell& c, const std::vector<std::vector<
     d << " " << c.bias << "\n";
   }
   d << "Vdd vpwr 0 " << fmt(o.vdd) << "\n";
-  for (size_t i = 0; i < c.inputs.size(); ++i) d << "Vin" << i << " " << c.inputs[i] << " 0 0\n";
+  const Layout l = lay_out(words);
+  inputs(d, c, words, l, o.vdd);
   d << ".control\nset num_threads=1\n";
   if (!c.bias.empty()) d << "op\necho \"vardo-bias $&v(" << kBiasPort << ")\"\ndestroy all\nsetplot const\n";
   d << "let yhigh = " << fmt(0.9 * o.vdd) << "\nlet ylow = " << fmt(0.1 * o.vdd) << "\n";
   double total = 0;
   for (const auto& w : width) total += w.first;
-  for (size_t j = o.joint_only ? width.size() : 0; j < words.size(); ++j) sweep(d, o, c, j, words[j], j < width.size() ? width[j].first : total);
+  for (size_t j = o.joint_only ? width.size() : 0; j < words.size(); ++j)
+    sweep(d, o, c, j, words[j], l, j < width.size() ? width[j].first : total);
   d << "echo \"vardo-done\"\n.endc\n.end\n";
   return d.str();
 }
