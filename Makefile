@@ -160,7 +160,8 @@ solver:
 
 # COMMITTED PLACEMENT
 # Design time only, never in make, make check or CI: the layout search of one cell writes its
-# * vardo place lines into the schematic, and the cell's views are remade from them.
+# * vardo place lines into the schematic, and the cell's views are remade from them. PLACE_FLAGS
+# passes vardo place options, e.g. "--first-width 20 --no-proof" for a large cell.
 ifneq ($(filter place,$(MAKECMDGOALS)),)
 ifeq ($(CELL),)
 $(error usage: make place CELL=NAME)
@@ -169,19 +170,16 @@ endif
 
 place: venv cmake | pdk
 	@mkdir -p build/mag build/smt
-	$(VARDO) place $(CELL)
+	$(VARDO) place $(CELL) $(PLACE_FLAGS)
 	@$(MAKE) --no-print-directory build/gds/$(CELL).gds build/lef/$(CELL).lef
 
 # CENTRING
-# Design time only, never in CI: each threshold cell's load goes to the middle of its common
-# window at the two corners, measured on the extracted layout; the schematic is rewritten, and the
-# cell placed again and redrawn. signoff sim exits non-zero on a missed row, which is expected before centring;
+# Design time only, never in CI: each ratioed cell's load goes to the middle of its common window
+# at the two corners, measured on the extracted layout; the schematic is rewritten, and the cell
+# redrawn over CENTRE_ROUNDS rounds. A cell is placed again only where its committed placement no
+# longer routes. signoff sim exits non-zero on a missed row, which is expected before centring;
 # vardo centre fails on its own when a window line is missing.
-# The aggregate cell's loads move together: one scale, from the joint sweep of its study bench,
-# over CENTRE_ROUNDS rounds of measure, write and redraw.
-THRESHOLD_CELLS := vardo12_th8m2_1 vardo12_th8m5_1
-AGGREGATE_CELLS := vardo12_agg8_1
-CENTRE_CELLS ?= $(THRESHOLD_CELLS) $(AGGREGATE_CELLS)
+CENTRE_CELLS ?= vardo12_th8m2_1 vardo12_th8m5_1 vardo12_agg8_1
 CENTRE_CORNERS := tt_025C_1v80 ss_100C_1v60
 CENTRE_ROUNDS ?= 2
 
@@ -189,14 +187,13 @@ centre: all | pdk
 	@mkdir -p build/centre
 	@for round in $$(seq $(CENTRE_ROUNDS)); do \
 	  for cell in $(CENTRE_CELLS); do \
-	    bench=window_$$(echo $$cell | sed -e 's/^vardo12_//' -e 's/_1$$//'); config=signoff/vardo12.toml; \
-	    case " $(AGGREGATE_CELLS) " in *" $$cell "*) bench=$${bench}_joint; config=signoff/study.toml ;; esac; \
+	    bench=window_$$(echo $$cell | sed -e 's/^vardo12_//' -e 's/_1$$//'); \
 	    : > build/centre/$$cell.txt; \
 	    for corner in $(CENTRE_CORNERS); do \
-	      { signoff sim $$config $$bench --corner $$corner || echo "signoff sim exit $$?"; } | tee -a build/centre/$$cell.txt; \
+	      { signoff sim signoff/vardo12.toml $$bench --corner $$corner || echo "signoff sim exit $$?"; } | tee -a build/centre/$$cell.txt; \
 	    done; \
 	    $(VARDO) centre $$cell build/centre/$$cell.txt --bench $$bench $(foreach c,$(CENTRE_CORNERS),--corner $(c)) || exit 1; \
-	    $(VARDO) place $$cell || exit 1; \
+	    $(VARDO) layout $$cell || $(VARDO) place $$cell $(PLACE_FLAGS) || exit 1; \
 	  done; \
 	  $(MAKE) --no-print-directory all || exit 1; \
 	done

@@ -170,15 +170,17 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - high
      - A unit is the replica's load, and a decision between m - 1 and m inputs takes m - 0.5
        units.
-     - Not yet (issue 15), including a test that derives the cell's load from the replica.
+     - tests/unit/test_window.cpp derives the loads of vardo12_th8m5_1 (4.5 units) and
+       vardo12_agg8_1 (7.5 units) from the replica load of vardo12_bias_1 and holds each within
+       a quarter unit. agg8's window on the extracted cell (doc/windows.md).
    * - R22
      - The 10 mV bound on sigma(VBP) comes from th8m5, so agg8 fails 100 of 100 about half the
        time.
      - high
      - Derive the bound from agg8's decision in quadrature with the cell's own 4 sigma (near
        5 mV).
-     - Not yet (issue 15, its bias work). Row bias_vbp_mm still bounds 10 mV and is pending at
-       43 mV.
+     - Not yet (no issue filed). Issue 15 left the bias cell's mismatch alone, and row
+       bias_vbp_mm still bounds 10 mV and is pending at 43 mV.
    * - R23
      - Falling F nodes kick VBP by some 80 to 190 mV against about 27 mV of tolerance.
      - high

@@ -1,10 +1,10 @@
 * vardo12_bias_1: VBP, the gate of every biased load in a block.
-* A replica of vardo12_agg8_1's narrowest decision (seven inputs on against 7.5 unit loads,
-* scaled to one input nfet against 7.5/7 of a unit load) is held at VM, the threshold of the
-* cell's reading inverter, by a five-transistor amplifier that drives VBP. VM comes from a copy
-* of that inverter with its input on its output.
-* Sizing: unit load 2.0 um, so the replica's load is 2.14 um; amplifier pair and mirror
-* 0.84/0.5, tail 0.42/1 from VM (the schematic trial of doc/windows.md).
+* The replica, one input nfet on against one unit load on VBP, is held at VM, the threshold of the
+* cells' reading inverter, by a five-transistor amplifier that drives VBP. VM comes from a copy of
+* that inverter with its input on its output. A load of m - 0.5 units then centres a decision
+* between m - 1 and m inputs on.
+* Sizing: unit load 2.14 um against the input nfet 0.42/0.15; amplifier pair and mirror 0.84/0.5,
+* tail 0.42/1 from VM (the schematic trial of doc/windows.md).
 * vardo place width 14
 * vardo place n XRN | - | XM1/f = XM2 | XMT/f | XVN_f0/f = XVN_f1
 * vardo place p XRL_f0 = XRL_f1/f | - | XM3 | XM4 | - | XVP

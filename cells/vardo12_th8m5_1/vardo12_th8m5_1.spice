@@ -2,11 +2,11 @@
 * "Efficient Highly Testable Borden Code Checkers", section II.A, figure 1 with k = 8, m = 5:
 * load p and inputs n1..n8 on node F; the n-dominant inverter t1/t2 gives OUT (high when five or
 * more inputs are high); the n-dominant inverter of section III gives Y = O_1.
-* The load's gate is on VBP from vardo12_bias_1, whose replica holds seven inputs against 7.5
-* unit loads of 2.0 um at the threshold of a reading inverter of pfet 0.42 and nfet 1.26; t1/t2
+* The load's gate is on VBP from vardo12_bias_1, whose replica holds one input nfet against one
+* unit load (2.14 um) at the threshold of a reading inverter of pfet 0.42 and nfet 1.26; t1/t2
 * has those sizes, so that one VBP serves this cell and vardo12_agg8_1.
-* Sizing: inputs 0.42/0.15; the load at 4.5 inputs' worth of the replica's ratio (4.5 x 2.14 um,
-* 9.63 um on its fingers' grid); the output inverter 0.42/0.15 nfet and pfet.
+* Sizing: inputs 0.42/0.15; the load of 4.5 units (4.5 x 2.14 um, 9.63 um on its fingers' grid);
+* the output inverter 0.42/0.15 nfet and pfet.
 * vardo symmetric A0 A1 A2 A3 A4 A5 A6 A7
 * vardo threshold m=5 load=XP
 * vardo bias vardo12_bias_1

@@ -23,9 +23,9 @@ signoff, on PATH, judges what the build has made, from DRC and LVS to the specif
 
 ## Threshold windows
 
-A ratioed cell's schematic names its loads: `* vardo threshold m=5 load=XP` for a threshold cell, `* vardo aggregate XPO1=3 XPO0=3 XPM=1 XPCLK=1` for the aggregate cell. A cell whose loads have their gates on VBP also names the cell that drives it, `* vardo bias vardo12_bias_1`, and its bench lists both cells so that the netlist holds the bias loop. `vardo window CELL` measures each load's window at one corner on the extracted netlist, and fails when VBP settles within 50 mV of a rail. It runs one ngspice process that sweeps each load's W (L fixed, the other loads as drawn) over every deciding word in which that load conducts, and it prints the windows' edges and margin_pct. Under `signoff run` the benches window_th8m2, window_th8m5 and window_agg8 call it at each corner with signoff's netlist, models and run folder.
+A ratioed cell's schematic names its load and its threshold: `* vardo threshold m=5 load=XP` for vardo12_th8m5_1, whose Y is low from five inputs high. vardo12_agg8_1 has `* vardo threshold m=8 load=XP sense=high O0=3 O1=3`: Y is high from eight units on, and O0 and O1 each drive three unit fingers. The paper's aggregate form with several switched loads is written `* vardo aggregate XPO1=3 XPO0=3 XPM=1 XPCLK=1` and is kept as a study schematic (benches/study/agg8_paper). A cell whose load has its gate on VBP also names the cell that drives it, `* vardo bias vardo12_bias_1`, and its bench lists both cells so that the netlist holds the bias loop. `vardo window CELL` measures the load's window at one corner on the extracted netlist, and fails when VBP settles within 50 mV of a rail. It runs one ngspice process that sweeps the load's W (L fixed) over every deciding word, the words of m - 1 and m units, and it prints the window's edges and margin_pct. Under `signoff run` the benches window_th8m2, window_th8m5 and window_agg8 call it at each corner with signoff's netlist, models and run folder.
 
-`make centre` is a design-time target that CI never runs. It measures each ratioed cell at tt_025C_1v80 and ss_100C_1v60 with `signoff sim`, writes the middle of the common window into the cell's schematic with `vardo centre`, and places and redraws the cell with `vardo place`, because a new load W can change the fingers that the committed placement holds. It does so for CENTRE_ROUNDS rounds (2 unless set). The aggregate cell's four loads take one scale, from the sweep of all of them together (`vardo window --joint-only`, bench window_agg8_joint of signoff/study.toml). doc/windows.md has the study and the runs.
+`make centre` is a design-time target that CI never runs. It measures each ratioed cell at tt_025C_1v80 and ss_100C_1v60 with `signoff sim`, writes the middle of the common window into the cell's schematic with `vardo centre` (on the grid of the load's fingers), and redraws the cell. Where the committed placement no longer routes, because a new load W changed its fingers, it places the cell again with `vardo place` and PLACE_FLAGS. It does so for CENTRE_ROUNDS rounds (2 unless set). doc/windows.md has the study and the runs.
 
 ## Layout
 
@@ -36,6 +36,8 @@ The build never searches. A cell's placement is committed in its schematic, and 
     * vardo place p XPA/f = XPB
 
 Each row lists its columns left to right, each a finger (with /f when flipped) or `-` for none. Between two columns stands `|` for no sharing, `=` for shared diffusion with a contact or `~` for a shared node with no contact. `make place CELL=NAME` is the design-time step that writes these lines, and CI never runs it. It runs the search of `vardo place`, replaces the cell's old lines and remakes its .mag, GDS and LEF from the new ones. Where `* vardo proof` stands, the build runs the query at one site less and fails unless it is unsat. A committed placement that no longer routes after a rule or schematic change fails the build with the cell's name, and so does a cell with devices and no `* vardo place` lines. `make place` is then run for that cell. `make test-search` runs the unit tests that search (Catch2 tag [search]), which `make test` leaves out.
+
+A device wider than a row folds into the fewest fingers that the row holds on the 5 nm grid. `* vardo fingers XP=11` asks for more, so that shorter fingers leave room in the band between the rows for gate contacts. `make place CELL=NAME PLACE_FLAGS="--first-width 20 --no-proof"` starts the search at 20 sites and stops the descent at the first width that the staged search misses, which saves hours on a large cell that needs no proof.
 
 doc/solver.md describes the layout model, its routing resources and the search.
 

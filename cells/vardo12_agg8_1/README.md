@@ -1,25 +1,29 @@
 # vardo12_agg8_1
 
-The checker's module A: a (3, 3, 1, 1) aggregate-ones threshold circuit with k = 8 inputs, read by
-one n-dominant inverter ("Efficient Highly Testable Borden Code Checkers", section II.A, figure 2;
-section II.B, relation (3) with m = 1, t = 2, f = 2).
+The checker's module A: the (3, 3, 1, 1) aggregate-ones threshold circuit with k = 8 inputs
+("Efficient Highly Testable Borden Code Checkers", section II.A, figure 2; section II.B,
+relation (3) with m = 1, t = 2, f = 2), drawn in its single-threshold form. The paper's right side,
+3*!O0 + 3*!O1 + 1 + !CLK_N, equals 8 - 3*O0 - 3*O1 - CLK_N, so the cell computes
+Y = (A0+...+A7 + 3*O0 + 3*O1 + CLK_N >= 8) and makes the same decision, 7 units on against 8,
+at every setting of O0, O1 and CLK_N.
 
 | port | use |
 |---|---|
-| A0 to A7 | the code word's bits, on the input nfets |
-| O1, O0 | outputs of vardo12_th8m5_1 and vardo12_th8m2_1, on the loads of weight 3 |
-| CLK_N | on the load of weight 1 that the clock switches |
-| Y | high when A0+...+A7 >= 3*!O0 + 3*!O1 + 1 + !CLK_N |
+| A0 to A7 | the code word's bits, one unit nfet each |
+| O0, O1 | outputs of vardo12_th8m2_1 and vardo12_th8m5_1, three unit nfets each |
+| CLK_N | one unit nfet; the block drives !clk into module A1 and clk into A2 |
+| VBP | the load's gate, from vardo12_bias_1 |
+| Y | high when A0+...+A7 + 3*O0 + 3*O1 + CLK_N >= 8 |
 
-- Transistors: 8 input nfets on node F, the loads p_O1 and p_O0 (two fingers each), p_m (gate on
-  VGND) and p_clk, and the inverter F to Y. 16 fingers in all.
-- Ratioed: one unit of load must lose to AW input nfets and win against AW - 1 of them at every
-  setting of O0, O1 and CLK_N. The loads are static (the paper's baseline), so their window
-  moves with the corner, and tt and ss have no common window. Loads on VBP need a switch in
-  series and about 51 um of pfet; that cell holds the seven corners run at schematic level and is not
-  drawn (doc/windows.md).
-- Files: vardo12_agg8_1.spice (schematic, LVS source; `make centre` scales the four loads
-  together), vardo12_agg8_1.v (model).
-- Layout: 16 sites, placed by `make place` and routed from its `* vardo place` lines by
-  `vardo layout`, not proved least. It was 18 sites before jumpers and middle-track met1 came
-  into the model.
+- Transistors: 15 unit nfets (0.42/0.15) on node F, one pfet load on VBP in nine fingers, and the
+  n-dominant inverter F to Y (pfet 0.42, nfet 1.26 in two fingers). 27 fingers in all.
+- Ratioed: the load is 7.5 units, where a unit is the replica load of vardo12_bias_1 (2.14 um), the
+  load that one input nfet balances at the reading inverter's threshold. The bias cell moves VBP
+  with the corner so that the decision stays between 7 and 8 units. The window is measured over
+  all 594 deciding words (doc/windows.md).
+- Static current: 7 or 8 units are on for every code word, so the cell draws its load current in
+  every state of the checker (doc/windows.md, "Static current").
+- The paper's form with four switched static loads is kept as a schematic in
+  benches/study/agg8_paper/ and measured as the baseline.
+- Files: vardo12_agg8_1.spice (schematic, LVS source; `make centre` writes the load's W),
+  vardo12_agg8_1.v (model; VBP carries no logic).

@@ -1,17 +1,18 @@
 # vardo12_bias_1
 
 The corner-tracking bias of the ratioed cells. It sets VBP, the gate of every biased load in a
-block, so that a replica of vardo12_agg8_1's narrowest decision sits at the threshold of the
-cell's reading inverter at every corner. One cell serves a block.
+block, so that one input nfet on against one unit load sits at the threshold of the cells'
+reading inverter at every corner. One cell serves a block.
 
 | port | use |
 |---|---|
 | VBP | output, the gate of the biased loads; analog, never driven to a rail in normal operation |
 | VGND, VNB, VPB, VPWR | supplies and wells |
 
-- Replica: one input nfet (0.42/0.15, gate on VPWR) against a pfet load of 2.14/0.15 on VBP,
-  which is 7.5/7 of the unit load of 2.0 um. Seven inputs on against 7.5 units is the middle of
-  the decision between seven and eight units.
+- Replica: one input nfet (0.42/0.15, gate on VPWR) against a pfet load of 2.14/0.15 on VBP.
+  That load is the unit of every biased cell, the load that one input balances at the reading
+  inverter's threshold. A cell that decides between m - 1 and m inputs on draws m - 0.5 units
+  (vardo12_th8m5_1 4.5, vardo12_agg8_1 7.5), which a unit test derives from this schematic.
 - Reference: VM, the threshold of the reading inverter (pfet 0.42, nfet 1.26), from a copy of
   that inverter with its input on its output.
 - Amplifier: nfet pair 0.84/0.5 on FR and VM, pfet mirror 0.84/0.5, tail 0.42/1 with its gate on
