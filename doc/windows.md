@@ -308,18 +308,29 @@ A ratioed cell draws its load current for as long as F is held low, so its stati
 
 Rows th8m2_static, th8m5_static and agg8_static of signoff/core.toml bound the largest current at 360, 900 and 1440 uA. In a word of m units on, F lies below the reading inverter's threshold while the load is inside its window, so each unit nfet carries at most its current with its drain at that threshold (162.6 uA for th8m2's inverter and 159.7 uA for the bias cell's VM at tt). A bound is m times 163 uA plus 10% for the reading inverter and the extracted wiring. VBP within 50 mV of a rail leaves out the figures of the cells on VBP, so that their rows fail, because a bias stuck high would turn the loads off and read as a low current.
 
-The figures below are from `signoff sim signoff/vardo12.toml static_current --corner C --schematic` at commit 94777df (2026-12-20, 20:07 to 20:08 UTC). They are schematic level. The single-threshold schematic of vardo12_agg8_1 was the working copy before its commit (git blob f43264e), and the extracted cells are to be run once its layout is committed.
+The figures below are from `signoff sim signoff/vardo12.toml static_current --corner C` on the extracted cells at commit 352f8d1 (2026-12-20, 21:45 to 21:47 UTC), with vardo12_agg8_1 in its single-threshold form and its load at 15.96 um. Every row is met at both corners.
 
-| cell | words | largest, tt (uA) | least, tt (uA) | mean, tt (uA) | largest, ss (uA) | least, ss (uA) | mean, ss (uA) | bound (uA) |
-|---|---|---|---|---|---|---|---|---|
-| vardo12_th8m2_1 | 36 | 239.2 | 172.0 | 224.3 | 157.7 | 94.2 | 143.6 | 360 |
-| vardo12_th8m5_1 | 126 | 768.4 | 670.6 | 714.1 | 403.6 | 357.1 | 377.8 | 900 |
-| vardo12_agg8_1 | 594 | 1254.4 | 1156.4 | 1205.4 | 660.4 | 614.5 | 637.4 | 1440 |
+tt_025C_1v80 (VBP 0.424 V)
 
-- Every word with the same number of units on draws the same current, because the fingers are equal. The largest is therefore the deepest deciding state (2, 5 and 8 units), and agg8's mean lies midway, as its words divide 297 and 297 between 7 and 8 units.
+| cell | words | largest (uA) | least (uA) | mean (uA) | bound (uA) |
+|---|---|---|---|---|---|
+| vardo12_th8m2_1 | 36 | 239.2 | 172.0 | 224.3 | 360 |
+| vardo12_th8m5_1 | 126 | 761.4 | 668.3 | 709.7 | 900 |
+| vardo12_agg8_1 | 594 | 1243.5 | 1152.2 | 1197.8 | 1440 |
+
+ss_100C_1v60 (VBP 0.451 V)
+
+| cell | words | largest (uA) | least (uA) | mean (uA) | bound (uA) |
+|---|---|---|---|---|---|
+| vardo12_th8m2_1 | 36 | 157.7 | 94.2 | 143.6 | 360 |
+| vardo12_th8m5_1 | 126 | 404.8 | 357.4 | 378.5 | 900 |
+| vardo12_agg8_1 | 594 | 663.5 | 616.1 | 639.8 | 1440 |
+
+- The largest is the deepest deciding state (2, 5 and 8 units on). agg8's words divide 297 and 297 between 7 and 8 units, so its mean lies midway.
+- The extracted netlists carry capacitance and no resistance, so the DC figures are those of the devices, and th8m2's equal its schematic's. The largest of th8m5 and agg8 lie within 1% of their schematics' (768.4 and 1249.9 uA at tt, 403.6 and 657.9 uA at ss, with `--schematic` at the same commit), lower at tt and higher at ss. The extracted bias cell holds VBP 1.4 mV higher at tt and 3.6 mV higher at ss, and the loads are folded into fingers. Which of the two moves the current was not traced.
 - vardo12_bias_1 drew 170.2 uA at tt and 90.5 uA at ss in the same runs, which row bias_current bounds.
-- Check against a second simulation: the single-threshold pre-study's stand-in (vardo12_th8m5_1's schematic with m = 8 and 16.05 um on VBP, in its own deck) drew 1.156 mA with seven inputs on and 1.254 mA with eight at tt. The bench gives 1156.4 and 1254.4 uA for agg8's 7 and 8 units.
-- Check against a hand value: 8 units at the bias replica's 159.7 uA give 1277.6 uA, an upper value because F lies below VM with 8 units on. The bench's 1254.4 uA is 1.8% below it, and th8m5's 768.4 uA is 3.8% below 5 x 159.7 uA.
+- Check against a second simulation: the single-threshold pre-study's stand-in (vardo12_th8m5_1's schematic with m = 8 and 16.05 um on VBP, in its own deck) drew 1.156 mA with seven inputs on and 1.254 mA with eight at tt. agg8 draws 1152.2 and 1243.5 uA with 7 and 8 units, 0.3% and 0.8% less, and its load is 0.6% narrower than the stand-in's.
+- Check against a hand value: 8 units at the bias replica's 159.7 uA give 1277.6 uA, an upper value because F lies below VM with 8 units on. agg8's 1243.5 uA is 2.7% below it, and th8m5's 761.4 uA is 4.6% below 5 x 159.7 uA.
 - tests/unit/test_static_current.cpp runs the deck on stand-in cells whose current rises with the input's index in one file and falls in the other. It checks the count, largest, least, mean and word of the largest against its own enumeration of the deciding words, VBP at 49 and 51 mV from each rail, and a missing and a truncated cell file.
 
 ### Checker core
@@ -330,13 +341,13 @@ benches/study/static_core.sp holds the checker core as the block wires it: M_0 (
 - paper, the paper's form with its four static loads (benches/study/agg8_paper)
 - switched, the switched loads on VBP with their own bias cell (benches/study/agg8_switched), whose current is then counted in the core
 
-The core's figure is the sum of every supply. M_0 drew 243.6 uA on average at tt and 163.9 uA at ss, M_1 640.6 and 340.2 uA, and each bias cell 170.2 and 90.4 uA, in every form. The runs were at tt 25 C 1.80 V and ss 100 C 1.60 V with commit eae9631 (2026-12-20, 20:11 to 20:14 UTC), with the single-threshold schematic of the section above.
+The core's figure is the sum of every supply. M_0 drew 243.6 uA on average at tt and 163.9 uA at ss, M_1 640.6 and 340.2 uA, and each bias cell 170.2 and 90.4 uA, in every form. The runs were at tt 25 C 1.80 V and ss 100 C 1.60 V with commit 16bbb91 (2026-12-20, 21:48 to 21:52 UTC), with the single-threshold load at 15.96 um.
 
 tt_025C_1v80
 
 | aggregate cell | core mean (uA) | core largest (uA) | A1 + A2 mean (uA) | A1 + A2 at weight 1 / 4 / 7 (uA) | states with a module off its rail |
 |---|---|---|---|---|---|
-| single-threshold | 3465 | 3670 | 2411 | 2411 / 2411 / 2411 | 0 |
+| single-threshold | 3459 | 3664 | 2404 | 2404 / 2404 / 2404 | 0 |
 | paper, static loads | 2277 | 3361 | 1223 | 311 / 1226 / 2101 | 156 of 172 |
 | switched loads on VBP | 2529 | 3685 | 1304 | 335 / 1306 / 2256 | 0 |
 
@@ -344,12 +355,12 @@ ss_100C_1v60
 
 | aggregate cell | core mean (uA) | core largest (uA) | A1 + A2 mean (uA) | A1 + A2 at weight 1 / 4 / 7 (uA) | states with a module off its rail |
 |---|---|---|---|---|---|
-| single-threshold | 1869 | 1973 | 1275 | 1275 / 1275 / 1275 | 0 |
+| single-threshold | 1866 | 1970 | 1271 | 1271 / 1271 / 1271 | 0 |
 | paper, static loads | 1313 | 1948 | 718 | 184 / 719 / 1250 | 172 of 172 |
 | switched loads on VBP | 1380 | 1988 | 695 | 180 / 696 / 1199 | 0 |
 
-- Every code word puts 7 units on in one module and 8 in the other, so the single-threshold pair draws the same current in every state. At tt that is 2411 uA, agg8's least and largest of the bench above added, against about 2.3 mA in design review R24.
-- Against the paper's form the pair draws 2.0 times as much on average at tt, 7.7 times on weight-1 words, 2.0 times on weight-4 words and 1.15 times on weight-7 words (1.8, 6.9, 1.8 and 1.02 at ss). The whole core draws 1.52 times as much at tt and 1.42 times at ss.
+- Every code word puts 7 units on in one module and 8 in the other, so the single-threshold pair draws the same current in every state. At tt that is 2404 uA, the least and largest of agg8's schematic in the bench above added (1154.5 and 1249.9 uA), against about 2.3 mA in design review R24.
+- Against the paper's form the pair draws 2.0 times as much on average at tt, 7.7 times on weight-1 words, 2.0 times on weight-4 words and 1.14 times on weight-7 words (1.8, 6.9, 1.8 and 1.02 at ss). The whole core draws 1.52 times as much at tt and 1.42 times at ss.
 - The core's largest is at the words of 7 ones in every form. Its figure less the modules' weight-7 figure and the bias cells leaves 1089 uA for M_0 and M_1 at tt in each form. There the paper's loads are all on, so the core's largest differs by less than 10% between forms.
 - The clk phases give equal means, because A1 and A2 are equal cells that swap roles.
 - The paper's form with static loads has no common window (section vardo12_agg8_1), and a module's Y lies off its rail in 156 of 172 states at tt and in all of them at ss. Its currents are those of the drawn loads and stand only as the baseline. O0 and O1 were on their rails in every state of every form.
