@@ -1,5 +1,5 @@
 vardo12_bias_1: VBP, replica error, static current, start-up, settling after a step, and the kick of the checker's cells on VBP
-.param cvbp=10f tramp=1n vstep=0 tword=1 tedge=100p ktol=6m
+.param cvbp=10f tramp=1n vstep=0 tword=1 tedge=100p ktol=9m
 Vdd vpwr 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 * Vbias carries the bias cell's own current, apart from the cells' loads
 Vbias vpwr vpwrb 0

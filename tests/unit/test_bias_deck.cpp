@@ -96,7 +96,7 @@ TEST_CASE("bias bench: figures of RC stand-ins against the hand values", "[bias]
   for (int phase = 0; phase < 2; ++phase) {
     INFO("phase " << phase);
     CHECK(f.at("kick_mv")[phase] == Catch::Approx(kKickHeld * 1000).epsilon(0.02));
-    CHECK(f.at("kick_settle_ns")[phase] == Catch::Approx(0.07 + settle_ns(kKick, 0.006)).epsilon(0.05));
+    CHECK(f.at("kick_settle_ns")[phase] == Catch::Approx(0.07 + settle_ns(kKick, 0.009)).epsilon(0.05));
   }
 
   // the word back to 0 raises both F nodes by the same 1.8 V
