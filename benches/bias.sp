@@ -1,5 +1,5 @@
 vardo12_bias_1: VBP, replica error, static current, start-up, settling after a step, and the kick of the checker's cells on VBP
-.param cvbp=10f tramp=1n vstep=0 tword=1 tedge=100p ktol=9m
+.param cvbp=10f tramp=1n vstep=0 tword=1 tedge=100p ktol=9m dconly=0
 Vdd vpwr 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 * Vbias carries the bias cell's own current, apart from the cells' loads
 Vbias vpwr vpwrb 0
@@ -38,6 +38,8 @@ Bclkn clkn 0 v = {vdd} - v(clk)
 * window margin of vardo12_agg8_1.
 Vedge edge 0 {tedge}
 Vband band 0 {ktol}
+* dconly = 1 stops after the DC figures, for the mismatch row, whose 30 samples need VBP alone.
+Vdconly dconly 0 {dconly}
 
 .control
 set num_threads=1
@@ -49,6 +51,7 @@ set vbps = "$&v(vbp)"
 set vds = "$&v(vpwr)"
 set errs = "$&e"
 set ibs = "$&i"
+set dcos = "$&v(dconly)"
 destroy all
 setplot const
 let vbp0 = $vbps
@@ -58,6 +61,8 @@ let ib = $ibs * 1e6
 echo "vbp_v = $&vbp0"
 echo "replica_error_mv = $&err"
 echo "ivdd_ua = $&ib"
+let dco = $dcos
+if dco lt 0.5
 
 * START-UP
 * One startup_ns a ramp: from its end until VBP stays within 5 mV, 0 if settled by then.
@@ -108,5 +113,6 @@ end
 * kick_rise_mv: the same after the word back to 0, whose rising F nodes lift VBP
 let kick_rise_mv = vecmax(dev * (held ge 1.5e-6) * (time lt 2e-6)) * 1000
 echo "kick_rise_mv = $&kick_rise_mv"
+end
 .endc
 .end

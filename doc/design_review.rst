@@ -45,9 +45,9 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - high
      - `vardo window` judges every deciding word on the extracted netlist. `make centre` scales
        agg8's loads together. Loads on VBP fail within 50 mV of a rail.
-     - tests/unit/test_window.cpp. agg8's static loads have no common window (row agg8_window
-       pending, doc/windows.md). vardo12_th8m5_1 on VBP holds both corners. agg8 on VBP is
-       not yet (issue 15).
+     - tests/unit/test_window.cpp. agg8's static loads have no common window (doc/windows.md).
+       vardo12_th8m5_1 on VBP and the single-threshold vardo12_agg8_1 on VBP hold both corners
+       on the extracted cells (rows th8m5_window and agg8_window, `make signoff-core`).
    * - R5
      - Pending rows of one stage fail the other stage.
      - high
@@ -186,13 +186,18 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - high
      - The bias bench switches the block's extracted load gates together, and a capacitor from
        VBP to VPWR is sized from the kick.
-     - Not yet (issue 15). benches/bias.sp loads VBP with 20 fF and 1 pF only.
+     - benches/bias.sp puts M_1, A1 and A2 on VBP and switches them in both clk phases (rows
+       bias_kick and bias_kick_rise, 9 mV from agg8's window). They miss at 27 to 40 mV on the
+       extracted cells and stay pending. The capacitor that meets them, some 180 fF and 43
+       sites as a pfet, is sized in doc/windows.md and not drawn.
    * - R24
      - The single-threshold cell draws about 2.3 mA in every state, and no row bounds it.
      - medium
      - A static-current row for each ratioed cell, and energy as supply charge less that of a run
        held in the final state.
-     - Not yet, the static-current rows in issue 15 and the energy in issue 17.
+     - Rows th8m2_static, th8m5_static and agg8_static (benches/static_current.sp), met at
+       both corners, and the checker core beside the paper's form in doc/windows.md. The energy
+       is not yet (issue 17).
    * - R25
      - A flop search on every landing overruns CI's 60 minutes.
      - high

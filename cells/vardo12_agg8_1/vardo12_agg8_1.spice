@@ -7,9 +7,10 @@
 * A unit is the replica load of vardo12_bias_1 (2.14 um), the load that one input nfet balances at
 * the reading inverter's threshold, so 7.5 units (16.05 um) centre the decision between 7 and 8
 * units on.
-* Sizing: unit nfets 0.42/0.15 as the replica's input; the load 16.1 um, 7.5 units on the grid of
-* 14 fingers; the reading inverter pfet 0.42 and nfet 1.26, as the bias cell's copy of it.
-* The load takes 14 fingers of 1.15 um where nine of 1.785 um would do, because the shorter p row
+* Sizing: unit nfets 0.42/0.15 as the replica's input; the load seeded at 16.1 um (7.5 units on
+* the grid of 14 fingers) and centred at 15.96 um by make centre; the reading inverter pfet 0.42
+* and nfet 1.26, as the bias cell's copy of it.
+* The load takes 14 fingers of 1.14 um where nine of 1.785 um would do, because the shorter p row
 * leaves two more tracks in the band for gate contacts and lets the load sit over the input nfets.
 * vardo symmetric A0 A1 A2 A3 A4 A5 A6 A7 CLK_N
 * vardo threshold m=8 load=XP sense=high O0=3 O1=3
