@@ -2,15 +2,16 @@
 
 The threshold cells are ratioed. The pfet load holds node F up against the input nfets that are on, and the two n-dominant inverters read F. With m-1 inputs high Y must stay high, and with m inputs high it must fall. The load's W therefore has a window ("Efficient Highly Testable Borden Code Checkers", section II.A, relation (1)), and the window moves with the corner. We measure it on the extracted layout and draw the load in the middle of the common window of tt_025C_1v80 and ss_100C_1v60.
 
-The paper's loads are static, with the gate on VGND. vardo12_th8m2_1 keeps a static load, because its window holds both corners with a margin of 21%. The static vardo12_th8m5_1 and vardo12_agg8_1 have no common window. vardo12_th8m5_1 now has its load on VBP from vardo12_bias_1, and its static figures below stay as the baseline. vardo12_agg8_1 is still static (see its section for the cost of its switched loads on VBP).
+The paper's loads are static, with the gate on VGND. vardo12_th8m2_1 keeps a static load, because its window holds both corners with a margin of 21%. The static vardo12_th8m5_1 and the paper's form of vardo12_agg8_1 have no common window. vardo12_th8m5_1 has its load on VBP from vardo12_bias_1, and vardo12_agg8_1 is drawn in its single-threshold form with one load on VBP. The static figures of both stay below as the baseline.
 
 ## Method
 
-`vardo window CELL` runs at one corner on the netlist that signoff extracted. The schematic line `* vardo threshold m=M load=DEVICE` names the threshold and the load.
+`vardo window CELL` runs at one corner on the netlist that signoff extracted. The schematic line `* vardo threshold m=M load=DEVICE` names the threshold and the load. vardo12_agg8_1 adds `sense=high O0=3 O1=3`, for a Y that is high from m units on and for inputs of three unit fingers.
 
 - Every deciding word is judged: each word of m-1 ones must put Y within 10% of VPWR, and each word of m ones within 10% of VGND. That is 8 and 28 words for m = 2, and 70 and 56 for m = 5. The issue text gives 28 and 70 for m = 2, which are the counts of 2 and 4 ones; the tool uses m-1 and m ones as the plan states.
 - Every finger of the load is scaled by one factor. The netlist is rewritten with w={W*wscale}, and the factor is set with alterparam and reset, because the kit's device subcircuit derives its model bin, delvto and nrd from w. A plain alter of the inner device would keep the bin and those terms of the drawn W.
-- One ngspice process a cell and corner, one thread. A geometric scan of 24 points from 0.5 to 2.5 times the drawn W (0.55 to 4 for the aggregate cell) checks that each word passes on one side of one W only and brackets both edges. A bisection over the whole sweep then finds each edge to 1 nm, and it must land inside the scan's bracket (within the bisection's own 1 nm).
+- One ngspice process a cell and corner, one thread. A geometric scan of 24 points from 0.5 to 2.5 times the drawn W checks that each word passes on one side of one W only and brackets both edges. A bisection over the whole sweep then finds each edge to 1 nm, and it must land inside the scan's bracket (within the bisection's own 1 nm).
+- Each word is one point of a DC sweep. Every input follows a piecewise-linear function of a word index, so one `dc` evaluates all the words of a scan point or of one edge. An operating point per word re-ran the models' setup each time, and at ss_100C_1v60 that took about 30 minutes for agg8's 594 words at one corner, against 35 s now. The edges of the agg8 schematic at tt_025C_1v80 were the same to 0.1 nm both ways (15.1842 and 16.3447 um, `vardo window` at commits dfa7a00 and f745547, 2026-12-20).
 - A word that passes over the whole sweep, such as a word of no ones that any load holds high, does not bound the window. The window's own edges must lie inside the sweep: when every word of one side passes at the sweep's start, or one fails at its end, the run fails. So do a word that alternates, an ngspice error, a missing line and a sweep start below the kit's least W.
 - W_lo is the least W at which every m-1 word holds Y high, and W_hi the greatest W at which every m word pulls Y low. margin_pct = 100 x min(W - W_lo, W_hi - W) / W, with W the drawn load, as the locked file defines it.
 - A cell with its loads on VBP names its bias cell (`* vardo bias vardo12_bias_1`), and its bench lists both cells, so that signoff's netlist holds both. The deck places the bias cell beside the cell, and the loop settles again at every operating point of the sweep. VBP is read once with every input low, and a VBP within 50 mV of either rail fails the run, because an amplifier stuck at a rail would leave the loads static. A load on VBP with a switch pfet between it and VPWR conducts where the switch's gate is low.
@@ -100,7 +101,48 @@ Two sets of channel lengths, both within the device map, were measured at schema
 
 ## vardo12_agg8_1
 
-The aggregate cell decides between AW - 1 and AW ones at each of the eight settings of O0, O1 and CLK_N, with AW = 3*!O0 + 3*!O1 + 1 + !CLK_N ("Efficient Highly Testable Borden Code Checkers", relations (2) and (3)). That is 594 deciding words. Its four loads are sized together, with one scale on relation (2)'s mid ratios, V_i - 1/8 units (2.875 for p_O1 and p_O0, 0.875 for p_m and p_clk), and the seed unit load is 0.9 um.
+The paper's aggregate cell decides between AW - 1 and AW ones at each of the eight settings of O0, O1 and CLK_N, with AW = 3*!O0 + 3*!O1 + 1 + !CLK_N ("Efficient Highly Testable Borden Code Checkers", relations (2) and (3)). That is 594 deciding words. Since AW = 8 - 3*O0 - 3*O1 - CLK_N, the drawn cell puts O0, O1 and CLK_N on unit pull-down fingers (three, three and one) beside the eight data fingers, and every one of the 594 words decides between 7 and 8 units on against one load on VBP.
+
+### Single-threshold form on VBP
+
+The load is 7.5 units of the bias cell's replica load (2.14 um), in 14 fingers so that it sits over the input nfets (cells/vardo12_agg8_1/README.md). The reading inverter has the sizes of the bias cell's copy of it (pfet 0.42 um, nfet 1.26 um), so VM is the threshold of this inverter.
+
+`make centre CENTRE_CELLS=vardo12_agg8_1 CENTRE_ROUNDS=2` with the tool of commit f745547 and the Makefile of commit a669abc (2026-12-20, 21:28 to 21:45 UTC) measured the extracted cell with its seed load of 16.1 um. The first round wrote 15.96 um, the middle of the common window 15.384 to 16.547 um on the grid of 14 fingers. The committed placement still routed, so the cell was redrawn from it at 21 sites. The second round measured the redrawn cell and kept 15.96 um. The figures at tt_025C_1v80 and ss_100C_1v60 are from that second round, and the context corners from `signoff sim signoff/study.toml window_agg8 --corner C` at commit 352f8d1 (2026-12-20, 21:46 to 22:20 UTC).
+
+| corner | W_lo (um) | W_hi (um) | drawn W (um) | margin_pct | VBP (V) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 15.383 | 16.547 | 15.96 | 3.6 | 0.424 |
+| ss_100C_1v60 | 15.330 | 16.619 | 15.96 | 3.9 | 0.451 |
+| ff_025C_1v80 | 15.555 | 16.308 | 15.96 | 2.2 | 0.404 |
+| sf_025C_1v80 | 15.366 | 16.409 | 15.96 | 2.8 | 0.283 |
+| fs_025C_1v80 | 15.442 | 16.622 | 15.96 | 3.2 | 0.561 |
+| tt_n40C_1v80 | 15.354 | 16.679 | 15.96 | 3.8 | 0.303 |
+| tt_100C_1v80 | 15.429 | 16.300 | 15.96 | 2.1 | 0.559 |
+
+- The common window of tt and ss is 15.383 to 16.547 um, or 7.19 to 7.73 units, and the drawn load is 7.46 units. Row agg8_window is met at both corners.
+- All seven corners share 15.555 to 16.300 um, and the drawn load holds each of them with at least 2.1% (tt_100C_1v80). W_lo moves 1.5% and W_hi 2.3% over the seven corners, where the static loads of the paper's form moved by 25% between tt and ss alone.
+- The window is about +-3.7% wide, narrower than the +-5.5% of the single-threshold pre-study, whose stand-in read F with two inverters. Here one n-dominant inverter must put Y within 10% of a rail, so F must lie above 0.809 V with 7 units on and below 0.708 V with 8 at tt, on either side of VM (0.763 V).
+- Every word with the same number of units on gave the same edges on the schematic. On the extracted cell the positions of the fingers differ, and the edges above are the worst words.
+- The cell is 21 sites where the paper's form is 16. Its 15 unit nfets share one diffusion, and the 14 load fingers of 1.14 um leave the band between the rows tall enough for two gate contacts a column. In nine fingers of 1.785 um the load took columns of its own, and `vardo place --first-width 18 --no-proof` found 26 sites (commit 00a69b9, 2026-12-20, 20:18 to 20:54 UTC, in a copy of the cell).
+
+Checks of the figures:
+
+- Relation (1) for m = 8, with VOH = 0.8008 V and VOL = 0.7021 V of the reading inverter (DC sweep at tt, 25 C) and Vtn as in the th8m2 check, gives W_hi/W_lo = 8 Q2 / (7 Q1) = 1.052. The schematic at tt gives 1.076 over the nine words of O0 = O1 = CLK_N = 0, and the extracted cell 1.076 over all 594 words. The unit test "agg8 schematic at tt" holds the ratio within 10% of the hand value.
+- The same test scans the load in 5 nm steps with a deck of its own and finds both edges of the schematic within 5 nm of the tool's (15.184 and 16.345 um).
+
+### Three forms side by side
+
+| form | level | loads | sites | tt window | ss window | common window | A1 + A2 static current at tt, mean over code words |
+|---|---|---|---|---|---|---|---|
+| paper, static loads | drawn (commit c7b8d27) | four, 6.9 um of pfet | 16 (18 when measured) | scale 1.093 to 1.169 | scale 0.852 to 0.910 | none | 1223 uA (schematic) |
+| paper, switched loads on VBP | schematic only | four, each a switch and a VBP pfet, about 51 um of pfet | none found up to 92 | scale 0.899 to 1.038 | scale 0.913 to 1.059 | 0.913 to 1.038 (+-6.4%), seven corners 0.926 to 1.014 | 1304 uA (schematic) |
+| single-threshold on VBP | drawn | one, 15.96 um in 14 fingers | 21 | 15.383 to 16.547 um | 15.330 to 16.619 um | 15.383 to 16.547 um (+-3.6%) | 2404 uA (schematic) |
+
+The windows of the paper's forms are scales on their drawn loads, from the subsections below. The static currents are from section "Static current".
+
+### Paper's form with static loads (baseline)
+
+The paper's form is kept as a schematic in benches/study/agg8_paper. Its four loads are sized together, with one scale on relation (2)'s mid ratios, V_i - 1/8 units (2.875 for p_O1 and p_O0, 0.875 for p_m and p_clk), and the seed unit load is 0.9 um. The figures below are from the drawn cell, before the single-threshold form replaced it.
 
 `vardo window` gives two kinds of window for this cell.
 
@@ -162,30 +204,35 @@ The windows of such a cell were measured at schematic level. benches/study/agg8_
 
 ## vardo12_bias_1
 
-The bias cell sets VBP so that a replica of vardo12_agg8_1's narrowest decision sits at the threshold of the cell's reading inverter (cells/vardo12_bias_1/README.md).
+The bias cell sets VBP so that one input nfet on against one unit load sits at the threshold of the cells' reading inverter (cells/vardo12_bias_1/README.md).
 
 - VM is the threshold of the reading inverter (pfet 0.42 um, nfet 1.26 um), from a copy with its input on its output.
-- The replica is one input nfet on (0.42/0.15) against 2.14 um on VBP, which is seven inputs against 7.5 unit loads of 2.0 um scaled down by 7.
+- The replica is one input nfet on (0.42/0.15) against 2.14 um on VBP. That load is the unit of every biased cell (design review R21), and a cell that decides between m - 1 and m inputs on draws m - 0.5 units.
 - A five-transistor amplifier (nfet pair 0.84/0.5 on FR and VM, pfet mirror 0.84/0.5, tail 0.42/1 with its gate on VM) drives VBP, which rises with FR, so the loop holds FR at VM. The loop has no compensation capacitor.
-- The cell was 23 sites (10.58 um) when these figures were taken, not proved least. The staged search routed none of its placements, and the whole query found the first layout. Under the routing rules of issue 14 it is 14 sites (doc/solver.md). It passes drc, lvs, pex, lef, abutment and original, and it sits in the routed core block on the loads of the six vardo12_th8m5_1.
+- The cell is 14 sites, not proved least (doc/solver.md). It passes drc, lvs, pex, lef, abutment and original, and it sits in the routed core block on the loads of the six vardo12_th8m5_1 and both vardo12_agg8_1.
 
-benches/bias.sp runs the extracted cell with 20 fF on VBP (a lone cell) and with 1 pF (a block's loads). The rows bias_vbp (0.1 to 1.0 V), bias_replica_error (within 20 mV), bias_current (at most 300 uA), bias_startup (at most 1 us after each supply ramp of 1 ns, 100 ns and 10 us) and bias_settle (back within 5 mV 200 ns after a vdd step through 20 fF) are the project's own, in signoff/core.toml. The figures at tt and ss are from the sign-off run of commit 30ef918 above, and the context corners from `signoff sim signoff/study.toml bias --corner C` at that commit (08:35 to 08:39 UTC). Start-up is the slowest of the three ramps.
+benches/bias.sp runs the extracted cell with the checker's M_1, A1 and A2 on VBP and 2 fF or 20 fF of VBP routing (subsection "Kick"). The rows bias_vbp (0.1 to 1.0 V), bias_replica_error (within 20 mV), bias_current (at most 300 uA), bias_startup (at most 1 us after each supply ramp of 1 ns, 100 ns and 10 us) and bias_settle (back within 5 mV 200 ns after the charge of a vdd step through 20 fF) are the project's own, in signoff/core.toml. The figures below are from `make signoff-core` at commit 16bbb91 (2026-12-20, 21:47 to 22:00 UTC). Start-up is the slowest of the three ramps.
 
-| corner | VBP (V) | FR - VM (mV) | current (uA) | start-up, 20 fF / 1 pF (ns) | kick, 20 fF / 1 pF (mV) | settling, 20 fF / 1 pF (ns) |
+| corner | VBP (V) | FR - VM (mV) | current (uA) | start-up, 2 fF / 20 fF (ns) | step, 2 fF / 20 fF (mV) | settling, 2 fF / 20 fF (ns) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.424 | -5.8 | 170 | 10 / 218 | 759 / 35 | 40 / 55 |
-| ss_100C_1v60 | 0.451 | -4.9 | 90 | 18 / 391 | 678 / 31 | 63 / 84 |
+| tt_025C_1v80 | 0.424 | -5.8 | 170 | 66 / 59 | 542 / 421 | 40 / 37 |
+| ss_100C_1v60 | 0.451 | -4.9 | 90 | 95 / 81 | 489 / 376 | 64 / 59 |
+
+The context corners below were run with the earlier bench, which loaded VBP with 20 fF (a lone cell) or 1 pF and kicked it through a 20 fF capacitor from a vdd step, on the 23-site layout (`signoff sim signoff/study.toml bias --corner C` at commit 30ef918, 08:35 to 08:39 UTC). They have not been run with the checker's cells on VBP.
+
+| corner | VBP (V) | FR - VM (mV) | current (uA) | start-up, 20 fF / 1 pF (ns) | step, 20 fF / 1 pF (mV) | settling, 20 fF / 1 pF (ns) |
+|---|---|---|---|---|---|---|
 | ff_025C_1v80 | 0.404 | -6.7 | 211 | 8 / 180 | 757 / 35 | 32 / 54 |
 | sf_025C_1v80 | 0.283 | -7.9 | 189 | 12 / 274 | 767 / 35 | 73 / 119 |
 | fs_025C_1v80 | 0.561 | -4.1 | 150 | 9 / 188 | 749 / 35 | 25 / 33 |
 | tt_n40C_1v80 | 0.303 | -6.3 | 181 | 10 / 215 | 762 / 35 | 55 / 69 |
 | tt_100C_1v80 | 0.559 | -5.6 | 161 | 10 / 228 | 755 / 35 | 31 / 51 |
 
-- Every row holds at every corner run. The least margin is the settling at sf_025C_1v80 with 1 pF, 119 ns against 200 ns.
+- Rows bias_vbp, bias_replica_error, bias_current, bias_startup and bias_settle hold at both corners. The least margin is the settling at ss with 2 fF, 64 ns against 200 ns.
 - The replica's error of -4 to -8 mV is the amplifier's systematic offset.
 - Most of the current is the replica's: one input nfet on against its load at F = VM. At schematic level the replica draws 159.7 uA at tt_025C_1v80 and 85.3 uA at ss_100C_1v60, the VM copy 9.4 and 4.5 uA and the amplifier 1.1 and 0.6 uA (`sh benches/study/study_deck.sh bias_branches 3 PROCESS TEMP VDD`, 2026-12-20, 09:19 UTC, with the deck of commit f689dbb). The replica cannot be narrower than one input nfet, so trimming it means a longer L for both its devices. That was not tried, because the replica's devices are kept equal to the cells' own so that they track. The three branches add up to 170.2 uA at tt, the extracted cell's ivdd_ua in the table.
 - The 10 us ramp leaves VBP settled by its end at every corner, so its start-up figure is 0.
-- The bench's own figures are compared with hand values on an RC stand-in of the cell (tests/unit/test_bias_deck.cpp): DC values to 1%, and the start-up, kick and settling times of a 7 ns time constant to 5%.
+- The bench's own figures are compared with hand values on an RC stand-in of the cell (tests/unit/test_bias_deck.cpp): DC values to 1%, and the start-up, step and settling times of the stand-in's time constant to 5%.
 
 Local mismatch moves the loop far more than the corners do. `signoff sim signoff/vardo12.toml bias --corner tt_025C_1v80 --samples 30` at commit 65d5655 (2026-12-20, 09:51 to 09:55 UTC) gives VBP 0.308 to 0.488 V with a sigma of 43 mV, FR - VM from -36 to +20 mV (sigma 14 mV) and a current of 147 to 214 uA. The windows of vardo12_th8m5_1's schematic at tt with VBP held by a source at the nominal 0.424 V and 43 mV either side (`vardo window` on the schematic with a stand-in bias cell, 10:00 UTC, same commit) are:
 
@@ -211,7 +258,7 @@ The inputs are ideal sources with edges of 100 ps. The eight data inputs are sha
 | 1.5 us | 0 to 7 ones | rises | M_1 falls, A2 falls (6 to 8 units), A1 stays at 7 units |
 
 - kick_mv is the largest excursion of VBP from its DC value once the word is held, from the end of the edge on. It is printed for clk low and then for clk high. During the edge O0 and O1 fall while the data rise, and in the waveforms of a trial run at tt both aggregate F nodes jumped up for some 50 ps and VBP first moved up. No word is held then, so the figure leaves it out.
-- kick_settle_ns runs from the start of the edge until VBP stays within ktol (6 mV, below).
+- kick_settle_ns runs from the start of the edge until VBP stays within ktol (9 mV, below).
 - kick_rise_mv is the excursion after the word back to 0.
 - In the checker O0 and O1 come from M_0 and M_1 a cell delay after the word, so the aggregate F nodes first fall further (up to 13 units on) before they settle. The bench does not model that lag, and the kick in the checker can be larger.
 - The step of the first bench stays as the test of the loop's recovery (step_mv, settle_ns, row bias_settle). It is now the charge of a vdd step through 20 fF, put into VBP over 1 ns, because the 20 fF capacitor stayed on VBP in every run and would have taken some 30% off the kick.
@@ -232,13 +279,22 @@ The narrowest window is the 7 against 8 units of vardo12_agg8_1. `sh benches/stu
 
 - A lower VBP makes the load stronger, so the window moves down, by 0.039 um of load per mV at tt and 0.053 um at ss.
 - At tt the drawn load lies 0.245 um below W_hi. VBP may fall 6.3 mV before a word of 8 units fails to pull Y high, and it may rise 24.4 mV. At ss the load lies 0.619 um above W_lo. VBP may rise 11.7 mV before a word of 7 units pulls Y high, and it may fall 12.5 mV.
-- The window spans 29 mV of VBP at tt and 24 mV at ss. The drawn load is not at its middle at either corner, which is why the tolerance is 6 mV and not half the span.
-- A falling F pulls VBP down, so row bias_kick holds kick_mv to 6 mV. The next word lifts it, so row bias_kick_rise holds kick_rise_mv to 11 mV. While the peak stays inside its band no held word sees VBP outside it, and the settling has no row.
+- The window spans 29 mV of VBP at tt and 24 mV at ss.
+- `make centre` then moved the load to 15.96 um. There the margin is used up when VBP falls 9.8 mV at tt or rises 9.1 mV at ss, both a little beyond the 5 mV either side that was run. Rows bias_kick and bias_kick_rise therefore hold kick_mv and kick_rise_mv to 9 mV (commit ee08587). While the peak stays inside its band no held word sees VBP outside it, and the settling has no row.
 - The same script on the earlier load of 16.065 um at tt (commit b62ffa2, 20:37 to 20:49 UTC) gave edges within 1 nm of these and a tolerance of 7.2 mV.
 
 #### Results
 
-The figures are from `signoff sim signoff/vardo12.toml bias --schematic --corner C` at commit 863ef5b (2026-12-20, 21:06 to 21:11 UTC for tt and 21:11 to 21:15 UTC for ss), on the same schematic of vardo12_agg8_1. The extracted cells have not been run, because vardo12_agg8_1 had no layout yet. Each kick figure is the same in both clk phases, because A1 and A2 are one cell that trade roles.
+On the extracted cells (`make signoff-core` at commit 16bbb91, 2026-12-20, 21:47 to 22:00 UTC, with the load at 15.96 um and ktol still 6 mV):
+
+| corner | kick_mv, 2 fF / 20 fF (mV) | kick_rise_mv, 2 fF / 20 fF (mV) | kick_settle_ns, 2 fF / 20 fF (ns) |
+|---|---|---|---|
+| tt_025C_1v80 | 36.8 / 29.1 | 40.4 / 32.2 | 2.6 / 2.9 |
+| ss_100C_1v60 | 33.6 / 26.8 | 38.2 / 30.7 | 4.1 / 4.4 |
+
+Both rows miss at both corners, by a factor of 3 to 4.5 against 9 mV, and stay pending. The extracted kick is about 30% above the schematic's. Which of the extracted capacitances adds it was not traced. The schematic figures below came first.
+
+The schematic figures are from `signoff sim signoff/vardo12.toml bias --schematic --corner C` at commit 863ef5b (2026-12-20, 21:06 to 21:11 UTC for tt and 21:11 to 21:15 UTC for ss), on the same schematic of vardo12_agg8_1. The extracted cells have not been run, because vardo12_agg8_1 had no layout yet. Each kick figure is the same in both clk phases, because A1 and A2 are one cell that trade roles.
 
 tt_025C_1v80:
 
