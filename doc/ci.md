@@ -10,37 +10,39 @@ The build searches for no layout. Each drawn cell is routed from its committed p
 
 ## The run
 
-- Commit: fce321a. Date: 2026-12-20, 19:03:52 to 19:11:26 UTC.
+- Commit: 8b8a539 (issue 15, the single-threshold vardo12_agg8_1). Date: 2026-12-20, 22:18:53 to 22:29:48 UTC.
 - .ci/run under `env -i`, passing on PATH, HOME (a new empty folder), CI, PDK_ROOT and PYTHON_EXE only.
-- Machine: `nproc` 8, 23 GiB, with nothing else running. make and ctest run with -j8 (NPROC is `nproc`).
+- Machine: `nproc` 8, 23 GiB. A `make place` of vardo12_tfrtp_1 (one z3) ran beside it for its first minutes.
 - The Debian packages were installed already, so `make deps` only checked them. A new machine also downloads them.
 
 | step | what it runs | seconds |
 |---|---|---|
-| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the five cells side by side from their committed placements, Magic GDS and LEF | 100 |
-| check: test | ctest, 138 tests without the [search] cases, and tech/test_solver_table.sh | 67 |
+| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the five cells side by side from their committed placements, Magic GDS and LEF | 123 |
+| check: test | ctest, 149 tests without the [search] cases, and tech/test_solver_table.sh | 100 |
 | check: all | nothing left to build | 1 |
-| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic and spec checks ran side by side for 234 s and whose faults check took 35 s | 286 |
-| total | | 454 |
+| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic (198 s) and spec (347 s) checks ran side by side and whose faults check took 56 s | 431 |
+| total | | 655 |
 
 The make step is as long as its slowest cell. The committed routing queries and the proof take these z3 seconds.
 
 | cell | sites | z3 s |
 |---|---|---|
-| vardo12_th8m5_1 | 18 | 49.9 |
-| vardo12_th8m2_1 | 11, proved least | 31.3 |
-| vardo12_agg8_1 | 16 | 16.1 |
-| vardo12_bias_1 | 14 | 1.4 |
+| vardo12_th8m5_1 | 18 | 60.1 |
+| vardo12_th8m2_1 | 11, proved least | 36.2 |
+| vardo12_agg8_1 | 21 | 34.5 |
+| vardo12_bias_1 | 14 | 2.4 |
 
 The longest tests are those that run ngspice or z3.
 
 | test | seconds |
 |---|---|
-| th8m2 schematic window at tt, both word orders | 65 |
-| th8m2 edges against a plain 5 nm scan | 34 |
-| vardo12_th8m2_1 built from its committed placement, proved least | 33 |
-| a biased cell with vardo12_bias_1, and a bias stuck at VPWR | 30 |
-| the aggregate cell's one scale on all loads | 27 |
-| the flow's own tests (flow/test_flow.py) | 10 |
+| th8m2 schematic window at tt, both word orders | 97 |
+| agg8 schematic at tt, relation (1) and a plain 5 nm scan | 64 |
+| vardo12_th8m2_1 built from its committed placement, proved least | 52 |
+| a biased cell with vardo12_bias_1, and a bias stuck at VPWR | 44 |
+| the aggregate cell's one scale on all loads | 44 |
+| th8m2 edges against a plain 5 nm scan | 44 |
 
-A later run at commit 46b85be, whose change since fce321a touches only the design-time `vardo place` and the docs, passed in 680 s (make 147, test 107, signoff-core 425) on 2026-12-20 from 19:37:48 UTC, with nothing else running. Two earlier runs of the same .ci/run on fresh clones passed as well: commit 8499553 in 793 s (make 163, test 134, signoff-core 495), beside the ladder run of doc/solver.md and a [search] test, and commit cbfda23 in 530 s (make 121, test 76, signoff-core 331), beside a short ctest run. Before issue 14, at commit c53d5bf, the build searched every cell and the tests held the flop search, and .ci/run took 1590 s (make 539, test 554, signoff-core 496). On a machine with 2 cores the steps run side by side less, which was not measured here.
+The spec check grew from 234 s at fce321a, because the bias bench now runs the checker's cells on VBP through its start-up and kick transients. Its mismatch row runs the DC part alone (dconly = 1). The window of vardo12_agg8_1 takes about a minute a corner, because `vardo window` evaluates its 594 words in one DC sweep a scan point (doc/windows.md, "Method").
+
+The run of commit fce321a, before issue 15, took 454 s on 2026-12-20 from 19:03:52 UTC (make 100, test 67, signoff-core 286). A later run at commit 46b85be, whose change since fce321a touches only the design-time `vardo place` and the docs, passed in 680 s (make 147, test 107, signoff-core 425) on 2026-12-20 from 19:37:48 UTC, with nothing else running. Two earlier runs of the same .ci/run on fresh clones passed as well: commit 8499553 in 793 s (make 163, test 134, signoff-core 495), beside the ladder run of doc/solver.md and a [search] test, and commit cbfda23 in 530 s (make 121, test 76, signoff-core 331), beside a short ctest run. Before issue 14, at commit c53d5bf, the build searched every cell and the tests held the flop search, and .ci/run took 1590 s (make 539, test 554, signoff-core 496). On a machine with 2 cores the steps run side by side less, which was not measured here.
