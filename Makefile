@@ -1,4 +1,4 @@
-CELLS ?= vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1 vardo12_agg8_1 vardo12_bias_1
+CELLS ?= vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1 vardo12_agg8_1 vardo12_bias_1 vardo12_tfrtp_1
 
 NPROC := $(shell nproc)
 export PDK_ROOT

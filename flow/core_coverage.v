@@ -1,12 +1,14 @@
-// Stage core coverage block: a chain of six vardo12_th8m2_1 and six vardo12_th8m5_1, two vardo12_agg8_1 on it, and vardo12_bias_1 for both kinds.
-module core_coverage (x, clk_n, y, z);
+// Stage core coverage block: a chain of six vardo12_th8m2_1 and six vardo12_th8m5_1, two vardo12_agg8_1 on it, vardo12_bias_1 for both kinds and the vardo12_tfrtp_1 clock divider.
+module core_coverage (x, clk, rst_n, y, z);
   input [7:0] x;  // Borden code word
-  input clk_n;
+  input clk;
+  input rst_n;
   output y;
   output [1:0] z;
 
   wire o0, o1, o2, o3, o4, o5, o6, o7, o8, o9, o10;
   wire vbp;  // load bias of the vardo12_th8m5_1 and vardo12_agg8_1 cells
+  wire clk_half;
 
   // HEAD OF THE CHAIN
   vardo12_th8m2_1 th0 (.A0(x[0]), .A1(x[1]), .A2(x[2]), .A3(x[3]), .A4(x[4]), .A5(x[5]), .A6(x[6]), .A7(x[7]), .Y(o0));
@@ -26,10 +28,11 @@ module core_coverage (x, clk_n, y, z);
 
   // AGGREGATE CELLS
   vardo12_agg8_1 ag0 (.VBP(vbp), .A0(x[0]), .A1(x[1]), .A2(x[2]), .A3(x[3]), .A4(x[4]), .A5(x[5]), .A6(x[6]), .A7(x[7]),
-                      .CLK_N(clk_n), .O0(o5), .O1(y), .Y(z[0]));
+                      .CLK_N(clk_half), .O0(o5), .O1(y), .Y(z[0]));
   vardo12_agg8_1 ag1 (.VBP(vbp), .A0(x[0]), .A1(x[1]), .A2(x[2]), .A3(x[3]), .A4(x[4]), .A5(x[5]), .A6(x[6]), .A7(x[7]),
                       .CLK_N(o2), .O0(o8), .O1(o10), .Y(z[1]));
 
-  // BIAS
+  // BIAS AND CLOCK DIVIDER
   vardo12_bias_1 bias0 (.VBP(vbp));
+  vardo12_tfrtp_1 div0 (.CLK(clk), .RESET_B(rst_n), .Q(clk_half));
 endmodule

@@ -1,7 +1,7 @@
 # BLOCKS
 # Each block is flow/NAME.v, placed in ROWS rows of SITES sites of vardo12_site.
 BLOCKS := core_coverage
-core_coverage_SITES := 78
+core_coverage_SITES := 82
 core_coverage_ROWS := 4
 
 FLOW_TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef

@@ -4,21 +4,21 @@ The stage core coverage block is the dense block that shows the stage A cells ro
 
 ## The block
 
-The block holds six vardo12_th8m2_1 (th0 to th5) and six vardo12_th8m5_1 (th6 to th11) in a chain, and two vardo12_agg8_1 (ag0, ag1) that read the code word and take O0, O1 and CLK_N from the chain and the input clk_n. From th3 on, each cell reads the outputs of the three cells before it on A0 to A2 and five of the eight block inputs x[7:0] on A3 to A7. th0 to th2 take block inputs where the chain has no earlier cell, so every input pin is used. The output of th11 is the block output y. vardo12_bias_1 (bias0) drives the net vbp, the load gate of th6 to th11, ag0 and ag1. The taps are not in the netlist, because the flow inserts them.
+The block holds six vardo12_th8m2_1 (th0 to th5) and six vardo12_th8m5_1 (th6 to th11) in a chain, and two vardo12_agg8_1 (ag0, ag1) that read the code word and take O0 and O1 from the chain. vardo12_tfrtp_1 (div0) divides the input clk, with rst_n on its RESET_B, and drives CLK_N of ag0. ag1 takes CLK_N from the chain. From th3 on, each cell reads the outputs of the three cells before it on A0 to A2 and five of the eight block inputs x[7:0] on A3 to A7. th0 to th2 take block inputs where the chain has no earlier cell, so every input pin is used. The output of th11 is the block output y. vardo12_bias_1 (bias0) drives the net vbp, the load gate of th6 to th11, ag0 and ag1. The taps are not in the netlist, because the flow inserts them.
 
 | item | value |
 |---|---|
-| die | 40.48 x 24.48 um |
-| core | 35.88 x 16.32 um, 4 rows of 78 vardo12_site |
-| cells | 6 vardo12_th8m2_1, 6 vardo12_th8m5_1, 2 vardo12_agg8_1 and 1 vardo12_bias_1, 230 sites |
+| die | 42.32 x 24.48 um |
+| core | 37.72 x 16.32 um, 4 rows of 82 vardo12_site |
+| cells | 6 vardo12_th8m2_1, 6 vardo12_th8m5_1, 2 vardo12_agg8_1, 1 vardo12_bias_1 and 1 vardo12_tfrtp_1, 258 sites |
 | taps from tapcell | 14 vardo12_tap_1 |
-| taps as fill | 68 vardo12_tap_1 |
-| placement density, cells only | 73.7% |
-| placement density, cells and taps | 78.2% |
+| taps as fill | 56 vardo12_tap_1 |
+| placement density, cells only | 78.7% |
+| placement density, cells and taps | 82.9% |
 | largest step between taps in a row | 65 sites |
-| signal nets | 24 |
+| signal nets | 26 |
 
-The floorplan is set in flow/flow.mk (core_coverage_SITES and core_coverage_ROWS). Each row of 78 sites holds three to five cells of 11, 14, 18 and 21 sites between its taps. The rows were 84 sites long until the routing rules of issue 14 made every cell narrower, and then 76. The single-threshold vardo12_agg8_1 is 21 sites where the paper's form was 16, and at 76 sites a row detailed placement left one cell without a legal site (`make block` at commit 352f8d1, 2026-12-20). 78 sites route with no violation. A wider cell or a new stage A cell needs a new floorplan, and the block grows again when vardo12_tfrtp_1 arrives.
+The floorplan is set in flow/flow.mk (core_coverage_SITES and core_coverage_ROWS). Each row of 82 sites holds three to five cells of 11, 14, 18, 21 and 28 sites between its taps. The rows were 84 sites long until the routing rules of issue 14 made every cell narrower, and then 76. The single-threshold vardo12_agg8_1 is 21 sites where the paper's form was 16, and at 76 sites a row detailed placement left one cell without a legal site (`make block` at commit 352f8d1, 2026-12-20). 78 sites routed with no violation. vardo12_tfrtp_1 adds 28 sites, and at 80 sites a row one cell had no legal site, while 82 route with no violation (`make block` on the tree of issue 16, 2026-12-20). A wider cell or a new cell needs a new floorplan.
 
 ## Flow
 

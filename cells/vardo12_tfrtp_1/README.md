@@ -27,10 +27,12 @@ and through its feedback gate while CLK is low.
 - Files: vardo12_tfrtp_1.spice (schematic, LVS source, placement groups and the committed
   placement), vardo12_tfrtp_1.v (model; Q is unknown until the first reset).
 - Layout: 28 sites (12.88 um), four placement groups (clock, master, slave, output) placed left
-  to right. The placement is that of the ladder's ladder_tfrtp, found by `vardo place` under
-  `make solver` (commit 51c5758 with changes, 2026-12-20 18:49 UTC), with the device names
-  unchanged. `vardo layout` routes it at 28 sites in about 25 s of z3. Its width is not proved
-  least, and no proof is required of a flop.
+  to right. `make place CELL=vardo12_tfrtp_1 PLACE_FLAGS="--first-width 28 --no-proof"` (commit
+  8b8a539, 2026-12-20, 9 min) routed a placement at 28 sites and found none at 27 (4 placements
+  tried in all), and it wrote the same `* vardo place` lines that the ladder's ladder_tfrtp has.
+  `vardo layout` routes them in about 25 s of z3. The width is not proved least, and no proof
+  is required of a flop. sky130_fd_sc_hd__dfrtp_1, the kit's nearest cell (the kit has no toggle
+  flop), is 20 of its own 0.46 um sites on 2.72 um rows, 25.0 um2 against our 52.6 um2.
 - Schematic study: with 5 fF on Q, CLK-to-Q is 193 ps (Q rising) and 201 ps (Q falling) at
   tt_025C_1v80 and 297 and 309 ps at ss_100C_1v60. RESET_B's fall clears Q in 251 and 382 ps.
   These come from `sh benches/study/tfrtp_toggle.sh PROCESS TEMP VDD` at commit 0d1278c
