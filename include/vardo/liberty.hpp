@@ -1,0 +1,207 @@
+#pragma once
+
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace vardo::liberty {
+
+struct LibertyError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// UNITS
+// Every figure in the model is in the written library's units: ns, pF, V, mA, nW, and pJ for
+// internal power (pF x V^2, which Liberty implies from the capacitance and voltage units).
+
+// TABLES
+// values[i][j] sits at index_1[i], index_2[j]. A 1-D table (no variable_2) has one row of
+// index_1.size() values; a scalar has no variables and one value.
+struct Table {
+  std::string variable_1, variable_2;
+  std::vector<double> index_1, index_2;
+  std::vector<std::vector<double>> values;
+};
+
+inline const char* const kInputSlew = "input_net_transition";
+inline const char* const kOutputLoad = "total_output_net_capacitance";
+inline const char* const kRelatedSlew = "related_pin_transition";
+inline const char* const kConstrainedSlew = "constrained_pin_transition";
+inline const char* const kPowerSlew = "input_transition_time";
+
+// TIMING
+enum class TimingType {
+  combinational,
+  rising_edge,
+  falling_edge,
+  clear,
+  preset,
+  setup_rising,
+  hold_rising,
+  recovery_rising,
+  removal_rising,
+  min_pulse_width,
+};
+
+enum class Sense { none, positive_unate, negative_unate, non_unate };
+
+// One timing group on the pin it constrains or drives. Delay arcs fill cell_* and *_transition
+// (a clear arc holds only its fall tables); constraints and pulse widths fill *_constraint.
+struct Timing {
+  TimingType type = TimingType::combinational;
+  Sense sense = Sense::none;
+  std::string related_pin;
+  std::string related_output_pin;  // min_pulse_width: the pin that shows the pulse took
+  std::string when;                // empty: the arc holds in every side state
+  std::string sdf_cond;            // written with when, if set
+  std::optional<Table> cell_rise, cell_fall, rise_transition, fall_transition;
+  std::optional<Table> rise_constraint, fall_constraint;
+};
+
+// Energy an edge of the output (related_pin set) or of an input pin itself (related_pin empty).
+struct InternalPower {
+  std::string related_pin;
+  std::string when;
+  std::optional<Table> rise_power, fall_power;
+};
+
+// CELLS
+enum class Direction { input, output, inout, internal };
+
+struct Pin {
+  std::string name;
+  Direction direction = Direction::input;
+  std::string function;               // outputs, in Liberty's syntax
+  std::optional<double> capacitance;  // pF; inputs and three-state outputs
+  std::optional<double> rise_capacitance, fall_capacitance;
+  bool clock = false;
+  std::optional<double> max_transition;   // ns
+  std::optional<double> max_capacitance;  // pF, outputs
+  std::string related_power_pin = "VPWR";
+  std::string related_ground_pin = "VGND";
+  std::vector<Timing> timing;
+  std::vector<InternalPower> internal_power;
+};
+
+struct PgPin {
+  std::string name;
+  std::string pg_type;  // primary_power, primary_ground, nwell, pwell
+  std::string voltage_name;
+  std::string related_bias_pin;  // empty: none
+  bool device_layer = false;     // physical_connection : device_layer (wells)
+};
+
+struct Leakage {
+  double value = 0;  // nW
+  std::string when;  // empty: the cell's one state
+};
+
+// ff ("IQ", "IQ_N") { clocked_on next_state clear preset }; empty members are left out.
+struct FlipFlop {
+  std::string state = "IQ", state_n = "IQ_N";
+  std::string clocked_on, next_state, clear, preset;
+  std::string clear_preset_var1, clear_preset_var2;
+};
+
+struct Cell {
+  std::string name;
+  double area = 0;  // um^2
+  std::string footprint;
+  std::vector<PgPin> pg_pins;
+  std::vector<Leakage> leakage;
+  std::optional<double> cell_leakage_power;  // nW; unset: the mean of leakage
+  std::optional<FlipFlop> ff;
+  std::vector<Pin> pins;
+  std::vector<std::string> notes;  // written as comments inside the cell group
+};
+
+// LIBRARY
+struct Corner {
+  std::string name;     // tt_025C_1v80
+  std::string process;  // tt, ss, ... (the kit's process section)
+  double voltage = 0;   // V
+  double temperature = 0;  // degC
+  double process_factor = 1;
+};
+
+struct Thresholds {
+  double input_rise = 50, input_fall = 50, output_rise = 50, output_fall = 50;  // % of swing
+  double slew_lower_rise = 20, slew_lower_fall = 20, slew_upper_rise = 80, slew_upper_fall = 80;
+  double slew_derate = 1;
+};
+
+struct Library {
+  std::string name;       // vardo12__tt_025C_1v80
+  std::string generator;  // the first line, a comment naming what wrote the file
+  Corner corner;
+  Thresholds thresholds;
+  std::vector<std::pair<std::string, double>> voltage_map;  // VPWR 1.8, VGND 0, ...
+  double default_max_transition = 1.5;  // ns
+  std::vector<Cell> cells;
+};
+
+// The whole library in Liberty syntax: header, operating conditions, one lu_table_template for
+// each shape of table used, and the cells in the order given. Throws LibertyError on a table
+// whose values do not fit its indices, an index that does not rise, a cell or pin without a
+// name, two cells or pins of one name, or a figure that is not finite.
+std::string write(const Library& library);
+
+// The mean of a cell's leakage states (cell_leakage_power when it is unset).
+double mean_leakage(const Cell& cell);
+
+// CHARACTERISATION
+// What every characteriser of src/char/ is given for one cell at one corner.
+struct Setup {
+  std::string root = ".";   // the project's root
+  std::string cell;
+  Corner corner;
+  std::string pdk_root;     // from $PDK_ROOT
+  std::string netlist;      // the extracted cell, as `signoff extract` writes it
+  std::string bias_netlist; // the extracted vardo12_bias_1, for cells on VBP; empty otherwise
+  std::string fixture;      // SPICE lines around the cell, e.g. the bias cell's instance
+  std::string dir;          // run folder of the deck and its log
+  std::string ngspice = "ngspice";
+  std::vector<double> slews;  // ns, 20-80%, of the straight input ramp
+  std::vector<double> loads;  // pF on the output
+};
+
+// The kit's combined models at the corner's process section, and .temp.
+std::string model_header(const Setup& setup);
+
+// Writes deck to setup.dir/NAME.sp, runs one ngspice process with one thread on it and returns
+// its stdout. Throws LibertyError when ngspice fails or prints an error.
+std::string run_ngspice(const Setup& setup, const std::string& name, const std::string& deck);
+
+// One "vardo-KEY v1 v2 ..." line of a deck's stdout.
+struct Measure {
+  std::string key;
+  std::vector<double> values;
+};
+
+// Every vardo- line of a log, in order, each with exactly count values. Throws LibertyError on a
+// line with another count, a value that is not a finite number, or a log without "vardo-done".
+std::vector<Measure> read_measures(const std::string& log, size_t count);
+
+// The index of the greatest value; the first of equals. Throws on an empty list.
+size_t slowest(const std::vector<double>& delays);
+
+// Bisection with a fixed step count on an interval [pass, fail] whose ends must judge so. judge
+// returns true where the cell works. Returns the last passing point. Throws LibertyError when the
+// bracket does not hold.
+template <class Judge>
+double bisect(double pass, double fail, int steps, Judge judge) {
+  if (!judge(pass) || judge(fail)) throw LibertyError("bisection: the bracket does not hold");
+  for (int i = 0; i < steps; ++i) {
+    const double mid = (pass + fail) / 2;
+    (judge(mid) ? pass : fail) = mid;
+  }
+  return pass;
+}
+
+// A combinational cell of the project (a threshold or aggregate cell), whole: pins, arcs,
+// capacitance, leakage states and energies.
+Cell characterise_combinational(const Setup& setup);
+
+}  // namespace vardo::liberty
