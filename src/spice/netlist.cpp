@@ -50,6 +50,22 @@ rules::Coord parse_um(const std::string& v, const std::string& where) {
   return r;
 }
 
+// NAME=N words from w[first] on, each N a whole number from 1 and each NAME once.
+std::vector<std::pair<std::string, int>> counts(const std::vector<std::string>& w, size_t first, const std::string& where,
+                                                 const std::string& what, const std::string& form) {
+  std::vector<std::pair<std::string, int>> out;
+  for (size_t i = first; i < w.size(); ++i) {
+    const auto eq = w[i].find('=');
+    const std::string v = eq == std::string::npos ? "" : w[i].substr(eq + 1);
+    if (eq == 0 || v.empty() || v.size() > 2 || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) < 1)
+      throw NetlistError(where + ": " + what + " '" + w[i] + "' is not " + form + " with a whole number from 1");
+    for (const auto& [name, n] : out)
+      if (name == w[i].substr(0, eq)) throw NetlistError(where + ": a second " + what + " of " + name);
+    out.emplace_back(w[i].substr(0, eq), std::stoi(v));
+  }
+  return out;
+}
+
 }  // namespace
 
 Subckt parse_subckt(const std::string& text, const std::string& origin) {
@@ -98,32 +114,11 @@ Subckt parse_subckt(const std::string& text, const std::string& origin) {
             sc.sense_high = w[i] == "sense=high";
             ++i;
           }
-          for (; i < w.size(); ++i) {
-            const auto eq = w[i].find('=');
-            const std::string v = eq == std::string::npos ? "" : w[i].substr(eq + 1);
-            if (eq == 0 || v.empty() || v.size() > 2 || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) < 1)
-              throw NetlistError(where + ": threshold weight '" + w[i] + "' is not INPUT=WEIGHT with a whole weight from 1");
-            for (const auto& [name, weight] : sc.weights)
-              if (name == w[i].substr(0, eq)) throw NetlistError(where + ": a second weight of " + name);
-            sc.weights.emplace_back(w[i].substr(0, eq), std::stoi(v));
-          }
+          sc.weights = counts(w, i, where, "threshold weight", "INPUT=WEIGHT");
         } else if (w[1] == "aggregate" && w.size() >= 3) {
-          for (size_t i = 2; i < w.size(); ++i) {
-            const auto eq = w[i].find('=');
-            const std::string v = eq == std::string::npos ? "" : w[i].substr(eq + 1);
-            if (eq == 0 || v.empty() || v.size() > 2 || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) < 1)
-              throw NetlistError(where + ": aggregate load '" + w[i] + "' is not DEVICE=WEIGHT with a whole weight from 1");
-            sc.aggregate.emplace_back(w[i].substr(0, eq), std::stoi(v));
-          }
+          sc.aggregate = counts(w, 2, where, "aggregate load", "DEVICE=WEIGHT");
         } else if (w[1] == "fingers" && w.size() >= 3) {
-          for (size_t i = 2; i < w.size(); ++i) {
-            const auto eq = w[i].find('=');
-            const std::string v = eq == std::string::npos ? "" : w[i].substr(eq + 1);
-            if (eq == 0 || v.empty() || v.size() > 2 || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) < 1)
-              throw NetlistError(where + ": fingers '" + w[i] + "' is not DEVICE=COUNT with a whole count from 1");
-            if (!sc.fingers.emplace(w[i].substr(0, eq), std::stoi(v)).second)
-              throw NetlistError(where + ": a second finger count of " + w[i].substr(0, eq));
-          }
+          for (const auto& [name, count] : counts(w, 2, where, "fingers", "DEVICE=COUNT")) sc.fingers[name] = count;
         } else if (w[1] == "group" && w.size() >= 4) {
           sc.groups.emplace_back(w.begin() + 3, w.end());
         } else if (w[1] == "place" && w.size() >= 4 && (w[2] == "width" || w[2] == "n" || w[2] == "p")) {
