@@ -191,6 +191,13 @@ TEST_CASE("window inputs that must fail", "[window]") {
   REQUIRE_THROWS_WITH(window::measure(o), ContainsSubstring("no supply voltage"));
 }
 
+TEST_CASE("words of one edge that ask for both rails are refused before ngspice runs", "[window]") {
+  auto o = options("mixed_edge");
+  auto words = window::threshold_vectors(8, 2);
+  words[0].high = !words[0].high;
+  REQUIRE_THROWS_WITH(window::measure(o, words), ContainsSubstring("the words of one edge must all put Y on one rail"));
+}
+
 TEST_CASE("an ngspice run that fails is not a window", "[window][ngspice]") {
   auto o = options("bad_models");
   std::ofstream(o.header) << "* models of no process\n.lib " << pdk_root() << "/sky130A/libs.tech/combined/sky130.lib.spice nokit\n";
