@@ -1,0 +1,194 @@
+vardo12_th8m2_1 deep-state derate: the rise of Y after 7 ones against every single-input rise arc
+* Drives: extracted vardo12_th8m2_1; inputs switch by straight ramps of {tr} from 0 to 100%
+*   (83.3 ps, 50 ps from 20 to 80%), all starting at 1 ns; Y carries {cl} and nothing else.
+*   Each transition starts from the DC state of its first word, so F has settled.
+* Transitions, each timed from the 50% of its lowest-numbered falling input to Y's 50%, in ps:
+*   single   every single-input rise arc: Ai falls with one side input Aj high (2 -> 1), 56
+*   subset   7 -> 1 ones, six of the seven fall and one stays, every 7-ones word, 56
+*   swap     7 -> 1 ones, all seven fall and the eighth input rises, every 7-ones word, 8
+*   four     4 -> 1 ones, Ai..Ai+3 (mod 8) to Ai, context, 8
+* Prints the largest delay of each group, rise_ratio = largest deep (subset or swap) / largest
+*   single, the words of both, V(F) before them, and edges_bad, the count of transitions whose Y
+*   was not within 10% of its starting rail before the edge and of its final rail at the end.
+* Limit: context, no limit (signoff/char_study.toml).
+.param tr=83.33p cl=5f
+Xdut A0 A1 A2 A3 A4 A5 A6 A7 0 0 vpwr vpwr Y vardo12_th8m2_1
+Vdd vpwr 0 {vdd}
+Cl Y 0 {cl}
+Vtr ntr 0 {tr}
+
+* INPUTS
+* Each input is a level source vdK in series with a step source vpK, both altered per transition.
+Vd0 n0 0 0
+Vd1 n1 0 0
+Vd2 n2 0 0
+Vd3 n3 0 0
+Vd4 n4 0 0
+Vd5 n5 0 0
+Vd6 n6 0 0
+Vd7 n7 0 0
+Vp0 A0 n0 pulse(0 0 1n 83.33p 83.33p 20n 40n)
+Vp1 A1 n1 pulse(0 0 1n 83.33p 83.33p 20n 40n)
+Vp2 A2 n2 pulse(0 0 1n 83.33p 83.33p 20n 40n)
+Vp3 A3 n3 pulse(0 0 1n 83.33p 83.33p 20n 40n)
+Vp4 A4 n4 pulse(0 0 1n 83.33p 83.33p 20n 40n)
+Vp5 A5 n5 pulse(0 0 1n 83.33p 83.33p 20n 40n)
+Vp6 A6 n6 pulse(0 0 1n 83.33p 83.33p 20n 40n)
+Vp7 A7 n7 pulse(0 0 1n 83.33p 83.33p 20n 40n)
+
+.control
+set num_threads=1
+* Loop state lives in the const plot; each tran plot is read into strings and destroyed.
+op
+set vds = "$&v(vpwr)"
+set trs = "$&v(ntr)"
+destroy all
+setplot const
+let vd = $vds
+let tr = $trs
+let h = vd / 2
+let place = 2^vector(8)
+
+* TRANSITION LIST
+* Words as integers, bit k for input Ak; group 0 single, 1 subset, 2 swap, 3 four.
+let n = 128
+let first = vector(n) * 0
+let last = vector(n) * 0
+let group = vector(n) * 0
+let t = 0
+let i = 0
+while i < 8
+  let j = 0
+  while j < 8
+    if i ne j
+      let first[t] = place[i] + place[j]
+      let last[t] = place[j]
+      let group[t] = 0
+      let t = t + 1
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+let z = 0
+while z < 8
+  let full = 255 - place[z]
+  let s = 0
+  while s < 8
+    if s ne z
+      let first[t] = full
+      let last[t] = place[s]
+      let group[t] = 1
+      let t = t + 1
+    end
+    let s = s + 1
+  end
+  let first[t] = full
+  let last[t] = place[z]
+  let group[t] = 2
+  let t = t + 1
+  let z = z + 1
+end
+let i = 0
+while i < 8
+  let w = 0
+  let k = 0
+  while k < 4
+    let b = i + k - 8 * floor((i + k) / 8)
+    let w = w + place[b]
+    let k = k + 1
+  end
+  let first[t] = w
+  let last[t] = place[i]
+  let group[t] = 3
+  let t = t + 1
+  let i = i + 1
+end
+if t ne n
+  echo "transition list holds $&t, not $&n"
+  quit 1
+end
+
+* TRANSIENTS
+let worst = vector(4) * 0
+let worst_first = vector(4) - 1
+let worst_last = vector(4) - 1
+let worst_vf = vector(4) * 0
+let bad = 0
+let t = 0
+while t < n
+  let ws = first[t]
+  let we = last[t]
+  let bits0 = floor(ws / place) - 2 * floor(ws / (2 * place))
+  let bits1 = floor(we / place) - 2 * floor(we / (2 * place))
+  let trig = -1
+  let k = 7
+  while k >= 0
+    let lev = bits0[k] * vd
+    let step = (bits1[k] - bits0[k]) * vd
+    alter vd$&k dc = $&lev
+    alter vp$&k pulse = [ 0 $&step 1n $&tr $&tr 20n 40n ]
+    if bits0[k] eq 1 and bits1[k] eq 0
+      let trig = k
+    end
+    let k = k - 1
+  end
+  tran 1p 4n
+  meas tran dly trig v(a$&trig) val=$&h fall=1 targ v(y) val=$&h td=1n rise=1
+  meas tran ybefore find v(y) at=0.99n
+  meas tran yend find v(y) at=4n
+  meas tran vfbefore find v(xdut.f) at=0.99n
+  set dlys = "$&dly"
+  set ybs = "$&ybefore"
+  set yes = "$&yend"
+  set vfs = "$&vfbefore"
+  destroy all
+  setplot const
+  let d = $dlys
+  if $ybs gt 0.1 * vd or $yes lt 0.9 * vd
+    let bad = bad + 1
+  end
+  let g = group[t]
+  if d gt worst[g]
+    let worst[g] = d
+    let worst_first[g] = ws
+    let worst_last[g] = we
+    let worst_vf[g] = $vfs
+  end
+  let t = t + 1
+end
+
+* FIGURES
+* Words print as integers, bit k for input Ak.
+let single_rise_max = worst[0] * 1e12
+let subset_rise_max = worst[1] * 1e12
+let swap_rise_max = worst[2] * 1e12
+let four_rise_max = worst[3] * 1e12
+let deep = 1
+if worst[2] gt worst[1]
+  let deep = 2
+end
+let deep_rise_max = worst[deep] * 1e12
+let rise_ratio = worst[deep] / worst[0]
+let single_first = worst_first[0]
+let single_last = worst_last[0]
+let deep_first = worst_first[deep]
+let deep_last = worst_last[deep]
+let vf_single_mv = worst_vf[0] * 1e3
+let vf_deep_mv = worst_vf[deep] * 1e3
+echo "transitions = $&n"
+echo "single_rise_max = $&single_rise_max"
+echo "subset_rise_max = $&subset_rise_max"
+echo "swap_rise_max = $&swap_rise_max"
+echo "four_rise_max = $&four_rise_max"
+echo "deep_rise_max = $&deep_rise_max"
+echo "rise_ratio = $&rise_ratio"
+echo "single_first = $&single_first"
+echo "single_last = $&single_last"
+echo "deep_first = $&deep_first"
+echo "deep_last = $&deep_last"
+echo "vf_single_mv = $&vf_single_mv"
+echo "vf_deep_mv = $&vf_deep_mv"
+echo "edges_bad = $&bad"
+.endc
+.end
