@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <optional>
 #include <stdexcept>
 #include <string>
@@ -180,9 +181,10 @@ struct Measure {
   std::vector<double> values;
 };
 
-// Every vardo- line of a log, in order, each with exactly count values. Throws LibertyError on a
-// line with another count, a value that is not a finite number, or a log without "vardo-done".
-std::vector<Measure> read_measures(const std::string& log, size_t count);
+// Every vardo- line of a log, in order; counts gives the number of values of each key. Throws
+// LibertyError on an unknown key, a line with another count, a value that is not a finite number,
+// an error line, or a log without "vardo-done".
+std::vector<Measure> read_measures(const std::string& log, const std::map<std::string, size_t>& counts);
 
 // The index of the greatest value; the first of equals. Throws on an empty list.
 size_t slowest(const std::vector<double>& delays);
@@ -199,6 +201,38 @@ double bisect(double pass, double fail, int steps, Judge judge) {
   }
   return pass;
 }
+
+// LIBRARY ASSEMBLY
+// The [[corner]] of that name in a signoff limits file (name, process, vdd, temp). Throws on a
+// missing file or corner.
+Corner read_corner(const std::string& limits_toml, const std::string& name);
+
+// Width x height from the SIZE line of a cell's LEF, in um^2.
+double lef_area(const std::string& lef);
+
+// VGND, VNB, VPB and VPWR as the kit's cells have them.
+std::vector<PgPin> supply_pg_pins();
+
+// The well tie: area and its two rails, no signal pin.
+Cell tap_cell(const std::string& root, const std::string& name);
+
+// The bias cell: area, supplies and VBP as an output with no function, since its bench stands in
+// for logic and arcs.
+Cell bias_cell(const std::string& root, const std::string& name);
+
+// The library of a corner: header, the kit's thresholds and voltage map, and the cells.
+Library make_library(const std::string& prefix, const Corner& corner, std::vector<Cell> cells);
+
+// Index grids of the characterised tables: ns of input slew and pF of output load.
+std::vector<double> default_slews();
+std::vector<double> default_loads();
+
+// Throws unless delays[picked] is the greatest of delays (the deck's own choice, checked again).
+void check_pick(const std::vector<double>& delays, size_t picked, const std::string& what);
+
+// The cell's Liberty view by its kind: the tap, the bias cell, or a threshold or aggregate cell.
+// A sequential cell throws until its characteriser is linked in.
+Cell characterise(const Setup& setup);
 
 // A combinational cell of the project (a threshold or aggregate cell), whole: pins, arcs,
 // capacitance, leakage states and energies.

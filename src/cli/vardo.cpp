@@ -1,4 +1,6 @@
 #include <CLI/CLI.hpp>
+#include <filesystem>
+#include <future>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -6,6 +8,7 @@
 #include <iostream>
 
 #include "vardo/cellgen.hpp"
+#include "vardo/liberty.hpp"
 #include "vardo/netlist.hpp"
 #include "vardo/template.hpp"
 #include "vardo/window.hpp"
@@ -68,6 +71,17 @@ int main(int argc, char** argv) {
   centre->add_option("--corner", corners, "corners of the common window");
   std::string centre_bench;
   centre->add_option("--bench", centre_bench, "the bench whose lines are read")->required();
+  // CHAR
+  auto* chars = app.add_subcommand("char", "Liberty of the named cells at each corner, on their extracted netlists: views/lib/vardo12__CORNER.lib");
+  std::vector<std::string> char_cells, char_corners;
+  std::string char_limits = "signoff/vardo12.limits.toml", char_dir = "build/char", char_out = "views/lib", char_ngspice = "ngspice";
+  chars->add_option("cells", char_cells, "every cell of the library, by full name")->required();
+  chars->add_option("--corner", char_corners, "a [[corner]] of the limits file (repeatable)")->required();
+  chars->add_option("--root", root, "project root");
+  chars->add_option("--limits", char_limits, "the limits file that holds the corners");
+  chars->add_option("--dir", char_dir, "run folders, one a corner and cell");
+  chars->add_option("--out", char_out, "where the libraries are written");
+  chars->add_option("--ngspice", char_ngspice, "the ngspice binary");
   CLI11_PARSE(app, argc, argv);
   opts.prove = !no_proof;
   try {
@@ -128,6 +142,60 @@ int main(int argc, char** argv) {
       }
       std::ofstream(path) << text;
       std::cout << centre_cell << ": written to " << path << "\n";
+    }
+    if (*chars) {
+      namespace L = vardo::liberty;
+      const std::string pdk = env("PDK_ROOT");
+      if (pdk.empty()) throw L::LibertyError("PDK_ROOT is not set");
+      std::vector<L::Corner> corners_read;
+      for (const auto& name : char_corners) corners_read.push_back(L::read_corner(root + "/" + char_limits, name));
+      // one ngspice process a cell and corner, all started together
+      std::vector<std::vector<std::future<L::Cell>>> jobs(corners_read.size());
+      for (size_t k = 0; k < corners_read.size(); ++k)
+        for (const auto& name : char_cells) {
+          L::Setup s;
+          s.root = root;
+          s.cell = name;
+          s.corner = corners_read[k];
+          s.pdk_root = pdk;
+          s.ngspice = char_ngspice;
+          s.dir = root + "/" + char_dir + "/" + s.corner.name + "/" + name;
+          s.slews = L::default_slews();
+          s.loads = L::default_loads();
+          const auto sc = vardo::netlist::read_subckt(root + "/cells/" + name + "/" + name + ".spice");
+          s.netlist = std::filesystem::absolute(root + "/build/extracted/" + name + ".spice").string();
+          if (!sc.devices.empty() && !std::filesystem::exists(s.netlist))
+            throw L::LibertyError(s.netlist + " is missing: run signoff extract signoff/vardo12.toml " + name);
+          if (!sc.bias.empty()) {
+            s.bias_netlist = std::filesystem::absolute(root + "/build/extracted/" + sc.bias + ".spice").string();
+            if (!std::filesystem::exists(s.bias_netlist))
+              throw L::LibertyError(s.bias_netlist + " is missing: run signoff extract signoff/vardo12.toml " + sc.bias);
+            // the fixture of signoff/core.toml: the bias cell on the cell's own supplies
+            s.fixture = "xbias";
+            for (const auto& port : vardo::netlist::read_subckt(root + "/cells/" + sc.bias + "/" + sc.bias + ".spice").ports)
+              s.fixture += " " + port;
+            s.fixture += " " + sc.bias;
+          }
+          jobs[k].push_back(std::async(std::launch::async, [s] { return L::characterise(s); }));
+        }
+      std::string failed;
+      std::vector<std::vector<L::Cell>> done(corners_read.size());
+      for (size_t k = 0; k < corners_read.size(); ++k)
+        for (size_t c = 0; c < jobs[k].size(); ++c) {
+          try {
+            done[k].push_back(jobs[k][c].get());
+          } catch (const std::exception& e) {
+            failed += "\n  " + char_cells[c] + " at " + corners_read[k].name + ": " + e.what();
+          }
+        }
+      if (!failed.empty()) throw L::LibertyError("no library written, as cells failed:" + failed);
+      std::filesystem::create_directories(root + "/" + char_out);
+      for (size_t k = 0; k < corners_read.size(); ++k) {
+        const auto lib = L::make_library("vardo12", corners_read[k], done[k]);
+        const std::string path = root + "/" + char_out + "/" + lib.name + ".lib";
+        std::ofstream(path) << L::write(lib);
+        std::cout << "vardo char: " << done[k].size() << " cells written to " << path << "\n";
+      }
     }
     if (*layout || *place) {
       const auto r = *place ? vardo::cellgen::place_cell(root, cell, z3, opts) : vardo::cellgen::layout_cell(root, cell, z3);

@@ -1,0 +1,9 @@
+# One corner only: asking for any other must fail.
+kind = "cells"
+kit = "sky130"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
