@@ -87,7 +87,7 @@ let sides = vector(3)
 let sides[0] = place[9]
 let sides[1] = place[10]
 let sides[2] = 0
-let units = vector(3) + 4
+let units = vector(3) * 0 + 4
 let units[2] = 7
 let p = 0
 while p < 9
@@ -168,8 +168,8 @@ end
 
 * TRANSIENTS
 let worst = vector(4) * 0
-let worst_first = vector(4) - 1
-let worst_last = vector(4) - 1
+let worst_first = vector(4) * 0 - 1
+let worst_last = vector(4) * 0 - 1
 let worst_vf = vector(4) * 0
 let count = vector(4) * 0
 let bad = 0
