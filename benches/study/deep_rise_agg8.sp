@@ -1,6 +1,7 @@
-vardo12_agg8_1 deep-state derate: the fall of Y after 13 and 14 units on against single-input fall arcs
+vardo12_agg8_1 deep-state derate: the fall of Y after 11, 13 and 14 units on against single-input fall arcs
 * Drives: extracted vardo12_agg8_1 with its load on VBP from vardo12_bias_1, instantiated as in
-*   the cell's fixture in signoff/core.toml (no other load on VBP); inputs switch by straight
+*   the cell's fixture in signoff/core.toml, and {cvbp} from VBP to VGND (0 as in the fixture;
+*   --at cvbp=100f stands for the load gates of a block's other cells); inputs switch by straight
 *   ramps of {tr} from 0 to 100% (83.3 ps, 50 ps from 20 to 80%), all starting at 1 ns; Y carries
 *   {cl} and nothing else. Each transition starts from the DC state of its first word.
 * The slow edge of this cell is Y's fall: F rises against the 7 units left on, to settle just
@@ -14,15 +15,18 @@ vardo12_agg8_1 deep-state derate: the fall of Y after 13 and 14 units on against
 *   deep14   the same with CLK_N still high (14 units), then CLK_N, O0 and O1 fall together, 8
 *   word     the word changes within 1 or within 7 ones as CLK_N falls (8 to 7 units, the
 *            new input rising as the old one falls), context, 16
-* Prints the largest delay of each group, fall_ratio = largest deep (deep13 or deep14) / largest
+*   deep11   4 ones with O0, O1 and CLK_N still high (11 units), then O0 and CLK_N fall
+*            together: the word 1 -> 4 with O0 and CLK_N late; Ai to Ai+3 (mod 8), 8
+* Prints the largest delay of each group, fall_ratio = largest deep (deep11, 13 or 14) / largest
 *   single, the words of both, V(F) before them, and edges_bad, the count of transitions whose Y
 *   was not within 10% of its starting rail before the edge and of its final rail at the end.
 * Limit: context, no limit (signoff/char_study.toml).
-.param tr=83.33p cl=5f tstop=3n
+.param tr=83.33p cl=5f tstop=3n cvbp=0
 Xdut A0 A1 A2 A3 A4 A5 A6 A7 CLK_N O0 O1 vbp 0 0 vpwr vpwr Y vardo12_agg8_1
 Xbias 0 0 vpwr vpwr vbp vardo12_bias_1
 Vdd vpwr 0 {vdd}
 Cl Y 0 {cl}
+Cvbp vbp 0 {cvbp}
 Vtr ntr 0 {tr}
 Vtstop ntstop 0 {tstop}
 
@@ -73,12 +77,12 @@ let weight[9] = 3
 let weight[10] = 3
 
 * TRANSITION LIST
-* Words as integers, bit k for input k; group 0 single, 1 deep13, 2 deep14, 3 word.
+* Words as integers, bit k for input k; group 0 single, 1 deep13, 2 deep14, 3 word, 4 deep11.
 * The nine unit inputs A0 to A7 and CLK_N form a ring. Each unit input gets every side state with
 * O0 and O1 high (one more unit on), and two each with O0 alone, O1 alone and neither high: the
 * side units that follow it in the ring and those that precede it. O0 and O1 get two each with
 * the other O high and with it low.
-let n = 166
+let n = 174
 let first = vector(n) * 0
 let last = vector(n) * 0
 let group = vector(n) * 0
@@ -159,6 +163,17 @@ while z < 8
   let last[t] = 255 - place[next]
   let group[t] = 3
   let t = t + 1
+  let four = 0
+  let k = 0
+  while k < 4
+    let b = z + k - 8 * floor((z + k) / 8)
+    let four = four + place[b]
+    let k = k + 1
+  end
+  let first[t] = four + place[8] + place[9] + place[10]
+  let last[t] = four + place[10]
+  let group[t] = 4
+  let t = t + 1
   let z = z + 1
 end
 if t ne n
@@ -167,11 +182,11 @@ if t ne n
 end
 
 * TRANSIENTS
-let worst = vector(4) * 0
-let worst_first = vector(4) * 0 - 1
-let worst_last = vector(4) * 0 - 1
-let worst_vf = vector(4) * 0
-let count = vector(4) * 0
+let worst = vector(5) * 0
+let worst_first = vector(5) * 0 - 1
+let worst_last = vector(5) * 0 - 1
+let worst_vf = vector(5) * 0
+let count = vector(5) * 0
 let bad = 0
 let t = 0
 while t < n
@@ -235,9 +250,13 @@ let single_fall_max = worst[0] * 1e12
 let deep13_fall_max = worst[1] * 1e12
 let deep14_fall_max = worst[2] * 1e12
 let word_fall_max = worst[3] * 1e12
+let deep11_fall_max = worst[4] * 1e12
 let deep = 1
-if worst[2] gt worst[1]
+if worst[2] gt worst[deep]
   let deep = 2
+end
+if worst[4] gt worst[deep]
+  let deep = 4
 end
 let deep_fall_max = worst[deep] * 1e12
 let fall_ratio = worst[deep] / worst[0]
@@ -252,15 +271,18 @@ let n_single = count[0]
 let n_deep13 = count[1]
 let n_deep14 = count[2]
 let n_word = count[3]
+let n_deep11 = count[4]
 echo "vbp_mv = $&vbp_mv"
 echo "n_single = $&n_single"
 echo "n_deep13 = $&n_deep13"
 echo "n_deep14 = $&n_deep14"
 echo "n_word = $&n_word"
+echo "n_deep11 = $&n_deep11"
 echo "single_fall_max = $&single_fall_max"
 echo "deep13_fall_max = $&deep13_fall_max"
 echo "deep14_fall_max = $&deep14_fall_max"
 echo "word_fall_max = $&word_fall_max"
+echo "deep11_fall_max = $&deep11_fall_max"
 echo "deep_fall_max = $&deep_fall_max"
 echo "fall_ratio = $&fall_ratio"
 echo "single_first = $&single_first"
