@@ -1,6 +1,7 @@
 vardo12_th8m5_1 deep-state derate: the rise of Y from 7 to 4 ones against every single-input rise arc
 * Drives: extracted vardo12_th8m5_1 with its load on VBP from vardo12_bias_1, instantiated as in
-*   the cell's fixture in signoff/core.toml (no other load on VBP); inputs switch by straight
+*   the cell's fixture in signoff/core.toml, and {cvbp} from VBP to VGND (0 as in the fixture;
+*   --at cvbp=100f stands for the load gates of a block's other cells); inputs switch by straight
 *   ramps of {tr} from 0 to 100% (83.3 ps, 50 ps from 20 to 80%), all starting at 1 ns; Y carries
 *   {cl} and nothing else. Each transition starts from the DC state of its first word.
 * Transitions, each timed from the 50% of its lowest-numbered falling input to Y's 50%, in ps:
@@ -12,11 +13,12 @@ vardo12_th8m5_1 deep-state derate: the rise of Y from 7 to 4 ones against every 
 *   single, the words of both, V(F) before them, and edges_bad, the count of transitions whose Y
 *   was not within 10% of its starting rail before the edge and of its final rail at the end.
 * Limit: context, no limit (signoff/char_study.toml).
-.param tr=83.33p cl=5f tstop=5n
+.param tr=83.33p cl=5f tstop=5n cvbp=0
 Xdut A0 A1 A2 A3 A4 A5 A6 A7 vbp 0 0 vpwr vpwr Y vardo12_th8m5_1
 Xbias 0 0 vpwr vpwr vbp vardo12_bias_1
 Vdd vpwr 0 {vdd}
 Cl Y 0 {cl}
+Cvbp vbp 0 {cvbp}
 Vtr ntr 0 {tr}
 Vtstop ntstop 0 {tstop}
 
