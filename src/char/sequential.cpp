@@ -80,8 +80,8 @@ struct Wave {
     const double t0 = t50 - full / 2;
     points.push_back({t0, 0, 0, from, 0});
     points.push_back({t0, 0, 1, from, sign});
-    // 1 fs keeps the pwl's times rising where the two tops meet
-    points.push_back({t0 + full + 1e-15, 1, -1, from, sign});
+    // 0.1 ps keeps the pwl's times rising where the two tops meet
+    points.push_back({t0 + full + 1e-13, 1, -1, from, sign});
     points.push_back({t0 + full, 1, 0, from, 0});
   }
 };
@@ -214,9 +214,13 @@ std::string set_run(const Run& r, double load_f) {
 }
 
 // Runs the circuit at x = $&c and sets ok (in the const plot) from Q at both judging times.
+// An aborted tran (timestep too small) reports no error of its own, so every run reads Q at its
+// stop time, which fails as a measure out of its interval.
+std::string reach_end(const Run& r) { return "meas tran qend find v(q) at=" + fmt(r.tstop) + "\n"; }
+
 std::string judge_body(const Run& r) {
   std::ostringstream d;
-  d << "  alterparam x = $&c\n  reset\n  tran 5p " << fmt(r.tstop) << "\n";
+  d << "  alterparam x = $&c\n  reset\n  tran 5p " << fmt(r.tstop) << "\n  " << reach_end(r);
   d << "  meas tran q1 find v(q) at=" << fmt(r.judge1) << "\n  meas tran q2 find v(q) at=" << fmt(r.judge2) << "\n";
   d << "  set pl = $curplot\n  setplot const\n  let q1 = {$pl}.q1\n  let q2 = {$pl}.q2\n  destroy $pl\n";
   if (r.first_high) d << "  let ok = (q1 ge yhigh) * (q2 le ylow)\n";
@@ -364,7 +368,7 @@ std::string deck(const liberty::Setup& s, const Options& o) {
   // LEAKAGE
   {
     const Run r = leakage_run();
-    d << set_run(r, s.loads.front() * kPf) << "reset\ntran 5p " << fmt(r.tstop) << " 0 50p\n";
+    d << set_run(r, s.loads.front() * kPf) << "reset\ntran 5p " << fmt(r.tstop) << " 0 50p\n" << reach_end(r);
     for (size_t k = 0; k < kStates.size(); ++k) {
       const double end = (k + 1) * kHoldNs * kNs;
       d << "meas tran i" << k << " avg i(vdd) from=" << fmt(end - 6 * kNs) << " to=" << fmt(end - 1 * kNs) << "\n";
@@ -382,7 +386,7 @@ std::string deck(const liberty::Setup& s, const Options& o) {
         const double period = ramp(s.slews[i]) + settle(s.loads[j]);
         const double t0 = r.judge1 - period;  // the first rise's 50%
         const double start = t0 - ramp(s.slews[i]) / 2;
-        d << set_run(r, s.loads[j] * kPf) << "reset\ntran 5p " << fmt(r.tstop) << "\n";
+        d << set_run(r, s.loads[j] * kPf) << "reset\ntran 5p " << fmt(r.tstop) << "\n" << reach_end(r);
         d << "meas tran dr trig v(clk) val=" << fmt(v / 2) << " rise=1 targ v(q) val=" << fmt(v / 2) << " rise=1\n";
         d << "meas tran df trig v(clk) val=" << fmt(v / 2) << " rise=2 targ v(q) val=" << fmt(v / 2) << " fall=1\n";
         d << "meas tran sr trig v(q) val=" << fmt(0.2 * v) << " rise=1 targ v(q) val=" << fmt(0.8 * v) << " rise=1\n";
@@ -404,7 +408,7 @@ std::string deck(const liberty::Setup& s, const Options& o) {
       for (size_t j = 0; j < s.loads.size(); ++j) {
         const Run r = clear_run(s.slews[i], s.loads[j]);
         const double tr = ramp(s.slews[i]), period = tr + settle(s.loads[j]);
-        d << set_run(r, s.loads[j] * kPf) << "reset\ntran 5p " << fmt(r.tstop) << "\n";
+        d << set_run(r, s.loads[j] * kPf) << "reset\ntran 5p " << fmt(r.tstop) << "\n" << reach_end(r);
         d << "meas tran dh trig v(rst) val=" << fmt(v / 2) << " fall=1 targ v(q) val=" << fmt(v / 2) << " fall=1\n";
         d << "meas tran sh trig v(q) val=" << fmt(0.8 * v) << " fall=1 targ v(q) val=" << fmt(0.2 * v) << " fall=1\n";
         d << "meas tran dl trig v(rst) val=" << fmt(v / 2) << " fall=2 targ v(q) val=" << fmt(v / 2) << " fall=2\n";
