@@ -180,7 +180,7 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
   auto run = [&](const std::string& input, const std::string& tag) {
     d << "  alterparam tr = $&tr\n  alterparam ta = $&ta\n  alterparam tb = $&tb\n  alterparam cl = $&cl\n  reset\n";
       d << "  let tend = tstop - 1e-12\n  set tas = \"$&ta\"\n  set tbs = \"$&tb\"\n  set tss = \"$&tstop\"\n  set tes = \"$&tend\"\n";
-    d << "  tran 20p $tss\n";
+    d << "  tran $tsp $tss\n";
     d << "  meas tran ti1 when v(" << input << ")=" << fmt(half) << " cross=1\n";
     d << "  meas tran ti2 when v(" << input << ")=" << fmt(half) << " cross=1 td=$tbs\n";
     d << "  meas tran ty1 when v(" << c.output << ")=" << fmt(half) << " cross=1\n";
@@ -215,6 +215,10 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
     d << "  let tr = s / 0.6 * 1e-9\n  let cl = c * 1e-12\n  let ta = 0.1e-9\n";
     d << "  let h = tr + " << fmt(p.settle_ns * 1e-9) << " + c * " << fmt(p.settle_ns_per_pf * 1e-9) << "\n";
     d << "  let tb = ta + h\n  let tstop = tb + h\n";
+    // The step limits how finely a 20-80% edge is resolved: a tenth of the fastest output edge
+    // expected at this load (30 ps and 8 ps a fF), between 2 and 20 ps. At 20 ps throughout, the
+    // slews at the smallest loads came out 3 ps long.
+    d << "  let tsp = max(2e-12, min(20e-12, (30e-12 + c * 8e-9) / 10))\n  set tsp = \"$&tsp\"\n";
   };
   d << "compose slews values";
   for (double v : s.slews) d << " " << fmt(v);
@@ -266,7 +270,7 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
     d << "let s = slews[" << p.mid_slew << "]\nlet c = loads[" << p.mid_load << "]\n";
     times();
     d << "  alterparam tr = $&tr\n  alterparam ta = $&ta\n  alterparam tb = $&tb\n  alterparam cl = $&cl\n  reset\n";
-    d << "  set tbs = \"$&tb\"\n  set tss = \"$&tstop\"\n  tran 20p $tss\n  meas tran qv integ i(vvc) from=0 to=$tbs\n";
+    d << "  set tbs = \"$&tb\"\n  set tss = \"$&tstop\"\n  tran $tsp $tss\n  meas tran qv integ i(vvc) from=0 to=$tbs\n";
     keep({{"qv", "{$pl}.qv"}});
     d << "  echo \"vardo-vbp $&qv\"\n";
   }
