@@ -216,7 +216,7 @@ std::string set_run(const Run& r, double load_f) {
 // Runs the circuit at x = $&c and sets ok (in the const plot) from Q at both judging times.
 // An aborted tran (timestep too small) reports no error of its own, so every run reads Q at its
 // stop time, which fails as a measure out of its interval.
-std::string reach_end(const Run& r) { return "meas tran qend find v(q) at=" + fmt(r.tstop) + "\n"; }
+std::string reach_end(const Run& r) { return "meas tran qend find v(q) at=" + fmt(r.tstop - 1e-12) + "\n"; }
 
 std::string judge_body(const Run& r) {
   std::ostringstream d;
