@@ -8,8 +8,12 @@ vardo12_th8m2_1 deep-state derate: the rise of Y after 7 ones against every sing
 *   swap     7 -> 1 ones, all seven fall and the eighth input rises, every 7-ones word, 8
 *   four     4 -> 1 ones, Ai..Ai+3 (mod 8) to Ai, context, 8
 * Prints the largest delay of each group, rise_ratio = largest deep (subset or swap) / largest
-*   single, the words of both, V(F) before them, and edges_bad, the count of transitions whose Y
-*   was not within 10% of its starting rail before the edge and of its final rail at the end.
+*   single, the words of both, V(F) before them; derate, the largest over the deep
+*   transitions of the delay over the slowest single-input arc of the slowest of its falling pins
+*   (the delay static timing gives it), with its words; pin_single_min and _max, the least and
+*   largest over the pins of each pin's slowest single-input arc; and edges_bad, the count of
+*   transitions whose Y was not within 10% of its starting rail before the edge and of its final
+*   rail at the end.
 * Limit: context, no limit (signoff/char_study.toml).
 .param tr=83.33p cl=5f
 Xdut A0 A1 A2 A3 A4 A5 A6 A7 0 0 vpwr vpwr Y vardo12_th8m2_1
@@ -110,56 +114,96 @@ if t ne n
 end
 
 * TRANSIENTS
+* Two passes: the single-input arcs first, for the slowest arc of each pin, then the rest. Each
+* multi-input transition is also set against the slowest arc of the slowest of its falling pins,
+* which is the delay static timing gives it from the Liberty.
 let worst = vector(4) * 0
-let worst_first = vector(4) - 1
-let worst_last = vector(4) - 1
+let worst_first = vector(4) * 0 - 1
+let worst_last = vector(4) * 0 - 1
 let worst_vf = vector(4) * 0
+let count = vector(4) * 0
+let ratio = vector(4) * 0
+let ratio_first = vector(4) * 0 - 1
+let ratio_last = vector(4) * 0 - 1
+let pin_worst = vector(8) * 0
 let bad = 0
-let t = 0
-while t < n
-  let ws = first[t]
-  let we = last[t]
-  let bits0 = floor(ws / place) - 2 * floor(ws / (2 * place))
-  let bits1 = floor(we / place) - 2 * floor(we / (2 * place))
-  let trig = -1
-  let k = 7
-  while k >= 0
-    let lev = bits0[k] * vd
-    let step = (bits1[k] - bits0[k]) * vd
-    alter vd$&k dc = $&lev
-    alter vp$&k pulse = [ 0 $&step 1n $&tr $&tr 20n 40n ]
-    if bits0[k] eq 1 and bits1[k] eq 0
-      let trig = k
+let pass = 0
+while pass < 2
+  let t = 0
+  while t < n
+    let chosen = (group[t] eq 0) eq (pass eq 0)
+    if chosen
+      let ws = first[t]
+      let we = last[t]
+      let bits0 = floor(ws / place) - 2 * floor(ws / (2 * place))
+      let bits1 = floor(we / place) - 2 * floor(we / (2 * place))
+      let trig = -1
+      let den = 0
+      let k = 7
+      while k >= 0
+        let lev = bits0[k] * vd
+        let step = (bits1[k] - bits0[k]) * vd
+        alter vd$&k dc = $&lev
+        alter vp$&k pulse = [ 0 $&step 1n $&tr $&tr 20n 40n ]
+        if bits0[k] eq 1 and bits1[k] eq 0
+          let trig = k
+          if pin_worst[k] gt den
+            let den = pin_worst[k]
+          end
+        end
+        let k = k - 1
+      end
+      tran 1p 4n
+      meas tran dly trig v(a$&trig) val=$&h fall=1 targ v(y) val=$&h td=1n rise=1
+      meas tran ybefore find v(y) at=0.99n
+      meas tran yend find v(y) at=4n
+      meas tran vfbefore find v(xdut.f) at=0.99n
+      set dlys = "$&dly"
+      set ybs = "$&ybefore"
+      set yes = "$&yend"
+      set vfs = "$&vfbefore"
+      destroy all
+      setplot const
+      let d = $dlys
+      if $ybs gt 0.1 * vd or $yes lt 0.9 * vd
+        let bad = bad + 1
+      end
+      let g = group[t]
+      let count[g] = count[g] + 1
+      if d gt worst[g]
+        let worst[g] = d
+        let worst_first[g] = ws
+        let worst_last[g] = we
+        let worst_vf[g] = $vfs
+      end
+      if pass eq 0
+        if d gt pin_worst[trig]
+          let pin_worst[trig] = d
+        end
+      else
+        if d / den gt ratio[g]
+          let ratio[g] = d / den
+          let ratio_first[g] = ws
+          let ratio_last[g] = we
+        end
+      end
     end
-    let k = k - 1
+    let t = t + 1
   end
-  tran 1p 4n
-  meas tran dly trig v(a$&trig) val=$&h fall=1 targ v(y) val=$&h td=1n rise=1
-  meas tran ybefore find v(y) at=0.99n
-  meas tran yend find v(y) at=4n
-  meas tran vfbefore find v(xdut.f) at=0.99n
-  set dlys = "$&dly"
-  set ybs = "$&ybefore"
-  set yes = "$&yend"
-  set vfs = "$&vfbefore"
-  destroy all
-  setplot const
-  let d = $dlys
-  if $ybs gt 0.1 * vd or $yes lt 0.9 * vd
-    let bad = bad + 1
-  end
-  let g = group[t]
-  if d gt worst[g]
-    let worst[g] = d
-    let worst_first[g] = ws
-    let worst_last[g] = we
-    let worst_vf[g] = $vfs
-  end
-  let t = t + 1
+  let pass = pass + 1
 end
 
 * FIGURES
 * Words print as integers, bit k for input Ak.
+let dg = 1
+if ratio[2] gt ratio[dg]
+  let dg = 2
+end
+let derate = ratio[dg]
+let derate_first = ratio_first[dg]
+let derate_last = ratio_last[dg]
+let pin_single_max = vecmax(pin_worst) * 1e12
+let pin_single_min = vecmin(pin_worst) * 1e12
 let single_rise_max = worst[0] * 1e12
 let subset_rise_max = worst[1] * 1e12
 let swap_rise_max = worst[2] * 1e12
@@ -189,6 +233,11 @@ echo "deep_first = $&deep_first"
 echo "deep_last = $&deep_last"
 echo "vf_single_mv = $&vf_single_mv"
 echo "vf_deep_mv = $&vf_deep_mv"
+echo "derate = $&derate"
+echo "derate_first = $&derate_first"
+echo "derate_last = $&derate_last"
+echo "pin_single_min = $&pin_single_min"
+echo "pin_single_max = $&pin_single_max"
 echo "edges_bad = $&bad"
 .endc
 .end
