@@ -18,6 +18,7 @@ namespace {
 
 const std::string kBiasPort = "VBP";
 constexpr double kRailBand = 0.1;  // share of the swing a settled output may lie from its rail
+constexpr double kVbpStep = 0.1;   // V, the swing of VBP for its capacitance
 
 std::string fmt(double v) {
   char buf[64];
@@ -128,11 +129,11 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
   d << model_header(s);
   d << ".include \"" << s.netlist << "\"\n";
   if (c.biased) d << ".include \"" << s.bias_netlist << "\"\n";
-  d << ".param tr=0.1n ta=0.1n tb=5n cl=1f\n";
+  d << ".param tr=0.1n ta=0.1n cl=1f\n";
   for (size_t i = 0; i < n; ++i) d << ".param l" << i << "=0 h" << i << "=0\n";
   d << "Vgnd VGND 0 0\nVnb VNB 0 0\nVpwr VPWR 0 " << fmt(vdd) << "\nVpb VPB VPWR 0\n";
   d << "Xdut";
-  for (const auto& port : c.ports) d << " " << port;
+  for (const auto& port : c.ports) d << " " << (port == kBiasPort ? "VBPD" : port);
   d << " " << c.name << "\n";
   if (!s.fixture.empty()) d << s.fixture << "\n";
   d << "Cl " << c.output << " VGND {cl}\n";
@@ -142,24 +143,15 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
   d << "Vidx idx 0 0\n";
   for (size_t i = 0; i < n; ++i) {
     const std::string b = fmt(std::pow(2.0, static_cast<double>(i))), b2 = fmt(std::pow(2.0, static_cast<double>(i + 1)));
-    d << "Vd" << i << " D" << i << " 0 pwl(0 {l" << i << "} {ta} {l" << i << "} {ta+tr} {h" << i << "} {tb} {h" << i << "} {tb+tr} {l" << i
-      << "})\n";
+    d << "Vd" << i << " D" << i << " 0 pwl(0 {l" << i << "} {ta} {l" << i << "} {ta+tr} {h" << i << "})\n";
     d << "B" << i << " X" << i << " 0 V = v(D" << i << ") + " << fmt(vdd) << " * (floor(v(idx) / " << b << ") - 2 * floor(v(idx) / " << b2
       << "))\n";
     d << "Vm" << i << " X" << i << " " << c.inputs[i] << " 0\n";
   }
   if (c.biased) {
-    // a second copy with VBP on a ramp, for VBP's own capacitance
-    d << "Xcap";
-    for (const auto& port : c.ports) {
-      if (port == kBiasPort) d << " VBPC";
-      else if (port == "VPWR" || port == "VPB") d << " VPC";
-      else if (port == c.output) d << " YC";
-      else d << " VGND";
-    }
-    d << " " << c.name << "\nVpc VPC 0 " << fmt(vdd) << "\nVvc VBPC 0 pwl(0 0 {ta} 0 {ta+tr} " << fmt(vdd) << ")\n";
+    // VBP's own capacitance: a step in series with the pin, zero in every run but the last
+    d << ".param vs=0\nVbs VBPD VBP pwl(0 0 {ta} 0 {ta+tr} {vs})\n";
   }
-
   const double half = vdd / 2, low = 0.2 * vdd, high = 0.8 * vdd;
   d << ".control\n";
 
@@ -176,45 +168,38 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
   keep({{"isup", "-{$pl}.vpwr#branch"}});
   d << "let w = 0\nwhile w lt " << words << "\n  let iw = isup[w]\n  echo \"vardo-leak $&w $&iw\"\n  let w = w + 1\nend\n";
 
-  // one transient: D rises at ta and falls at tb, each half h long
-  auto run = [&](const std::string& input, const std::string& tag) {
-    d << "  alterparam tr = $&tr\n  alterparam ta = $&ta\n  alterparam tb = $&tb\n  alterparam cl = $&cl\n  reset\n";
-      d << "  let tend = tstop - 1e-12\n  set tas = \"$&ta\"\n  set tbs = \"$&tb\"\n  set tss = \"$&tstop\"\n  set tes = \"$&tend\"\n";
+  // One transient of one edge of input k from its settled state: D moves at ta, and the run
+  // lasts h after it. Each edge starts from DC, because a first edge's kick on VBP took longer
+  // than a half period to settle at ss_100C_1v60 and slowed the second edge by up to 8%.
+  auto run = [&](size_t k, int edge, bool full) {
+    d << "  alterparam l" << k << " = " << (edge == 1 ? "0" : fmt(vdd)) << "\n  alterparam h" << k << " = " << (edge == 1 ? fmt(vdd) : "0")
+      << "\n";
+    d << "  alterparam tr = $&tr\n  alterparam ta = $&ta\n  alterparam cl = $&cl\n  reset\n";
+    d << "  let tend = tstop - 1e-12\n  set tas = \"$&ta\"\n  set tss = \"$&tstop\"\n  set tes = \"$&tend\"\n";
     d << "  tran $tsp $tss\n";
-    d << "  meas tran ti1 when v(" << input << ")=" << fmt(half) << " cross=1\n";
-    d << "  meas tran ti2 when v(" << input << ")=" << fmt(half) << " cross=1 td=$tbs\n";
-    d << "  meas tran ty1 when v(" << c.output << ")=" << fmt(half) << " cross=1\n";
-    d << "  meas tran ty2 when v(" << c.output << ")=" << fmt(half) << " cross=1 td=$tbs\n";
-    if (tag.empty()) {
-      keep({{"d1", "{$pl}.ty1 - {$pl}.ti1"}, {"d2", "{$pl}.ty2 - {$pl}.ti2"}});
+    d << "  meas tran ti when v(" << c.inputs[k] << ")=" << fmt(half) << " cross=1\n";
+    d << "  meas tran ty when v(" << c.output << ")=" << fmt(half) << " cross=1\n";
+    const std::string e = std::to_string(edge);
+    if (!full) {
+      keep({{"d" + e, "{$pl}.ty - {$pl}.ti"}});
       return;
     }
-    d << "  meas tran ya1 when v(" << c.output << ")=" << fmt(low) << " cross=1\n";
-    d << "  meas tran yb1 when v(" << c.output << ")=" << fmt(high) << " cross=1\n";
-    d << "  meas tran ya2 when v(" << c.output << ")=" << fmt(low) << " cross=1 td=$tbs\n";
-    d << "  meas tran yb2 when v(" << c.output << ")=" << fmt(high) << " cross=1 td=$tbs\n";
-    d << "  meas tran qs1 integ i(vpwr) from=$tas to=$tbs\n";
-    d << "  meas tran qs2 integ i(vpwr) from=$tbs to=$tss\n";
-    d << "  meas tran qi1 integ i(vm" << tag << ") from=$tas to=$tbs\n";
-    d << "  meas tran qi2 integ i(vm" << tag << ") from=$tbs to=$tss\n";
-    d << "  meas tran vy1 find v(" << c.output << ") at=$tbs\n";
-    d << "  meas tran vy2 find v(" << c.output << ") at=$tes\n";
-    keep({{"d1", "{$pl}.ty1 - {$pl}.ti1"},
-          {"d2", "{$pl}.ty2 - {$pl}.ti2"},
-          {"t1", "abs({$pl}.yb1 - {$pl}.ya1)"},
-          {"t2", "abs({$pl}.yb2 - {$pl}.ya2)"},
-          {"qs1", "{$pl}.qs1"},
-          {"qs2", "{$pl}.qs2"},
-          {"qi1", "{$pl}.qi1"},
-          {"qi2", "{$pl}.qi2"},
-          {"vy1", "{$pl}.vy1"},
-          {"vy2", "{$pl}.vy2"}});
+    d << "  meas tran ya when v(" << c.output << ")=" << fmt(low) << " cross=1\n";
+    d << "  meas tran yb when v(" << c.output << ")=" << fmt(high) << " cross=1\n";
+    d << "  meas tran qs integ i(vpwr) from=$tas to=$tss\n";
+    d << "  meas tran qi integ i(vm" << k << ") from=$tas to=$tss\n";
+    d << "  meas tran vy find v(" << c.output << ") at=$tes\n";
+    keep({{"dg", "{$pl}.ty - {$pl}.ti"},
+          {"tg", "abs({$pl}.yb - {$pl}.ya)"},
+          {"qs", "{$pl}.qs"},
+          {"qi", "{$pl}.qi"},
+          {"vy", "{$pl}.vy"}});
   };
   // times of a grid point from vectors s (ns) and c (pF)
   auto times = [&]() {
     d << "  let tr = s / 0.6 * 1e-9\n  let cl = c * 1e-12\n  let ta = 0.1e-9\n";
     d << "  let h = tr + " << fmt(p.settle_ns * 1e-9) << " + c * " << fmt(p.settle_ns_per_pf * 1e-9) << "\n";
-    d << "  let tb = ta + h\n  let tstop = tb + h\n";
+    d << "  let tstop = ta + h\n";
     // The step limits how finely a 20-80% edge is resolved: a tenth of the fastest output edge
     // expected at this load (30 ps and 8 ps a fF), between 2 and 20 ps. At 20 ps throughout, the
     // slews at the smallest loads came out 3 ps long.
@@ -236,7 +221,6 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
       for (unsigned w : sides) d << " " << (w >> i & 1 ? fmt(vdd) : "0");
       d << "\n";
     }
-    d << "alterparam l" << k << " = 0\nalterparam h" << k << " = " << fmt(vdd) << "\n";
     d << "let s = slews[" << p.mid_slew << "]\nlet c = loads[" << p.mid_load << "]\n";
     d << "let best1 = -1\nlet best2 = -1\nlet pick1 = 0\nlet pick2 = 0\nlet j = 0\nwhile j lt " << sides.size() << "\n";
     for (size_t i = 0; i < n; ++i) {
@@ -244,7 +228,8 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
       d << "  let lv = lv" << i << "[j]\n  alterparam l" << i << " = $&lv\n  alterparam h" << i << " = $&lv\n";
     }
     times();
-    run(c.inputs[k], "");
+    run(k, 1, false);
+    run(k, 2, false);
     d << "  echo \"vardo-side " << k << " $&j $&d1 $&d2\"\n";
     d << "  if d1 gt best1\n    let best1 = d1\n    let pick1 = j\n  end\n";
     d << "  if d2 gt best2\n    let best2 = d2\n    let pick2 = j\n  end\n";
@@ -260,8 +245,8 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
       d << "let a = 0\nwhile a lt " << s.slews.size() << "\n let b = 0\n while b lt " << s.loads.size() << "\n";
       d << "  let s = slews[a]\n  let c = loads[b]\n";
       times();
-      run(c.inputs[k], std::to_string(k));
-      d << "  echo \"vardo-grid " << k << " " << e << " $&a $&b $&d1 $&d2 $&t1 $&t2 $&qs1 $&qs2 $&qi1 $&qi2 $&vy1 $&vy2 $&h\"\n";
+      run(k, e, true);
+      d << "  echo \"vardo-grid " << k << " " << e << " $&a $&b $&dg $&tg $&qs $&qi $&vy $&h\"\n";
       d << "  let b = b + 1\n end\n let a = a + 1\nend\n";
     }
     d << "alterparam l" << k << " = 0\nalterparam h" << k << " = 0\n";
@@ -269,8 +254,8 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
   if (c.biased) {
     d << "let s = slews[" << p.mid_slew << "]\nlet c = loads[" << p.mid_load << "]\n";
     times();
-    d << "  alterparam tr = $&tr\n  alterparam ta = $&ta\n  alterparam tb = $&tb\n  alterparam cl = $&cl\n  reset\n";
-    d << "  set tbs = \"$&tb\"\n  set tss = \"$&tstop\"\n  tran $tsp $tss\n  meas tran qv integ i(vvc) from=0 to=$tbs\n";
+    d << "  alterparam tr = $&tr\n  alterparam ta = $&ta\n  alterparam cl = $&cl\n  alterparam vs = " << fmt(kVbpStep) << "\n  reset\n";
+    d << "  set tss = \"$&tstop\"\n  tran $tsp $tss\n  meas tran qv integ i(vbs) from=0 to=$tss\n";
     keep({{"qv", "{$pl}.qv"}});
     d << "  echo \"vardo-vbp $&qv\"\n";
   }
@@ -304,13 +289,13 @@ Cell characterise_combinational(const Setup& s) {
   Plan p;
   for (size_t k = 0; k < n; ++k) p.sides.push_back(side_states(c, k));
   // a generous settling window: the slowest output here pulls 64 fF through a 0.42 um pfet
-  p.settle_ns = 2;
+  p.settle_ns = 1.5;
   p.settle_ns_per_pf = 80;
   p.mid_slew = s.slews.size() / 2;
   p.mid_load = s.loads.size() / 2;
 
   const std::string log = run_ngspice(s, "char_" + c.name, deck(s, c, p));
-  const auto measures = read_measures(log, {{"leak", 2}, {"side", 4}, {"pick", 3}, {"grid", 15}, {"vbp", 1}});
+  const auto measures = read_measures(log, {{"leak", 2}, {"side", 4}, {"pick", 3}, {"grid", 10}, {"vbp", 1}});
 
   // READ BACK
   const unsigned words = 1u << n;
@@ -318,7 +303,7 @@ Cell characterise_combinational(const Setup& s) {
   std::vector<std::vector<std::pair<double, double>>> side(n);
   std::vector<std::pair<int, int>> pick(n, {-1, -1});
   struct Point {
-    double d1 = NAN, d2 = NAN, t1 = NAN, t2 = NAN, qs1 = NAN, qs2 = NAN, qi1 = NAN, qi2 = NAN, vy1 = NAN, vy2 = NAN, h = NAN;
+    double delay = NAN, slew = NAN, qs = NAN, qi = NAN, vy = NAN, h = NAN;
   };
   std::map<std::tuple<size_t, int, size_t, size_t>, Point> grid;
   std::optional<double> vbp_charge;
@@ -340,8 +325,7 @@ Cell characterise_combinational(const Setup& s) {
     } else if (m.key == "grid") {
       const size_t k = index(v[0], n, "arc");
       const int e = static_cast<int>(index(v[1], 3, "edge"));
-      grid[{k, e, index(v[2], s.slews.size(), "slew"), index(v[3], s.loads.size(), "load")}] = {v[4], v[5], v[6],  v[7],  v[8], v[9],
-                                                                                               v[10], v[11], v[12], v[13], v[14]};
+      grid[{k, e, index(v[2], s.slews.size(), "slew"), index(v[3], s.loads.size(), "load")}] = {v[4], v[5], v[6], v[7], v[8], v[9]};
     } else if (m.key == "vbp") {
       vbp_charge = v[0];
     }
@@ -398,13 +382,12 @@ Cell characterise_combinational(const Setup& s) {
           const auto it = grid.find({k, e, a, b});
           if (it == grid.end()) throw LibertyError(arc + ": grid point " + std::to_string(a) + "," + std::to_string(b) + " missing");
           const auto& g = it->second;
-          const double vy = e == 1 ? g.vy1 : g.vy2;
-          if (y_rises ? vy < (1 - kRailBand) * vdd : vy > kRailBand * vdd)
+          if (y_rises ? g.vy < (1 - kRailBand) * vdd : g.vy > kRailBand * vdd)
             throw LibertyError(arc + ": Y did not settle within the half period at slew " + fmt(s.slews[a]) + " ns, load " + fmt(s.loads[b]) + " pF");
-          const double delay = (e == 1 ? g.d1 : g.d2) * 1e9, slew = (e == 1 ? g.t1 : g.t2) * 1e9;
+          const double delay = g.delay * 1e9, slew = g.slew * 1e9;
           // supply charge less a run held in the final state over the same half, less the load's
           // CV^2 where the cell charges it (pJ)
-          const double charge = -(e == 1 ? g.qs1 : g.qs2);
+          const double charge = -g.qs;
           double energy = (charge - leak[final_word] * g.h) * vdd * 1e12;
           if (y_rises) energy -= s.loads[b] * vdd * vdd;
           (y_rises ? cr : cf).values[a][b] = delay;
@@ -424,12 +407,11 @@ Cell characterise_combinational(const Setup& s) {
     ip.fall_power = fp;
     out.internal_power.push_back(ip);
 
-    // charge over swing at the middle point, in the state of the input's rise
-    const auto& g = grid.at({k, 1, p.mid_slew, p.mid_load});
+    // charge over swing at the middle point, each edge in its own slowest state
     Pin in;
     in.name = c.inputs[k];
-    in.rise_capacitance = g.qi1 / vdd * 1e12;
-    in.fall_capacitance = -g.qi2 / vdd * 1e12;
+    in.rise_capacitance = grid.at({k, 1, p.mid_slew, p.mid_load}).qi / vdd * 1e12;
+    in.fall_capacitance = -grid.at({k, 2, p.mid_slew, p.mid_load}).qi / vdd * 1e12;
     if (!(*in.rise_capacitance > 0 && *in.fall_capacitance > 0)) throw LibertyError(arc + ": input charge of the wrong sign");
     in.capacitance = (*in.rise_capacitance + *in.fall_capacitance) / 2;
     in.max_transition = s.slews.back();
@@ -439,7 +421,7 @@ Cell characterise_combinational(const Setup& s) {
   if (c.biased) {
     Pin vbp;
     vbp.name = kBiasPort;
-    vbp.capacitance = -*vbp_charge / vdd * 1e12;
+    vbp.capacitance = -*vbp_charge / kVbpStep * 1e12;
     if (!(*vbp.capacitance > 0)) throw LibertyError(c.name + ": VBP charge of the wrong sign");
     ins.push_back(vbp);
   }
