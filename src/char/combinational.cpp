@@ -118,6 +118,7 @@ std::vector<unsigned> side_states(const Logic& c, size_t k) {
 struct Plan {
   std::vector<std::vector<unsigned>> sides;  // per arc
   double settle_ns = 0, settle_ns_per_pf = 0;
+  double side_ns_per_pf = 0;  // the side-state runs need only the 50% crossing
   size_t mid_slew = 0, mid_load = 0;
 };
 
@@ -196,9 +197,9 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
           {"vy", "{$pl}.vy"}});
   };
   // times of a grid point from vectors s (ns) and c (pF)
-  auto times = [&]() {
+  auto times = [&](double ns_per_pf) {
     d << "  let tr = s / 0.6 * 1e-9\n  let cl = c * 1e-12\n  let ta = 0.1e-9\n";
-    d << "  let h = tr + " << fmt(p.settle_ns * 1e-9) << " + c * " << fmt(p.settle_ns_per_pf * 1e-9) << "\n";
+    d << "  let h = tr + " << fmt(p.settle_ns * 1e-9) << " + c * " << fmt(ns_per_pf * 1e-9) << "\n";
     d << "  let tstop = ta + h\n";
     // The step limits how finely a 20-80% edge is resolved: a tenth of the fastest output edge
     // expected at this load (30 ps and 8 ps a fF), between 2 and 20 ps. At 20 ps throughout, the
@@ -227,7 +228,7 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
       if (i == k) continue;
       d << "  let lv = lv" << i << "[j]\n  alterparam l" << i << " = $&lv\n  alterparam h" << i << " = $&lv\n";
     }
-    times();
+    times(p.side_ns_per_pf);
     run(k, 1, false);
     run(k, 2, false);
     d << "  echo \"vardo-side " << k << " $&j $&d1 $&d2\"\n";
@@ -244,7 +245,7 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
       }
       d << "let a = 0\nwhile a lt " << s.slews.size() << "\n let b = 0\n while b lt " << s.loads.size() << "\n";
       d << "  let s = slews[a]\n  let c = loads[b]\n";
-      times();
+      times(p.settle_ns_per_pf);
       run(k, e, true);
       d << "  echo \"vardo-grid " << k << " " << e << " $&a $&b $&dg $&tg $&qs $&qi $&vy $&h\"\n";
       d << "  let b = b + 1\n end\n let a = a + 1\nend\n";
@@ -253,7 +254,7 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
   }
   if (c.biased) {
     d << "let s = slews[" << p.mid_slew << "]\nlet c = loads[" << p.mid_load << "]\n";
-    times();
+    times(p.settle_ns_per_pf);
     d << "  alterparam tr = $&tr\n  alterparam ta = $&ta\n  alterparam cl = $&cl\n  alterparam vs = " << fmt(kVbpStep) << "\n  reset\n";
     d << "  set tss = \"$&tstop\"\n  tran $tsp $tss\n  meas tran qv integ i(vbs) from=0 to=$tss\n";
     keep({{"qv", "{$pl}.qv"}});
@@ -288,9 +289,11 @@ Cell characterise_combinational(const Setup& s) {
   const size_t n = c.inputs.size();
   Plan p;
   for (size_t k = 0; k < n; ++k) p.sides.push_back(side_states(c, k));
-  // a generous settling window: the slowest output here pulls 64 fF through a 0.42 um pfet
+  // The output of vardo12_agg8_1 rises against its own reading inverter's nfet, at some 100 ps a
+  // fF at ss_100C_1v60, so a run lasts 400 ns a pF of load past its edge to settle within 10%.
   p.settle_ns = 1.5;
-  p.settle_ns_per_pf = 80;
+  p.settle_ns_per_pf = 400;
+  p.side_ns_per_pf = 200;
   p.mid_slew = s.slews.size() / 2;
   p.mid_load = s.loads.size() / 2;
 
