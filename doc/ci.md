@@ -45,4 +45,4 @@ The longest tests are those that run ngspice or z3.
 
 The spec check grew from 234 s at fce321a, because the bias bench now runs the checker's cells on VBP through its start-up and kick transients. Its mismatch row runs the DC part alone (dconly = 1). The window of vardo12_agg8_1 takes about a minute a corner, because `vardo window` evaluates its 594 words in one DC sweep a scan point (doc/windows.md, "Method").
 
-The run of commit 9066d3d (issue 16, with vardo12_tfrtp_1 in stage core and in the block) took 605 s on 2026-12-20 from 22:37:56 UTC (make 135, test 78, signoff-core 391), SIGNOFF OPEN, with the char helpers' runs beside it. The run of commit fce321a, before issue 15, took 454 s on 2026-12-20 from 19:03:52 UTC (make 100, test 67, signoff-core 286). A later run at commit 46b85be, whose change since fce321a touches only the design-time `vardo place` and the docs, passed in 680 s (make 147, test 107, signoff-core 425) on 2026-12-20 from 19:37:48 UTC, with nothing else running. Two earlier runs of the same .ci/run on fresh clones passed as well: commit 8499553 in 793 s (make 163, test 134, signoff-core 495), beside the ladder run of doc/solver.md and a [search] test, and commit cbfda23 in 530 s (make 121, test 76, signoff-core 331), beside a short ctest run. Before issue 14, at commit c53d5bf, the build searched every cell and the tests held the flop search, and .ci/run took 1590 s (make 539, test 554, signoff-core 496). On a machine with 2 cores the steps run side by side less, which was not measured here.
+The run of commit c8f03bb (issue 17 in progress: vardo char and its tests, 170 tests, the libraries not yet given to signoff) took 557 s on 2026-12-21 from 00:12:04 UTC (make 126, test 109, signoff-core 321), SIGNOFF OPEN, with a characterisation run beside it. The run of commit 9066d3d (issue 16, with vardo12_tfrtp_1 in stage core and in the block) took 605 s on 2026-12-20 from 22:37:56 UTC (make 135, test 78, signoff-core 391), SIGNOFF OPEN, with the char helpers' runs beside it. The run of commit fce321a, before issue 15, took 454 s on 2026-12-20 from 19:03:52 UTC (make 100, test 67, signoff-core 286). A later run at commit 46b85be, whose change since fce321a touches only the design-time `vardo place` and the docs, passed in 680 s (make 147, test 107, signoff-core 425) on 2026-12-20 from 19:37:48 UTC, with nothing else running. Two earlier runs of the same .ci/run on fresh clones passed as well: commit 8499553 in 793 s (make 163, test 134, signoff-core 495), beside the ladder run of doc/solver.md and a [search] test, and commit cbfda23 in 530 s (make 121, test 76, signoff-core 331), beside a short ctest run. Before issue 14, at commit c53d5bf, the build searched every cell and the tests held the flop search, and .ci/run took 1590 s (make 539, test 554, signoff-core 496). On a machine with 2 cores the steps run side by side less, which was not measured here.
