@@ -161,7 +161,8 @@ struct Setup {
   std::string pdk_root;     // from $PDK_ROOT
   std::string netlist;      // the extracted cell, as `signoff extract` writes it
   std::string bias_netlist; // the extracted vardo12_bias_1, for cells on VBP; empty otherwise
-  std::string fixture;      // SPICE lines around the cell, e.g. the bias cell's instance
+  std::string fixture;      // SPICE lines around the cell, e.g. the bias cell's instance; VPWRB is a
+                            // supply of its own, so that the cell's current leaves the fixture's out
   std::string dir;          // run folder of the deck and its log
   std::string ngspice = "ngspice";
   std::vector<double> slews;  // ns, 20-80%, of the straight input ramp

@@ -136,7 +136,7 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
   d << "Xdut";
   for (const auto& port : c.ports) d << " " << (port == kBiasPort ? "VBPD" : port);
   d << " " << c.name << "\n";
-  if (!s.fixture.empty()) d << s.fixture << "\n";
+  if (!s.fixture.empty()) d << "Vpwrb VPWRB 0 " << fmt(vdd) << "\n" << s.fixture << "\n";
   d << "Cl " << c.output << " VGND {cl}\n";
 
   // Each input is the sum of its transient drive D and its bit of the word index, so one DC sweep
@@ -346,7 +346,7 @@ Cell characterise_combinational(const Setup& s) {
   for (unsigned w = 0; w < words; ++w) cell.leakage.push_back({leak[w] * vdd * 1e9, when(c, w)});
   cell.notes.push_back("leakage_power is the static supply current of each state times VDD: the load current of a ratioed cell");
   if (c.biased)
-    cell.notes.push_back("static current and energy include vardo12_bias_1 on the cell's own supply, as the sign-off fixture places it");
+    cell.notes.push_back("static current and energy are of the cell alone: vardo12_bias_1 is fed from its own supply, VPWRB");
   cell.notes.push_back("each table holds the slowest side state of its edge at slew " + fmt(s.slews[p.mid_slew]) + " ns, load " +
                        fmt(s.loads[p.mid_load]) + " pF; no arc carries a when");
 

@@ -80,7 +80,15 @@ std::string run_ngspice(const Setup& s, const std::string& name, const std::stri
   std::istringstream err(read_text(err_path, "ngspice stderr"));
   for (std::string line; std::getline(err, line);)
     if (lower(line).find("error") != std::string::npos) throw LibertyError("ngspice (" + deck_path + "): " + line);
-  return read_text(log_path, "ngspice log");
+  std::string log = read_text(log_path, "ngspice log");
+  // an aborted analysis prints no "error", and a .control loop goes on past it
+  std::istringstream out(log);
+  for (std::string line; std::getline(out, line);) {
+    const std::string l = lower(line);
+    if (l.find("simulation(s) aborted") != std::string::npos || l.find("timestep too small") != std::string::npos)
+      throw LibertyError("ngspice (" + deck_path + "): " + line);
+  }
+  return log;
 }
 
 std::vector<Measure> read_measures(const std::string& log, const std::map<std::string, size_t>& counts) {

@@ -170,10 +170,10 @@ int main(int argc, char** argv) {
             s.bias_netlist = std::filesystem::absolute(root + "/build/extracted/" + sc.bias + ".spice").string();
             if (!std::filesystem::exists(s.bias_netlist))
               throw L::LibertyError(s.bias_netlist + " is missing: run signoff extract signoff/vardo12.toml " + sc.bias);
-            // the fixture of signoff/core.toml: the bias cell on the cell's own supplies
+            // the bias cell on VPWRB, as in the static current bench (R24)
             s.fixture = "xbias";
             for (const auto& port : vardo::netlist::read_subckt(root + "/cells/" + sc.bias + "/" + sc.bias + ".spice").ports)
-              s.fixture += " " + port;
+              s.fixture += " " + (port == "VPWR" ? std::string("VPWRB") : port);
             s.fixture += " " + sc.bias;
           }
           jobs[k].push_back(std::async(std::launch::async, [s] { return L::characterise(s); }));

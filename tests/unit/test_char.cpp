@@ -161,3 +161,14 @@ TEST_CASE("Yosys reads a written library", "[char]") {
   REQUIRE(run("yosys -q -p 'read_liberty -lib " + lib + "; stat'", log) == 0);
   CHECK(read(log).find("ERROR") == std::string::npos);
 }
+
+TEST_CASE("an aborted transient fails though ngspice exits 0", "[char]") {
+  Setup s;
+  s.dir = kRoot + "/build/test_char/abort";
+  s.ngspice = kCases + "ngspice_clean.sh";
+  CHECK_THAT(run_ngspice(s, "clean", "* clean\n"), ContainsSubstring("vardo-done"));
+  s.ngspice = kCases + "ngspice_aborted.sh";
+  CHECK_THROWS_WITH(run_ngspice(s, "aborted", "* aborted\n"), ContainsSubstring("Timestep too small"));
+  s.ngspice = kCases + "ngspice_missing.sh";
+  CHECK_THROWS_AS(run_ngspice(s, "missing", "* missing\n"), LibertyError);
+}
