@@ -11,6 +11,7 @@
 
 #include "vardo/netlist.hpp"
 #include "vardo/problem.hpp"
+#include "vardo/text.hpp"
 
 namespace vardo::liberty {
 
@@ -20,11 +21,7 @@ const std::string kBiasPort = "VBP";
 constexpr double kRailBand = 0.1;  // share of the swing a settled output may lie from its rail
 constexpr double kVbpStep = 0.1;   // V, the swing of VBP for its capacitance
 
-std::string fmt(double v) {
-  char buf[64];
-  std::snprintf(buf, sizeof buf, "%.9g", v);
-  return buf;
-}
+using text::fmt;
 
 // CELL
 struct Logic {

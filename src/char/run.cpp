@@ -1,4 +1,5 @@
 #include "vardo/liberty.hpp"
+#include "vardo/text.hpp"
 
 #include <cctype>
 #include <cmath>
@@ -15,35 +16,11 @@ namespace vardo::liberty {
 
 namespace {
 
-std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
+using text::lower;
+using text::quote;
 
-std::string quote(const std::string& s) {
-  std::string q = "'";
-  for (char c : s) q += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return q + "'";
-}
-
-std::string read_text(const std::string& path, const std::string& what) {
-  std::ifstream in(path);
-  if (path.empty() || !in) throw LibertyError("cannot read the " + what + " '" + path + "'");
-  std::stringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-double number(const std::string& text, const std::string& where) {
-  try {
-    size_t used = 0;
-    const double v = std::stod(text, &used);
-    if (used != text.size() || !std::isfinite(v)) throw std::invalid_argument(text);
-    return v;
-  } catch (const std::exception&) {
-    throw LibertyError(where + ": '" + text + "' is not a number");
-  }
-}
+std::string read_text(const std::string& path, const std::string& what) { return text::read_text<LibertyError>(path, what); }
+double number(const std::string& t, const std::string& where) { return text::number<LibertyError>(t, where); }
 
 }  // namespace
 

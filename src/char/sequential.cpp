@@ -1,4 +1,5 @@
 #include "vardo/char_seq.hpp"
+#include "vardo/text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -14,29 +15,9 @@ using liberty::LibertyError;
 
 namespace {
 
-std::string fmt(double v) {
-  char buf[64];
-  std::snprintf(buf, sizeof buf, "%.12g", v);
-  return buf;
-}
-
-std::vector<std::string> split(const std::string& s) {
-  std::istringstream in(s);
-  std::vector<std::string> w;
-  for (std::string t; in >> t;) w.push_back(t);
-  return w;
-}
-
-double number(const std::string& text, const std::string& where) {
-  try {
-    size_t used = 0;
-    const double v = std::stod(text, &used);
-    if (used != text.size() || !std::isfinite(v)) throw std::invalid_argument(text);
-    return v;
-  } catch (const std::exception&) {
-    throw LibertyError(where + ": '" + text + "' is not a number");
-  }
-}
+std::string fmt(double v) { return text::fmt(v, 12); }
+using text::split;
+double number(const std::string& t, const std::string& where) { return text::number<LibertyError>(t, where); }
 
 constexpr double kNs = 1e-9;
 constexpr double kPf = 1e-12;

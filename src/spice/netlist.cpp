@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "vardo/devices.hpp"
+#include "vardo/text.hpp"
 
 namespace vardo::netlist {
 
@@ -26,10 +27,7 @@ std::vector<std::string> words(const std::string& s) {
 
 namespace {
 
-std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
+using text::lower;
 
 // A size in um, plain decimal, on the 5 nm grid.
 rules::Coord parse_um(const std::string& v, const std::string& where) {

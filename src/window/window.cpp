@@ -16,53 +16,19 @@
 #include "vardo/devices.hpp"
 #include "vardo/netlist.hpp"
 #include "vardo/template.hpp"
+#include "vardo/text.hpp"
 
 namespace vardo::window {
 
 namespace {
 
-std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
+using text::fmt;
+using text::lower;
+using text::quote;
+using text::split;
 
-std::vector<std::string> split(const std::string& s) {
-  std::istringstream in(s);
-  std::vector<std::string> w;
-  for (std::string t; in >> t;) w.push_back(t);
-  return w;
-}
-
-std::string fmt(double v) {
-  char buf[64];
-  std::snprintf(buf, sizeof buf, "%.9g", v);
-  return buf;
-}
-
-std::string quote(const std::string& s) {
-  std::string q = "'";
-  for (char c : s) q += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return q + "'";
-}
-
-std::string read_text(const std::string& path, const char* what) {
-  std::ifstream in(path);
-  if (path.empty() || !in) throw WindowError(std::string("cannot read the ") + what + " '" + path + "'");
-  std::stringstream ss;
-  ss << in.rdbuf();
-  return ss.str();
-}
-
-double number(const std::string& text, const std::string& where) {
-  try {
-    size_t used = 0;
-    const double v = std::stod(text, &used);
-    if (used != text.size() || !std::isfinite(v)) throw std::invalid_argument(text);
-    return v;
-  } catch (const std::exception&) {
-    throw WindowError(where + ": '" + text + "' is not a number");
-  }
-}
+std::string read_text(const std::string& path, const char* what) { return text::read_text<WindowError>(path, what); }
+double number(const std::string& t, const std::string& where) { return text::number<WindowError>(t, where); }
 
 // CELL AND NETLIST
 struct Load {
