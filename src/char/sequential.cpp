@@ -199,9 +199,13 @@ std::string set_run(const Run& r, double load_f) {
 // stop time, which fails as a measure out of its interval.
 std::string reach_end(const Run& r) { return "meas tran qend find v(q) at=" + fmt(r.tstop - 1e-12) + "\n"; }
 
+// Steps of at most 4 ps. With the 5 ps of the print step alone, a recovery run aborted at a CLK
+// corner that lay on the 5 ps grid (timestep too small, at 21.2 ns, both corners).
+std::string tran(const Run& r) { return "tran 5p " + fmt(r.tstop) + " 0 4p\n"; }
+
 std::string judge_body(const Run& r) {
   std::ostringstream d;
-  d << "  alterparam x = $&c\n  reset\n  tran 5p " << fmt(r.tstop) << "\n  " << reach_end(r);
+  d << "  alterparam x = $&c\n  reset\n  " << tran(r) << "  " << reach_end(r);
   d << "  meas tran q1 find v(q) at=" << fmt(r.judge1) << "\n  meas tran q2 find v(q) at=" << fmt(r.judge2) << "\n";
   d << "  set pl = $curplot\n  setplot const\n  let q1 = {$pl}.q1\n  let q2 = {$pl}.q2\n  destroy $pl\n";
   if (r.first_high) d << "  let ok = (q1 ge yhigh) * (q2 le ylow)\n";
@@ -367,7 +371,7 @@ std::string deck(const liberty::Setup& s, const Options& o) {
         const double period = ramp(s.slews[i]) + settle(s.loads[j]);
         const double t0 = r.judge1 - period;  // the first rise's 50%
         const double start = t0 - ramp(s.slews[i]) / 2;
-        d << set_run(r, s.loads[j] * kPf) << "reset\ntran 5p " << fmt(r.tstop) << "\n" << reach_end(r);
+        d << set_run(r, s.loads[j] * kPf) << "reset\n" << tran(r) << reach_end(r);
         d << "meas tran dr trig v(clk) val=" << fmt(v / 2) << " rise=1 targ v(q) val=" << fmt(v / 2) << " rise=1\n";
         d << "meas tran df trig v(clk) val=" << fmt(v / 2) << " rise=2 targ v(q) val=" << fmt(v / 2) << " fall=1\n";
         d << "meas tran sr trig v(q) val=" << fmt(0.2 * v) << " rise=1 targ v(q) val=" << fmt(0.8 * v) << " rise=1\n";
@@ -389,7 +393,7 @@ std::string deck(const liberty::Setup& s, const Options& o) {
       for (size_t j = 0; j < s.loads.size(); ++j) {
         const Run r = clear_run(s.slews[i], s.loads[j]);
         const double tr = ramp(s.slews[i]), period = tr + settle(s.loads[j]);
-        d << set_run(r, s.loads[j] * kPf) << "reset\ntran 5p " << fmt(r.tstop) << "\n" << reach_end(r);
+        d << set_run(r, s.loads[j] * kPf) << "reset\n" << tran(r) << reach_end(r);
         d << "meas tran dh trig v(rst) val=" << fmt(v / 2) << " fall=1 targ v(q) val=" << fmt(v / 2) << " fall=1\n";
         d << "meas tran sh trig v(q) val=" << fmt(0.8 * v) << " fall=1 targ v(q) val=" << fmt(0.2 * v) << " fall=1\n";
         d << "meas tran dl trig v(rst) val=" << fmt(v / 2) << " fall=2 targ v(q) val=" << fmt(v / 2) << " fall=2\n";
