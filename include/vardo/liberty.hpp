@@ -149,6 +149,11 @@ struct Library {
 // name, two cells or pins of one name, or a figure that is not finite.
 std::string write(const Library& library);
 
+// The model of a Liberty text, everything that write() writes (Corner::process stays empty). Throws
+// LibertyError naming the line on a text that does not parse, a table whose values do not fit its
+// indices, an unknown group, attribute, timing_type or timing_sense, or another unit.
+Library read_library(const std::string& text);
+
 // The mean of a cell's leakage states (cell_leakage_power when it is unset).
 double mean_leakage(const Cell& cell);
 
@@ -217,9 +222,9 @@ std::vector<PgPin> supply_pg_pins();
 // The well tie: area and its two rails, no signal pin.
 Cell tap_cell(const std::string& root, const std::string& name);
 
-// The bias cell: area, supplies and VBP as an output with no function, since its bench stands in
-// for logic and arcs.
-Cell bias_cell(const std::string& root, const std::string& name);
+// The bias cell: area, supplies, VBP as an output with no function, since its bench stands in for
+// logic and arcs, and its supply current at the DC operating point as leakage.
+Cell bias_cell(const Setup& setup);
 
 // The library of a corner: header, the kit's thresholds and voltage map, and the cells.
 Library make_library(const std::string& prefix, const Corner& corner, std::vector<Cell> cells);

@@ -1,5 +1,6 @@
 #include "vardo/liberty.hpp"
 #include "vardo/text.hpp"
+#include "vardo/netlist.hpp"
 
 #include <cctype>
 #include <cmath>
@@ -162,10 +163,20 @@ Cell tap_cell(const std::string& root, const std::string& name) {
   return c;
 }
 
-Cell bias_cell(const std::string& root, const std::string& name) {
+Cell bias_cell(const Setup& s) {
   Cell c;
-  c.name = name;
-  c.area = lef_area(root + "/views/lef/" + name + ".lef");
+  c.name = s.cell;
+  c.area = lef_area(s.root + "/views/lef/" + s.cell + ".lef");
+  if (s.netlist.empty() || !std::filesystem::exists(s.netlist)) throw LibertyError(s.cell + ": no netlist '" + s.netlist + "'");
+  std::ostringstream d;
+  d << "* vardo char " << s.cell << " " << s.corner.name << "\n" << model_header(s) << ".include \"" << s.netlist << "\"\n";
+  d << "Vgnd VGND 0 0\nVnb VNB 0 0\nVpwr VPWR 0 " << text::fmt(s.corner.voltage) << "\nVpb VPB VPWR 0\nXdut";
+  for (const auto& port : netlist::read_subckt(s.root + "/cells/" + s.cell + "/" + s.cell + ".spice").ports) d << " " << port;
+  d << " " << s.cell << "\n.control\nop\nlet i = -vpwr#branch\necho \"vardo-leak 0 $&i\"\necho \"vardo-done\"\n.endc\n.end\n";
+  const auto measures = read_measures(run_ngspice(s, "char_" + s.cell, d.str()), {{"leak", 2}});
+  if (measures.size() != 1 || !(measures[0].values[1] > 0)) throw LibertyError(s.cell + ": no supply current at the operating point");
+  c.leakage.push_back({measures[0].values[1] * s.corner.voltage * 1e9, ""});
+  c.notes.push_back("leakage_power is the supply current at the DC operating point times VDD");
   c.pg_pins = supply_pg_pins();
   c.notes.push_back("no logic and no arcs: VBP is analog, and the rows bias_* of its bench bind it");
   Pin vbp;
