@@ -10,6 +10,7 @@
 #include "vardo/cellgen.hpp"
 #include "vardo/liberty.hpp"
 #include "vardo/netlist.hpp"
+#include "vardo/specify.hpp"
 #include "vardo/template.hpp"
 #include "vardo/window.hpp"
 
@@ -82,6 +83,15 @@ int main(int argc, char** argv) {
   chars->add_option("--dir", char_dir, "run folders, one a corner and cell");
   chars->add_option("--out", char_out, "where the libraries are written");
   chars->add_option("--ngspice", char_ngspice, "the ngspice binary");
+  // SPECIFY
+  auto* spec = app.add_subcommand("specify", "each cell's Verilog model with specify delays from a typical and a slow library: DIR/CELL.v");
+  std::string spec_typical, spec_slow, spec_out;
+  std::vector<std::string> spec_without;
+  spec->add_option("--typical", spec_typical, "the typical corner's library (min and typ)")->required();
+  spec->add_option("--slow", spec_slow, "the slow corner's library (max)")->required();
+  spec->add_option("--out", spec_out, "where the models are written")->required();
+  spec->add_option("--root", root, "project root");
+  spec->add_option("--no-model", spec_without, "a cell of the library that has no Verilog model (repeatable)");
   CLI11_PARSE(app, argc, argv);
   opts.prove = !no_proof;
   try {
@@ -196,6 +206,19 @@ int main(int argc, char** argv) {
         std::ofstream(path) << L::write(lib);
         std::cout << "vardo char: " << done[k].size() << " cells written to " << path << "\n";
       }
+    }
+    if (*spec) {
+      const auto models = vardo::liberty::specify_models(root, spec_typical, spec_slow, spec_without);
+      const auto dir = std::filesystem::path(root) / spec_out;
+      std::filesystem::create_directories(dir);
+      size_t timed = 0;
+      for (const auto& [name, text] : models) {
+        std::ofstream out(dir / (name + ".v"));
+        out << text;
+        if (!out) throw vardo::liberty::LibertyError("cannot write " + (dir / (name + ".v")).string());
+        timed += text.find("  specify\n") != std::string::npos;
+      }
+      std::cout << "vardo specify: " << models.size() << " models written to " << spec_out << ", " << timed << " with a specify block\n";
     }
     if (*layout || *place) {
       const auto r = *place ? vardo::cellgen::place_cell(root, cell, z3, opts) : vardo::cellgen::layout_cell(root, cell, z3);
