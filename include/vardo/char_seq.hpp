@@ -68,4 +68,26 @@ struct Trial {
 };
 std::vector<bool> judge(const liberty::Setup& setup, const Options& options, double slew, const std::vector<Trial>& trials);
 
+// LIBRARY CHECK
+// signoff simulates no constraint of a cell with logic vectors, so the toggle flop's Liberty is
+// judged here: at the constraint slew of index `slew`, each constraint at its Liberty value must
+// leave the flop working, and 30% short of it must disturb it. The RESET_B pulse is the greater
+// of its two CLK phases, so it must work in both, and 30% short it must fail in at least one.
+struct Verdict {
+  std::string what;
+  double value_ns = 0;
+  bool works = false, disturbed = false;
+};
+
+// The constraint values of the Liberty cell at one slew: recovery, removal, CLK high and low
+// pulses, RESET_B pulse. Throws LibertyError on a missing group or table, or tables whose slews
+// differ.
+struct LibraryConstraints {
+  double slew = 0;
+  double recovery = 0, removal = 0, clk_high = 0, clk_low = 0, reset_pulse = 0;
+};
+LibraryConstraints library_constraints(const liberty::Cell& cell, size_t slew);
+
+std::vector<Verdict> check_library(const liberty::Setup& setup, const Options& options, const LibraryConstraints& values);
+
 }  // namespace vardo::char_seq
