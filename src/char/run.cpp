@@ -55,17 +55,26 @@ std::string run_ngspice(const Setup& s, const std::string& name, const std::stri
   const int status = std::system(cmd.c_str());
   if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0) throw LibertyError("ngspice failed on " + deck_path);
   // stderr is kept apart so that a warning never splits a line of stdout
-  std::istringstream err(read_text(err_path, "ngspice stderr"));
-  for (std::string line; std::getline(err, line);)
+  const std::string err = read_text(err_path, "ngspice stderr"), log = read_text(log_path, "ngspice log");
+  std::istringstream err_lines(err);
+  for (std::string line; std::getline(err_lines, line);)
     if (lower(line).find("error") != std::string::npos) throw LibertyError("ngspice (" + deck_path + "): " + line);
-  std::string log = read_text(log_path, "ngspice log");
-  // an aborted analysis prints no "error", and a .control loop goes on past it
-  std::istringstream out(log);
-  for (std::string line; std::getline(out, line);) {
-    const std::string l = lower(line);
-    if (l.find("simulation(s) aborted") != std::string::npos || l.find("timestep too small") != std::string::npos)
-      throw LibertyError("ngspice (" + deck_path + "): " + line);
+
+  // An aborted analysis prints no "error", and a .control loop goes on past it. A deck may take
+  // a run again once, and echoes vardo-retry when it does: every abort must have its retry.
+  size_t aborts = 0, retries = 0;
+  std::string first;
+  for (const std::string* text : {&err, &log}) {
+    std::istringstream lines(*text);
+    for (std::string line; std::getline(lines, line);) {
+      if (line.rfind("vardo-retry", 0) == 0) ++retries;
+      if (lower(line).find("simulation(s) aborted") == std::string::npos) continue;
+      if (first.empty()) first = line;
+      ++aborts;
+    }
   }
+  if (aborts > retries) throw LibertyError("ngspice (" + deck_path + "): " + first + " (" + std::to_string(aborts) + " aborted runs, " +
+                                           std::to_string(retries) + " taken again)");
   return log;
 }
 

@@ -199,9 +199,18 @@ std::string set_run(const Run& r, double load_f) {
 // stop time, which fails as a measure out of its interval.
 std::string reach_end(const Run& r) { return "meas tran qend find v(q) at=" + fmt(r.tstop - 1e-12) + "\n"; }
 
-// Steps of at most 4 ps. With the 5 ps of the print step alone, a recovery run aborted at a CLK
-// corner that lay on the 5 ps grid (timestep too small, at 21.2 ns, both corners).
-std::string tran(const Run& r) { return "tran 5p " + fmt(r.tstop) + " 0 4p\n"; }
+// ngspice now and then aborts a run (timestep too small, 5e-24 s, on vrst#branch), though the same
+// run alone finishes: a recovery run at 21.2 ns at both corners. A run that stops short of its end
+// is taken again once with 1 ps steps, which finished that one, and the retry is echoed so that
+// run_ngspice can account for each abort. A largest step below the print step (5 ps and 4 ps)
+// aborted far more runs, at their stop time.
+std::string tran(double stop, const std::string& first) {
+  const std::string t = fmt(stop);
+  return first + "\nlet tl = time[length(time) - 1]\nif tl lt " + fmt(stop - 1e-15) + "\n  echo \"vardo-retry\"\n" +
+         "  destroy $curplot\n  reset\n  tran 1p " + t + "\nend\n";
+}
+
+std::string tran(const Run& r) { return tran(r.tstop, "tran 5p " + fmt(r.tstop)); }
 
 std::string judge_body(const Run& r) {
   std::ostringstream d;
@@ -353,7 +362,7 @@ std::string deck(const liberty::Setup& s, const Options& o) {
   // LEAKAGE
   {
     const Run r = leakage_run();
-    d << set_run(r, s.loads.front() * kPf) << "reset\ntran 5p " << fmt(r.tstop) << " 0 50p\n" << reach_end(r);
+    d << set_run(r, s.loads.front() * kPf) << "reset\n" << tran(r.tstop, "tran 5p " + fmt(r.tstop) + " 0 50p") << reach_end(r);
     for (size_t k = 0; k < kStates.size(); ++k) {
       const double end = (k + 1) * kHoldNs * kNs;
       d << "meas tran i" << k << " avg i(vdd) from=" << fmt(end - 6 * kNs) << " to=" << fmt(end - 1 * kNs) << "\n";
@@ -463,6 +472,7 @@ Figures read_log(const std::string& log, const liberty::Setup& s, const Options&
       for (size_t k = first; k < w.size(); ++k) out.push_back(number(w[k], where));
       return out;
     };
+    if (w[0] == "vardo-retry") continue;
     if (w[0] == "vardo-done") {
       if (w.size() != 1) throw LibertyError(where + ": garbled");
       done = true;

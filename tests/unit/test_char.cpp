@@ -168,7 +168,40 @@ TEST_CASE("an aborted transient fails though ngspice exits 0", "[char]") {
   s.ngspice = kCases + "ngspice_clean.sh";
   CHECK_THAT(run_ngspice(s, "clean", "* clean\n"), ContainsSubstring("vardo-done"));
   s.ngspice = kCases + "ngspice_aborted.sh";
-  CHECK_THROWS_WITH(run_ngspice(s, "aborted", "* aborted\n"), ContainsSubstring("Timestep too small"));
+  CHECK_THROWS_WITH(run_ngspice(s, "aborted", "* aborted\n"), ContainsSubstring("simulation(s) aborted"));
   s.ngspice = kCases + "ngspice_missing.sh";
   CHECK_THROWS_AS(run_ngspice(s, "missing", "* missing\n"), LibertyError);
+}
+
+TEST_CASE("an aborted run passes only with its retry", "[char]") {
+  Setup s;
+  s.dir = kRoot + "/build/test_char/retry";
+  s.ngspice = kCases + "ngspice_retried.sh";
+  auto with = [&](const char* aborts, const char* retries) {
+    setenv("VARDO_CASE_ABORTS", aborts, 1);
+    setenv("VARDO_CASE_RETRIES", retries, 1);
+    return run_ngspice(s, "retry", "* retry\n");
+  };
+  CHECK_NOTHROW(with("2", "2"));
+  CHECK_NOTHROW(with("0", "0"));
+  CHECK_THROWS_WITH(with("2", "1"), ContainsSubstring("2 aborted runs, 1 taken again"));
+  CHECK_THROWS_WITH(with("1", "0"), ContainsSubstring("aborted"));
+}
+
+TEST_CASE("OpenSTA and Yosys read the committed libraries", "[char]") {
+  for (const std::string corner : {"tt_025C_1v80", "ss_100C_1v60"}) {
+    INFO(corner);
+    const std::string lib = kRoot + "/views/lib/vardo12__" + corner + ".lib";
+    REQUIRE(fs::exists(lib));
+    const fs::path dir = fs::path(kRoot) / "build" / "test_char" / ("views_" + corner);
+    fs::create_directories(dir);
+    std::ofstream(dir / "read.tcl") << "read_liberty " << lib << "\nputs \"cells [llength [get_lib_cells */*]]\"\n";
+    REQUIRE(run("sta -no_init -no_splash -exit " + (dir / "read.tcl").string(), (dir / "sta.log").string()) == 0);
+    const auto text = read((dir / "sta.log").string());
+    CHECK_THAT(text, ContainsSubstring("cells 6"));
+    CHECK(text.find("Warning") == std::string::npos);
+    CHECK(text.find("Error") == std::string::npos);
+    REQUIRE(run("yosys -q -p 'read_liberty -lib " + lib + "; stat'", (dir / "yosys.log").string()) == 0);
+    CHECK(read((dir / "yosys.log").string()).find("ERROR") == std::string::npos);
+  }
 }
