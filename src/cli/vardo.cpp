@@ -1,4 +1,5 @@
 #include <CLI/CLI.hpp>
+#include <algorithm>
 #include <filesystem>
 #include <future>
 #include <cstdlib>
@@ -8,10 +9,12 @@
 #include <iostream>
 
 #include "vardo/cellgen.hpp"
+#include "vardo/char_seq.hpp"
 #include "vardo/liberty.hpp"
 #include "vardo/netlist.hpp"
 #include "vardo/specify.hpp"
 #include "vardo/template.hpp"
+#include "vardo/text.hpp"
 #include "vardo/window.hpp"
 
 namespace {
@@ -92,6 +95,16 @@ int main(int argc, char** argv) {
   spec->add_option("--out", spec_out, "where the models are written")->required();
   spec->add_option("--root", root, "project root");
   spec->add_option("--no-model", spec_without, "a cell of the library that has no Verilog model (repeatable)");
+
+  // FLOP CONSTRAINTS
+  auto* flop = app.add_subcommand("constraints", "the toggle flop's Liberty constraints at one slew, simulated on its extracted netlist");
+  std::string flop_lib, flop_netlist = env("SIGNOFF_NETLIST"), flop_dir = env("SIGNOFF_DIR");
+  size_t flop_slew = 1;
+  flop->add_option("--lib", flop_lib, "the corner's library (default views/lib/vardo12__$SIGNOFF_CORNER.lib)");
+  flop->add_option("--netlist", flop_netlist, "extracted netlist (default $SIGNOFF_NETLIST)");
+  flop->add_option("--dir", flop_dir, "run folder (default $SIGNOFF_DIR)");
+  flop->add_option("--slew", flop_slew, "index of the constraint slew");
+  flop->add_option("--root", root, "project root");
   CLI11_PARSE(app, argc, argv);
   opts.prove = !no_proof;
   try {
@@ -218,7 +231,37 @@ int main(int argc, char** argv) {
         if (!out) throw vardo::liberty::LibertyError("cannot write " + (dir / (name + ".v")).string());
         timed += text.find("  specify\n") != std::string::npos;
       }
-      std::cout << "vardo specify: " << models.size() << " models written to " << spec_out << ", " << timed << " with a specify block\n";
+      std::cout << "vardo specify: models written to " << spec_out << ": " << models.size() << ", with a specify block: " << timed << "\n";
+    }
+    if (*flop) {
+      namespace L = vardo::liberty;
+      L::Setup s;
+      s.root = root;
+      s.cell = vardo::char_seq::kCell;
+      s.corner.name = env("SIGNOFF_CORNER");
+      s.corner.process = env("SIGNOFF_PROCESS");
+      s.corner.voltage = std::atof(env("SIGNOFF_VDD").c_str());
+      s.corner.temperature = std::atof(env("SIGNOFF_TEMP").c_str());
+      if (s.corner.name.empty() || s.corner.process.empty() || env("SIGNOFF_TEMP").empty())
+        throw L::LibertyError("no corner: SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP must be set");
+      s.pdk_root = env("PDK_ROOT");
+      s.netlist = flop_netlist;
+      s.dir = flop_dir;
+      s.slews = {0.05};
+      s.loads = {0.005};
+      if (flop_lib.empty()) flop_lib = root + "/views/lib/vardo12__" + s.corner.name + ".lib";
+      const auto lib = L::read_library(vardo::text::read_text<L::LibertyError>(flop_lib, "library"));
+      const auto found = std::find_if(lib.cells.begin(), lib.cells.end(), [&](const L::Cell& c) { return c.name == s.cell; });
+      if (found == lib.cells.end()) throw L::LibertyError(flop_lib + ": no cell " + s.cell);
+      const auto values = vardo::char_seq::library_constraints(*found, flop_slew);
+      size_t misses = 0;
+      std::cout << std::setprecision(6) << "slew_ns = " << values.slew << "\n";
+      for (const auto& v : vardo::char_seq::check_library(s, {}, values)) {
+        std::cout << v.what << "_ns = " << v.value_ns << "\n" << v.what << "_works = " << v.works << "\n" << v.what
+                  << "_disturbed = " << v.disturbed << "\n";
+        misses += !v.works + !v.disturbed;
+      }
+      std::cout << "misses = " << misses << "\n";
     }
     if (*layout || *place) {
       const auto r = *place ? vardo::cellgen::place_cell(root, cell, z3, opts) : vardo::cellgen::layout_cell(root, cell, z3);
