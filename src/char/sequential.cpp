@@ -199,11 +199,9 @@ std::string set_run(const Run& r, double load_f) {
 // stop time, which fails as a measure out of its interval.
 std::string reach_end(const Run& r) { return "meas tran qend find v(q) at=" + fmt(r.tstop - 1e-12) + "\n"; }
 
-// ngspice now and then aborts a run (timestep too small, 5e-24 s, on vrst#branch), though the same
-// run alone finishes: a recovery run at 21.2 ns at both corners. A run that stops short of its end
-// is taken again once with 1 ps steps, which finished that one, and the retry is echoed so that
-// run_ngspice can account for each abort. A largest step below the print step (5 ps and 4 ps)
-// aborted far more runs, at their stop time.
+// Should a run still abort, it is taken again once with 1 ps steps, and the retry is echoed so
+// that run_ngspice can account for each abort. A largest step below the print step (5 ps and
+// 4 ps) aborted far more runs, at their stop time.
 std::string tran(double stop, const std::string& first) {
   const std::string t = fmt(stop);
   return first + "\nlet tl = time[length(time) - 1]\nif tl lt " + fmt(stop - 1e-15) + "\n  echo \"vardo-retry\"\n" +
@@ -295,7 +293,10 @@ std::string header(const liberty::Setup& s, const std::string& title) {
     }
   d << ".param a={min(tp, (x + tp) / 2)}\n";
   d << "Vdd vpwr 0 {vdd}\n";
-  for (const auto& [source, prefix] : {std::pair<std::string, std::string>{"Vclk clk", "c"}, {"Vrst rst", "r"}}) {
+  // 1 ohm in series with each source: with the sources on the pins, runs at the slowest ramps
+  // aborted on vrst#branch (timestep too small). It adds some 2 fs to the ramps.
+  d << "Rclk clks clk 1\nRrst rsts rst 1\n";
+  for (const auto& [source, prefix] : {std::pair<std::string, std::string>{"Vclk clks", "c"}, {"Vrst rsts", "r"}}) {
     d << source << " 0 pwl(";
     for (int i = 0; i < kPoints; ++i) {
       const std::string n = prefix + std::to_string(i);
