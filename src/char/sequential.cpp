@@ -24,7 +24,9 @@ constexpr double kPf = 1e-12;
 constexpr double kFastSlew = 0.05;   // ns, the edges that only set a state
 constexpr double kJudgeNs = 3;       // Q is read this long after the edge that decides it
 constexpr double kPhaseNs = 3;       // least time between edges of a constraint run
-constexpr double kHoldNs = 20;       // each leakage state
+// Each leakage state is held 400 ns. At tt_025C_1v80 the last 5 ns of a 20 ns hold still read
+// 334 pA in state RESET_B&!CLK&Q against 196 pA after 400 ns, as internal nodes settle.
+constexpr double kHoldNs = 400;
 constexpr int kPoints = 16;          // points of each source's pwl
 
 double ramp(double slew_ns) { return slew_ns / 0.6 * kNs; }  // 0-100% of a straight ramp, 20-80% = slew

@@ -86,6 +86,8 @@ int main(int argc, char** argv) {
   chars->add_option("--dir", char_dir, "run folders, one a corner and cell");
   chars->add_option("--out", char_out, "where the libraries are written");
   chars->add_option("--ngspice", char_ngspice, "the ngspice binary");
+  bool char_update = false;
+  chars->add_flag("--update", char_update, "replace the named cells in the libraries already written, and keep the others");
   // SPECIFY
   auto* spec = app.add_subcommand("specify", "each cell's Verilog model with specify delays from a typical and a slow library: DIR/CELL.v");
   std::string spec_typical, spec_slow, spec_out;
@@ -214,6 +216,17 @@ int main(int argc, char** argv) {
       if (!failed.empty()) throw L::LibertyError("no library written, as cells failed:" + failed);
       std::filesystem::create_directories(root + "/" + char_out);
       for (size_t k = 0; k < corners_read.size(); ++k) {
+        if (char_update) {
+          const std::string path = root + "/" + char_out + "/vardo12__" + corners_read[k].name + ".lib";
+          auto old = L::read_library(vardo::text::read_text<L::LibertyError>(path, "library"));
+          for (auto& cell : old.cells) {
+            const auto fresh = std::find_if(done[k].begin(), done[k].end(), [&](const L::Cell& c) { return c.name == cell.name; });
+            if (fresh != done[k].end()) cell = *fresh;
+          }
+          for (const auto& cell : done[k])
+            if (std::none_of(old.cells.begin(), old.cells.end(), [&](const L::Cell& c) { return c.name == cell.name; })) old.cells.push_back(cell);
+          done[k] = old.cells;
+        }
         const auto lib = L::make_library("vardo12", corners_read[k], done[k]);
         const std::string path = root + "/" + char_out + "/" + lib.name + ".lib";
         std::ofstream(path) << L::write(lib);
