@@ -226,6 +226,10 @@ Cell tap_cell(const std::string& root, const std::string& name);
 // logic and arcs, and its supply current at the DC operating point as leakage.
 Cell bias_cell(const Setup& setup);
 
+// The cells of old with each cell of fresh in place of the one of its name, and fresh cells that
+// old lacks at the end.
+std::vector<Cell> replace_cells(std::vector<Cell> old, const std::vector<Cell>& fresh);
+
 // The library of a corner: header, the kit's thresholds and voltage map, and the cells.
 Library make_library(const std::string& prefix, const Corner& corner, std::vector<Cell> cells);
 

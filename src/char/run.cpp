@@ -2,6 +2,7 @@
 #include "vardo/text.hpp"
 #include "vardo/netlist.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
@@ -193,6 +194,15 @@ Cell bias_cell(const Setup& s) {
   vbp.direction = Direction::output;
   c.pins.push_back(vbp);
   return c;
+}
+
+std::vector<Cell> replace_cells(std::vector<Cell> old, const std::vector<Cell>& fresh) {
+  for (const auto& cell : fresh) {
+    const auto at = std::find_if(old.begin(), old.end(), [&](const Cell& c) { return c.name == cell.name; });
+    if (at == old.end()) old.push_back(cell);
+    else *at = cell;
+  }
+  return old;
 }
 
 Library make_library(const std::string& prefix, const Corner& corner, std::vector<Cell> cells) {

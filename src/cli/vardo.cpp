@@ -218,14 +218,7 @@ int main(int argc, char** argv) {
       for (size_t k = 0; k < corners_read.size(); ++k) {
         if (char_update) {
           const std::string path = root + "/" + char_out + "/vardo12__" + corners_read[k].name + ".lib";
-          auto old = L::read_library(vardo::text::read_text<L::LibertyError>(path, "library"));
-          for (auto& cell : old.cells) {
-            const auto fresh = std::find_if(done[k].begin(), done[k].end(), [&](const L::Cell& c) { return c.name == cell.name; });
-            if (fresh != done[k].end()) cell = *fresh;
-          }
-          for (const auto& cell : done[k])
-            if (std::none_of(old.cells.begin(), old.cells.end(), [&](const L::Cell& c) { return c.name == cell.name; })) old.cells.push_back(cell);
-          done[k] = old.cells;
+          done[k] = L::replace_cells(L::read_library(vardo::text::read_text<L::LibertyError>(path, "library")).cells, done[k]);
         }
         const auto lib = L::make_library("vardo12", corners_read[k], done[k]);
         const std::string path = root + "/" + char_out + "/" + lib.name + ".lib";

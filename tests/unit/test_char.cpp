@@ -205,3 +205,19 @@ TEST_CASE("OpenSTA and Yosys read the committed libraries", "[char]") {
     CHECK(read((dir / "yosys.log").string()).find("ERROR") == std::string::npos);
   }
 }
+
+TEST_CASE("an update keeps the other cells in their order", "[char]") {
+  auto cell = [](const char* name, double area) {
+    Cell c;
+    c.name = name;
+    c.area = area;
+    return c;
+  };
+  const auto out = replace_cells({cell("a", 1), cell("b", 2), cell("c", 3)}, {cell("d", 40), cell("b", 20)});
+  REQUIRE(out.size() == 4);
+  CHECK(out[0].name == "a");
+  CHECK(out[1].name == "b");
+  CHECK(out[1].area == 20);
+  CHECK(out[2].area == 3);
+  CHECK(out[3].name == "d");
+}
