@@ -124,9 +124,10 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - high
      - vardo char also times each ratioed cell's deepest code-word rise, carried as a late
        derate.
-     - In th8m2_deep_rise and th8m2_arcs the 7-to-1 rise is 7.9% (tt) and 11.6% (ss) later than
-       the slowest single-input arc. vardo char is not yet
-       built (issue 17).
+     - doc/char.md, "Deep-state derate": th8m2 needs 1.11 (tt) and 1.15 (ss) on the centred
+       load, th8m5 1.21 and 1.66 with nothing else on VBP, agg8 none, each checked at one point
+       by a second deck. views/sdc carries them as late derates on the library cells, and
+       tests/unit/test_derate.cpp times them through OpenSTA.
    * - Case 3
      - The fault study leaves out the bias cell, whose faults reach both checker outputs.
      - high
@@ -196,8 +197,10 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - A static-current row for each ratioed cell, and energy as supply charge less that of a run
        held in the final state.
      - Rows th8m2_static, th8m5_static and agg8_static (benches/static_current.sp), met at
-       both corners, and the checker core beside the paper's form in doc/windows.md. The energy
-       is not yet (issue 17).
+       both corners, and the checker core beside the paper's form in doc/windows.md. views/lib
+       takes each state's static current as leakage and energy as supply charge less that of
+       a run held in the final state (vardo char, doc/char.md), and signoff's arcs check
+       compares both within 1.35.
    * - R25
      - A flop search on every landing overruns CI's 60 minutes.
      - high
