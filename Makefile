@@ -34,9 +34,9 @@ SHELL := /bin/bash
 MAGS := $(foreach c,$(CELLS),build/mag/$(c).mag)
 VIEWS := $(foreach c,$(CELLS),build/gds/$(c).gds build/lef/$(c).lef)
 
-.PHONY: all deps pdk venv cmake views test test-search signoff-core check place solver centre clean
+.PHONY: all deps pdk venv cmake views verilog test test-search signoff-core check place solver centre char clean
 
-all: venv cmake views
+all: venv cmake views verilog
 
 # DEBIAN PACKAGES
 deps:
@@ -96,6 +96,13 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag tech/magic/views.tcl | pdk
 # The cells are laid out side by side, one z3 each.
 views:
 	@$(MAKE) --no-print-directory -j$(NPROC) $(MAGS) $(VIEWS)
+
+# VERILOG MODELS
+# Each cell's model with specify delays from the committed libraries: min and typ from the typical
+# corner, max from the slow one. vardo12_bias_1 has no logic and no Verilog model.
+verilog: cmake
+	$(VARDO) specify --typical views/lib/vardo12__tt_025C_1v80.lib --slow views/lib/vardo12__ss_100C_1v60.lib --out views/verilog \
+	  --no-model vardo12_bias_1
 
 # One cell redrawn with the vardo already built, and no cmake step: the planted faults' build.
 redraw-%: | pdk
@@ -197,6 +204,16 @@ centre: all | pdk
 	  done; \
 	  $(MAKE) --no-print-directory all || exit 1; \
 	done
+
+# CHARACTERISATION
+# Design time only, never in CI: about 30 minutes on 8 cores. Every cell at the library's two
+# corners, on the netlist that signoff extracts, rewrites views/lib and then views/verilog.
+CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
+
+char: all | pdk
+	signoff extract signoff/vardo12.toml -j$(NPROC) $(filter-out vardo12_tap_1,$(CELLS))
+	$(VARDO) char $(CELLS) $(foreach c,$(CHAR_CORNERS),--corner $(c))
+	@$(MAKE) --no-print-directory verilog
 
 clean:
 	rm -rf build

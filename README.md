@@ -15,7 +15,7 @@ When make is missing, .ci/run installs it with apt-get before it runs `make`, be
 
 `make check` runs the unit tests, the build of `make` and the sign-off of stage core, and then prints signoff/pending. Every step runs even after one has failed. It fails when a test fails or when the sign-off ends in anything but SIGNOFF PASS or SIGNOFF OPEN.
 
-Other targets are `make deps`, `make venv`, `make test`, `make test-search`, `make signoff-core`, `make place`, `make solver`, `make centre`, `make block`, `make flow-test` and `make clean`. `make block` places and routes the stage core coverage block (flow/core_coverage.v) with OpenROAD and writes its GDS with KLayout, and `make flow-test` runs the tests of that flow's own code.
+Other targets are `make deps`, `make venv`, `make test`, `make test-search`, `make signoff-core`, `make place`, `make solver`, `make centre`, `make char`, `make verilog`, `make block`, `make flow-test` and `make clean`. `make block` places and routes the stage core coverage block (flow/core_coverage.v) with OpenROAD and writes its GDS with KLayout, and `make flow-test` runs the tests of that flow's own code.
 
 ## Sign-off
 
@@ -26,6 +26,10 @@ signoff, on PATH, judges what the build has made, from DRC and LVS to the specif
 A ratioed cell's schematic names its load and its threshold: `* vardo threshold m=5 load=XP` for vardo12_th8m5_1, whose Y is low from five inputs high. vardo12_agg8_1 has `* vardo threshold m=8 load=XP sense=high O0=3 O1=3`: Y is high from eight units on, and O0 and O1 each drive three unit fingers. The paper's aggregate form with several switched loads is written `* vardo aggregate XPO1=3 XPO0=3 XPM=1 XPCLK=1` and is kept as a study schematic (benches/study/agg8_paper). A cell whose load has its gate on VBP also names the cell that drives it, `* vardo bias vardo12_bias_1`, and its bench lists both cells so that the netlist holds the bias loop. `vardo window CELL` measures the load's window at one corner on the extracted netlist, and fails when VBP settles within 50 mV of a rail. It runs one ngspice process that sweeps the load's W (L fixed) over every deciding word, the words of m - 1 and m units, and it prints the window's edges and margin_pct. Under `signoff run` the benches window_th8m2, window_th8m5 and window_agg8 call it at each corner with signoff's netlist, models and run folder.
 
 `make centre` is a design-time target that CI never runs. It measures each ratioed cell at tt_025C_1v80 and ss_100C_1v60 with `signoff sim`, writes the middle of the common window into the cell's schematic with `vardo centre` (on the grid of the load's fingers), and redraws the cell. Where the committed placement no longer routes, because a new load W changed its fingers, it places the cell again with `vardo place` and PLACE_FLAGS. It does so for CENTRE_ROUNDS rounds (2 unless set). doc/windows.md has the study and the runs.
+
+## Liberty and Verilog
+
+views/lib holds the library at tt_025C_1v80 and ss_100C_1v60, and views/verilog each cell's Verilog model with specify delays taken from it. `make char` is a design-time target that CI never runs, and takes about 30 minutes on 8 cores. It extracts every cell with `signoff extract` and runs `vardo char` on the netlists, one ngspice process a cell and corner, to rewrite both libraries. `make` then writes views/verilog from the committed libraries with `vardo specify`. views/sdc holds the late derate that block timing puts on the ratioed cells at each corner. doc/char.md has the method, the derate study and the cells beside the kit's.
 
 ## Layout
 
