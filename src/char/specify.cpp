@@ -56,7 +56,8 @@ Figures figures(const Cell& cell) {
         v.first = t.rise_constraint ? middle(t.rise_constraint, what) : 0;
         v.second = t.fall_constraint ? middle(t.fall_constraint, what) : 0;
       } else {
-        continue;
+        // setup and hold are not written yet, and a model must not lose them unseen
+        throw LibertyError(what + ": no specify form for this timing type");
       }
       auto [it, fresh] = f.value.emplace(std::make_tuple(pin.name, t.related_pin, t.type), v);
       if (!fresh) it->second = {std::max(it->second.first, v.first), std::max(it->second.second, v.second)};
@@ -104,6 +105,9 @@ std::string with_specify(const std::string& model, const Cell& typical, const Ce
     out << "    $recrem(posedge " << pin << ", posedge " << related << ", " << triple(v.first, w.first) << ", "
         << triple(r->second.first, wr.first) << ");\n";
   }
+  for (const auto& [key, v] : s.value)
+    if (!t.value.count(key))
+      throw LibertyError(typical.name + ": the typical corner lacks the arc " + std::get<1>(key) + " to " + std::get<0>(key));
   // a cell with no path and no check keeps its model as it is
   if (out.str().empty()) return model;
   return model.substr(0, at) + "  specify\n" + out.str() + "  endspecify\n" + model.substr(at);

@@ -131,6 +131,16 @@ TEST_CASE("specify: what must fail", "[specify]") {
   REQUIRE_THROWS_WITH(liberty::with_specify(kModel, bare, inverter(2)), ContainsSubstring("no table"));
 }
 
+TEST_CASE("specify: an arc of the slow corner alone, or a setup arc, fails", "[specify]") {
+  auto slow = inverter(2);
+  slow.pins[0].timing.push_back(slow.pins[0].timing[0]);
+  slow.pins[0].timing.back().related_pin = "B";
+  REQUIRE_THROWS_WITH(liberty::with_specify(kModel, inverter(1), slow), ContainsSubstring("typical corner lacks the arc B to Y"));
+  auto typical = inverter(1);
+  typical.pins[0].timing[0].type = liberty::TimingType::setup_rising;
+  REQUIRE_THROWS_WITH(liberty::with_specify(kModel, typical, inverter(2)), ContainsSubstring("no specify form"));
+}
+
 TEST_CASE("specify: pulse widths and recovery with removal of a reset flop", "[specify]") {
   liberty::Cell f;
   f.name = "flop";
