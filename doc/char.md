@@ -1,6 +1,68 @@
 # Characterisation
 
-`vardo char` writes the Liberty of vardo12_th8m2_1, vardo12_th8m5_1, vardo12_agg8_1 and vardo12_tfrtp_1 at tt_025C_1v80 and ss_100C_1v60, from the netlists that `signoff extract` writes. It follows the kit's conventions (50% delay thresholds, 20% and 80% slew thresholds, a straight input ramp, ns and pF), and the cells on VBP are characterised with vardo12_bias_1 beside them, as their fixture in signoff/core.toml places it. A Liberty arc switches one input, and the delay of each arc is that of the slowest side state that its `when` allows. This note covers what such an arc cannot hold, the deep-state derate of the ratioed cells, and sets the cells beside the nearest cells of sky130_fd_sc_hd.
+`vardo char` writes the Liberty of every vardo12 cell at tt_025C_1v80 and ss_100C_1v60 (views/lib/vardo12__tt_025C_1v80.lib and views/lib/vardo12__ss_100C_1v60.lib). It simulates the netlists that `signoff extract` writes, with the kit's combined models, in one ngspice process a cell and corner with one thread. `make char` runs both steps and takes about 30 minutes on 8 cores, so it is a design-time target that CI never runs. `vardo char --update` replaces the named cells in the libraries already written and keeps the others.
+
+The libraries follow the kit's conventions: 50% delay thresholds, 20% and 80% slew thresholds, a straight input ramp, ns and pF. The delay and slew tables have eight input slews (0.01 to 1.5 ns) and eight loads (0.5 to 64 fF), each a factor of two from the next, so that a table interpolates within a few percent between points. The flop's constraint tables have three slews (0.01, 0.16 and 1.5 ns).
+
+## What the libraries hold
+
+| cell | arcs | leakage | notes |
+|---|---|---|---|
+| vardo12_tap_1 | none | none | area and its two rails |
+| vardo12_th8m2_1 | A0 to A7 to Y, negative unate | the static supply current of each of the 256 input states | |
+| vardo12_th8m5_1 | A0 to A7 to Y, negative unate | the same, of the cell alone | VBP is an input pin with its capacitance |
+| vardo12_agg8_1 | A0 to A7, CLK_N, O0 and O1 to Y, positive unate | the same over 2048 states, of the cell alone | VBP as above |
+| vardo12_bias_1 | none, its bench stands in | its supply current at the operating point | VBP is an output with no function |
+| vardo12_tfrtp_1 | CLK to Q (rising_edge), RESET_B to Q (clear) | six states, each held 400 ns | recovery, removal and the CLK and RESET_B pulse widths |
+
+- Each arc holds the slowest side state of its edge at the middle point of the grid (0.16 ns, 8 fF), and no arc carries a `when`.
+- A ratioed cell's leakage is its load current, which is what a block's power report must see (design review R24). Its energy is the supply charge of the edge less that of a run held in the final state, and less the load's CV^2 where the cell charges it.
+- The flop's RESET_B to Q delay and RESET_B pulse width are the greater of the two CLK phases.
+- The cells on VBP are characterised with vardo12_bias_1 beside them and nothing else on VBP, as their fixture in signoff/core.toml places them. The bias cell has a supply of its own (VPWRB), so their static current and energy are their own. The bias cell's own current is in its Liberty (170.2 uA at tt and 90.5 uA at ss), where a block counts it once.
+- What else a block hangs on VBP (other cells' load gates and routing, some 100 fF) changes the ratioed cells' delays. The derate study below measures both, and we take the fixture's figures until rows bias_kick and bias_kick_rise are met.
+
+### Numerical notes
+
+- Each run of the flop drives CLK and RESET_B through 1 ohm. With the sources on the pins, runs at the slowest ramps aborted in ngspice (timestep too small on vrst#branch), though the same run alone finished. The resistor adds some 2 fs to a ramp.
+- Should a flop run still abort, the deck takes it again once with 1 ps steps and echoes the retry. `vardo char` fails on any abort that has no retry. Each run of the flop below had one retry at each corner, on vdd#branch at 20.7 ns.
+- The flop's leakage states are each held 400 ns. After the 20 ns held at first, the state RESET_B&!CLK&Q still read 334 pA at tt, against 196 pA after 400 ns, because internal nodes were still settling. signoff's arcs check had read 341.8 pW in that state against our 601.9 pW.
+
+### The runs
+
+| libraries | command | commit | date (UTC) |
+|---|---|---|---|
+| every cell, both corners | `vardo char vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1 vardo12_agg8_1 vardo12_bias_1 vardo12_tfrtp_1 --corner tt_025C_1v80 --corner ss_100C_1v60` after `signoff extract` | 94e0cb5 | 2026-12-21, 02:07 to 02:45 |
+| vardo12_tfrtp_1 again, leakage held 400 ns | `vardo char vardo12_tfrtp_1 --corner tt_025C_1v80 --corner ss_100C_1v60 --update` | 525f3ca | 2026-12-21, 02:50 to 03:02 |
+
+## Sign-off of the libraries
+
+signoff/core.toml gives both libraries to the corners, and signoff/library.toml reads the Verilog models from views/verilog. `make signoff-core` at commit a96e0c9 (2026-12-21, 03:08 to 03:18 UTC, with the Makefile's verilog target in the working tree, committed next as 6c29c06) gave:
+
+| check | items | what it judged |
+|---|---|---|
+| liberty | 68 of 68 | OpenSTA and Yosys read both libraries, pins, area, senses and capacitances agree with the other views, and each specify delay lies within its tables |
+| arcs | 325 of 325 | each delay and slew table within 5% or 2 ps of ngspice, at a grid point and between points, in the slowest side state; pin capacitance, three leakage states and each pin's energy within a factor of 1.35 |
+| faults | 3 of 3 | among them tests/faults/tfrtp_clk_pulse_halved.patch, caught by row tfrtp_constraints |
+
+- signoff simulates no constraint of vardo12_tfrtp_1, because the cell has logic vectors, and not its CLK energy, which no allowed input sequence shows. The row below stands in for the constraints. The CLK energy is the supply charge of a falling CLK that leaves Q high, less leakage. benches/study/tfrtp_clk_energy.sp measures it again over another window, with its own leakage, and gave 61.01 fJ at tt and 48.77 fJ at ss at 0.16 ns, against the Liberty's 61.00 and 48.76 fJ (`signoff sim -j 2 --out build/signoff/charstudy-clk signoff/char_study.toml tfrtp_clk_energy --corner tt_025C_1v80,ss_100C_1v60`, commit 9ecf799, 2026-12-21, 03:19 UTC).
+- The bias cell has no arcs, and its bench stands in for logic and arcs.
+- The earlier libraries, with the flop's leakage held 20 ns, missed one item of arcs, the leakage of state RESET_B&!CLK&Q at tt (601.9 against 341.8 pW).
+
+### The flop's constraints
+
+signoff's arcs check simulates no constraint of a cell with logic vectors, and vardo12_tfrtp_1 has them. The bench tfrtp_constraints (`vardo constraints`) therefore reads the flop's Liberty at each corner and runs its extracted netlist at the middle constraint slew, 0.16 ns. Each constraint must leave the flop working at its Liberty value and disturb it 30% short of it (row tfrtp_constraints, no miss). The RESET_B pulse must work in both CLK phases, and fail short of its value in at least one.
+
+| constraint at 0.16 ns | tt_025C_1v80 (ps) | ss_100C_1v60 (ps) |
+|---|---|---|
+| recovery of RESET_B to CLK | -65.1 | -66.6 |
+| removal of RESET_B from CLK | 65.3 | 66.8 |
+| CLK high pulse | 212.5 | 327.6 |
+| CLK low pulse | 276.9 | 376.6 |
+| RESET_B low pulse | 405.7 | 591.0 |
+
+Every constraint worked at its value and disturbed the flop 30% short of it at both corners, in `vardo constraints` on the extracted netlist with the SIGNOFF_ corner variables set, at commit edebadc (2026-12-21, 02:46 UTC).
+
+Recovery and removal are nearly equal and opposite because both are bisected to the same point: RESET_B may rise up to 65 ps after CLK and still let the CLK edge toggle Q.
 
 ## Deep-state derate
 
@@ -29,7 +91,7 @@ For th8m2 and th8m5 every 7-ones word is taken with every end word, both those i
 
 ### Set-up
 
-- The extracted netlists, through `signoff sim signoff/char_study.toml BENCH --corner C`. th8m5 and agg8 have vardo12_bias_1 on their VBP, on the same supply, as their fixture places it (VBP 424 mV at tt and 451 mV at ss).
+- The extracted netlists, through `signoff sim signoff/char_study.toml BENCH --corner C`. th8m5 and agg8 have vardo12_bias_1 on their VBP, on the same supply, as their fixture placed it at the time (VBP 424 mV at tt and 451 mV at ss).
 - The fixture puts nothing else on VBP, so the cell's own F edge kicks VBP through the load's gate-drain capacitance. A block's VBP also carries the load gates of the other ratioed cells (some 100 fF, VARDO architecture, section 6, "Kick"). Each biased cell is therefore run twice, with cvbp of 0 (the fixture) and of 100 fF from VBP to VGND.
 - Inputs switch by straight ramps of 83.3 ps from 0 to 100% (50 ps from 20% to 80%), all at the same instant. Y carries 5 fF and nothing else.
 - Each transition starts from the DC operating point of its first word, so F has settled.
@@ -117,18 +179,16 @@ Date 2026-12-20, UTC. The decks are those of commit 6cf63b2 (the sweeps) and of 
 
 ## Block timing
 
-The Liberty holds the single-input delays, and block timing multiplies the slow edge of each ratioed cell by its derate, rounded up to the next 0.01, as a late cell-delay derate in the block's constraints at each corner. The derate belongs to every instance of the cell, so it is set on the library cell. vardo12_agg8_1 takes none.
+The Liberty holds the single-input delays, and block timing multiplies the slow edge of each ratioed cell by its derate, rounded up to the next 0.01, as a late cell-delay derate at each corner. The derate belongs to every instance of the cell, so it is set on the library cell. vardo12_agg8_1 takes none. A block's constraints source views/sdc/vardo12_derate__tt_025C_1v80.sdc or views/sdc/vardo12_derate__ss_100C_1v60.sdc with the library of that corner.
 
-    # tt_025C_1v80
-    set_timing_derate -late -cell_delay -fall 1.11 [get_lib_cells */vardo12_th8m2_1]
-    set_timing_derate -late -cell_delay -fall 1.22 [get_lib_cells */vardo12_th8m5_1]
-    # ss_100C_1v60
-    set_timing_derate -late -cell_delay -fall 1.15 [get_lib_cells */vardo12_th8m2_1]
-    set_timing_derate -late -cell_delay -fall 1.66 [get_lib_cells */vardo12_th8m5_1]
+| cell | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| vardo12_th8m2_1 | 1.11 | 1.15 |
+| vardo12_th8m5_1 | 1.22 | 1.66 |
 
-Note that in OpenSTA 3.1.0, the version on this machine, `-rise` and `-fall` of set_timing_derate select an arc by the edge of its input, not of its output. On the kit's sky130_fd_sc_hd__nor4_1 driving an inv_1, with 0.05 ns on its inputs, `-fall 1.11` on the library cell turned the rise of Y after A falls from 251.1 to 278.7 ps and left the fall of Y after A rises at 44.6 ps. The slow edge of each ratioed cell follows a falling input (th8m2 and th8m5 invert, agg8 does not), so a derate takes `-fall`. The early delays keep the Liberty's figures, because a deep state only slows the edge.
+Note that in OpenSTA 3.1.0, the version on this machine, `-rise` and `-fall` of set_timing_derate select an arc by the edge of its input, not of its output. On the kit's sky130_fd_sc_hd__nor4_1 driving an inv_1, with 0.05 ns on its inputs, `-fall 1.11` on the library cell turned the rise of Y after A falls from 251.1 to 278.7 ps and left the fall of Y after A rises at 44.6 ps. The slow edge of each ratioed cell follows a falling input (th8m2 and th8m5 invert), so the derate takes `-fall`. The test "derate: OpenSTA stretches the ratioed cells' rise of Y and only that" (tests/unit/test_derate.cpp) times A0 to Y of both cells at both corners through OpenSTA with and without the files, and requires the rise to grow by the file's factor and the fall to stay. On th8m2 at tt, with 0.05 ns and 5 fF, the rise went from 260.4 to 289.1 ps.
 
-The function bench then runs at the clock period that static timing reports with these derates, so that every 7 -> 1 and 4 -> 1 step of the checker is simulated at the signed period.
+The early delays keep the Liberty's figures, because a deep state only slows the edge. We did not time the other edge of each cell, on which F falls, after other states. In the checker th8m2 and th8m5 take that edge when the word gains at least three ones, which turns on three more inputs than their single-input arcs do, so it is expected to be the faster one, and no derate is set for it. The function bench is to run at the clock period that static timing reports with these derates, so that every 7 -> 1 and 4 -> 1 step of the checker is simulated at the signed period (row plan:study:function).
 
 ## Beside the kit's cells
 
@@ -143,7 +203,9 @@ We did not build or time a tree of kit cells that computes the same functions.
 
 ### The kit's figures
 
-Read from the kit's Liberty files sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib (md5 74170f905883f4d186941f3e107ccf51 and ec12e522fc01cd1cf7265f1fb5f2c798), on 2026-12-20 at 22:50 UTC, with a short Python reader that is not in the repository. Each table figure is interpolated bilinearly to an input transition of 0.05 ns and a load of 0.005 pF, the set-up of the derate study, between the table points around it (tt: 0.0231 and 0.0531 ns; ss: 0.0282 and 0.0794 ns; the loads of each cell's own index). Each is the largest over the cell's input pins. Energy is the output pin's internal_power for that edge, in the kit's pJ (from V and pF) shown here in fJ, which leaves out the charge of the load itself. The static current is cell_leakage_power divided by VDD, in the file's unit of 1 nW. As a second read, OpenSTA 3.1.0 timed the kit's nor4_1 driving an inv_1 (input 2.302 fF) at 0.05 ns and gave 251.1 ps for Y's rise and 44.6 ps for its fall from A. The reader gives 248.6 and 44.9 ps at the same point.
+Read from the kit's Liberty files sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib under $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib (md5 74170f905883f4d186941f3e107ccf51 and ec12e522fc01cd1cf7265f1fb5f2c798) with `python3 benches/study/lib_figures.py LIB CELLS`, on 2026-12-21 at 02:46 UTC (commit 6133093). The figures are those the first read gave on 2026-12-20 with a reader that was not kept. Each table figure is interpolated bilinearly to an input transition of 0.05 ns and a load of 0.005 pF, the set-up of the derate study, between the table points around it (tt: 0.0231 and 0.0531 ns; ss: 0.0282 and 0.0794 ns; the loads of each cell's own index). Each is the largest over the cell's input pins. Energy is the output pin's internal_power for that edge, in the kit's pJ (from V and pF) shown here in fJ, which leaves out the charge of the load itself. The static current is cell_leakage_power divided by VDD, in the file's unit of 1 nW.
+
+As a second read, OpenSTA 3.1.0 timed nor4_1 from A with 0.05 ns on its input and 5 fF on Y (tests/cases/lib_figures/sta_nor4.tcl) and gave 324.5 and 54.8 ps for Y's rise and fall and 300.8 and 43.8 ps for their transitions, the reader's figures. Driving an inv_1 instead, OpenSTA gave 251.1 ps for the rise and 44.6 ps for the fall, because it loads Y with inv_1's rise_capacitance (2.390 fF) on the rise and its fall_capacitance (2.214 fF) on the fall. The reader gives the same at those loads. The test of the reader (benches/study/test_lib_figures.py) holds both OpenSTA reads.
 
 tt_025C_1v80
 
@@ -169,34 +231,24 @@ Negative energies are the kit's own figures. The kit's leakage at tt_025C_1v80 i
 
 ### Our cells
 
-Two kinds of our figure exist today. The slow-edge delay of each ratioed cell is its slowest single-input arc from the derate study above (0.05 ns and 5 fF, the fixture's VBP). The static current is the largest supply current over each cell's deciding words, from the threshold-window study ("Threshold windows", section "Static current": `signoff sim signoff/vardo12.toml static_current --corner C` on the extracted cells, commit 352f8d1, 2026-12-20, 21:45 to 21:47 UTC), read from that note and not run again here.
+Read from our libraries as the kit's were, with `python3 benches/study/lib_figures.py views/lib/vardo12__CORNER.lib CELLS --leakage states`, on the libraries of commit 6d15a71. The static current of our cells is the least and the largest over the states that Liberty names (leakage_power over VDD). The largest input capacitance of th8m5 and agg8 is that of VBP. The signal pin's is in brackets (`--skip-cap VBP`).
 
-| cell | corner | slow-edge delay (ps) | static current, largest (uA) |
-|---|---|---|---|
-| vardo12_th8m2_1 | tt_025C_1v80 | 260.4 (rise) | 239.2 |
-| vardo12_th8m2_1 | ss_100C_1v60 | 308.1 (rise) | 157.7 |
-| vardo12_th8m5_1 | tt_025C_1v80 | 260.6 (rise) | 761.4 |
-| vardo12_th8m5_1 | ss_100C_1v60 | 509.7 (rise) | 404.8 |
-| vardo12_agg8_1 | tt_025C_1v80 | 317.1 (fall) | 1243.5 |
-| vardo12_agg8_1 | ss_100C_1v60 | 813.4 (fall) | 663.5 |
+| cell | corner | area (um2) | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) | largest input cap (fF) | static current per named state |
+|---|---|---|---|---|---|---|---|---|---|---|
+| vardo12_th8m2_1 | tt_025C_1v80 | 20.64 | 260.6 | 230.0 | 123.6 | 65.3 | 18.46 | 1.75 | 1.327 (A3) | 30.90 pA to 255.21 uA |
+| vardo12_th8m2_1 | ss_100C_1v60 | 20.64 | 308.2 | 564.8 | 170.9 | 133.5 | 15.30 | -1.52 | 1.294 (A3) | 141.70 pA to 174.68 uA |
+| vardo12_th8m5_1 | tt_025C_1v80 | 33.78 | 260.7 | 412.2 | 128.2 | 102.4 | 18.52 | -0.74 | 12.722 (VBP) [1.347 (A4)] | 36.49 pA to 836.27 uA |
+| vardo12_th8m5_1 | ss_100C_1v60 | 33.78 | 508.9 | 771.7 | 194.4 | 174.9 | 13.22 | 4.85 | 13.872 (VBP) [1.329 (A4)] | 152.14 pA to 442.98 uA |
+| vardo12_agg8_1 | tt_025C_1v80 | 39.41 | 679.5 | 316.8 | 792.8 | 444.1 | -3.08 | 18.68 | 23.087 (VBP) [2.724 (O0)] | 47.47 pA to 1.40 mA |
+| vardo12_agg8_1 | ss_100C_1v60 | 39.41 | 1473.0 | 810.0 | 1485.1 | 1098.7 | 14.63 | 9.58 | 25.029 (VBP) [2.666 (O0)] | 165.50 pA to 745.98 uA |
+| vardo12_tfrtp_1, CLK to Q | tt_025C_1v80 | 52.55 | 357.0 | 359.7 | 87.8 | 82.4 | 48.83 | 47.60 | 5.311 (RESET_B) | 195.77 pA to 766.68 pA |
+| vardo12_tfrtp_1, CLK to Q | ss_100C_1v60 | 52.55 | 565.5 | 561.1 | 133.0 | 120.6 | 39.45 | 38.20 | 5.248 (RESET_B) | 1.41 nA to 5.45 nA |
+| vardo12_tfrtp_1, RESET_B to Q | tt_025C_1v80 | | | 437.7 | | 114.8 | | 65.97 | | |
+| vardo12_tfrtp_1, RESET_B to Q | ss_100C_1v60 | | | 685.0 | | 170.9 | | 52.50 | | |
 
-- Each ratioed cell draws its load current in its deciding states. That is 239 uA for th8m2 at tt against 0.28 pA of leakage for nor4_1, almost nine orders of magnitude more, and 158 uA against 0.43 nA at ss. Each block adds the bias cell's own current (170.2 uA at tt and 90.5 uA at ss in the same runs).
-- th8m2's slow rise is shorter than the rise of nor4_1 through its four series pfets (260 against 325 ps at tt, 308 against 571 ps at ss), with eight inputs to nor4_1's four. Our figure is at 5 fF and the kit's is interpolated to 5 fF.
-- agg8's slow fall is near maj3_1's fall at tt (317 against 364 ps) and longer at ss (813 against 790 ps), with the fixture's VBP.
-
-The rest waits for the libraries that `vardo char` writes (views/lib/vardo12__tt_025C_1v80.lib and views/lib/vardo12__ss_100C_1v60.lib). No figure of ours in the table below exists yet. Each is to be filled from those files at 0.05 ns and 0.005 pF, read as the kit's figures above were, with the run that wrote the library named.
-
-| cell | corner | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise energy (fJ) | fall energy (fJ) | largest input cap (fF) | static current per named state |
-|---|---|---|---|---|---|---|---|---|---|
-| vardo12_th8m2_1 | tt_025C_1v80 | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled |
-| vardo12_th8m2_1 | ss_100C_1v60 | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled |
-| vardo12_th8m5_1 | tt_025C_1v80 | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled |
-| vardo12_th8m5_1 | ss_100C_1v60 | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled |
-| vardo12_agg8_1 | tt_025C_1v80 | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled |
-| vardo12_agg8_1 | ss_100C_1v60 | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled |
-| vardo12_tfrtp_1, CLK to Q | tt_025C_1v80 | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled |
-| vardo12_tfrtp_1, CLK to Q | ss_100C_1v60 | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled | to be filled |
-| vardo12_tfrtp_1, RESET_B to Q | tt_025C_1v80 | | to be filled | | to be filled | | to be filled | | |
-| vardo12_tfrtp_1, RESET_B to Q | ss_100C_1v60 | | to be filled | | to be filled | | to be filled | | |
-
-The schematic study of vardo12_tfrtp_1 in its README (5 fF on Q, `sh benches/study/tfrtp_toggle.sh PROCESS TEMP VDD` at commit 0d1278c, 2026-12-20, 22:02 UTC) gives CLK to Q of 193 ps (Q rising) and 201 ps (falling) at tt and 297 and 309 ps at ss, and RESET_B to Q of 251 and 382 ps. These are schematic figures without wiring, read from that README and not run again here. They lie below sky130_fd_sc_hd__dfrtp_1's 332 to 368 ps at tt and 654 to 748 ps at ss, and the comparison waits for the extracted Liberty.
+- The slow edges agree with the derate study's single-input arcs within 1 ps at tt and 3.4 ps at ss (th8m2 260.6 and 308.2 ps, th8m5 260.7 and 508.9 ps, agg8's fall 316.8 and 810.0 ps, against 260.4, 308.1, 260.6, 509.7, 317.1 and 813.4 ps), a second simulation of those figures by another deck.
+- OpenSTA reads the same th8m2 arc, A0 with A1 high, as 260.4 ps rise and 229.9 ps fall at tt and 307.9 and 564.6 ps at ss (tests/cases/lib_figures/sta_th8m2.tcl).
+- The edge that the derate study calls slow is not always the slower one. Y's fall in th8m5 (412 ps at tt) and in th8m2 at ss (565 ps) takes longer than its rise, and agg8's rise (680 ps at tt, 1473 ps at ss, from O1) takes more than twice its fall. Each is the edge on which F falls against the load with half a unit of net current. agg8's reading inverter has a pfet of 0.42 um, and Y's rise transition reaches 1.5 ns, the inputs' max_transition, at about 7 fF at ss. A block must keep that net short or buffer it. The sizing loop is to weigh that inverter (row plan:study:sizing).
+- Each ratioed cell draws its load current in its deciding states, 255 uA for th8m2 at tt against 0.28 pA of leakage for nor4_1. The libraries leave the bias cell's current out of the cells on VBP and give it to vardo12_bias_1 (306.4 uW at tt, 144.8 uW at ss), so a block counts it once. The earlier window study's largest currents (239.2 uA for th8m2 at tt) were taken over the deciding words only.
+- th8m2's slow rise is shorter than nor4_1's rise through its four series pfets (261 against 325 ps at tt, 308 against 571 ps at ss), with eight inputs to nor4_1's four. agg8's slow fall is near maj3_1's fall at tt (317 against 364 ps) and a little longer at ss (810 against 790 ps).
+- vardo12_tfrtp_1's CLK to Q is 357 and 360 ps at tt against dfrtp_1's 332 and 368 ps, and 566 and 561 ps at ss against 654 and 748 ps. Its RESET_B to Q (438 ps at tt) is longer than dfrtp_1's 210 ps. The schematic study in its README (193 and 201 ps CLK to Q at tt) was without wiring. The toggle flop takes 52.6 um2 against dfrtp_1's 25.0 um2, and its CLK to Q energy is two to four times the kit's.
