@@ -10,38 +10,43 @@ The build searches for no layout. Each drawn cell is routed from its committed p
 
 ## The run
 
-- Commit: 8b8a539 (issue 15, the single-threshold vardo12_agg8_1). Date: 2026-12-20, 22:18:53 to 22:29:48 UTC.
+- Commit: 3186cfa (issue 17, the libraries on both corners). Date: 2026-12-21, from 03:19:45 UTC.
 - .ci/run under `env -i`, passing on PATH, HOME (a new empty folder), CI, PDK_ROOT and PYTHON_EXE only.
-- Machine: `nproc` 8, 23 GiB. A `make place` of vardo12_tfrtp_1 (one z3) ran beside it for its first minutes.
+- Machine: `nproc` 8, 23 GiB, with nothing else running.
 - The Debian packages were installed already, so `make deps` only checked them. A new machine also downloads them.
 
 | step | what it runs | seconds |
 |---|---|---|
-| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the five cells side by side from their committed placements, Magic GDS and LEF | 123 |
-| check: test | ctest, 149 tests without the [search] cases, and tech/test_solver_table.sh | 100 |
+| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the cells side by side from their committed placements, Magic GDS and LEF, and views/verilog from the committed libraries | 127 |
+| check: test | ctest, 196 tests without the [search] cases, and tech/test_solver_table.sh | 97 |
 | check: all | nothing left to build | 1 |
-| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic (198 s) and spec (347 s) checks ran side by side and whose faults check took 56 s | 431 |
-| total | | 655 |
+| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic (165 s), spec (244 s) and arcs (251 s) checks ran side by side, with liberty 62 s and faults 37 s | 312 |
+| total | | 537 |
 
-The make step is as long as its slowest cell. The committed routing queries and the proof take these z3 seconds.
+The run of commit 8b8a539 (issue 15, before the libraries were given to signoff) took 655 s on 2026-12-20 from 22:18:53 UTC (make 123, test 100, signoff-core 431), with a `make place` of vardo12_tfrtp_1 beside it for its first minutes.
+
+The make step is as long as its slowest cell. The committed routing queries and the proof took these z3 seconds in the run above.
 
 | cell | sites | z3 s |
 |---|---|---|
-| vardo12_th8m5_1 | 18 | 60.1 |
-| vardo12_th8m2_1 | 11, proved least | 36.2 |
-| vardo12_agg8_1 | 21 | 34.5 |
-| vardo12_bias_1 | 14 | 2.4 |
+| vardo12_th8m5_1 | 18 | 57.2 |
+| vardo12_th8m2_1 | 11, proved least | 33.9 |
+| vardo12_agg8_1 | 21 | 32.1 |
+| vardo12_tfrtp_1 | 28 | 26.5 |
+| vardo12_bias_1 | 14 | 2.0 |
 
 The longest tests are those that run ngspice or z3.
 
 | test | seconds |
 |---|---|
-| th8m2 schematic window at tt, both word orders | 97 |
-| agg8 schematic at tt, relation (1) and a plain 5 nm scan | 64 |
-| vardo12_th8m2_1 built from its committed placement, proved least | 52 |
-| a biased cell with vardo12_bias_1, and a bias stuck at VPWR | 44 |
-| the aggregate cell's one scale on all loads | 44 |
-| th8m2 edges against a plain 5 nm scan | 44 |
+| toggle flop: works at each constraint and fails 30% short of it | 95 |
+| th8m2 schematic window at tt, both word orders | 74 |
+| agg8 schematic at tt, relation (1) and a plain 5 nm scan | 48 |
+| vardo12_th8m2_1 built from its committed placement, proved least | 38 |
+| a biased cell with vardo12_bias_1, and a bias stuck at VPWR | 35 |
+| th8m2 edges against a plain 5 nm scan | 34 |
+| the aggregate cell's one scale on all loads | 30 |
+| toggle flop: CLK to Q on the schematic against the study | 22 |
 
 The spec check grew from 234 s at fce321a, because the bias bench now runs the checker's cells on VBP through its start-up and kick transients. Its mismatch row runs the DC part alone (dconly = 1). The window of vardo12_agg8_1 takes about a minute a corner, because `vardo window` evaluates its 594 words in one DC sweep a scan point (doc/windows.md, "Method").
 
