@@ -154,6 +154,9 @@ std::string write(const Library& library);
 // indices, an unknown group, attribute, timing_type or timing_sense, or another unit.
 Library read_library(const std::string& text);
 
+// read_library of a file; its errors name the path.
+Library read_library_file(const std::string& path);
+
 // The mean of a cell's leakage states (cell_leakage_power when it is unset).
 double mean_leakage(const Cell& cell);
 
@@ -166,8 +169,7 @@ struct Setup {
   std::string pdk_root;     // from $PDK_ROOT
   std::string netlist;      // the extracted cell, as `signoff extract` writes it
   std::string bias_netlist; // the extracted vardo12_bias_1, for cells on VBP; empty otherwise
-  std::string fixture;      // SPICE lines around the cell, e.g. the bias cell's instance; VPWRB is a
-                            // supply of its own, so that the cell's current leaves the fixture's out
+  std::string fixture;      // SPICE lines around the cell, e.g. the bias cell on a supply of its own
   std::string dir;          // run folder of the deck and its log
   std::string ngspice = "ngspice";
   std::vector<double> slews;  // ns, 20-80%, of the straight input ramp
@@ -176,6 +178,9 @@ struct Setup {
 
 // The kit's combined models at the corner's process section, and .temp.
 std::string model_header(const Setup& setup);
+
+// Sources of VGND, VNB, VPWR and VPB (on VPWR) at vdd, for a cell's supply ports.
+std::string supply_sources(double vdd);
 
 // Writes deck to setup.dir/NAME.sp, runs one ngspice process with one thread on it and returns
 // its stdout. Throws LibertyError when ngspice fails or prints an error.

@@ -129,11 +129,11 @@ std::string deck(const Setup& s, const Logic& c, const Plan& p) {
   if (c.biased) d << ".include \"" << s.bias_netlist << "\"\n";
   d << ".param tr=0.1n ta=0.1n cl=1f\n";
   for (size_t i = 0; i < n; ++i) d << ".param l" << i << "=0 h" << i << "=0\n";
-  d << "Vgnd VGND 0 0\nVnb VNB 0 0\nVpwr VPWR 0 " << fmt(vdd) << "\nVpb VPB VPWR 0\n";
+  d << supply_sources(vdd);
   d << "Xdut";
   for (const auto& port : c.ports) d << " " << (port == kBiasPort ? "VBPD" : port);
   d << " " << c.name << "\n";
-  if (!s.fixture.empty()) d << "Vpwrb VPWRB 0 " << fmt(vdd) << "\n" << s.fixture << "\n";
+  if (!s.fixture.empty()) d << s.fixture << "\n";
   d << "Cl " << c.output << " VGND {cl}\n";
 
   // Each input is the sum of its transient drive D and its bit of the word index, so one DC sweep

@@ -699,4 +699,13 @@ class Reader {
 
 Library read_library(const std::string& text) { return Reader().library(Parser(tokens(text)).file()); }
 
+Library read_library_file(const std::string& path) {
+  const auto text = text::read_text<LibertyError>(path, "Liberty");
+  try {
+    return read_library(text);
+  } catch (const LibertyError& e) {
+    throw LibertyError(path + ": " + e.what());
+  }
+}
+
 }  // namespace vardo::liberty

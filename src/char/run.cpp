@@ -37,6 +37,10 @@ std::string model_header(const Setup& s) {
   return h.str();
 }
 
+std::string supply_sources(double vdd) {
+  return "Vgnd VGND 0 0\nVnb VNB 0 0\nVpwr VPWR 0 " + text::fmt(vdd) + "\nVpb VPB VPWR 0\n";
+}
+
 std::string run_ngspice(const Setup& s, const std::string& name, const std::string& deck) {
   if (s.dir.empty()) throw LibertyError("no run folder");
   std::filesystem::create_directories(s.dir);
@@ -180,7 +184,7 @@ Cell bias_cell(const Setup& s) {
   if (s.netlist.empty() || !std::filesystem::exists(s.netlist)) throw LibertyError(s.cell + ": no netlist '" + s.netlist + "'");
   std::ostringstream d;
   d << "* vardo char " << s.cell << " " << s.corner.name << "\n" << model_header(s) << ".include \"" << s.netlist << "\"\n";
-  d << "Vgnd VGND 0 0\nVnb VNB 0 0\nVpwr VPWR 0 " << text::fmt(s.corner.voltage) << "\nVpb VPB VPWR 0\nXdut";
+  d << supply_sources(s.corner.voltage) << "Xdut";
   for (const auto& port : netlist::read_subckt(s.root + "/cells/" + s.cell + "/" + s.cell + ".spice").ports) d << " " << port;
   d << " " << s.cell << "\n.control\nop\nlet i = -vpwr#branch\necho \"vardo-leak 0 $&i\"\necho \"vardo-done\"\n.endc\n.end\n";
   const auto measures = read_measures(run_ngspice(s, "char_" + s.cell, d.str()), {{"leak", 2}});

@@ -116,15 +116,8 @@ std::string with_specify(const std::string& model, const Cell& typical, const Ce
 std::map<std::string, std::string> specify_models(const std::string& root, const std::string& typical_path, const std::string& slow_path,
                                                   const std::vector<std::string>& without_model) {
   namespace fs = std::filesystem;
-  auto load = [&](const std::string& path) {
-    const auto text = text::read_text<LibertyError>((fs::path(root) / path).string(), "Liberty");
-    try {
-      return read_library(text);
-    } catch (const LibertyError& e) {
-      throw LibertyError(path + ": " + e.what());
-    }
-  };
-  const Library typical = load(typical_path), slow = load(slow_path);
+  const Library typical = read_library_file((fs::path(root) / typical_path).string());
+  const Library slow = read_library_file((fs::path(root) / slow_path).string());
 
   std::map<std::string, const Cell*> in_slow;
   for (const auto& c : slow.cells) in_slow[c.name] = &c;

@@ -100,9 +100,11 @@ int main(int argc, char** argv) {
 
   // FLOP CONSTRAINTS
   auto* flop = app.add_subcommand("constraints", "the toggle flop's Liberty constraints at one slew, simulated on its extracted netlist");
-  std::string flop_lib, flop_netlist = env("SIGNOFF_NETLIST"), flop_dir = env("SIGNOFF_DIR");
+  std::string flop_lib, flop_netlist = env("SIGNOFF_NETLIST"), flop_dir = env("SIGNOFF_DIR"), flop_corner = env("SIGNOFF_CORNER");
   size_t flop_slew = 1;
-  flop->add_option("--lib", flop_lib, "the corner's library (default views/lib/vardo12__$SIGNOFF_CORNER.lib)");
+  flop->add_option("--corner", flop_corner, "a [[corner]] of the limits file (default $SIGNOFF_CORNER)");
+  flop->add_option("--limits", char_limits, "the limits file that holds the corners");
+  flop->add_option("--lib", flop_lib, "the corner's library (default views/lib/vardo12__CORNER.lib)");
   flop->add_option("--netlist", flop_netlist, "extracted netlist (default $SIGNOFF_NETLIST)");
   flop->add_option("--dir", flop_dir, "run folder (default $SIGNOFF_DIR)");
   flop->add_option("--slew", flop_slew, "index of the constraint slew");
@@ -199,7 +201,7 @@ int main(int argc, char** argv) {
             s.fixture = "xbias";
             for (const auto& port : vardo::netlist::read_subckt(root + "/cells/" + sc.bias + "/" + sc.bias + ".spice").ports)
               s.fixture += " " + (port == "VPWR" ? std::string("VPWRB") : port);
-            s.fixture += " " + sc.bias;
+            s.fixture += " " + sc.bias + "\nVpwrb VPWRB 0 " + vardo::text::fmt(s.corner.voltage);
           }
           jobs[k].push_back(std::async(std::launch::async, [s] { return L::characterise(s); }));
         }
@@ -218,7 +220,7 @@ int main(int argc, char** argv) {
       for (size_t k = 0; k < corners_read.size(); ++k) {
         if (char_update) {
           const std::string path = root + "/" + char_out + "/vardo12__" + corners_read[k].name + ".lib";
-          done[k] = L::replace_cells(L::read_library(vardo::text::read_text<L::LibertyError>(path, "library")).cells, done[k]);
+          done[k] = L::replace_cells(L::read_library_file(path).cells, done[k]);
         }
         const auto lib = L::make_library("vardo12", corners_read[k], done[k]);
         const std::string path = root + "/" + char_out + "/" + lib.name + ".lib";
@@ -244,19 +246,15 @@ int main(int argc, char** argv) {
       L::Setup s;
       s.root = root;
       s.cell = vardo::char_seq::kCell;
-      s.corner.name = env("SIGNOFF_CORNER");
-      s.corner.process = env("SIGNOFF_PROCESS");
-      s.corner.voltage = std::atof(env("SIGNOFF_VDD").c_str());
-      s.corner.temperature = std::atof(env("SIGNOFF_TEMP").c_str());
-      if (s.corner.name.empty() || s.corner.process.empty() || env("SIGNOFF_TEMP").empty())
-        throw L::LibertyError("no corner: SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_VDD and SIGNOFF_TEMP must be set");
+      if (flop_corner.empty()) throw L::LibertyError("no corner: give --corner or set SIGNOFF_CORNER");
+      s.corner = L::read_corner(root + "/" + char_limits, flop_corner);
       s.pdk_root = env("PDK_ROOT");
       s.netlist = flop_netlist;
       s.dir = flop_dir;
       s.slews = {0.05};
       s.loads = {0.005};
       if (flop_lib.empty()) flop_lib = root + "/views/lib/vardo12__" + s.corner.name + ".lib";
-      const auto lib = L::read_library(vardo::text::read_text<L::LibertyError>(flop_lib, "library"));
+      const auto lib = L::read_library_file(flop_lib);
       const auto found = std::find_if(lib.cells.begin(), lib.cells.end(), [&](const L::Cell& c) { return c.name == s.cell; });
       if (found == lib.cells.end()) throw L::LibertyError(flop_lib + ": no cell " + s.cell);
       const auto values = vardo::char_seq::library_constraints(*found, flop_slew);
