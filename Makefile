@@ -99,9 +99,10 @@ views:
 
 # VERILOG MODELS
 # Each cell's model with specify delays from the committed libraries: min and typ from the typical
-# corner, max from the slow one. vardo12_bias_1 has no logic and no Verilog model.
+# corner, max from the slow one. vardo12_bias_1 has no logic and no Verilog model. views/verilog is
+# the committed copy, which signoff's rebuilt check holds equal to build/verilog.
 verilog: cmake
-	$(VARDO) specify --typical views/lib/vardo12__tt_025C_1v80.lib --slow views/lib/vardo12__ss_100C_1v60.lib --out views/verilog \
+	$(VARDO) specify --typical views/lib/vardo12__tt_025C_1v80.lib --slow views/lib/vardo12__ss_100C_1v60.lib --out build/verilog \
 	  --no-model vardo12_bias_1
 
 # One cell redrawn with the vardo already built, and no cmake step: the planted faults' build.
@@ -214,6 +215,7 @@ char: all | pdk
 	signoff extract signoff/vardo12.toml -j$(NPROC) $(filter-out vardo12_tap_1,$(CELLS))
 	$(VARDO) char $(CELLS) $(foreach c,$(CHAR_CORNERS),--corner $(c))
 	@$(MAKE) --no-print-directory verilog
+	cp build/verilog/*.v views/verilog/
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ The libraries follow the kit's conventions: 50% delay thresholds, 20% and 80% sl
 
 ## Sign-off of the libraries
 
-signoff/core.toml gives both libraries to the corners, and signoff/library.toml reads the Verilog models from views/verilog. `make signoff-core` at commit a96e0c9 (2026-12-21, 03:08 to 03:18 UTC, with the Makefile's verilog target in the working tree, committed next as 6c29c06) gave:
+signoff/core.toml gives both libraries to the corners. signoff/library.toml reads the Verilog models that `make` writes into build/verilog, and signoff's rebuilt check holds the committed views/verilog equal to them. `make signoff-core` at commit a96e0c9 (2026-12-21, 03:08 to 03:18 UTC, with the Makefile's verilog target in the working tree, committed next as 6c29c06) gave:
 
 | check | items | what it judged |
 |---|---|---|

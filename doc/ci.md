@@ -17,7 +17,7 @@ The build searches for no layout. Each drawn cell is routed from its committed p
 
 | step | what it runs | seconds |
 |---|---|---|
-| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the cells side by side from their committed placements, Magic GDS and LEF, and views/verilog from the committed libraries | 127 |
+| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the cells side by side from their committed placements, Magic GDS and LEF, and the Verilog models from the committed libraries | 127 |
 | check: test | ctest, 196 tests without the [search] cases, and tech/test_solver_table.sh | 97 |
 | check: all | nothing left to build | 1 |
 | check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic (165 s), spec (244 s) and arcs (251 s) checks ran side by side, with liberty 62 s and faults 37 s | 312 |
