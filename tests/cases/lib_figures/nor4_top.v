@@ -1,3 +1,4 @@
+// One kit nor4_1 from port a, for the OpenSTA read of the figures test.
 module top (a, y);
   input a;
   output y;

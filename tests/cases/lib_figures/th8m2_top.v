@@ -1,3 +1,4 @@
+// One vardo12_th8m2_1 from port a, for the OpenSTA read of the figures test.
 module top (a, y);
   input a;
   output y;
