@@ -23,9 +23,9 @@ The libraries follow the kit's conventions: 50% delay thresholds, 20% and 80% sl
 
 ### Numerical notes
 
-- Each run of the flop drives CLK and RESET_B through 1 ohm. With the sources on the pins, runs at the slowest ramps aborted in ngspice (timestep too small on vrst#branch), though the same run alone finished. The resistor adds some 2 fs to a ramp.
+- Each run of the flop drives CLK and RESET_B through 1 ohm. With the sources on the pins, runs at the slowest ramps aborted in ngspice (timestep too small on vrst#branch) in the full runs of 2026-12-21 before commit 94e0cb5, though the same run alone finished. The resistor adds some 2 fs to a ramp (1 ohm against a few fF of gate).
 - Should a flop run still abort, the deck takes it again once with 1 ps steps and echoes the retry. `vardo char` fails on any abort that has no retry. Each run of the flop below had one retry at each corner, on vdd#branch at 20.7 ns.
-- The flop's leakage states are each held 400 ns. After the 20 ns held at first, the state RESET_B&!CLK&Q still read 334 pA at tt, against 196 pA after 400 ns, because internal nodes were still settling. signoff's arcs check had read 341.8 pW in that state against our 601.9 pW.
+- The flop's leakage states are each held 400 ns. After the 20 ns held at first, the state RESET_B&!CLK&Q still read 334 pA at tt, against 221 pA after 100 ns and 196 pA after 400 ns, because internal nodes were still settling. These come from a scratch copy of the leakage run of the tt deck of commit 94e0cb5 with the three holds (2026-12-21, 02:48 UTC), which was not kept. signoff's arcs check had read 341.8 pW in that state against our 601.9 pW (`signoff run signoff/vardo12.toml -D stage=core --only liberty,arcs` on the libraries of edebadc, 2026-12-21, 02:46 UTC).
 
 ### The runs
 
@@ -186,7 +186,7 @@ The Liberty holds the single-input delays, and block timing multiplies the slow 
 | vardo12_th8m2_1 | 1.11 | 1.15 |
 | vardo12_th8m5_1 | 1.22 | 1.66 |
 
-Note that in OpenSTA 3.1.0, the version on this machine, `-rise` and `-fall` of set_timing_derate select an arc by the edge of its input, not of its output. On the kit's sky130_fd_sc_hd__nor4_1 driving an inv_1, with 0.05 ns on its inputs, `-fall 1.11` on the library cell turned the rise of Y after A falls from 251.1 to 278.7 ps and left the fall of Y after A rises at 44.6 ps. The slow edge of each ratioed cell follows a falling input (th8m2 and th8m5 invert), so the derate takes `-fall`. The test "derate: OpenSTA stretches the ratioed cells' rise of Y and only that" (tests/unit/test_derate.cpp) times A0 to Y of both cells at both corners through OpenSTA with and without the files, and requires the rise to grow by the file's factor and the fall to stay. On th8m2 at tt, with 0.05 ns and 5 fF, the rise went from 260.4 to 289.1 ps.
+Note that in OpenSTA 3.1.0, the version on this machine, `-rise` and `-fall` of set_timing_derate select an arc by the edge of its input, not of its output. On the kit's sky130_fd_sc_hd__nor4_1 driving an inv_1, with 0.05 ns on its inputs, `-fall 1.11` on the library cell turned the rise of Y after A falls from 251.1 to 278.7 ps and left the fall of Y after A rises at 44.6 ps. The slow edge of each ratioed cell follows a falling input (th8m2 and th8m5 invert), so the derate takes `-fall`. The test "derate: OpenSTA stretches the ratioed cells' rise of Y and only that" (tests/unit/test_derate.cpp) times A0 to Y of both cells at both corners through OpenSTA with and without the files, and requires the rise to grow by the file's factor and the fall to stay. On th8m2 at tt, with 0.05 ns and 5 fF, the rise went from 260.4 to 289.1 ps and the fall stayed at 229.9 ps (`ctest --test-dir build/cmake -R derate:` at commit 4fcdd11, 2026-12-21, 03:47 UTC).
 
 The early delays keep the Liberty's figures, because a deep state only slows the edge. We did not time the other edge of each cell, on which F falls, after other states. In the checker th8m2 and th8m5 take that edge when the word gains at least three ones, which turns on three more inputs than their single-input arcs do, so it is expected to be the faster one, and no derate is set for it. The function bench is to run at the clock period that static timing reports with these derates, so that every 7 -> 1 and 4 -> 1 step of the checker is simulated at the signed period (row plan:study:function).
 
