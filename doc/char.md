@@ -247,8 +247,8 @@ Read from our libraries as the kit's were, with `python3 benches/study/lib_figur
 | vardo12_tfrtp_1, RESET_B to Q | ss_100C_1v60 | | | 685.0 | | 170.9 | | 52.50 | | |
 
 - The slow edges agree with the derate study's single-input arcs within 1 ps at tt and 3.4 ps at ss (th8m2 260.6 and 308.2 ps, th8m5 260.7 and 508.9 ps, agg8's fall 316.8 and 810.0 ps, against 260.4, 308.1, 260.6, 509.7, 317.1 and 813.4 ps), a second simulation of those figures by another deck.
-- OpenSTA reads the same th8m2 arc, A0 with A1 high, as 260.4 ps rise and 229.9 ps fall at tt and 307.9 and 564.6 ps at ss (tests/cases/lib_figures/sta_th8m2.tcl).
-- The edge that the derate study calls slow is not always the slower one. Y's fall in th8m5 (412 ps at tt) and in th8m2 at ss (565 ps) takes longer than its rise, and agg8's rise (680 ps at tt, 1473 ps at ss, from O1) takes more than twice its fall. Each is the edge on which F falls against the load with half a unit of net current. agg8's reading inverter has a pfet of 0.42 um, and Y's rise transition reaches 1.5 ns, the inputs' max_transition, at about 7 fF at ss. A block must keep that net short or buffer it. The sizing loop is to weigh that inverter (row plan:study:sizing).
+- OpenSTA reads the same th8m2 arc, A0 with A1 high, as 260.4 ps rise and 229.9 ps fall at tt and 307.9 and 564.6 ps at ss (`sta -no_init -no_splash -exit tests/cases/lib_figures/sta_th8m2.tcl`, and a copy of it on the ss library, on the libraries of edebadc, 2026-12-21, 02:46 UTC).
+- The edge that the derate study calls slow is not always the slower one. Y's fall in th8m5 (412 ps at tt) and in th8m2 at ss (565 ps) takes longer than its rise, and agg8's rise (680 ps at tt, 1473 ps at ss, from O1) takes more than twice its fall. Each is the edge on which F falls against the load with half a unit of net current. agg8's reading inverter has a pfet of 0.42 um, and Y's rise transition in the ss library reaches 1.5 ns, the inputs' max_transition, at about 7 fF. A block must keep that net short or buffer it. The sizing loop is to weigh that inverter (row plan:study:sizing).
 - Each ratioed cell draws its load current in its deciding states, 255 uA for th8m2 at tt against 0.28 pA of leakage for nor4_1. The libraries leave the bias cell's current out of the cells on VBP and give it to vardo12_bias_1 (306.4 uW at tt, 144.8 uW at ss), so a block counts it once. The earlier window study's largest currents (239.2 uA for th8m2 at tt) were taken over the deciding words only.
 - th8m2's slow rise is shorter than nor4_1's rise through its four series pfets (261 against 325 ps at tt, 308 against 571 ps at ss), with eight inputs to nor4_1's four. agg8's slow fall is near maj3_1's fall at tt (317 against 364 ps) and a little longer at ss (810 against 790 ps).
 - vardo12_tfrtp_1's CLK to Q is 357 and 360 ps at tt against dfrtp_1's 332 and 368 ps, and 566 and 561 ps at ss against 654 and 748 ps. Its RESET_B to Q (438 ps at tt) is longer than dfrtp_1's 210 ps. The schematic study in its README (193 and 201 ps CLK to Q at tt) was without wiring. The toggle flop takes 52.6 um2 against dfrtp_1's 25.0 um2, and its CLK to Q energy is two to four times the kit's.
