@@ -10,20 +10,20 @@ The build searches for no layout. Each drawn cell is routed from its committed p
 
 ## The run
 
-- Commit: 3186cfa (issue 17, the libraries on both corners). Date: 2026-12-21, from 03:19:45 UTC.
+- Commit: 4fcdd11 (issue 17, the libraries on both corners, with the Verilog models in build/verilog). Date: 2026-12-21, from 03:47:00 UTC.
 - .ci/run under `env -i`, passing on PATH, HOME (a new empty folder), CI, PDK_ROOT and PYTHON_EXE only.
 - Machine: `nproc` 8, 23 GiB, with nothing else running.
 - The Debian packages were installed already, so `make deps` only checked them. A new machine also downloads them.
 
 | step | what it runs | seconds |
 |---|---|---|
-| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the cells side by side from their committed placements, Magic GDS and LEF, and the Verilog models from the committed libraries | 127 |
-| check: test | ctest, 196 tests without the [search] cases, and tech/test_solver_table.sh | 97 |
+| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the cells side by side from their committed placements, Magic GDS and LEF, and the Verilog models from the committed libraries | 118 |
+| check: test | ctest, 196 tests without the [search] cases, and tech/test_solver_table.sh | 99 |
 | check: all | nothing left to build | 1 |
-| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic (165 s), spec (244 s) and arcs (251 s) checks ran side by side, with liberty 62 s and faults 37 s | 312 |
-| total | | 537 |
+| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic (169 s), spec (236 s) and arcs (259 s) checks ran side by side, with liberty 67 s and faults 42 s | 325 |
+| total | | 543 |
 
-The run of commit 8b8a539 (issue 15, before the libraries were given to signoff) took 655 s on 2026-12-20 from 22:18:53 UTC (make 123, test 100, signoff-core 431), with a `make place` of vardo12_tfrtp_1 beside it for its first minutes.
+The runs of commit 3186cfa (the libraries on both corners, before the Verilog models moved to build/verilog) and of d93290f took 537 s (make 127, test 97, signoff-core 312) and 575 s (make 114, test 100, signoff-core 360) on 2026-12-21 from 03:19:45 and 03:30 UTC. The run of commit 8b8a539 (issue 15, before the libraries were given to signoff) took 655 s on 2026-12-20 from 22:18:53 UTC (make 123, test 100, signoff-core 431), with a `make place` of vardo12_tfrtp_1 beside it for its first minutes.
 
 The make step is as long as its slowest cell. The committed routing queries and the proof took these z3 seconds in the run above.
 
