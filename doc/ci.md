@@ -29,22 +29,22 @@ The make step is as long as its slowest cell. The committed routing queries and 
 
 | cell | sites | z3 s |
 |---|---|---|
-| vardo12_th8m5_1 | 18 | 57.2 |
-| vardo12_th8m2_1 | 11, proved least | 33.9 |
-| vardo12_agg8_1 | 21 | 32.1 |
-| vardo12_tfrtp_1 | 28 | 26.5 |
-| vardo12_bias_1 | 14 | 2.0 |
+| vardo12_th8m5_1 | 18 | 57.9 |
+| vardo12_tfrtp_1 | 28 | 29.2 |
+| vardo12_th8m2_1 | 11, proved least | 26.0 |
+| vardo12_agg8_1 | 21 | 22.7 |
+| vardo12_bias_1 | 14 | 2.3 |
 
 The longest tests are those that run ngspice or z3.
 
 | test | seconds |
 |---|---|
-| toggle flop: works at each constraint and fails 30% short of it | 95 |
-| th8m2 schematic window at tt, both word orders | 74 |
-| agg8 schematic at tt, relation (1) and a plain 5 nm scan | 48 |
+| toggle flop: works at each constraint and fails 30% short of it | 98 |
+| th8m2 schematic window at tt, both word orders | 68 |
+| agg8 schematic at tt, relation (1) and a plain 5 nm scan | 47 |
 | vardo12_th8m2_1 built from its committed placement, proved least | 38 |
-| a biased cell with vardo12_bias_1, and a bias stuck at VPWR | 35 |
-| th8m2 edges against a plain 5 nm scan | 34 |
+| th8m2 edges against a plain 5 nm scan | 31 |
+| a biased cell with vardo12_bias_1, and a bias stuck at VPWR | 30 |
 | the aggregate cell's one scale on all loads | 30 |
 | toggle flop: CLK to Q on the schematic against the study | 22 |
 
