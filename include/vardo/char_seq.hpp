@@ -19,8 +19,18 @@ struct Options {
   bool constraints = true;               // recovery, removal and pulse widths
 };
 
-// The constraints in the order that the deck bisects them.
-enum class Constraint { recovery, removal, clk_high, clk_low, reset_low_clk_high, reset_low_clk_low };
+// The constraints in the order that the deck bisects them. Each CLK pulse is run from both Q
+// states, named by Q's edge at the CLK rise that the pulse decides.
+enum class Constraint {
+  recovery,
+  removal,
+  clk_high_q_rise,
+  clk_high_q_fall,
+  clk_low_q_rise,
+  clk_low_q_fall,
+  reset_low_clk_high,
+  reset_low_clk_low
+};
 
 const char* name(Constraint kind);
 
@@ -47,8 +57,8 @@ std::string deck(const liberty::Setup& setup, const Options& options);
 // toggle that did not happen or an unknown key.
 Figures read_log(const std::string& log, const liberty::Setup& setup, const Options& options);
 
-// The greater of the CLK-high and CLK-low least RESET_B pulses, slew by slew.
-std::vector<std::vector<double>> reset_pulse(const Figures& figures);
+// A Liberty pulse width: the greater of two runs of the same pulse, slew by slew.
+std::vector<std::vector<double>> greater(const Figures& figures, Constraint first, Constraint second);
 
 // The Liberty cell from one corner's figures; area from the cell's LEF under setup.root.
 liberty::Cell make_cell(const Figures& figures, const liberty::Setup& setup);
@@ -69,10 +79,10 @@ struct Trial {
 std::vector<bool> judge(const liberty::Setup& setup, const Options& options, double slew, const std::vector<Trial>& trials);
 
 // LIBRARY CHECK
-// signoff simulates no constraint of a cell with logic vectors, so the toggle flop's Liberty is
-// judged here: at the constraint slew of index `slew`, each constraint at its Liberty value must
-// leave the flop working, and 30% short of it must disturb it. The RESET_B pulse is the greater
-// of its two CLK phases, so it must work in both, and 30% short it must fail in at least one.
+// At the constraint slew of index `slew`, each constraint at its Liberty value must leave the flop
+// working, and 30% short of it must disturb it. A pulse width is the greater of two runs (CLK
+// pulses from both Q states, the RESET_B pulse in both CLK phases), so it must work in both and,
+// 30% short, fail in at least one.
 struct Verdict {
   std::string what;
   double value_ns = 0;

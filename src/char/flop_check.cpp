@@ -69,26 +69,38 @@ LibraryConstraints library_constraints(const liberty::Cell& cell, size_t slew) {
 }
 
 std::vector<Verdict> check_library(const liberty::Setup& s, const Options& o, const LibraryConstraints& c) {
-  const std::vector<std::pair<Constraint, double>> one = {{Constraint::recovery, c.recovery},
-                                                          {Constraint::removal, c.removal},
-                                                          {Constraint::clk_high, c.clk_high},
-                                                          {Constraint::clk_low, c.clk_low}};
+  struct Figure {
+    std::string what;
+    double value;
+    std::vector<Constraint> runs;
+  };
+  const std::vector<Figure> figures = {
+      {"recovery", c.recovery, {Constraint::recovery}},
+      {"removal", c.removal, {Constraint::removal}},
+      {"clk_high", c.clk_high, {Constraint::clk_high_q_rise, Constraint::clk_high_q_fall}},
+      {"clk_low", c.clk_low, {Constraint::clk_low_q_rise, Constraint::clk_low_q_fall}},
+      {"reset_pulse", c.reset_pulse, {Constraint::reset_low_clk_high, Constraint::reset_low_clk_low}}};
+
   std::vector<Trial> trials;
-  for (const auto& [kind, value] : one) {
-    trials.push_back({kind, value});
-    trials.push_back({kind, short_of(value)});
-  }
-  for (const auto kind : {Constraint::reset_low_clk_high, Constraint::reset_low_clk_low}) {
-    trials.push_back({kind, c.reset_pulse});
-    trials.push_back({kind, short_of(c.reset_pulse)});
-  }
+  for (const auto& f : figures)
+    for (const auto kind : f.runs) {
+      trials.push_back({kind, f.value});
+      trials.push_back({kind, short_of(f.value)});
+    }
   const auto ok = judge(s, o, c.slew, trials);
   if (ok.size() != trials.size()) throw LibertyError("a trial without its verdict");
 
+  // every run works at the value, and at least one fails short of it
   std::vector<Verdict> out;
-  for (size_t k = 0; k < one.size(); ++k) out.push_back({name(one[k].first), one[k].second, ok[2 * k], !ok[2 * k + 1]});
-  const size_t r = 2 * one.size();
-  out.push_back({"reset_pulse", c.reset_pulse, ok[r] && ok[r + 2], !(ok[r + 1] && ok[r + 3])});
+  size_t k = 0;
+  for (const auto& f : figures) {
+    bool works = true, short_works = true;
+    for (size_t run = 0; run < f.runs.size(); ++run, k += 2) {
+      works = works && ok[k];
+      short_works = short_works && ok[k + 1];
+    }
+    out.push_back({f.what, f.value, works, !short_works});
+  }
   return out;
 }
 

@@ -78,9 +78,9 @@ struct Run {
   double pass = 0, fail = 0;      // bracket of x (s)
 };
 
-const std::vector<Constraint> kConstraints = {Constraint::recovery,           Constraint::removal,
-                                              Constraint::clk_high,           Constraint::clk_low,
-                                              Constraint::reset_low_clk_high, Constraint::reset_low_clk_low};
+const std::vector<Constraint> kConstraints = {
+    Constraint::recovery,       Constraint::removal,        Constraint::clk_high_q_rise,    Constraint::clk_high_q_fall,
+    Constraint::clk_low_q_rise, Constraint::clk_low_q_fall, Constraint::reset_low_clk_high, Constraint::reset_low_clk_low};
 
 // Sets judge2 after a last CLK rise that must toggle Q again; CLK is high or low at judge1.
 void tail(Run& r, double tc, bool clk_high) {
@@ -118,28 +118,44 @@ Run constraint_run(Constraint kind, double clk_slew, double rst_slew) {
       tail(r, tc, true);
       break;
     }
-    case Constraint::clk_high: {
+    case Constraint::clk_high_q_rise:
+    case Constraint::clk_high_q_fall: {
+      // Q falls at the pulse after a whole CLK cycle has set it high.
+      const bool q_rise = kind == Constraint::clk_high_q_rise;
       r.rst.edge(0.5 * kNs, fast);
       const double most = 3 * kNs + tc;
-      const double clk50 = 1.5 * kNs + tc;
+      double clk50 = 1.5 * kNs + tc;
+      if (!q_rise) {
+        r.clk.edge(clk50, tc);
+        r.clk.edge(clk50 + phase, tc);
+        clk50 += 2 * phase;
+      }
       r.clk.pulse(clk50, tc);
       r.tp = tc;
       r.judge1 = clk50 + most + tc + judge;
-      r.first_high = true;
+      r.first_high = q_rise;
       r.pass = most;
       r.fail = 0;
       tail(r, tc, false);
       break;
     }
-    case Constraint::clk_low: {
+    case Constraint::clk_low_q_rise:
+    case Constraint::clk_low_q_fall: {
+      // Q rises after the pulse once a second CLK rise has taken it low again.
+      const bool q_rise = kind == Constraint::clk_low_q_rise;
       r.rst.edge(0.5 * kNs, fast);
       const double most = 3 * kNs + tc;
-      r.clk.edge(1 * kNs + tc, tc);
-      const double low50 = 1 * kNs + 2 * tc + phase;
+      double t = 1 * kNs + tc;
+      r.clk.edge(t, tc);
+      if (q_rise) {
+        r.clk.edge(t + phase, tc);
+        r.clk.edge(t += 2 * phase, tc);
+      }
+      const double low50 = t + tc + phase;
       r.clk.pulse(low50, tc);
       r.tp = tc;
       r.judge1 = low50 + most + tc + judge;
-      r.first_high = false;
+      r.first_high = q_rise;
       r.pass = most;
       r.fail = 0;
       tail(r, tc, true);
@@ -347,8 +363,10 @@ const char* name(Constraint kind) {
   switch (kind) {
     case Constraint::recovery: return "recovery";
     case Constraint::removal: return "removal";
-    case Constraint::clk_high: return "clk_high";
-    case Constraint::clk_low: return "clk_low";
+    case Constraint::clk_high_q_rise: return "clk_high_q_rise";
+    case Constraint::clk_high_q_fall: return "clk_high_q_fall";
+    case Constraint::clk_low_q_rise: return "clk_low_q_rise";
+    case Constraint::clk_low_q_fall: return "clk_low_q_fall";
     case Constraint::reset_low_clk_high: return "reset_low_clk_high";
     case Constraint::reset_low_clk_low: return "reset_low_clk_low";
   }
@@ -673,13 +691,12 @@ double lef_size(const std::string& path) {
 
 }  // namespace
 
-// The greater of the two CLK phases' least RESET_B pulses, slew by slew.
-std::vector<std::vector<double>> reset_pulse(const Figures& f) {
-  const auto& high = f.constraint.at(Constraint::reset_low_clk_high);
-  const auto& low = f.constraint.at(Constraint::reset_low_clk_low);
-  if (high.size() != low.size()) throw LibertyError("RESET_B pulse tables of unequal size");
-  auto out = high;
-  for (size_t i = 0; i < out.size(); ++i) out[i][0] = std::max(high[i].at(0), low[i].at(0));
+std::vector<std::vector<double>> greater(const Figures& f, Constraint first, Constraint second) {
+  const auto a = f.constraint.find(first), b = f.constraint.find(second);
+  if (a == f.constraint.end() || b == f.constraint.end()) throw LibertyError(std::string("no figures of pulse ") + name(first));
+  if (a->second.size() != b->second.size()) throw LibertyError(std::string("pulse tables of unequal size: ") + name(first));
+  auto out = a->second;
+  for (size_t i = 0; i < out.size(); ++i) out[i][0] = std::max(a->second[i].at(0), b->second[i].at(0));
   return out;
 }
 
@@ -716,8 +733,10 @@ liberty::Cell make_cell(const Figures& f, const liberty::Setup& s) {
   clk_pulse.type = TimingType::min_pulse_width;
   clk_pulse.related_pin = "CLK";
   clk_pulse.related_output_pin = "Q";
-  clk_pulse.rise_constraint = table(kRelatedSlew, cs, nullptr, {}, f.constraint.at(Constraint::clk_high));
-  clk_pulse.fall_constraint = table(kRelatedSlew, cs, nullptr, {}, f.constraint.at(Constraint::clk_low));
+  clk_pulse.rise_constraint =
+      table(kRelatedSlew, cs, nullptr, {}, greater(f, Constraint::clk_high_q_rise, Constraint::clk_high_q_fall));
+  clk_pulse.fall_constraint =
+      table(kRelatedSlew, cs, nullptr, {}, greater(f, Constraint::clk_low_q_rise, Constraint::clk_low_q_fall));
   clk.timing.push_back(clk_pulse);
   InternalPower clk_power;
   std::vector<std::vector<double>> fall_energy;
@@ -743,7 +762,7 @@ liberty::Cell make_cell(const Figures& f, const liberty::Setup& s) {
   rst_pulse.type = TimingType::min_pulse_width;
   rst_pulse.related_pin = "RESET_B";
   rst_pulse.related_output_pin = "Q";
-  rst_pulse.fall_constraint = table(kRelatedSlew, cs, nullptr, {}, reset_pulse(f));
+  rst_pulse.fall_constraint = table(kRelatedSlew, cs, nullptr, {}, greater(f, Constraint::reset_low_clk_high, Constraint::reset_low_clk_low));
   rst.timing.push_back(rst_pulse);
 
   // Q
@@ -782,6 +801,7 @@ liberty::Cell make_cell(const Figures& f, const liberty::Setup& s) {
   c.notes = {"characterised by vardo char at " + s.corner.name + " on " + std::filesystem::path(s.netlist).filename().string(),
              "recovery and removal: RESET_B rise against CLK rise; a run passes when Q is within 10% of its rail " +
                  fmt(kJudgeNs) + " ns after the deciding edge and the next CLK rise toggles it",
+             "min_pulse_width of CLK: the greater of the runs from Q low and from Q high",
              "min_pulse_width of RESET_B: the greater of the CLK-high and CLK-low phases"};
   return c;
 }

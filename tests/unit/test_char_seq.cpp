@@ -82,13 +82,13 @@ TEST_CASE("toggle flop log: the case log reads in ns, pF, pJ and nW", "[char_seq
   CHECK(f.clk_rise_cap > 0.001);
   CHECK(f.clk_rise_cap < 0.01);
   CHECK(f.leakage.size() == 6);
-  CHECK(f.constraint.size() == 6);
+  CHECK(f.constraint.size() == 8);
 }
 
 TEST_CASE("toggle flop log: a bisection whose bracket does not hold fails", "[char_seq]") {
   CHECK_THROWS_WITH(read(with_line("vardo-bracket recovery 0 0", "vardo-bracket recovery 0 0 1 1")),
                     ContainsSubstring("bracket does not hold"));
-  CHECK_THROWS_WITH(read(with_line("vardo-bracket clk_low 0 0", "vardo-bracket clk_low 0 0 0 0")),
+  CHECK_THROWS_WITH(read(with_line("vardo-bracket clk_low_q_rise 0 0", "vardo-bracket clk_low_q_rise 0 0 0 0")),
                     ContainsSubstring("bracket does not hold"));
 }
 
@@ -115,13 +115,28 @@ TEST_CASE("toggle flop log: RESET_B to Q is the slower CLK phase, in either orde
   }
 }
 
-TEST_CASE("toggle flop: the RESET_B pulse is the greater CLK phase, in either order", "[char_seq]") {
+TEST_CASE("toggle flop: a pulse width is the greater of its two runs, in either order", "[char_seq]") {
+  using char_seq::Constraint;
+  for (const auto& [first, second] : {std::pair{Constraint::reset_low_clk_high, Constraint::reset_low_clk_low},
+                                      std::pair{Constraint::clk_high_q_rise, Constraint::clk_high_q_fall},
+                                      std::pair{Constraint::clk_low_q_rise, Constraint::clk_low_q_fall}}) {
+    char_seq::Figures f;
+    f.constraint[first] = {{0.3}, {0.1}};
+    f.constraint[second] = {{0.2}, {0.4}};
+    const auto out = char_seq::greater(f, first, second);
+    CHECK(out[0][0] == Catch::Approx(0.3));
+    CHECK(out[1][0] == Catch::Approx(0.4));
+    CHECK(char_seq::greater(f, second, first) == out);
+  }
+}
+
+TEST_CASE("toggle flop: a pulse width with a run missing or of another size fails", "[char_seq]") {
+  using char_seq::Constraint;
   char_seq::Figures f;
-  f.constraint[char_seq::Constraint::reset_low_clk_high] = {{0.3}};
-  f.constraint[char_seq::Constraint::reset_low_clk_low] = {{0.2}};
-  CHECK(char_seq::reset_pulse(f)[0][0] == Catch::Approx(0.3));
-  std::swap(f.constraint[char_seq::Constraint::reset_low_clk_high], f.constraint[char_seq::Constraint::reset_low_clk_low]);
-  CHECK(char_seq::reset_pulse(f)[0][0] == Catch::Approx(0.3));
+  f.constraint[Constraint::clk_high_q_rise] = {{0.3}};
+  CHECK_THROWS_WITH(char_seq::greater(f, Constraint::clk_high_q_rise, Constraint::clk_high_q_fall), ContainsSubstring("no figures"));
+  f.constraint[Constraint::clk_high_q_fall] = {{0.3}, {0.4}};
+  CHECK_THROWS_WITH(char_seq::greater(f, Constraint::clk_high_q_rise, Constraint::clk_high_q_fall), ContainsSubstring("unequal size"));
 }
 
 TEST_CASE("toggle flop: a missing netlist fails before ngspice runs", "[char_seq]") {
@@ -155,7 +170,7 @@ TEST_CASE("toggle flop: works at each constraint and fails 30% short of it", "[c
     trials.push_back({kind, value - 0.3 * std::fabs(value)});
   }
   const auto ok = char_seq::judge(s, o, 0.06, trials);
-  REQUIRE(ok.size() == 12);
+  REQUIRE(ok.size() == 16);
   for (size_t k = 0; k < ok.size(); k += 2) {
     INFO(char_seq::name(trials[k].kind) << " at " << trials[k].value_ns << " ns");
     CHECK(ok[k]);

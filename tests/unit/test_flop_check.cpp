@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <string>
+#include <vector>
 
 #include "vardo/char_seq.hpp"
 
@@ -105,51 +106,69 @@ TEST_CASE("flop check: a missing group, a missing slew or tables of other slews 
   CHECK_THROWS_WITH(char_seq::library_constraints(cell, 0), ContainsSubstring("slews differ"));
 }
 
-// Trials: recovery, removal, CLK high, CLK low (at the value, then 30% short), then the RESET_B
-// pulse with CLK high and with CLK low.
-TEST_CASE("flop check: the RESET_B pulse must work in both CLK phases and fail short in either", "[flop_check]") {
-  const auto o = char_seq::Options{};
-  const auto values = char_seq::library_constraints(flop(), 0);
-  auto reset = [&](const std::string& last, const std::string& run) {
-    const auto v = char_seq::check_library(standin("1 0 1 0 1 0 1 0 " + last, run), o, values);
-    REQUIRE(v.size() == 5);
-    for (size_t k = 0; k < 4; ++k) {
-      CHECK(v[k].works);
-      CHECK(v[k].disturbed);
-    }
-    CHECK(v[4].what == "reset_pulse");
-    return v[4];
-  };
-  CHECK(reset("1 1 1 0", "high_short_works").disturbed);
-  CHECK(reset("1 0 1 1", "low_short_works").disturbed);
-  CHECK_FALSE(reset("1 1 1 1", "both_short_work").disturbed);
-  CHECK_FALSE(reset("1 0 0 0", "low_fails").works);
-  CHECK_FALSE(reset("0 0 1 0", "high_fails").works);
+// Trials, each at its value and then 30% short: recovery, removal, the CLK high pulse from Q low
+// and from Q high, the CLK low pulse before Q rises and before it falls, the RESET_B pulse with
+// CLK high and with CLK low.
+namespace {
+
+std::vector<char_seq::Verdict> verdicts(const std::string& ok, const std::string& run) {
+  const auto v = char_seq::check_library(standin(ok, run), {}, char_seq::library_constraints(flop(), 0));
+  REQUIRE(v.size() == 5);
+  return v;
 }
 
-TEST_CASE("flop check: a pulse that works short of its value is not disturbed", "[flop_check]") {
-  const auto v = char_seq::check_library(standin("1 0 1 0 1 1 1 0 1 0 1 0", "clk_high_short"), {}, char_seq::library_constraints(flop(), 0));
-  CHECK(v[2].what == "clk_high");
-  CHECK(v[2].works);
-  CHECK_FALSE(v[2].disturbed);
-  CHECK(v[3].disturbed);
+// the verdict of figure k when its two runs give `pair` and every other trial is as it should be
+char_seq::Verdict pair_case(size_t k, const std::string& pair, const std::string& run) {
+  std::string ok = "1 0 1 0";
+  for (size_t figure = 2; figure < 5; ++figure) ok += figure == k ? " " + pair : " 1 0 1 0";
+  const auto v = verdicts(ok, run);
+  for (size_t other = 0; other < 5; ++other)
+    if (other != k) {
+      CHECK(v[other].works);
+      CHECK(v[other].disturbed);
+    }
+  return v[k];
+}
+
+}  // namespace
+
+TEST_CASE("flop check: each pulse must work in both its runs and fail short in either", "[flop_check]") {
+  const std::vector<std::string> names = {"clk_high", "clk_low", "reset_pulse"};
+  for (size_t k = 2; k < 5; ++k) {
+    INFO(names[k - 2]);
+    const std::string run = names[k - 2] + "_";
+    CHECK(pair_case(k, "1 0 1 0", run + "clean").what == names[k - 2]);
+    CHECK(pair_case(k, "1 1 1 0", run + "first_short_works").disturbed);
+    CHECK(pair_case(k, "1 0 1 1", run + "second_short_works").disturbed);
+    CHECK_FALSE(pair_case(k, "1 1 1 1", run + "both_short_work").disturbed);
+    CHECK_FALSE(pair_case(k, "1 0 0 0", run + "second_fails").works);
+    CHECK_FALSE(pair_case(k, "0 0 1 0", run + "first_fails").works);
+  }
+}
+
+TEST_CASE("flop check: recovery that works short of its value is not disturbed", "[flop_check]") {
+  const auto v = verdicts("1 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0", "recovery_short");
+  CHECK(v[0].what == "recovery");
+  CHECK(v[0].works);
+  CHECK_FALSE(v[0].disturbed);
+  CHECK(v[1].disturbed);
 }
 
 TEST_CASE("flop check: a trial without its verdict fails", "[flop_check]") {
-  CHECK_THROWS_WITH(char_seq::check_library(standin("1 0 1 0 1 0 1 0 1 0 1", "short_log"), {}, char_seq::library_constraints(flop(), 0)),
-                    ContainsSubstring("without its verdict"));
+  CHECK_THROWS_WITH(verdicts("1 0 1 0 1 0 1 0 1 0 1 0 1 0 1", "short_log"), ContainsSubstring("without its verdict"));
 }
 
 // 30% short: toward the harder side, for a negative recovery too
 TEST_CASE("flop check: the short trials lie 30% of the value below it", "[flop_check]") {
-  const auto s = standin("1 0 1 0 1 0 1 0 1 0 1 0", "short_values");
+  const auto s = standin("1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0", "short_values");
   char_seq::check_library(s, {}, char_seq::library_constraints(flop(), 0));
   std::ifstream in(s.dir + "/trial_vardo12_tfrtp_1_tt_025C_1v80.sp");
   REQUIRE(in);
   std::vector<double> c;
   for (std::string line; std::getline(in, line);)
     if (line.rfind("let c = ", 0) == 0) c.push_back(std::stod(line.substr(8)) * 1e9);
-  const std::vector<double> expected = {-0.31, -0.403, 0.41, 0.287, 0.11, 0.077, 0.21, 0.147, 0.51, 0.357, 0.51, 0.357};
+  const std::vector<double> expected = {-0.31, -0.403, 0.41, 0.287, 0.11, 0.077, 0.11, 0.077,
+                                        0.21,  0.147,  0.21, 0.147, 0.51, 0.357, 0.51, 0.357};
   REQUIRE(c.size() == expected.size());
   for (size_t k = 0; k < c.size(); ++k) CHECK(c[k] == Catch::Approx(expected[k]).epsilon(1e-9));
 }
