@@ -12,8 +12,8 @@ module vardo12_tfrtp_1 (CLK, RESET_B, VGND, VNB, VPB, VPWR, Q);
     else
       Q <= !Q;
   specify
-    $width(posedge CLK, 0.213:0.213:0.328);
-    $width(negedge CLK, 0.277:0.277:0.377);
+    $width(posedge CLK, 0.310:0.310:0.475);
+    $width(negedge CLK, 0.421:0.421:0.687);
     (CLK => Q) = (0.360:0.360:0.566, 0.362:0.362:0.562);
     (RESET_B +=> Q) = (0.439:0.439:0.681, 0.439:0.439:0.681);
     $width(negedge RESET_B, 0.406:0.406:0.591);
