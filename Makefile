@@ -207,7 +207,7 @@ centre: all | pdk
 	done
 
 # CHARACTERISATION
-# Design time only, never in CI: about 30 minutes on 8 cores. Every cell at the library's two
+# Design time only, never in CI: about 40 minutes on 8 cores. Every cell at the library's two
 # corners, on the netlist that signoff extracts, rewrites views/lib and then views/verilog.
 CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
 

@@ -209,3 +209,8 @@ medium one that costs area or run time or fails a run visibly, and low one that 
      - tests/unit/test_layout.cpp: a committed placement builds the search's .mag byte for byte,
        one that no longer fits and garbled place lines fail naming the cell or line. `make test`
        leaves out every [search] case. .ci/run's step times in doc/ci.md.
+   * - Issue 32
+     - vardo12_tfrtp_1's CLK pulse widths held its fast Q state only.
+     - high
+     - Each CLK pulse is bisected from both Q states, the greater kept.
+     - Row tfrtp_constraints at 0.16 ns and benches/study/tfrtp_clk_pulse.sp.

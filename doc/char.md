@@ -1,6 +1,6 @@
 # Characterisation
 
-`vardo char` writes the Liberty of every vardo12 cell at tt_025C_1v80 and ss_100C_1v60 (views/lib/vardo12__tt_025C_1v80.lib and views/lib/vardo12__ss_100C_1v60.lib). It simulates the netlists that `signoff extract` writes, with the kit's combined models, in one ngspice process a cell and corner with one thread. `make char` runs both steps and takes about 30 minutes on 8 cores, so it is a design-time target that CI never runs. `vardo char --update` replaces the named cells in the libraries already written and keeps the others.
+`vardo char` writes the Liberty of every vardo12 cell at tt_025C_1v80 and ss_100C_1v60 (views/lib/vardo12__tt_025C_1v80.lib and views/lib/vardo12__ss_100C_1v60.lib). It simulates the netlists that `signoff extract` writes, with the kit's combined models, in one ngspice process a cell and corner with one thread. `make char` runs both steps and takes about 40 minutes on 8 cores, so it is a design-time target that CI never runs. `vardo char --update` replaces the named cells in the libraries already written and keeps the others.
 
 The libraries follow the kit's conventions: 50% delay thresholds, 20% and 80% slew thresholds, a straight input ramp, ns and pF. The delay and slew tables have eight input slews (0.01 to 1.5 ns) and eight loads (0.5 to 64 fF), each a factor of two from the next, so that a table interpolates within a few percent between points. The flop's constraint tables have three slews (0.01, 0.16 and 1.5 ns).
 
@@ -17,52 +17,67 @@ The libraries follow the kit's conventions: 50% delay thresholds, 20% and 80% sl
 
 - Each arc holds the slowest side state of its edge at the middle point of the grid (0.16 ns, 8 fF), and no arc carries a `when`.
 - A ratioed cell's leakage is its load current, which is what a block's power report must see (design review R24). Its energy is the supply charge of the edge less that of a run held in the final state, and less the load's CV^2 where the cell charges it.
-- The flop's RESET_B to Q delay and RESET_B pulse width are the greater of the two CLK phases.
+- The flop's RESET_B to Q delay and RESET_B pulse width are the greater of the two CLK phases, and each CLK pulse width the greater of the two Q states.
 - The cells on VBP are characterised with vardo12_bias_1 beside them and nothing else on VBP, as their fixture in signoff/core.toml places them. The bias cell has a supply of its own (VPWRB), so their static current and energy are their own. The bias cell's own current is in its Liberty (170.2 uA at tt and 90.5 uA at ss), where a block counts it once.
 - What else a block hangs on VBP (other cells' load gates and routing, some 100 fF) changes the ratioed cells' delays. The derate study below measures both, and we take the fixture's figures until rows bias_kick and bias_kick_rise are met.
 
 ### Numerical notes
 
 - Each run of the flop drives CLK and RESET_B through 1 ohm. With the sources on the pins, runs at the slowest ramps aborted in ngspice (timestep too small on vrst#branch) in the full runs of 2026-12-21 before commit 94e0cb5, though the same run alone finished. The resistor adds some 2 fs to a ramp (1 ohm against a few fF of gate).
-- Should a flop run still abort, the deck takes it again once with 1 ps steps and echoes the retry. `vardo char` fails on any abort that has no retry. Each run of the flop below had one retry at each corner, on vdd#branch at 20.7 ns.
+- Should a flop run still abort, the deck takes it again once with 1 ps steps and echoes the retry. `vardo char` fails on any abort that has no retry. In the run below the flop's deck took two runs again at each corner, on vdd#branch at 20.7 and 21.2 ns.
 - The flop's leakage states are each held 400 ns. After the 20 ns held at first, the state RESET_B&!CLK&Q still read 334 pA at tt, against 221 pA after 100 ns and 196 pA after 400 ns, because internal nodes were still settling. These come from a scratch copy of the leakage run of the tt deck of commit 94e0cb5 with the three holds (2026-12-21, 02:48 UTC), which was not kept. signoff's arcs check had read 341.8 pW in that state against our 601.9 pW (`signoff run signoff/vardo12.toml -D stage=core --only liberty,arcs` on the libraries of edebadc, 2026-12-21, 02:46 UTC).
 
 ### The runs
 
 | libraries | command | commit | date (UTC) |
 |---|---|---|---|
-| every cell, both corners | `vardo char vardo12_tap_1 vardo12_th8m2_1 vardo12_th8m5_1 vardo12_agg8_1 vardo12_bias_1 vardo12_tfrtp_1 --corner tt_025C_1v80 --corner ss_100C_1v60` after `signoff extract` | 94e0cb5 | 2026-12-21, 02:07 to 02:45 |
-| vardo12_tfrtp_1 again, leakage held 400 ns | `vardo char vardo12_tfrtp_1 --corner tt_025C_1v80 --corner ss_100C_1v60 --update` | 525f3ca | 2026-12-21, 02:50 to 03:02 |
+| every cell, both corners | `make char`, which runs `signoff extract` and `vardo char` | b431c06 | 2026-12-21, 12:23 to 13:05 |
 
 ## Sign-off of the libraries
 
-signoff/core.toml gives both libraries to the corners. signoff/library.toml reads the Verilog models that `make` writes into build/verilog, and signoff's rebuilt check holds the committed views/verilog equal to them. `make signoff-core` at commit a96e0c9 (2026-12-21, 03:08 to 03:18 UTC, with the Makefile's verilog target in the working tree, committed next as 6c29c06) gave:
+signoff/core.toml gives both libraries to the corners. signoff/library.toml reads the Verilog models that `make` writes into build/verilog, and signoff's rebuilt check holds the committed views/verilog equal to them. `make signoff-core` at commit 724dad0 (2026-12-21, 13:05 to 13:16 UTC) gave:
 
 | check | items | what it judged |
 |---|---|---|
 | liberty | 68 of 68 | OpenSTA and Yosys read both libraries, pins, area, senses and capacitances agree with the other views, and each specify delay lies within its tables |
-| arcs | 325 of 325 | each delay and slew table within 5% or 2 ps of ngspice, at a grid point and between points, in the slowest side state; pin capacitance, three leakage states and each pin's energy within a factor of 1.35 |
-| faults | 3 of 3 | among them tests/faults/tfrtp_clk_pulse_halved.patch, caught by row tfrtp_constraints |
+| arcs | 335 of 335 | each delay and slew table within 5% or 2 ps of ngspice, at a grid point and between points, in the slowest side state; the flop's recovery, removal and pulse widths at one grid point; pin capacitance, three leakage states and each pin's energy within a factor of 1.35 |
+| logic | 17 of 18 | every cell's Liberty and Verilog function at both corners, vardo12_tfrtp_1 on signoff's own sequence of 19 steps; the bias bench's item is open (signoff/pending) |
+| faults | 3 of 3 | among them tests/faults/tfrtp_feedback_cut.patch, caught by the logic check, and tests/faults/tfrtp_clk_pulse_halved.patch, caught by row tfrtp_constraints |
 
-- signoff simulates no constraint of vardo12_tfrtp_1, because the cell has logic vectors, and not its CLK energy, which no allowed input sequence shows. The row below stands in for the constraints. The CLK energy is the supply charge of a falling CLK that leaves Q high, less leakage. benches/study/tfrtp_clk_energy.sp measures it again over another window, with its own leakage, and gave 61.01 fJ at tt and 48.77 fJ at ss at 0.16 ns, against the Liberty's 61.00 and 48.76 fJ (`signoff sim -j 2 --out build/signoff/charstudy-clk signoff/char_study.toml tfrtp_clk_energy --corner tt_025C_1v80,ss_100C_1v60`, commit 9ecf799, 2026-12-21, 03:19 UTC).
+- signoff does not simulate the flop's CLK energy, which no allowed input sequence shows. The CLK energy is the supply charge of a falling CLK that leaves Q high, less leakage. benches/study/tfrtp_clk_energy.sp measures it again over another window, with its own leakage, and gave 61.01 fJ at tt and 48.77 fJ at ss at 0.16 ns, against the Liberty's 61.00 and 48.76 fJ (`signoff sim -j 2 --out build/signoff/charstudy-clk signoff/char_study.toml tfrtp_clk_energy --corner tt_025C_1v80,ss_100C_1v60`, commit 9ecf799, 2026-12-21, 03:19 UTC).
 - The bias cell has no arcs, and its bench stands in for logic and arcs.
 - The earlier libraries, with the flop's leakage held 20 ns, missed one item of arcs, the leakage of state RESET_B&!CLK&Q at tt (601.9 against 341.8 pW).
 
 ### The flop's constraints
 
-signoff's arcs check simulates no constraint of a cell with logic vectors, and vardo12_tfrtp_1 has them. The bench tfrtp_constraints (`vardo constraints`) therefore reads the flop's Liberty at each corner and runs its extracted netlist at the middle constraint slew, 0.16 ns. Each constraint must leave the flop working at its Liberty value and disturb it 30% short of it (row tfrtp_constraints, no miss). The RESET_B pulse must work in both CLK phases, and fail short of its value in at least one.
+`vardo char` bisects each constraint of vardo12_tfrtp_1 at the three constraint slews with 5 fF on Q. Each CLK pulse is bisected from both Q states, because the flop needs a wider pulse on one of them.
+
+- A high pulse that takes Q from high to low must carry m2 through the slave's input gate onto s1 before CLK falls, and s1 is still short of the slave's threshold when the slave's feedback closes.
+- A low pulse before a rise that takes Q from low to high must carry s1 through the master's input gate onto m1, which shares its charge with s1 and is still below the NAND's threshold when CLK rises.
+
+The Liberty gives each CLK pulse as the greater of its two runs, and the RESET_B pulse as the greater of its two CLK phases.
 
 | constraint at 0.16 ns | tt_025C_1v80 (ps) | ss_100C_1v60 (ps) |
 |---|---|---|
 | recovery of RESET_B to CLK | -65.1 | -66.6 |
 | removal of RESET_B from CLK | 65.3 | 66.8 |
-| CLK high pulse | 212.5 | 327.6 |
-| CLK low pulse | 276.9 | 376.6 |
-| RESET_B low pulse | 405.7 | 591.0 |
+| CLK high pulse, Q rising | 212.5 | 327.6 |
+| CLK high pulse, Q falling | 309.8 | 475.3 |
+| CLK low pulse, before Q rises | 421.1 | 686.7 |
+| CLK low pulse, before Q falls | 276.9 | 376.6 |
+| RESET_B low pulse, CLK high | 292.3 | 369.5 |
+| RESET_B low pulse, CLK low | 405.7 | 591.0 |
 
-Every constraint worked at its value and disturbed the flop 30% short of it at both corners, in `vardo constraints` on the extracted netlist with the SIGNOFF_ corner variables set, at commit edebadc (2026-12-21, 02:46 UTC).
+| Liberty min_pulse_width at 0.01, 0.16 and 1.5 ns (ps) | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| CLK high (rise_constraint) | 295.7, 309.8, 563.6 | 461.0, 475.3, 1014.1 |
+| CLK low (fall_constraint) | 415.4, 421.1, 753.3 | 689.4, 686.7, 908.1 |
 
-Recovery and removal are nearly equal and opposite because both are bisected to the same point: RESET_B may rise up to 65 ps after CLK and still let the CLK edge toggle Q.
+These are the working ends of the bisections in `make char` at commit b431c06 (2026-12-21, 12:23 to 13:05 UTC, the flop's runs until 12:39). Recovery and removal are nearly equal and opposite because both are bisected to the same point: RESET_B may rise up to 65 ps after CLK and still let that CLK edge toggle Q.
+
+signoff's arcs check runs each constraint at one grid point (0.01 ns for the pulses). Row tfrtp_constraints (`vardo constraints`) reads the Liberty at each corner and runs the extracted netlist at 0.16 ns, with each CLK pulse from both Q states and the RESET_B pulse in both CLK phases. Every run must work at the Liberty value, and 30% short of it at least one run must fail. In the run of `make signoff-core` above the row had no miss at either corner, and 30% short of each CLK pulse the run from the other Q state still worked. On the libraries before the CLK pulses were taken from both Q states, signoff's arcs check passed the high pulse of 176.2 ps at tt and 0.01 ns, with the flop working at 187 ps, where the run from Q high needs 295.7 ps. The row is kept for that reason.
+
+benches/study/tfrtp_clk_pulse.sp bisects the same two pulses on a running clock instead, whose other phase is 3 ns, so that Q enters the pulses high and low in turn, and a width works when Q takes its rail after each of six rises. At 0.16 ns it gave 309.78 and 421.09 ps at tt and 475.26 and 686.72 ps at ss, against the Liberty's 309.8, 421.1, 475.3 and 686.7 ps (`signoff sim -j 2 --out build/signoff/charstudy-pulse signoff/char_study.toml tfrtp_clk_pulse --corner tt_025C_1v80,ss_100C_1v60`, commit 724dad0, 2026-12-21, 13:06 UTC). The two decks share no code, so a swapped state or edge in either would show.
 
 ## Deep-state derate
 
