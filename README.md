@@ -29,7 +29,7 @@ A ratioed cell's schematic names its load and its threshold: `* vardo threshold 
 
 ## Liberty and Verilog
 
-views/lib holds the library at tt_025C_1v80 and ss_100C_1v60, and views/verilog each cell's Verilog model with specify delays taken from it. `make char` is a design-time target that CI never runs, and takes about 40 minutes on 8 cores. It extracts every cell with `signoff extract` and runs `vardo char` on the netlists, one ngspice process a cell and corner, to rewrite both libraries. `make` writes build/verilog from the committed libraries with `vardo specify`, and `make char` copies it into views/verilog, which signoff's rebuilt check holds equal to it. views/sdc holds the late derate that block timing puts on the ratioed cells at each corner. doc/char.md has the method, the derate study and the cells beside the kit's.
+views/lib holds the library at tt_025C_1v80 and ss_100C_1v60, and views/verilog each cell's Verilog model with specify delays taken from it. ss_100C_1v60 bounds the cells' delays at 100 C only. At 1.6 V on slow silicon the ratioed cells are slower at 25 C and much slower at -40 C, so block timing with these libraries does not cover a block that runs colder. `make char` is a design-time target that CI never runs, and takes about 40 minutes on 8 cores. It extracts every cell with `signoff extract` and runs `vardo char` on the netlists, one ngspice process a cell and corner, to rewrite both libraries. `make` writes build/verilog from the committed libraries with `vardo specify`, and `make char` copies it into views/verilog, which signoff's rebuilt check holds equal to it. views/sdc holds the late derate that block timing puts on the ratioed cells at each corner. doc/char.md has the method, the derate study and the cells beside the kit's.
 
 ## Layout
 

@@ -196,6 +196,8 @@ Date 2026-12-20, UTC. The decks are those of commit 6cf63b2 (the sweeps) and of 
 
 The Liberty holds the single-input delays, and block timing multiplies the slow edge of each ratioed cell by its derate, rounded up to the next 0.01, as a late cell-delay derate at each corner. The derate belongs to every instance of the cell, so it is set on the library cell. vardo12_agg8_1 takes none. A block's constraints source views/sdc/vardo12_derate__tt_025C_1v80.sdc or views/sdc/vardo12_derate__ss_100C_1v60.sdc with the library of that corner.
 
+The derates were measured at 0.05 ns input transitions and 5 fF. At 0.16 ns and 8 fF the deep-state rise of vardo12_th8m2_1 at both corners and of vardo12_th8m5_1 at tt_025C_1v80 is later than the derated arc, so these files do not cover it there.
+
 | cell | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | vardo12_th8m2_1 | 1.11 | 1.15 |

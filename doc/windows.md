@@ -248,7 +248,7 @@ One sigma of the bias cell's mismatch therefore takes up the th8m5 margin. The r
 
 In the checker, M_1 and one aggregate module often decide a word together. Their F nodes then fall at once, and the gate-drain capacitance of their loads pulls VBP down. On the next word they rise and lift it. VBP carries only the load gates of the block's ratioed cells, some 50 fF, so benches/bias.sp puts the checker's cells themselves on VBP: one vardo12_th8m5_1 (M_1) and two vardo12_agg8_1, A1 with CLK_N = !clk and A2 with CLK_N = clk. The parameter cvbp stays as the routing of VBP, which the cells' netlists leave out. The routed VBP of the core coverage block is about 41 um of met1 and met2 for seven pins (read from its DEF), a few fF, and the rows are judged at 2 fF and 20 fF, because the smaller gives the larger kick and the larger the slower loop. The 1 pF of the first bench is gone.
 
-The inputs are ideal sources with edges of 100 ps. The eight data inputs are shared, O0 and O1 follow the word at once, and clk changes with every word, as the divider makes it in the checker.
+The inputs are ideal sources with edges of 100 ps. The eight data inputs are shared, O0 and O1 follow the word at once, and clk changes with every word, as the divider makes it in the checker. In the checker O0 and O1 lag the word, so M_1 and both aggregate modules swing together and VBP moves further than these figures, most of all as it rises. The rows miss there too.
 
 | from tword | word | clk | F nodes |
 |---|---|---|---|

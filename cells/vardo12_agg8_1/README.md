@@ -22,7 +22,8 @@ at every setting of O0, O1 and CLK_N.
   load that one input nfet balances at the reading inverter's threshold, centred by `make centre`
   at 15.96 um (7.46 units). The bias cell moves VBP
   with the corner so that the decision stays between 7 and 8 units. The window is measured over
-  all 594 deciding words (doc/windows.md).
+  all 594 deciding words (doc/windows.md). Under local mismatch the cell misjudges deciding words
+  at both corners (signoff/pending).
 - Static current: 7 or 8 units are on for every code word, so the cell draws its load current in
   every state of the checker (doc/windows.md, "Static current").
 - The paper's form with four switched static loads is kept as a schematic in

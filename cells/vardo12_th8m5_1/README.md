@@ -16,7 +16,8 @@ figure 1; section III for the n-dominant inverters).
 - Ratioed: the load's W sets the threshold (relation (1)). With its gate on VGND the windows of
   tt_025C_1v80 and ss_100C_1v60 do not overlap at minimum L (doc/windows.md). On VBP the load
   follows the input nfets over the corners, because vardo12_bias_1 holds a replica of the same
-  ratio at the threshold of a reading inverter of the same sizes as t1/t2.
+  ratio at the threshold of a reading inverter of the same sizes as t1/t2. Under local mismatch
+  the cell misjudges deciding words at both corners (signoff/pending).
 - The load is 4.5 inputs' worth of the replica's ratio, 4.5 x 2.14 um, on its fingers' grid.
 - Files: vardo12_th8m5_1.spice (schematic, LVS source; `make centre` writes the load's W),
   vardo12_th8m5_1.v (model; VBP carries no logic).
