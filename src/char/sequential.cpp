@@ -120,11 +120,11 @@ Run constraint_run(Constraint kind, double clk_slew, double rst_slew) {
     }
     case Constraint::clk_high_q_rise:
     case Constraint::clk_high_q_fall: {
-      // Q falls at the pulse after a whole CLK cycle has set it high.
       const bool q_rise = kind == Constraint::clk_high_q_rise;
       r.rst.edge(0.5 * kNs, fast);
       const double most = 3 * kNs + tc;
       double clk50 = 1.5 * kNs + tc;
+      // a whole CLK cycle sets Q high first
       if (!q_rise) {
         r.clk.edge(clk50, tc);
         r.clk.edge(clk50 + phase, tc);
@@ -141,12 +141,12 @@ Run constraint_run(Constraint kind, double clk_slew, double rst_slew) {
     }
     case Constraint::clk_low_q_rise:
     case Constraint::clk_low_q_fall: {
-      // Q rises after the pulse once a second CLK rise has taken it low again.
       const bool q_rise = kind == Constraint::clk_low_q_rise;
       r.rst.edge(0.5 * kNs, fast);
       const double most = 3 * kNs + tc;
       double t = 1 * kNs + tc;
       r.clk.edge(t, tc);
+      // a second CLK rise takes Q low again
       if (q_rise) {
         r.clk.edge(t + phase, tc);
         r.clk.edge(t += 2 * phase, tc);
