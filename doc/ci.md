@@ -10,18 +10,20 @@ The build searches for no layout. Each drawn cell is routed from its committed p
 
 ## The run
 
-- Commit: 4fcdd11 (issue 17, the libraries on both corners, with the Verilog models in build/verilog). Date: 2026-12-21, from 03:47:00 UTC.
+- Commit: 84a56d2 (issue 32, the flop's CLK pulse widths from both Q states, with its constraints simulated by signoff's arcs check). Date: 2026-12-21, from 13:16:52 UTC.
 - .ci/run under `env -i`, passing on PATH, HOME (a new empty folder), CI, PDK_ROOT and PYTHON_EXE only.
-- Machine: `nproc` 8, 23 GiB, with nothing else running.
+- Machine: `nproc` 8, 23 GiB, with one short cmake build beside it.
 - The Debian packages were installed already, so `make deps` only checked them. A new machine also downloads them.
 
 | step | what it runs | seconds |
 |---|---|---|
-| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the cells side by side from their committed placements, Magic GDS and LEF, and the Verilog models from the committed libraries | 118 |
-| check: test | ctest, 196 tests without the [search] cases, and tech/test_solver_table.sh | 99 |
+| make | `make deps`, .venv with z3-solver 5.4.0.0, cmake configure and build, `vardo layout` of the cells side by side from their committed placements, Magic GDS and LEF, and the Verilog models from the committed libraries | 140 |
+| check: test | ctest, 197 tests without the [search] cases, and tech/test_solver_table.sh | 141 |
 | check: all | nothing left to build | 1 |
-| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic (169 s), spec (236 s) and arcs (259 s) checks ran side by side, with liberty 67 s and faults 42 s | 325 |
-| total | | 543 |
+| check: signoff-core | `make block` (OpenROAD and KLayout), then `signoff run signoff/vardo12.toml -D stage=core` (SIGNOFF OPEN), whose logic (223 s), spec (328 s) and arcs (332 s) checks ran side by side, with liberty 83 s and faults 51 s | 415 |
+| total | | 697 |
+
+The arcs check now simulates the flop's recovery, removal and pulse widths, and the test of the flop's constraints runs eight bisections and 16 trials, so the run is some 150 s longer than that of commit 4fcdd11 (543 s: make 118, test 99, signoff-core 325) on 2026-12-21 from 03:47 UTC.
 
 The runs of commit 3186cfa (the libraries on both corners, before the Verilog models moved to build/verilog) and of d93290f took 537 s (make 127, test 97, signoff-core 312) and 575 s (make 114, test 100, signoff-core 360) on 2026-12-21 from 03:19:45 and 03:30 UTC. The run of commit 8b8a539 (issue 15, before the libraries were given to signoff) took 655 s on 2026-12-20 from 22:18:53 UTC (make 123, test 100, signoff-core 431), with a `make place` of vardo12_tfrtp_1 beside it for its first minutes.
 
@@ -29,24 +31,24 @@ The make step is as long as its slowest cell. The committed routing queries and 
 
 | cell | sites | z3 s |
 |---|---|---|
-| vardo12_th8m5_1 | 18 | 57.9 |
-| vardo12_tfrtp_1 | 28 | 29.2 |
-| vardo12_th8m2_1 | 11, proved least | 26.0 |
-| vardo12_agg8_1 | 21 | 22.7 |
+| vardo12_th8m5_1 | 18 | 62.7 |
+| vardo12_th8m2_1 | 11, proved least | 38.5 |
+| vardo12_agg8_1 | 21 | 34.6 |
+| vardo12_tfrtp_1 | 28 | 29.4 |
 | vardo12_bias_1 | 14 | 2.3 |
 
 The longest tests are those that run ngspice or z3.
 
 | test | seconds |
 |---|---|
-| toggle flop: works at each constraint and fails 30% short of it | 98 |
-| th8m2 schematic window at tt, both word orders | 68 |
-| agg8 schematic at tt, relation (1) and a plain 5 nm scan | 47 |
-| vardo12_th8m2_1 built from its committed placement, proved least | 38 |
-| th8m2 edges against a plain 5 nm scan | 31 |
-| a biased cell with vardo12_bias_1, and a bias stuck at VPWR | 30 |
-| the aggregate cell's one scale on all loads | 30 |
-| toggle flop: CLK to Q on the schematic against the study | 22 |
+| toggle flop: works at each constraint and fails 30% short of it | 139 |
+| th8m2 schematic at tt: a window around the load, the same for words in either order | 80 |
+| agg8 schematic at tt: relation (1) for m = 8, and edges from a plain 5 nm scan | 50 |
+| layout: th8m2 from its committed placement is proved least | 40 |
+| th8m2 edges at tt agree with a plain 5 nm scan | 37 |
+| biased cell: VBP from vardo12_bias_1 sets the window, a stuck amplifier fails | 35 |
+| aggregate cell: one scale on all loads | 33 |
+| toggle flop: CLK to Q on the schematic against the study | 25 |
 
 The spec check grew from 234 s at fce321a, because the bias bench now runs the checker's cells on VBP through its start-up and kick transients. Its mismatch row runs the DC part alone (dconly = 1). The window of vardo12_agg8_1 takes about a minute a corner, because `vardo window` evaluates its 594 words in one DC sweep a scan point (doc/windows.md, "Method").
 
