@@ -44,6 +44,8 @@ signoff/core.toml gives both libraries to the corners. signoff/library.toml read
 | logic | 17 of 18 | every cell's Liberty and Verilog function at both corners, vardo12_tfrtp_1 on signoff's own sequence of 19 steps; the bias bench's item is open (signoff/pending) |
 | faults | 3 of 3 | among them tests/faults/tfrtp_feedback_cut.patch, caught by the logic check, and tests/faults/tfrtp_clk_pulse_halved.patch, caught by row tfrtp_constraints |
 
+The fourth planted fault, tests/faults/tfrtp_clk_high_one_state.patch, sets the CLK high pulse at tt and 0.16 ns to the run from Q low alone (212.5 ps). Row tfrtp_constraints caught it in the .ci/run of commit bea0b53 (2026-12-21, 13:44 UTC, faults 4 of 4, doc/ci.md).
+
 - signoff does not simulate the flop's CLK energy, which no allowed input sequence shows. The CLK energy is the supply charge of a falling CLK that leaves Q high, less leakage. benches/study/tfrtp_clk_energy.sp measures it again over another window, with its own leakage, and gave 61.01 fJ at tt and 48.77 fJ at ss at 0.16 ns, against the Liberty's 61.00 and 48.76 fJ (`signoff sim -j 2 --out build/signoff/charstudy-clk signoff/char_study.toml tfrtp_clk_energy --corner tt_025C_1v80,ss_100C_1v60`, commit 9ecf799, 2026-12-21, 03:19 UTC).
 - The bias cell has no arcs, and its bench stands in for logic and arcs.
 - The earlier libraries, with the flop's leakage held 20 ns, missed one item of arcs, the leakage of state RESET_B&!CLK&Q at tt (601.9 against 341.8 pW).
